@@ -1,0 +1,48 @@
+KIT ?= sky130
+BUILD := build/$(KIT)
+TCLSH ?= tclsh
+MAGIC ?= magic
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/ota_*.toml))
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZES := designs/$(KIT)/ota.sizes.tcl
+TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*) kits/$(KIT).tcl
+
+.PHONY: all views layout views-commit points test signoff clean
+
+all: views layout
+
+views: $(BUILD)/ota.spice
+
+$(BUILD)/ota.spice: $(SIZES) $(TOOL)
+	$(TCLSH) bin/zantrim write --kit $(KIT)
+
+layout: $(BUILD)/ota.gds
+
+$(BUILD)/ota.gds: $(SIZES) $(wildcard layout/$(KIT)/*.tcl) lib/zantrim/topology.tcl lib/zantrim/sizes.tcl lib/zantrim/kit.tcl
+	mkdir -p $(BUILD)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(KIT)/ota.tcl
+
+# copy the views just built over the committed ones
+views-commit: views
+	$(TCLSH) bin/zantrim write --kit $(KIT) --out designs/$(KIT)
+
+# single-device operating points behind the first sizes
+points:
+	mkdir -p $(BUILD)/points
+	printf '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option wnflag=1\n' > $(BUILD)/points/header.sp
+	cp designs/$(KIT)/sizing/points.sp $(BUILD)/points/
+	cd $(BUILD)/points && ngspice -b points.sp > points.log 2>&1
+	grep -E '^ *(device|id|vgs|vds|vdsat|gm|gds|cgg) ' $(BUILD)/points/points.log
+
+test: all
+	$(TCLSH) tests/all.tcl
+	$(MAKE) signoff
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Each finding below is written in our words,
+with the change it made to the design and the test or run that covers it. Where that test or run
+does not exist yet, the row names the part that will bring it. A second review of the plan added
+the cases S1 to S3 at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A TIA bench with a fixed dummy impedance on the second input lets the input common mode
+       follow the stimulus, so the reading becomes an offset line (about 0.75 Z + Rf/4). After
+       calibration the electrode reads 5.4 % low and the 200 ohm step reads 142 ohm.
+     - high
+     - ``inp`` is tied straight to ``vcm`` and Rf is halved to 13.5 kohm, so Zf = 2 Rf = 27 kohm.
+     - The TIA bench (tia rows on both kits) and a unit test of the I/Q arithmetic against an
+       ideal RC network come with the TIA part. Not built yet.
+   * - R2
+     - An NMOS input pair on SG13G2 at ss, 125 C and 1.08 V keeps 0.2 V or less across M1, so
+       gm/gds falls by about 40 % and the gain lands near 57 to 59 dB, while tables taken at
+       VDD/2 predict a pass.
+     - high
+     - PMOS input pair on both kits. Tables over several VDS values, every device read at its
+       own VDS, and the VDS margin of every device reported per corner.
+     - Gain row at ss_hot on SG13G2 (SG13G2 block, not built yet). The table-point check
+       against a single-device operating point comes with the tables part.
+   * - R3
+     - A single wide finger on SG13G2 does not carry a current in proportion to its width
+       (40 um single finger 22 uA, four 10 um fingers 183 uA).
+     - high
+     - One finger width per kit, sizes written as W and ng, the same ng in schematic and
+       layout. SKY130 uses 2 um fingers (``kits/sky130.tcl``).
+     - The 8-finger current test comes with the tables part. On SKY130 the tests of the writer
+       hold W = ng x finger width for every device.
+   * - R4
+     - An open-loop SAR search with 10 us bits misreads residuals under 0.39 mV after
+       saturation, so the final residual can reach 0.89 mV.
+     - medium
+     - Every decision is settled before it is sampled (a bit period of five dominant time
+       constants at the slowest corner, or an equalising phase). The bench prints the output at
+       each decision, and the CPU time of one sample is measured before the 40-sample run.
+     - Offset row over 40 samples and the controller's unit tests, with the controller part.
+       Not built yet.
+   * - R5
+     - With the outputs at a rail the common-mode loop is off. In the NMOS-input version the
+       trim DAC pushed the first-stage nodes the wrong way and a supply ramp ended latched.
+     - high
+     - At either rail the first-stage nodes are pulled toward turning the second stage on. With
+       the PMOS pair the DAC sources into the nodes. The error amplifier's replica of the DAC
+       common-mode current feeds its tails, not its diode, so it never cancels that pull-up.
+     - Start row at every corner and the rail releases (start bench, next issue), and the
+       crossings run outside CI. Not built yet.
+   * - R6
+     - A common-mode probe between the outputs and the sense pins leaves a positive
+       common-mode path closed through the feedback, the inputs and the tail, and reads a loop
+       with a right-half-plane pole.
+     - medium
+     - Both probes sit between the block's outputs and everything they drive.
+     - cm_pm row and the common-mode step comparison (stb bench, next issue). Not built yet.
+   * - R7
+     - A locked pending row ``ota_KIT:*`` would let a met row regress while the run still ends
+       open.
+     - medium
+     - The locked list names each check and row on its own line, and a row leaves the lock
+       once met.
+     - ``signoff run`` compares the lock at every CI run.
+   * - R8
+     - An SKY130 NMOS pair large enough for 20 nV/rtHz at 125 C has about 2.8 pF of gate
+       capacitance, and the phase margin falls to 5 to 21 degrees.
+     - high
+     - PMOS input pair, gate capacitance counted in the pole budget, load flicker noise
+       budgeted through gm3/gm1.
+     - Noise and pm rows (noise and stb benches, next issue). The pair's gate capacitance at
+       the first sizes is in ``doc/sizing-notes.md``.
+   * - R9
+     - The diode node of the common-mode loop puts a pole near 8 MHz under a 13 MHz common-mode
+       crossover.
+     - medium
+     - The error amplifier is degenerated (split tails with a resistor between the sources),
+       which keeps its transconductance low, and the diode matches the loads one to one.
+     - cm_pm row at every corner (stb bench, next issue). Not built yet.
+   * - R10
+     - The trim range was set at the slow corner while the samples run at tt, where gm1 is
+       higher and the range in volts smaller.
+     - low
+     - Trim step checked at the lowest gm1 of any corner and the range at the highest (S3).
+     - Offset row over 40 samples, with the trim part. Not built yet.
+   * - S1
+     - At ss, -40 C and 1.62 V the pair barely fits under the supply, and a degenerated error
+       amplifier can leave the outputs resting about 0.25 V above vcm.
+     - high
+     - The error amplifier's input devices run at twice the pair's current density, so their
+       tails lose headroom before the pair's do and the loads never sink more than the pair
+       and the DAC supply above vcm.
+     - Start bench at ss, -40 C, 1.62 V, rail releases included (crossing run, next issue).
+   * - S2
+     - Crossings run only with the shortest bench show idd and vocm_err, which stay good while
+       gm1, UGF, noise and start-up miss.
+     - medium
+     - Every binding bench runs once at each crossing on the extracted netlist.
+     - Crossing runs outside CI (next issue). Not run yet.
+   * - S3
+     - Sizing the trim step at tt where gm1 is highest lets the step exceed 0.5 mV at 125 C.
+     - medium
+     - Iu of 62.5 nA gives a step of 0.38 mV at the lowest gm1 (ss_hot) and a range of
+       +-4.0 mV at the highest (ff_cold), above four times the offset sigma.
+     - Offset row with mismatch samples, once also at ss_hot (trim part). Not built yet.

@@ -1,0 +1,58 @@
+# SKY130 kit description
+
+dict set kit name sky130
+dict set kit pdk sky130A
+dict set kit vdd 1.8
+dict set kit finger_w 2.0
+
+# device names
+dict set kit devices nfet sky130_fd_pr__nfet_01v8
+dict set kit devices pfet sky130_fd_pr__pfet_01v8
+dict set kit devices mim sky130_fd_pr__cap_mim_m3_1
+dict set kit devices rhigh sky130_fd_pr__res_high_po_0p35
+dict set kit devices rxhigh sky130_fd_pr__res_xhigh_po_0p35
+
+# xschem symbols
+dict set kit symbols nfet sky130_fd_pr/nfet_01v8.sym
+dict set kit symbols pfet sky130_fd_pr/pfet_01v8.sym
+dict set kit symbols mim sky130_fd_pr/cap_mim_m3_1.sym
+dict set kit symbols rhigh sky130_fd_pr/res_high_po_0p35.sym
+dict set kit symbols rxhigh sky130_fd_pr/res_xhigh_po_0p35.sym
+dict set kit xschemrc libs.tech/xschem/xschemrc
+
+# models: combined library, one section per corner
+dict set kit models lib libs.tech/combined/sky130.lib.spice
+dict set kit models continuous libs.tech/combined/continuous
+dict set kit models fixed_width libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
+
+# The continuous models are binned by width per finger; without wnflag=1
+# ngspice picks the bin from the total width and some multi-finger
+# devices fail their parameter check (negative vsat or pclm).
+dict set kit spice_options {wnflag=1}
+
+# corners: process temperature supply
+dict set kit corners {
+    tt_027 {process tt temp 27  vdd 1.8}
+    ss_m40 {process ss temp -40 vdd 1.8}
+    ss_027 {process ss temp 27  vdd 1.8}
+    ss_125 {process ss temp 125 vdd 1.8}
+    ff_m40 {process ff temp -40 vdd 1.8}
+    ff_027 {process ff temp 27  vdd 1.8}
+    ff_125 {process ff temp 125 vdd 1.8}
+    sf_m40 {process sf temp -40 vdd 1.8}
+    sf_027 {process sf temp 27  vdd 1.8}
+    sf_125 {process sf temp 125 vdd 1.8}
+    fs_m40 {process fs temp -40 vdd 1.8}
+    fs_027 {process fs temp 27  vdd 1.8}
+    fs_125 {process fs temp 125 vdd 1.8}
+    tt_m40 {process tt temp -40 vdd 1.8}
+    tt_125 {process tt temp 125 vdd 1.8}
+}
+dict set kit lengths {0.15 0.25 0.5 1 2 4 8 10}
+
+# passives at tt, 27 C, read off single-device ngspice runs
+#   MIM: C = ca (W + dw) (L + dw)
+#   poly: R = head + per_um * L, for the 0.35 um wide devices
+dict set kit passives mim {ca 2e-15 dw 0.15 min_side 2.0}
+dict set kit passives rhigh {width 0.35 head 963.0 per_um 995.0 min_length 0.5}
+dict set kit passives rxhigh {width 0.35 head -210.0 per_um 7376.0 min_length 0.5}

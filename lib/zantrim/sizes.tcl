@@ -1,0 +1,95 @@
+# Sizes file reader
+
+namespace eval zantrim::sizes {
+    variable top_keys {kit finger_w vcm ibias devices cc rz rcm ccm rdeg iu}
+    variable device_keys {W L ng}
+}
+
+# Read a sizes file: a Tcl dict, full-line comments allowed.
+proc zantrim::sizes::read {path} {
+    if {![file exists $path]} {
+        error "sizes file $path does not exist"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*#} $line]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "sizes file $path is not a Tcl dict"
+    }
+    check $body $path
+    return $body
+}
+
+proc zantrim::sizes::check {sizes path} {
+    variable top_keys
+    variable device_keys
+    foreach key $top_keys {
+        if {![dict exists $sizes $key]} {
+            error "sizes file $path has no '$key'"
+        }
+    }
+    foreach key [dict keys $sizes] {
+        if {$key ni $top_keys} {
+            error "sizes file $path has an unknown key '$key'"
+        }
+    }
+    foreach key {finger_w vcm ibias cc rz rcm ccm rdeg iu} {
+        set value [dict get $sizes $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizes file $path: '$key' is not a positive number ($value)"
+        }
+    }
+    if {[catch {dict size [dict get $sizes devices]}]} {
+        error "sizes file $path: 'devices' is not a dict"
+    }
+
+    set finger [dict get $sizes finger_w]
+    foreach instance [zantrim::topology::ota] {
+        set key [dict get $instance size]
+        if {[dict get $instance kind] ni {nfet pfet}} continue
+        if {![dict exists $sizes devices $key]} {
+            error "sizes file $path has no device '$key'"
+        }
+    }
+    dict for {name device} [dict get $sizes devices] {
+        if {[catch {dict size $device}]} {
+            error "sizes file $path: device '$name' is not a dict"
+        }
+        foreach key $device_keys {
+            if {![dict exists $device $key]} {
+                error "sizes file $path: device '$name' has no '$key'"
+            }
+            set value [dict get $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizes file $path: device '$name' has a bad '$key' ($value)"
+            }
+        }
+        set ng [dict get $device ng]
+        if {![string is integer -strict $ng]} {
+            error "sizes file $path: device '$name' has a fractional finger count ($ng)"
+        }
+        if {abs([dict get $device W] - $ng * $finger) > 1e-6} {
+            error "sizes file $path: device '$name' has W = [dict get $device W], not ng x $finger"
+        }
+    }
+
+    set realised [unit_current $sizes]
+    set iu [dict get $sizes iu]
+    if {abs($realised - $iu) > 0.01 * $iu} {
+        error "sizes file $path: iu is $iu but the bias fingers give [format %.4g $realised]"
+    }
+}
+
+# Trim unit current that the bias fingers give: ibias x MB4/MB1 / MDR
+proc zantrim::sizes::unit_current {sizes} {
+    set ref [dict get $sizes devices MB1 ng]
+    set tap [dict get $sizes devices MB4 ng]
+    set diode [dict get $sizes devices MDR ng]
+    return [expr {[dict get $sizes ibias] * double($tap) / $ref / $diode}]
+}

@@ -1,0 +1,13 @@
+# zantrim: sizing, views and benches for the fully differential OTA
+
+package require Tcl 8.6
+package provide zantrim 0.1
+
+namespace eval zantrim {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+foreach part {kit topology sizes} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+unset part
