@@ -1,0 +1,267 @@
+# Written netlist, symbol and benches against the topology, the sizes and the kit
+
+package require tcltest
+namespace import tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require zantrim
+
+set cases [file join $root tests cases]
+set kit [zantrim::kit::load sky130]
+set sizes [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+set kit_models [dict values [dict get $kit devices]]
+set pins [lrange [zantrim::topology::pins] 0 end]
+
+interp alias {} read_text {} zantrim::writer::read_file
+
+# one fresh write
+set scratch [zantrim::writer::scratch_folder]
+file mkdir [file join $scratch home]
+set out [file join $scratch sky130]
+set saved_home [array get ::env HOME]
+set ::env(HOME) [file join $scratch home]
+exec [info nameofexecutable] [file join $root bin zantrim] write --kit sky130 --out $out
+unset ::env(HOME)
+array set ::env $saved_home
+
+set netlist_text [read_text [file join $out ota.spice]]
+lassign [zantrim::spice::parse $netlist_text] -> netlist
+set instances {}
+foreach record $netlist {
+    if {[dict get $record card] eq "instance"} {
+        dict set instances [dict get $record name] $record
+    }
+}
+set benches {}
+foreach path [lsort [glob -directory [file join $out bench] *.sp]] {
+    dict set benches [file tail $path] [lindex [zantrim::spice::parse [read_text $path] -title] 1]
+}
+
+# Within one part in a million
+proc same {a b} {
+    expr {abs($a - $b) <= 1e-6 * max(abs($a), abs($b))}
+}
+
+# pins
+test netlist-1.1 {the subcircuit has every pin of the pin table, in order} -body {
+    set subckt [lindex $netlist 0]
+    list [dict get $subckt card] [lindex [dict get $subckt words] 1] \
+        [expr {[lrange [dict get $subckt words] 2 end] eq $pins}]
+} -result {.subckt ota 1}
+
+test netlist-1.2 {the symbol has every pin of the pin table, in order} -body {
+    set order {}
+    foreach line [split [read_text [file join $out ota.sym]] \n] {
+        if {[regexp {^B 5 .*\{name=(\S+) dir=(\S+)\}$} $line -> name direction]} {
+            lappend order $name
+            if {$direction ne [zantrim::topology::direction $name]} {
+                lappend order "($direction)"
+            }
+        }
+    }
+    expr {$order eq $pins}
+} -result 1
+
+test netlist-1.3 {an instance of the symbol netlists with the pins in order} -body {
+    set folder [file join $scratch instance]
+    file mkdir $folder
+    set lines {"v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"}
+    lappend lines "C \{[file join $out ota.sym]\} 0 0 0 0 {name=x1}"
+    set index 0
+    foreach pin [zantrim::writer::symbol_pins [file join $out ota.sym]] {
+        lassign $pin name x y
+        lappend lines "C {lab_pin.sym} $x $y 0 0 \{name=l[incr index] lab=$name\}"
+    }
+    zantrim::writer::write_file [file join $folder top.sch] "[join $lines \n]\n"
+    # xschem exits with 10 whenever the top level holds an instance of a
+    # subcircuit symbol, though it writes the netlist, so the test reads
+    # the netlist and not the exit status.
+    set rcfile [file join [zantrim::kit::pdk_path $kit] [dict get $kit xschemrc]]
+    file mkdir [file join $folder home .xschem]
+    set ::env(HOME) [file join $folder home]
+    catch {exec xschem -x -q --rcfile $rcfile -n -s -o $folder -N top.spice [file join $folder top.sch] 2>@1}
+    unset ::env(HOME)
+    array set ::env $saved_home
+    lsearch -inline -regexp [split [read_text [file join $folder top.spice]] \n] {^x1 }
+} -result "x1 [join $pins] ota"
+
+# instances
+test netlist-2.1 {the netlist holds exactly the topology's instances} -body {
+    set expected {}
+    foreach instance [zantrim::topology::ota] {
+        lappend expected X[dict get $instance name]
+    }
+    list [dict size $instances] [expr {[lsort [dict keys $instances]] eq [lsort $expected]}]
+} -result {60 1}
+
+test netlist-2.2 {every instance is the kit's device on the topology's nets} -body {
+    set wrong {}
+    foreach instance [zantrim::topology::ota] {
+        set record [dict get $instances X[dict get $instance name]]
+        if {[dict get $record model] ne [dict get $kit devices [dict get $instance kind]]
+                || [dict get $record nodes] ne [dict get $instance nets]} {
+            lappend wrong [dict get $record name]
+        }
+    }
+    set wrong
+} -result {}
+
+test netlist-2.3 {every transistor has the W, L and nf of the sizes} -body {
+    set wrong {}
+    set count 0
+    foreach instance [zantrim::topology::ota] {
+        if {[dict get $instance kind] ni {nfet pfet}} continue
+        set record [dict get $instances X[dict get $instance name]]
+        set device [dict get $sizes devices [dict get $instance size]]
+        foreach {key sizes_key} {w W l L nf ng} {
+            if {![same [zantrim::spice::parameter $record $key] [dict get $device $sizes_key]]} {
+                lappend wrong "[dict get $record name] $key"
+            }
+        }
+        incr count
+    }
+    list $count $wrong
+} -result {51 {}}
+
+test netlist-2.4 {every MIM side and resistor length follows from the sizes} -body {
+    set wrong {}
+    set count 0
+    foreach instance [zantrim::topology::ota] {
+        set kind [dict get $instance kind]
+        if {$kind in {nfet pfet}} continue
+        set record [dict get $instances X[dict get $instance name]]
+        set value [dict get $sizes [dict get $instance size]]
+        if {$kind eq "mim"} {
+            set side [zantrim::kit::mim_side $kit $value]
+            set ok [expr {[same [zantrim::spice::parameter $record w] $side]
+                && [same [zantrim::spice::parameter $record l] $side]}]
+        } else {
+            set ok [same [zantrim::spice::parameter $record l] [zantrim::kit::res_length $kit $kind $value]]
+        }
+        if {!$ok} {
+            lappend wrong [dict get $record name]
+        }
+        incr count
+    }
+    list $count $wrong
+} -result {9 {}}
+
+test netlist-2.5 {the netlist holds no card besides the subcircuit and its instances} -body {
+    set cards {}
+    foreach record $netlist {
+        dict incr cards [dict get $record card]
+    }
+    set cards
+} -result {.subckt 1 instance 60 .ends 1}
+
+# multipliers
+test netlist-3.1 {kit devices in the netlist carry m=1 only} -body {
+    set missing {}
+    dict for {name record} $instances {
+        if {![dict exists $record params m]} {
+            lappend missing $name
+        }
+    }
+    list $missing [zantrim::spice::multiplier_faults $netlist $kit_models]
+} -result {{} {}}
+
+test netlist-3.2 {no instance in a bench carries a multiplier} -body {
+    set faults {}
+    dict for {name records} $benches {
+        lappend faults $name [zantrim::spice::multiplier_faults $records $kit_models]
+    }
+    set faults
+} -result {ac.sp {} op.sp {}}
+
+test netlist-3.3 {the checker flags m on own subcircuits and m or mult other than 1 on kit devices} -body {
+    lassign [zantrim::spice::parse [read_text [file join $cases multiplier.spice]]] -> records
+    zantrim::spice::multiplier_faults $records $kit_models
+} -result {{XM2 (sky130_fd_pr__nfet_01v8) carries m=2} {XR2 (sky130_fd_pr__res_high_po_0p35) carries mult=2} {xown1 (cell) carries m=1} {xown2 (cell) carries mult=1}}
+
+# benches
+test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins on the outputs} -body {
+    set report {}
+    dict for {name records} $benches {
+        set calls {}
+        set sources {}
+        foreach record $records {
+            if {[dict get $record card] ne "instance"} continue
+            if {[dict get $record model] eq "ota"} {
+                lappend calls [dict get $record nodes]
+            } elseif {[string match -nocase v* [dict get $record name]]} {
+                lappend sources [lrange [dict get $record nodes] 0 1]
+            }
+        }
+        set nodes [lindex $calls 0]
+        set net {}
+        foreach pin $pins node $nodes {
+            dict set net $pin $node
+        }
+        lappend report $name [llength $calls] [llength $nodes] \
+            [expr {[dict get $net senp] eq [dict get $net outp] && [dict get $net senn] eq [dict get $net outn]}] \
+            [expr {[list [dict get $net inn] [dict get $net outp]] in $sources
+                && [list [dict get $net inp] [dict get $net outn]] in $sources}] \
+            [lmap pin {trim[4] trim[3] trim[2] trim[1] trim[0] cal vss} {dict get $net $pin}]
+    }
+    set report
+} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0}}
+
+test netlist-4.2 {no bench holds models or a netlist} -body {
+    set found {}
+    dict for {name records} $benches {
+        foreach record $records {
+            if {[dict get $record card] in {.lib .include .inc .subckt}} {
+                lappend found "$name [dict get $record card]"
+            }
+        }
+    }
+    set found
+} -result {}
+
+# reader
+test netlist-5.1 {parameters may be expressions of the instance's own parameters} -body {
+    lassign [zantrim::spice::parse "XM1 d g s b model L=0.5 W={2*96}\n+ nf=96 as='int((nf+2)/2) * W/nf * 0.29'"] -> records
+    set record [lindex $records 0]
+    list [zantrim::spice::parameter $record w] [format %.6g [zantrim::spice::parameter $record as]]
+} -result {192.0 28.42}
+
+test netlist-5.2 {an unreadable card fails} -body {
+    zantrim::spice::parse [read_text [file join $cases unreadable.spice]]
+} -returnCodes error -result {line 3: unbalanced quote or bracket in 'XM1 a b vss vss sky130_fd_pr__nfet_01v8 L=0.5 W='4*2'}
+
+test netlist-5.3 {an unknown name in a value fails} -body {
+    zantrim::spice::value {2*wide} {w 2}
+} -returnCodes error -result {unknown name 'wide' in '2*wide'}
+
+# the writer's own netlist check
+test netlist-6.1 {the written netlist passes the writer's check} -body {
+    zantrim::writer::check_netlist $kit $netlist_text
+} -result {}
+
+test netlist-6.2 {one instance fewer fails the check} -body {
+    set lines [split $netlist_text \n]
+    set first [lsearch -regexp $lines {^XMIN4 }]
+    zantrim::writer::check_netlist $kit [join [lreplace $lines $first $first+1] \n]
+} -returnCodes error -result {xschem netlist holds 59 of the 60 instances}
+
+test netlist-6.3 {one instance more fails the check} -body {
+    set lines [split $netlist_text \n]
+    set first [lsearch -regexp $lines {^XMIN4 }]
+    set copy [lrange $lines $first $first+1]
+    lset copy 0 [regsub {^XMIN4 } [lindex $copy 0] {XMIN5 }]
+    zantrim::writer::check_netlist $kit [join [linsert $lines $first {*}$copy] \n]
+} -returnCodes error -result {xschem netlist holds an unexpected instance XMIN5}
+
+test netlist-6.4 {two pins out of order fail the check} -body {
+    zantrim::writer::check_netlist $kit [string map {".subckt ota inp inn " ".subckt ota inn inp "} $netlist_text]
+} -returnCodes error -match glob -result {xschem netlist has the pins inn inp outp *}
+
+test netlist-6.5 {a kit device with m=2 fails the check} -body {
+    set lines [split $netlist_text \n]
+    set first [lsearch -regexp $lines {^XM1 }]
+    lset lines $first+1 [regsub { m=1$} [lindex $lines $first+1] { m=2}]
+    zantrim::writer::check_netlist $kit [join $lines \n]
+} -returnCodes error -result {xschem netlist: XM1 (sky130_fd_pr__pfet_01v8) carries m=2}
+
+file delete -force $scratch
+cleanupTests

@@ -1,0 +1,172 @@
+# zantrim write: the five views, repeatable output, and failures that write nothing
+
+package require tcltest
+namespace import tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require zantrim
+
+set cases [file join $root tests cases]
+set views {ota.sch ota.sym ota.spice bench/ac.sp bench/op.sp}
+set scratch_folders {}
+
+proc scratch {} {
+    global scratch_folders
+    set path [zantrim::writer::scratch_folder]
+    lappend scratch_folders $path
+    return $path
+}
+
+interp alias {} read_text {} zantrim::writer::read_file
+
+# Run bin/zantrim with the given environment; returns the exit code,
+# stdout and stderr
+proc zantrim {environment args} {
+    global root
+    set errors [file join [scratch] stderr]
+    set saved {}
+    foreach name [dict keys $environment] {
+        dict set saved $name [array get ::env $name]
+    }
+    array set ::env $environment
+    set code [catch {
+        exec [info nameofexecutable] [file join $root bin zantrim] {*}$args 2> $errors
+    } output]
+    dict for {name value} $saved {
+        unset ::env($name)
+        array set ::env $value
+    }
+    return [list $code [string trim $output] [string trim [read_text $errors]]]
+}
+
+# every view from an empty HOME
+set home [scratch]
+set first [file join [scratch] sky130]
+set run [zantrim [list HOME $home] write --kit sky130 --out $first]
+
+test write-1.1 {write succeeds with an empty HOME} -body {
+    lindex $run 0
+} -result 0
+
+test write-1.2 {write produces the five views} -body {
+    set present {}
+    foreach view $views {
+        lappend present [file isfile [file join $first $view]]
+    }
+    set present
+} -result {1 1 1 1 1}
+
+test write-1.3 {HOME stays empty} -body {
+    lsearch -all -inline -not -regexp [glob -nocomplain -tails -directory $home * .*] {^\.\.?$}
+} -result {}
+
+test write-1.4 {a second run gives byte-identical views} -body {
+    set second [file join [scratch] sky130]
+    zantrim [list HOME [scratch]] write --kit sky130 --out $second
+    set differ {}
+    foreach view $views {
+        if {[read_text [file join $first $view]] ne [read_text [file join $second $view]]} {
+            lappend differ $view
+        }
+    }
+    set differ
+} -result {}
+
+test write-1.5 {each view names its generator at the top} -body {
+    set source designs/sky130/ota.sizes.tcl
+    set missing {}
+    foreach view $views {
+        set lines [split [read_text [file join $first $view]] \n]
+        switch -glob -- $view {
+            *.sch - *.sym {
+                set ok [expr {[string match "v \{xschem version=*" [lindex $lines 0]]
+                    && [lindex $lines 1] eq "* ota, written by zantrim write from $source"}]
+            }
+            *.spice {
+                set ok [expr {[lindex $lines 0] eq "* ota, written by zantrim write from $source"}]
+            }
+            bench/* {
+                set bench [file rootname [file tail $view]]
+                set ok [expr {[lindex $lines 0] eq
+                    "* $bench bench of ota on sky130, written by zantrim write from templates/$bench.sp and $source"}]
+            }
+        }
+        if {!$ok} {
+            lappend missing $view
+        }
+    }
+    set missing
+} -result {}
+
+test write-1.6 {no view holds a path of this machine} -body {
+    set found {}
+    set machine [list $first $home $root]
+    if {[info exists ::env(PDK_ROOT)]} {
+        lappend machine $::env(PDK_ROOT)
+    }
+    foreach view $views {
+        set text [read_text [file join $first $view]]
+        foreach path $machine {
+            if {[string first $path $text] >= 0} {
+                lappend found "$view: $path"
+            }
+        }
+        if {[regexp {(?:^|[\s=\{"'])/[A-Za-z]} $text match]} {
+            lappend found "$view: $match"
+        }
+    }
+    set found
+} -result {}
+
+test write-1.7 {the default sizes and an explicit --sizes agree} -body {
+    set explicit [file join [scratch] sky130]
+    zantrim [list HOME [scratch]] write --kit sky130 \
+        --sizes [file join $root designs sky130 ota.sizes.tcl] --out $explicit
+    expr {[read_text [file join $first ota.spice]] eq [read_text [file join $explicit ota.spice]]}
+} -result 1
+
+# failures
+test write-2.1 {an unknown kit fails with one line and writes nothing} -body {
+    set out [file join [scratch] nokit]
+    lassign [zantrim [list HOME [scratch]] write --kit nokit --out $out] code output errors
+    list $code [llength [split $errors \n]] [string match "zantrim: unknown kit 'nokit'*" $errors] \
+        [file exists $out]
+} -result {1 1 1 0}
+
+test write-2.2 {a garbled sizes file fails and writes nothing} -body {
+    set out [file join [scratch] sky130]
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 \
+        --sizes [file join $cases sizes_garbled.tcl] --out $out] code output errors
+    list $code [string match "zantrim: sizes file *sizes_garbled.tcl is not a Tcl dict" $errors] \
+        [file exists $out]
+} -result {1 1 0}
+
+test write-2.3 {a kit library without the symbols fails after xschem and writes nothing} -body {
+    set pdk [scratch]
+    set rc [file join $pdk sky130A libs.tech xschem xschemrc]
+    file mkdir [file dirname $rc]
+    set channel [open $rc w]
+    puts $channel "set XSCHEM_LIBRARY_PATH {}"
+    close $channel
+    set out [file join [scratch] sky130]
+    lassign [zantrim [list HOME [scratch] PDK_ROOT $pdk] write --kit sky130 --out $out] code output errors
+    list $code [string match "zantrim: symbol sky130_fd_pr/*.sym is not in the kit's xschem library" $errors] \
+        [file exists $out]
+} -result {1 1 0}
+
+test write-2.4 {a failed run leaves earlier views untouched} -body {
+    set out [file join [scratch] sky130]
+    zantrim [list HOME [scratch]] write --kit sky130 --out $out
+    set before [read_text [file join $out ota.spice]]
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 \
+        --sizes [file join $cases sizes_no_device.tcl] --out $out] code
+    list $code [expr {[read_text [file join $out ota.spice]] eq $before}]
+} -result {1 1}
+
+test write-2.5 {an unknown option fails with one line} -body {
+    lassign [zantrim {} write --kit sky130 --corner tt] code output errors
+    list $code $errors
+} -result {1 {zantrim: unknown option '--corner'}}
+
+file delete -force {*}$scratch_folders
+cleanupTests

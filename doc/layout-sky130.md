@@ -91,7 +91,7 @@ exactly on top of each other. Tracks are packed into levels from the left, and t
 high as its levels need. Tracks may run over the terminal bars of the two rows, but stay 1.3 um away
 from the MIM plates.
 
-Mirror symmetry is kept in the router, not drawn by hand. A terminal whose mirror image carries the
+The router keeps the mirror symmetry. A terminal whose mirror image carries the
 mirrored net (n1p and n1n, inp and inn, outp and outn, zp and zn, senp and senn, et1 and et2, cmc and
 cmr, cms and vcm, trim[k] and tbk) or the same net takes the mirrored stub position. Mirrored nets get
 mirrored trunks, and a shared net whose stubs are symmetric (tail, for example) gets one trunk on the

@@ -1,0 +1,84 @@
+# First SKY130 sizes
+
+These are the sizes in `designs/sky130/ota.sizes.tcl`. They were worked out from the budget of the
+architecture with one ngspice operating point per device and stand until the sizer replaces them.
+Every transistor uses 2 um fingers, so W = 2 um x ng.
+
+## Operating points
+
+`make points` runs `designs/sky130/sizing/points.sp`: each device alone at its budget current and
+its drain-source voltage in the amplifier, tt, 27 C. The gate voltage of each device was found by a
+DC sweep to the budget current and then fixed in the deck, so the deck is one operating point per
+device. The table is that run's output.
+
+| device | ID (uA) | VGS (V) | VDS (V) | VDSAT (V) | gm (uS) | gm/ID (S/A) | gm/gds | Cgg (fF) |
+|---|---|---|---|---|---|---|---|---|
+| M1, M2 (192/0.5) | 23.8 | 0.909 | 0.58 | 0.064 | 405.9 | 17.1 | 123 | 377 |
+| M5 (48/0.5) | 47.6 | 1.045 | 0.50 | 0.128 | 608.8 | 12.8 | 96 | 118 |
+| M3, M4 (12/10) | 24.9 | 0.972 | 0.77 | 0.368 | 108.3 | 4.3 | 284 | 697 |
+| MD1, MD2 (12/10) | 25.0 | 0.972 | 0.97 | 0.368 | 108.6 | 4.3 | 346 | 696 |
+| M6, M6B (12/0.5) | 59.9 | 0.764 | 0.45 | 0.132 | 732.6 | 12.2 | 74 | 32 |
+| M7, M7B (60/0.5) | 60.0 | 1.039 | 1.35 | 0.127 | 775.8 | 12.9 | 153 | 147 |
+| ME1, ME2 (96/0.5) | 23.8 | 0.952 | 0.39 | 0.078 | 390.7 | 16.4 | 102 | 205 |
+| MET1, MET2 (24/0.5) | 24.0 | 1.046 | 0.47 | 0.129 | 306.0 | 12.7 | 93 | 59 |
+| MB1 (20/2) | 10.1 | 0.640 | 0.64 | 0.094 | 171.2 | 17.0 | 180 | 206 |
+| MB3 (10/0.5) | 9.99 | 1.041 | 1.04 | 0.127 | 128.8 | 12.9 | 138 | 24 |
+| MB4 (2/2) | 0.995 | 0.638 | 0.90 | 0.093 | 17.0 | 17.1 | 196 | 21 |
+| MDR (32/4) | 0.998 | 1.005 | 1.00 | 0.073 | 16.3 | 16.3 | 1284 | 511 |
+| MU0 (2/4, one DAC unit) | 0.0622 | 1.005 | 0.80 | 0.073 | 1.0 | 16.3 | 1172 | 32 |
+
+## How the sizes follow from the budget
+
+**Input pair.** The noise budget wants gm1 of at least 250 uS at 125 C. At 14 uA a device, as the
+budget table has it, the 192/0.5 pair reaches only about 14 S/A at 125 C, so 190 uS. We run the
+pair at 24 uA a device (tail 48 uA), which gives 406 uS at tt and about 325 uS at ss, 125 C. The
+pair's bulk is its common source (own n-well), which takes the body effect out of the headroom.
+
+**Loads.** M3 and M4 carry the pair current plus half the DAC's common-mode current (25 uA). Their
+flicker noise refers to the input by (gm3/gm1)^2, so they are long and strongly inverted: 12/10 gives
+gm3/gm1 = 108/406 = 0.27. The area (120 um2 each) keeps their flicker part near the pair's. The
+price is 0.7 pF of gate capacitance on the diode node, which sets the common-mode loop's second
+pole.
+
+**Miller capacitor.** Cc = 1.6 pF gives gm1 / (2 pi Cc) = 40 MHz at tt and 32 MHz at ss, 125 C
+before the feedback loading. The UGF row asks for 20 MHz.
+
+**Second stage and zero.** M6 at 60 uA gives gm6 = 733 uS. Rz = 2.2 kohm is 1.6 / gm6, so the
+zero sits in the left half plane above the unity-gain frequency and adds phase. M7 mirrors the bias
+diode 6 to 1.
+
+**Gain.** A1 = gm1 / (gds1 + gds3) = 406 / (3.3 + 0.38) = 110 and A2 = gm6 / (gds6 + gds7 + 1/Rcm)
+= 733 / (10.0 + 5.1 + 2.0) = 43, which is 73.5 dB at tt. Each output sees one Rcm to the sense node,
+which is quiet for differential signals.
+
+**Common-mode loop.** The error amplifier's tails are split in two 24 uA sources with Rdeg = 40 kohm
+between them, so its transconductance is about 1 / (Rdeg + 2 / gm) = 22 uS and no DC current flows
+in Rdeg. With the diode matching M3 one to one, the common-mode crossover is near
+22 uS / (2 pi Cc) = 2.2 MHz and the diode pole near 108 uS / (2 pi x 2.1 pF) = 8 MHz. The input
+devices ME1, ME2 run at twice the pair's current density. Each tail also takes a 16-unit replica of
+the DAC's common-mode current (MCR1, MCR2), so the diode carries what the loads need without an
+offset in the error amplifier. The replica feeds the tails and not the diode, so
+with the outputs high the loads still sink nothing and the DAC pulls the first-stage nodes up.
+
+**Trim DAC.** Iu = ibias x (MB4 / MB1) / MDR = 10 uA x 1/10 / 16 = 62.5 nA. The step 2 Iu / gm1 is
+0.31 mV at tt and 0.38 mV at the lowest gm1 (ss, 125 C, 325 uS), so step plus 0.1 mV of DAC error
+stays under 0.5 mV at every corner. The range 31 Iu / gm1 is +-4.0 mV at the highest gm1 (ff, -40 C,
+487 uS). The DAC switches are NMOS, which stay on with their sources at the first-stage nodes near
+0.77 V.
+
+**Common-mode reference.** vcm = 0.45 V. At ss, -40 C and 1.62 V the pair needs about 1.05 V of
+source-gate voltage, so the tail keeps about 0.1 V. M6 keeps 0.45 V across it, which leaves room for
+the output to fall.
+
+**Supply current.** 48 uA (first stage), 120 uA (second stage), 50 uA (error amplifier with
+replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 0.24 mA.
+
+## Changes from the budget table
+
+| quantity | budget | first sizes | reason |
+|---|---|---|---|
+| first-stage current | 28 uA | 48 uA | gm1 at 125 C |
+| error amplifier | 28 uA | 48 uA + 2 uA replica | matches the loads one to one, tails split for degeneration |
+| Cc | 1.3 pF | 1.6 pF | higher gm1 |
+| trim unit | 64 nA | 62.5 nA | step checked at the lowest gm1, range at the highest |
+| vcm | near 0.54 V | 0.45 V | pair headroom at ss, -40 C, 1.62 V |
