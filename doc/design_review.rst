@@ -97,10 +97,12 @@ the cases S1 to S3 at the end.
      - At ss, -40 C and 1.62 V the pair barely fits under the supply, and a degenerated error
        amplifier can leave the outputs resting about 0.25 V above vcm.
      - high
-     - The error amplifier's input devices run at twice the pair's current density, so their
-       tails lose headroom before the pair's do and the loads never sink more than the pair
-       and the DAC supply above vcm.
-     - Start bench at ss, -40 C, 1.62 V, rail releases included (crossing run, next issue).
+     - Rule for the sizer: the pair and DAC current must exceed the load current at every
+       output common mode above vcm, at every crossing. In the first sizes the error
+       amplifier's input devices run at twice the pair's current density and lose headroom
+       first. vcm is 0.45 V.
+     - Start bench at ss, -40 C, 1.62 V, rail releases included (start bench and crossing runs,
+       next issue). Not built yet.
    * - S2
      - Crossings run only with the shortest bench show idd and vocm_err, which stay good while
        gm1, UGF, noise and start-up miss.

@@ -82,3 +82,29 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 | Cc | 1.3 pF | 1.6 pF | higher gm1 |
 | trim unit | 64 nA | 62.5 nA | step checked at the lowest gm1, range at the highest |
 | vcm | near 0.54 V | 0.45 V | pair headroom at ss, -40 C, 1.62 V |
+
+## Measured after extraction
+
+`signoff run signoff/ota_sky130.toml` simulates the op and ac benches on the netlist that Magic
+extracts from the layout (wiring capacitance 1.84 pF in all). These figures come from that run.
+
+| corner | gain (dB) | UGF (MHz) | supply (mA) | vocm error (mV) |
+|---|---|---|---|---|
+| tt | 73.3 | 30.1 | 0.240 | 9.0 |
+| ss_hot | 69.9 | 22.7 | 0.241 | 13.7 |
+| ff_cold | 74.7 | 41.3 | 0.243 | 6.3 |
+
+The wiring costs about 10 % of the UGF against the schematic (33.1 MHz at tt with
+`signoff sim signoff/ota_sky130.toml ac --schematic`), which leaves 14 % of margin at ss_hot.
+
+## Rules for the sizer
+
+These come from the second review of the plan and hold for any sizes, not only these.
+
+- With the outputs anywhere above vcm, at every crossing of supply, temperature and process, the
+  pair current plus the DAC's common-mode current into a first-stage node must exceed the load
+  current there. Otherwise the outputs can rest above vcm after a supply ramp.
+- The trim step 2 Iu / gm1 plus the allowed DAC error (0.1 mV) must stay under 0.5 mV at the lowest
+  gm1 of any corner, and the range 31 Iu / gm1 must cover four offset sigmas at the highest gm1.
+- Every binding bench runs once at each crossing on the extracted netlist, and each figure is judged
+  against its limit.
