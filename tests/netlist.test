@@ -171,7 +171,7 @@ test netlist-3.2 {no instance in a bench carries a multiplier} -body {
         lappend faults $name [zantrim::spice::multiplier_faults $records $kit_models]
     }
     set faults
-} -result {ac.sp {} op.sp {}}
+} -result {ac.sp {} noise.sp {} op.sp {} start.sp {} stb.sp {} swing.sp {}}
 
 test netlist-3.3 {the checker flags m on own subcircuits and m or mult other than 1 on kit devices} -body {
     lassign [zantrim::spice::parse [read_text [file join $cases multiplier.spice]]] -> records
@@ -179,6 +179,9 @@ test netlist-3.3 {the checker flags m on own subcircuits and m or mult other tha
 } -result {{XM2 (sky130_fd_pr__nfet_01v8) carries m=2} {XR2 (sky130_fd_pr__res_high_po_0p35) carries mult=2} {xown1 (cell) carries m=1} {xown2 (cell) carries mult=1}}
 
 # benches
+# The stb bench puts the probe between the outputs and the sense pins, and
+# the swing bench closes its loop through resistors, so neither has the
+# direct unity-gain wiring of the others.
 test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins on the outputs} -body {
     set report {}
     dict for {name records} $benches {
@@ -204,7 +207,33 @@ test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins 
             [lmap pin {trim[4] trim[3] trim[2] trim[1] trim[0] cal vss} {dict get $net $pin}]
     }
     set report
-} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0}}
+} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} noise.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0} start.sp 1 16 1 1 {trim4 0 0 0 0 0 0} stb.sp 1 16 0 0 {vdd 0 0 0 0 0 0} swing.sp 1 16 1 0 {vdd 0 0 0 0 0 0}}
+
+test netlist-4.3 {the stb probe sits between the outputs and the sense pins, feedback and loads} -body {
+    set records [dict get $benches stb.sp]
+    set net {}
+    set sources {}
+    set loads {}
+    foreach record $records {
+        if {[dict get $record card] ne "instance"} continue
+        set nodes [dict get $record nodes]
+        if {[dict get $record model] eq "ota"} {
+            foreach pin $pins node $nodes {
+                dict set net $pin $node
+            }
+        } elseif {[string match -nocase v* [dict get $record name]]} {
+            lappend sources [lrange $nodes 0 1]
+        } elseif {[string match -nocase c* [dict get $record name]]} {
+            lappend loads [lindex $nodes 0]
+        }
+    }
+    set far_p [dict get $net senp]
+    set far_n [dict get $net senn]
+    list \
+        [expr {[list $far_p [dict get $net outp]] in $sources && [list $far_n [dict get $net outn]] in $sources}] \
+        [expr {[list [dict get $net inn] $far_p] in $sources && [list [dict get $net inp] $far_n] in $sources}] \
+        [expr {$far_p in $loads && $far_n in $loads}]
+} -result {1 1 1}
 
 test netlist-4.2 {no bench holds models or a netlist} -body {
     set found {}

@@ -37,7 +37,7 @@ devices {
     MCAL {W 2    L 0.15 ng 1}
 }
 cc 1.6e-12
-rz 2.2e3
+rz 2.8e3
 rcm 500e3
 ccm 0.2e-12
 rdeg 40e3

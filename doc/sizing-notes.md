@@ -43,9 +43,13 @@ pole.
 **Miller capacitor.** Cc = 1.6 pF gives gm1 / (2 pi Cc) = 40 MHz at tt and 32 MHz at ss, 125 C
 before the feedback loading. The UGF row asks for 20 MHz.
 
-**Second stage and zero.** M6 at 60 uA gives gm6 = 733 uS. Rz = 2.2 kohm is 1.6 / gm6, so the
-zero sits in the left half plane above the unity-gain frequency and adds phase. M7 mirrors the bias
-diode 6 to 1.
+**Second stage and zero.** M6 at 60 uA gives gm6 = 733 uS. Rz = 2.8 kohm is 2.1 / gm6, so the
+zero sits in the left half plane near twice the unity-gain frequency and adds phase. M7 mirrors the
+bias diode 6 to 1. Rz started at 2.2 kohm; after extraction that left a phase margin of 61.9 degrees
+at ff_cold (`signoff sim signoff/ota_sky130.toml stb --corner ff_cold`), because the wiring adds
+about 0.14 pF to each output and 0.12 pF to each first-stage node (extracted netlist of that run). 2.8 kohm gives 69.3 degrees there, and halving Cc still takes the
+margin below 60 degrees at every corner (42 to 51 degrees in the same bench), so the Miller fault
+stays visible.
 
 **Gain.** A1 = gm1 / (gds1 + gds3) = 406 / (3.3 + 0.38) = 110 and A2 = gm6 / (gds6 + gds7 + 1/Rcm)
 = 733 / (10.0 + 5.1 + 2.0) = 43, which is 73.5 dB at tt. Each output sees one Rcm to the sense node,
