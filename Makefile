@@ -6,9 +6,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/ota_*.toml))
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
-TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*) kits/$(KIT).tcl
+TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all views layout views-commit points test signoff clean
+.PHONY: all views layout views-commit points crossings test signoff clean
 
 all: views layout
 
@@ -34,6 +34,17 @@ points:
 	cp designs/$(KIT)/sizing/points.sp $(BUILD)/points/
 	cd $(BUILD)/points && ngspice -b points.sp > points.log 2>&1
 	grep -E '^ *(device|id|vgs|vds|vdsat|gm|gds|cgg) ' $(BUILD)/points/points.log
+
+# every bench at the crossings, on the extracted netlist; outside CI
+CROSSINGS := ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc
+BENCHES := op ac stb noise start swing
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	@status=0; for bench in $(BENCHES); do for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/ota_$(KIT).toml $$bench --corner $$corner \
+	        > $(BUILD)/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	    grep -E '^row ' $(BUILD)/crossings/$$bench.$$corner.txt; \
+	done; done; exit $$status
 
 test: all
 	$(TCLSH) tests/all.tcl

@@ -56,15 +56,19 @@ the cases S1 to S3 at the end.
      - At either rail the first-stage nodes are pulled toward turning the second stage on. With
        the PMOS pair the DAC sources into the nodes. The error amplifier's replica of the DAC
        common-mode current feeds its tails, not its diode, so it never cancels that pull-up.
-     - Start row at every corner and the rail releases (start bench, next issue), and the
-       crossings run outside CI. Not built yet.
+     - Start row (``templates/start.sp``) at every corner in CI on the extracted netlist: a
+       supply ramp from 0 V, then the same ramp with the outputs held at each rail and
+       released. The four crossings run outside CI with ``make crossings``
+       (``doc/crossings-sky130.md``). SG13G2 comes with its block.
    * - R6
      - A common-mode probe between the outputs and the sense pins leaves a positive
        common-mode path closed through the feedback, the inputs and the tail, and reads a loop
        with a right-half-plane pole.
      - medium
      - Both probes sit between the block's outputs and everything they drive.
-     - cm_pm row and the common-mode step comparison (stb bench, next issue). Not built yet.
+     - cm_pm row (``templates/stb.sp``) at every corner. The margin is compared with the
+       overshoot of a common-mode step in ``tests/compare.test`` (``bin/zantrim check cm-step``,
+       ``doc/checks.md``).
    * - R7
      - A locked pending row ``ota_KIT:*`` would let a met row regress while the run still ends
        open.
@@ -78,15 +82,18 @@ the cases S1 to S3 at the end.
      - high
      - PMOS input pair, gate capacitance counted in the pole budget, load flicker noise
        budgeted through gm3/gm1.
-     - Noise and pm rows (noise and stb benches, next issue). The pair's gate capacitance at
-       the first sizes is in ``doc/sizing-notes.md``.
+     - Noise and pm rows at every corner on the extracted netlist (``templates/noise.sp``,
+       ``templates/stb.sp``). The noise is compared with a hand calculation from the operating
+       point in ``tests/compare.test``. The pair's gate capacitance is in
+       ``doc/sizing-notes.md``. The prediction check comes with the sizer.
    * - R9
      - The diode node of the common-mode loop puts a pole near 8 MHz under a 13 MHz common-mode
        crossover.
      - medium
      - The error amplifier is degenerated (split tails with a resistor between the sources),
        which keeps its transconductance low, and the diode matches the loads one to one.
-     - cm_pm row at every corner (stb bench, next issue). Not built yet.
+     - cm_pm row at every corner and at the four crossings (lowest 65.1 degrees). The sizer's
+       report of the crossover and the diode pole comes with the sizer.
    * - R10
      - The trim range was set at the slow corner while the samples run at tt, where gm1 is
        higher and the range in volts smaller.
@@ -101,14 +108,16 @@ the cases S1 to S3 at the end.
        output common mode above vcm, at every crossing. In the first sizes the error
        amplifier's input devices run at twice the pair's current density and lose headroom
        first. vcm is 0.45 V.
-     - Start bench at ss, -40 C, 1.62 V, rail releases included (start bench and crossing runs,
-       next issue). Not built yet.
+     - Start bench at the crossing ss_cold_low, rail releases included: settles in 1.90 us,
+       45 mV below vcm (``make crossings``, ``doc/crossings-sky130.md``).
    * - S2
      - Crossings run only with the shortest bench show idd and vocm_err, which stay good while
        gm1, UGF, noise and start-up miss.
      - medium
      - Every binding bench runs once at each crossing on the extracted netlist.
-     - Crossing runs outside CI (next issue). Not run yet.
+     - ``make crossings`` runs every bench at four crossings on the extracted netlist
+       (``doc/crossings-sky130.md``). Every binding row holds; the stretch row vocm_error misses
+       at ss_cold_low and is listed.
    * - S3
      - Sizing the trim step at tt where gm1 is highest lets the step exceed 0.5 mV at 125 C.
      - medium

@@ -56,3 +56,28 @@ dict set kit lengths {0.15 0.25 0.5 1 2 4 8 10}
 dict set kit passives mim {ca 2e-15 dw 0.15 min_side 2.0}
 dict set kit passives rhigh {width 0.35 head 963.0 per_um 995.0 min_length 0.5}
 dict set kit passives rxhigh {width 0.35 head -210.0 per_um 7376.0 min_length 0.5}
+
+# zantrim's own ngspice runs (checks): continuous models in include order,
+# with the corner's process, res and cap in place of @PROCESS@, @RES@, @CAP@
+dict set kit sim_params {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1}
+dict set kit sim_models {
+    libs.tech/combined/continuous/parameters_fet_@PROCESS@.spice
+    libs.tech/combined/continuous/parameters_res_@RES@.spice
+    libs.tech/combined/continuous/parameters_cap_@CAP@.spice
+    libs.tech/combined/continuous/models_global.spice
+    libs.tech/combined/continuous/models_fet.spice
+    libs.tech/combined/continuous/models_resistors.spice
+    libs.tech/combined/continuous/models_capacitors.spice
+    libs.tech/combined/continuous/models_diodes.spice
+    libs.tech/combined/continuous/models_bjt.spice
+    libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
+}
+dict set kit sim_corners {
+    tt      {process tt res nom  cap nom  temp 27  vdd 1.8}
+    ss_hot  {process ss res high cap high temp 125 vdd 1.62}
+    ff_cold {process ff res low  cap low  temp -40 vdd 1.98}
+}
+
+# Each MOS device is a subcircuit around one BSIM4 instance, which ngspice
+# names m.<path of the call>.m<device>.
+dict set kit sim_transistor {m.%1$s.m%2$s}

@@ -165,14 +165,14 @@ N 3220 250 3220 230 {lab=zn}
 C {lab_pin.sym} 3220 230 0 1 {name=l59 lab=zn}
 N 3220 310 3220 330 {lab=outn}
 C {lab_pin.sym} 3220 330 0 1 {name=l60 lab=outn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 280 0 0 {name=RZ1 L=1.85 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 280 0 0 {name=RZ1 L=2.35 mult=1}
 N 2200 310 2200 330 {lab=zp}
 C {lab_pin.sym} 2200 330 0 1 {name=l61 lab=zp}
 N 2200 250 2200 230 {lab=n1p}
 C {lab_pin.sym} 2200 230 0 1 {name=l62 lab=n1p}
 N 2180 280 2150 280 {lab=vss}
 C {lab_pin.sym} 2150 280 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2540 280 0 0 {name=RZ2 L=1.85 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2540 280 0 0 {name=RZ2 L=2.35 mult=1}
 N 2540 310 2540 330 {lab=zn}
 C {lab_pin.sym} 2540 330 0 1 {name=l64 lab=zn}
 N 2540 250 2540 230 {lab=n1n}
@@ -221,7 +221,7 @@ N 1300 770 1300 750 {lab=vdd}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=vdd}
 N 1300 800 1400 800 {lab=vdd}
 C {lab_pin.sym} 1400 800 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 980 0 0 {name=RDEG L=39.235 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 980 0 0 {name=RDEG L=49.285 mult=1}
 N 600 1010 600 1030 {lab=et1}
 C {lab_pin.sym} 600 1030 0 1 {name=l85 lab=et1}
 N 600 950 600 930 {lab=et2}

@@ -37,8 +37,8 @@ devices {
     MCAL {W 2    L 0.15 ng 1}
 }
 cc 1.6e-12
-rz 2.8e3
+rz 3.3e3
 rcm 500e3
 ccm 0.2e-12
-rdeg 40e3
+rdeg 50e3
 iu 62.5e-9

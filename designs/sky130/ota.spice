@@ -32,8 +32,8 @@ XM7B outn pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=30 ad='int((nf+1)/2) 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 W=28.135 L=28.135 MF=1 m=1
 XCC2 zn outn sky130_fd_pr__cap_mim_m3_1 W=28.135 L=28.135 MF=1 m=1
-XRZ1 zp n1p vss sky130_fd_pr__res_high_po_0p35 L=1.85 mult=1 m=1
-XRZ2 zn n1n vss sky130_fd_pr__res_high_po_0p35 L=1.85 mult=1 m=1
+XRZ1 zp n1p vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1
+XRZ2 zn n1n vss sky130_fd_pr__res_high_po_0p35 L=2.35 mult=1 m=1
 XRCM1 senp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=67.82 mult=1 m=1
 XRCM2 senn cms vss sky130_fd_pr__res_xhigh_po_0p35 L=67.82 mult=1 m=1
 XCCM1 cms senp sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1 m=1
@@ -42,7 +42,7 @@ XMET1 et1 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=12 ad='int((nf+1)/2) 
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMET2 et2 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDEG et1 et2 vss sky130_fd_pr__res_high_po_0p35 L=39.235 mult=1 m=1
+XRDEG et1 et2 vss sky130_fd_pr__res_high_po_0p35 L=49.285 mult=1 m=1
 XMCR1 et1 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=32 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCR2 et2 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=32 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'

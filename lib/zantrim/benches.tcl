@@ -2,11 +2,15 @@
 
 namespace eval zantrim::benches {}
 
-proc zantrim::benches::templates {} {
+# Templates of a group: bench (templates/*.sp) or checks (templates/checks/*.sp)
+proc zantrim::benches::templates {group} {
     set folder [file join $zantrim::root templates]
+    if {$group eq "checks"} {
+        set folder [file join $folder checks]
+    }
     set paths [lsort [glob -nocomplain -directory $folder *.sp]]
     if {![llength $paths]} {
-        error "no bench templates in templates/"
+        error "no $group templates in [zantrim::writer::display_path $folder]"
     }
     return $paths
 }
@@ -57,17 +61,20 @@ proc zantrim::benches::fill {path values kit} {
     return $deck
 }
 
-# Every bench into folder/bench
+# Every bench into folder/bench and every check deck into folder/checks
 proc zantrim::benches::write {kit sizes source folder} {
     set values [dict create \
         KIT [dict get $kit name] \
         SIZES $source \
         VDD [format %g [dict get $kit vdd]] \
         VCM [format %g [dict get $sizes vcm]] \
-        IBIAS_UA [format %g [expr {[dict get $sizes ibias] * 1e6}]]]
-    file mkdir [file join $folder bench]
-    foreach path [templates] {
-        set deck [fill $path $values $kit]
-        zantrim::writer::write_file [file join $folder bench [file tail $path]] $deck
+        IBIAS_UA [format %g [expr {[dict get $sizes ibias] * 1e6}]] \
+        {*}[zantrim::compare::fields $kit]]
+    foreach group {bench checks} {
+        file mkdir [file join $folder $group]
+        foreach path [templates $group] {
+            set deck [fill $path $values $kit]
+            zantrim::writer::write_file [file join $folder $group [file tail $path]] $deck
+        }
     }
 }

@@ -452,10 +452,12 @@ proc zantrim::writer::run {kit_name sizes_path out} {
         zantrim::benches::write $kit $sizes $source $stage
 
         set files {ota.sch ota.sym ota.spice}
-        foreach path [lsort [glob -directory [file join $stage bench] *.sp]] {
-            lappend files [file join bench [file tail $path]]
+        foreach group {bench checks} {
+            foreach path [lsort [glob -directory [file join $stage $group] *.sp]] {
+                lappend files [file join $group [file tail $path]]
+            }
+            file mkdir [file join $out $group]
         }
-        file mkdir [file join $out bench]
         foreach file $files {
             file copy -force [file join $stage $file] [file join $out $file]
         }

@@ -3,6 +3,7 @@
 .param cload=1p
 .param vcmref=0.45
 .param rfb=1meg
+.param vstop=0.8 tramp=40u
 
 * supply, reference current and common-mode reference
 vdd vdd 0 {vdd}
@@ -13,7 +14,7 @@ vcm vcm 0 {vcmref}
 * through rfb, and rfb returns the opposite output to each input. Each
 * output is minus the opposite input, so v(outp) - v(outn) = vd. The
 * input common mode sits at vcm.
-vd vd 0 0
+vd vd 0 pwl(0 0 {tramp} {vstop})
 einp sp vcm vd 0 0.5
 einn sn vcm vd 0 -0.5
 rinp sp inp {rfb}
@@ -29,39 +30,57 @@ cloadn outn 0 {cload}
 .nodeset v(xdut.cms)={vcmref} v(xdut.cmc)=0.94 v(xdut.cmr)=0.94 v(xdut.et1)={vcmref+1} v(xdut.et2)={vcmref+1}
 .nodeset v(xdut.calb)={vdd} v(xdut.tb4)=0 v(xdut.tb3)={vdd} v(xdut.tb2)={vdd} v(xdut.tb1)={vdd} v(xdut.tb0)={vdd}
 
+.option reltol=1e-5
 .control
 * The swing is the differential output range around vd = 0 over which
-* the incremental closed-loop gain stays within 1 % of 1. Each half is
-* swept outwards from vd = 0, because op from the nodeset only finds the
-* point near the middle.
-dc vd 0 0.8 1m
+* the incremental closed-loop gain stays within 1 % of 1. vd ramps from 0
+* outwards, once up and once down, slowly enough to be DC for a loop of
+* several MHz. A DC sweep is not used, because in saturation ngspice falls
+* back to gmin stepping at every point and can stall there. The slope is
+* taken over 0.5 us steps (10 mV of vd), where the tight reltol keeps its
+* error far below 1 %. The first 5 us (100 mV of vd) are skipped, because
+* the start of the ramp rings out through the slow pole-zero pairs for
+* several microseconds at the cold corners.
+tran 0.5u 40u 0 20n
+linearize
 let vout = v(outp) - v(outn)
-let error = abs(deriv(vout) - 1)
-let centre_error = error[0]
-let last = 0
-while last < length(vout) - 1
-  if error[last + 1] >= 0.01
+let input = v(vd)
+let index = 10
+let top = vout[10]
+let centre_error = abs((vout[11] - vout[10]) / (input[11] - input[10]) - 1)
+while index < length(vout) - 1
+  let step_error = abs((vout[index + 1] - vout[index]) / (input[index + 1] - input[index]) - 1)
+  if step_error >= 0.01
     break
   end
-  let last = last + 1
+  let top = vout[index + 1]
+  let index = index + 1
 end
-let top = vout[last]
+* linearize opens a new plot, so the first half's results travel as variables
+set centre_text = $&centre_error
+set top_text = $&top
 
-dc vd 0 -0.8 -1m
+alterparam vstop=-0.8
+reset
+tran 0.5u 40u 0 20n
+linearize
 let vout = v(outp) - v(outn)
-let error = abs(deriv(vout) - 1)
-let last = 0
-while last < length(vout) - 1
-  if error[last + 1] >= 0.01
+let input = v(vd)
+let index = 10
+let bottom = vout[10]
+while index < length(vout) - 1
+  let step_error = abs((vout[index + 1] - vout[index]) / (input[index + 1] - input[index]) - 1)
+  if step_error >= 0.01
     break
   end
-  let last = last + 1
+  let bottom = vout[index + 1]
+  let index = index + 1
 end
-let bottom = vout[last]
 
-echo "centre_error = $&dc1.centre_error"
-if dc1.centre_error < 0.01
-  let vpp = dc1.top - bottom
+let centre_error = $centre_text
+echo "centre_error = $&centre_error"
+if centre_error < 0.01
+  let vpp = $top_text - bottom
   echo "vpp = $&vpp"
 end
 .endc

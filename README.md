@@ -17,6 +17,11 @@ On a fresh machine of the `chip` kind, from the repository root:
 `make KIT=sky130` names the kit explicitly. `make views-commit` copies the views just written over
 the committed ones in `designs/KIT/`.
 
+Outside CI, `make crossings` runs every bench at the corner crossings on the extracted netlist
+(`doc/crossings-sky130.md`), `make points` prints the single-device operating points behind the
+first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit sky130` repeats the
+two second-opinion checks that the test suite also runs (`doc/checks.md`).
+
 ## Tools
 
 | tool | used for |

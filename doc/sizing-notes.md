@@ -43,22 +43,30 @@ pole.
 **Miller capacitor.** Cc = 1.6 pF gives gm1 / (2 pi Cc) = 40 MHz at tt and 32 MHz at ss, 125 C
 before the feedback loading. The UGF row asks for 20 MHz.
 
-**Second stage and zero.** M6 at 60 uA gives gm6 = 733 uS. Rz = 2.8 kohm is 2.1 / gm6, so the
+**Second stage and zero.** M6 at 60 uA gives gm6 = 733 uS. Rz = 3.3 kohm is 2.4 / gm6, so the
 zero sits in the left half plane near twice the unity-gain frequency and adds phase. M7 mirrors the
-bias diode 6 to 1. Rz started at 2.2 kohm; after extraction that left a phase margin of 61.9 degrees
+bias diode 6 to 1. Rz started at 2.2 kohm. After extraction that left 61.9 degrees of phase margin
 at ff_cold (`signoff sim signoff/ota_sky130.toml stb --corner ff_cold`), because the wiring adds
-about 0.14 pF to each output and 0.12 pF to each first-stage node (extracted netlist of that run). 2.8 kohm gives 69.3 degrees there, and halving Cc still takes the
-margin below 60 degrees at every corner (42 to 51 degrees in the same bench), so the Miller fault
-stays visible.
+about 0.14 pF to each output and 0.12 pF to each first-stage node (extracted netlist of that run).
+At the crossings the margin then fell to 60.2 degrees (ss, 125 C, 1.62 V with low R and C). With
+3.3 kohm the lowest margin over the three corners and the four crossings is 65.0 degrees
+(`signoff sim signoff/crossings/ota_sky130.toml stb`), and halving Cc still takes it to 45 to 55
+degrees at the three corners, so the Miller fault stays visible.
 
 **Gain.** A1 = gm1 / (gds1 + gds3) = 406 / (3.3 + 0.38) = 110 and A2 = gm6 / (gds6 + gds7 + 1/Rcm)
 = 733 / (10.0 + 5.1 + 2.0) = 43, which is 73.5 dB at tt. Each output sees one Rcm to the sense node,
 which is quiet for differential signals.
 
-**Common-mode loop.** The error amplifier's tails are split in two 24 uA sources with Rdeg = 40 kohm
-between them, so its transconductance is about 1 / (Rdeg + 2 / gm) = 22 uS and no DC current flows
+**Common-mode loop.** The error amplifier's tails are split in two 24 uA sources with Rdeg = 50 kohm
+between them, so its transconductance is about 1 / (Rdeg + 2 / gm) = 18 uS and no DC current flows
 in Rdeg. With the diode matching M3 one to one, the common-mode crossover is near
-22 uS / (2 pi Cc) = 2.2 MHz and the diode pole near 108 uS / (2 pi x 2.1 pF) = 8 MHz. The input
+18 uS / (2 pi Cc) = 1.8 MHz and the diode pole near 108 uS / (2 pi x 2.1 pF) = 8 MHz. Rdeg started
+at 40 kohm, which left 61.6 degrees of common-mode margin at the crossing ss, 125 C, 1.62 V with
+low R and C. 50 kohm raises the lowest margin of the same run to 65.1 degrees. The price is a larger
+output common-mode error (16.8 mV at ss_hot against the 20 mV stretch row), since a lower
+transconductance needs a larger input difference to make up the small current mismatches around
+the loop. From the operating points we estimate that most of that mismatch comes from the tails,
+M5 (gm/gds 96) against MET1 and MET2, which sit at slightly different drain voltages. The input
 devices ME1, ME2 run at twice the pair's current density. Each tail also takes a 16-unit replica of
 the DAC's common-mode current (MCR1, MCR2), so the diode carries what the loads need without an
 offset in the error amplifier. The replica feeds the tails and not the diode, so
@@ -84,6 +92,7 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 | first-stage current | 28 uA | 48 uA | gm1 at 125 C |
 | error amplifier | 28 uA | 48 uA + 2 uA replica | matches the loads one to one, tails split for degeneration |
 | Cc | 1.3 pF | 1.6 pF | higher gm1 |
+| Rz | above 1/gm6 | 3.3 kohm (2.4/gm6) | phase margin after extraction, at the crossings |
 | trim unit | 64 nA | 62.5 nA | step checked at the lowest gm1, range at the highest |
 | vcm | near 0.54 V | 0.45 V | pair headroom at ss, -40 C, 1.62 V |
 

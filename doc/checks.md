@@ -1,0 +1,136 @@
+# Second opinions on the common-mode margin and the noise
+
+Two figures of the SKY130 benches come from set-ups that are easy to get subtly wrong: the
+common-mode phase margin `cm_pm_deg` of `templates/stb.sp`, which rests on a two-injection loop-gain
+probe, and the input-referred noise `vn_nv` of `templates/noise.sp`. We check each against an
+independent estimate. The margin is compared with the overshoot of the output common mode after a
+small step of the common-mode reference, and the noise with a hand calculation from the operating
+point of the input pair and its loads.
+
+Both checks run the schematic netlist `designs/sky130/ota.spice` with the committed decks:
+
+    bin/zantrim check cm-step --kit sky130
+    bin/zantrim check noise --kit sky130
+
+Each prints its figures and ends with `PASS` or `FAIL`. The command exits with 1 on `FAIL` and on
+any error, for example a missing deck, ngspice not on `PATH`, an ngspice error or a figure that is
+not printed. The corner is tt unless `--corner` names another one of the kit's `sim_corners`. The
+check decks are written by `zantrim write` from `templates/checks/` into `build/sky130/checks/`, and
+`make views-commit` copies them to `designs/sky130/checks/` with the benches.
+
+## Common-mode margin from a step
+
+The step deck (`checks/cm_step.sp`) is the op bench's circuit: outp drives inn and outn drives inp,
+the sense pins sit on the outputs, each output carries 1 pF, the trim code is 16, and the nodesets
+are those of the op bench. The transient starts from the operating point, and at 200 ns the `vcm`
+reference rises by 10 mV with a 1 ns edge. The deck measures the output common mode
+vocm = (v(outp) + v(outn)) / 2 at the step, at 2 us and at 3 us, and its peak after the step:
+
+| figure | meaning |
+|---|---|
+| step_mv | vocm(3 us) - vocm(200 ns) |
+| overshoot_pct | 100 (peak - vocm(3 us)) / step |
+| drift_pct | 100 (vocm(3 us) - vocm(2 us)) / step, which shows whether the step has settled |
+
+The overshoot at tt is about 1.2 %, so the deck runs with `reltol=1e-5` and a maximum time step of
+0.5 ns. With `reltol=1e-6` the overshoot moves by about 0.001 %.
+
+The overshoot OS (as a fraction) is converted with the second-order relations
+
+    zeta = -ln(OS) / sqrt(pi^2 + ln(OS)^2)
+    PM   = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2))
+
+which give, for example, 16.3 % and 51.8 deg for zeta = 0.5 and 4.6 % and 65.2 deg for zeta = 0.7.
+A step without overshoot (zeta of 1 or more) only says that the margin is above 76.3 deg, and the
+check fails.
+
+The check passes when the step has settled (|drift_pct| at most 0.1 %) and the margin from the step
+is within 5 deg of `cm_pm_deg`. The loop is not exactly second order, and at tt the step reads
+2.4 deg below the probe. A probe error shows up much larger. The stb bench's common-mode loop gain
+falls to 1/2 at 3.7 MHz, where the margin would be 60.8 deg, and to 2 at 1.0 MHz, where it would be
+80.2 deg, so a probe that saw twice or half the loop gain would read about 10 deg away from the
+step. A reversed probe sense shifts the phase by 180 deg. We read the two scaled margins at tt from a
+copy of the stb deck with two extra `meas` lines on its loop-gain vector, and that copy is not kept.
+
+| corner | step (mV) | overshoot (%) | zeta | margin from step (deg) | cm_pm_deg (deg) | difference (deg) |
+|---|---|---|---|---|---|---|
+| tt | 9.900 | 1.204 | 0.815 | 70.47 | 72.83 | -2.35 |
+| ss_hot | 9.866 | 1.289 | 0.811 | 70.30 | 73.15 | -2.85 |
+| ff_cold | 9.950 | 1.540 | 0.799 | 69.82 | 71.82 | -2.00 |
+
+The rows come from `bin/zantrim check cm-step --kit sky130` with `--corner tt`, `ss_hot` and
+`ff_cold`. Each run takes about 4.5 s.
+
+## Noise from the operating point
+
+At 100 kHz the input-referred differential noise is dominated by the input pair (M1, M2) and its
+loads (M3, M4), so
+
+    vn^2 = 2 (S1 + (gm3 / gm1)^2 S3)
+
+where Sk is the gate-referred noise density of device k. The thermal part of Sk is 4 k T gamma / gm
+with gamma = 2/3. The flicker part is the drain current flicker noise of the device at 100 kHz,
+divided by gm^2.
+
+The check first runs `checks/op_show.sp`, which is the op bench's circuit, and reads gm, id, vgs
+and vds of M1 and M3. It then writes one deck per device, which holds that device's instance card
+from the netlist (same model, W, L, nf and diffusion parameters) alone at the same VGS and VDS with
+source and bulk grounded. An ngspice noise analysis of each deck gives the model's flicker source
+(`1overf`) and thermal source (`id`) of the drain current separately. The device alone must carry
+the amplifier's current within 1 %, or the check stops with an error.
+
+The check passes when the estimate is within a factor of 1.2 of `vn_nv` either way. At tt the
+estimate is 9 % low. A factor of sqrt 2 in vn, which is a noise power doubled or halved (as when the
+two devices of a pair are counted as one), moves the ratio to 1.28 or 0.64, outside the band.
+
+The gamma of 2/3 is a long-channel value, and it is the rough part of the estimate. The check also
+prints the gamma of the model, which is the model's thermal drain noise divided by 4 k T gm. It is
+about 0.62 for the 0.5 um pair and 2.0 for the 10 um loads, so the model gives the loads three
+times the thermal noise that gamma 2/3 assumes. With the model's gamma in both devices the
+estimate at tt would be 13.1 nV/rtHz, within 1 % of the bench.
+
+| part (tt) | value |
+|---|---|
+| M1: gm, id, VGS, VDS | 387.9 uS, 22.71 uA, 0.906 V, 0.580 V |
+| M3: gm, id, VGS, VDS | 105.8 uS, 23.72 uA, 0.961 V, 0.767 V |
+| M1 thermal, flicker (gate-referred) | 5.34, 3.93 nV/rtHz |
+| M3 thermal, flicker (gate-referred) | 10.22, 16.45 nV/rtHz |
+| gm3/gm1 | 0.273 |
+| pair, both devices (input-referred) | 9.37 nV/rtHz |
+| loads, both devices (input-referred) | 7.47 nV/rtHz |
+| estimate | 11.99 nV/rtHz |
+| vn_nv of the noise bench | 13.20 nV/rtHz |
+| estimate / bench | 0.908 |
+
+The table comes from `bin/zantrim check noise --kit sky130`, which takes about 1.5 s. With
+`--corner ss_hot` the ratio is 0.887 (13.92 against 15.69 nV/rtHz), and with `--corner ff_cold` it
+is 0.917 (10.01 against 10.93 nV/rtHz).
+
+## Simulation runs
+
+The checks run ngspice themselves through `zantrim::sim::run`, which takes a deck, a netlist and a
+corner of the kit and returns the figures that the deck prints as `name = number`. Every run has its
+own folder `build/sky130/runs/NAME/` (for example `cm_step_tt`, `stb_tt`, `device_m1_tt`), which
+holds:
+
+| file | contents |
+|---|---|
+| deck.sp | the deck, with `models.sp` and `netlist.spice` included after its title and `vdd` set to the corner's supply |
+| models.sp | the kit's continuous model files for the corner, `.option wnflag=1` and `.temp` |
+| netlist.spice | a copy of the netlist |
+| .spiceinit | `set num_threads=1` |
+| pdk | a link to the kit folder under `$PDK_ROOT`, through which `models.sp` includes the models |
+| run.log | ngspice's output |
+
+ngspice runs in batch mode with an empty standard input. A run fails with the path of its log on an
+ngspice `Error` line or aborted analysis, a non-zero exit, a figure line whose value is no number, a
+figure printed twice, or an expected figure that is missing. A deck must not bring its own models
+or `.temp`. The corners are in `kits/sky130.tcl` under `sim_corners`:
+
+| corner | process | res, cap | temp (C) | vdd (V) |
+|---|---|---|---|---|
+| tt | tt | nom | 27 | 1.8 |
+| ss_hot | ss | high | 125 | 1.62 |
+| ff_cold | ff | low | -40 | 1.98 |
+
+The checks and the runner are tested in `tests/compare.test`, which runs both comparisons at tt.
