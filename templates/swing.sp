@@ -2,7 +2,7 @@
 .param vdd=@VDD@
 .param cload=1p
 .param vcmref=@VCM@
-.param rfb=1meg
+.param rfb=1meg cfb=1p
 .param vstop=0.8 tramp=40u
 
 * supply, reference current and common-mode reference
@@ -21,6 +21,14 @@ rinp sp inp {rfb}
 rinn sn inn {rfb}
 rfbp outn inp {rfb}
 rfbn outp inn {rfb}
+
+* Equal capacitors across every resistor hold the feedback factor at 1/2
+* at all frequencies. Without them rfb and the input capacitance put a
+* pole near 0.6 MHz inside the loop, and the ramp rings for microseconds.
+cinp sp inp {cfb}
+cinn sn inn {cfb}
+cfbp outn inp {cfb}
+cfbn outp inn {cfb}
 xdut inp inn outp outn outp outn vcm ibias vdd 0 0 0 0 0 vdd 0 ota
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
