@@ -8,9 +8,28 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all views layout views-commit points crossings test signoff clean
+.PHONY: all tables bench-tables views layout views-commit points crossings test signoff clean
 
-all: views layout
+all: tables views layout
+
+# gm/ID tables of both kits; JOBS=n sets the runs at a time
+TABLES_TOOL := bin/zantrim lib/zantrim/zantrim.tcl lib/zantrim/kit.tcl lib/zantrim/writer.tcl lib/zantrim/tables.tcl
+JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
+
+tables: build/sky130/tables/index.csv build/sg13g2/tables/index.csv
+
+build/%/tables/index.csv: kits/%.tcl $(TABLES_TOOL)
+	$(TCLSH) bin/zantrim tables --kit $* $(JOBS_OPTION)
+
+# CPU time, wall time and the largest process of all 30 corners from scratch
+bench-tables:
+	rm -rf build/sky130/tables build/sg13g2/tables
+	mkdir -p build
+	/usr/bin/time -v -o build/bench-tables.txt sh -c \
+	    '$(TCLSH) bin/zantrim tables --kit sky130 $(JOBS_OPTION) && $(TCLSH) bin/zantrim tables --kit sg13g2 $(JOBS_OPTION)'
+	@awk -F': ' '/User time/ {user = $$2} /System time/ {kernel = $$2} /Elapsed/ {wall = $$2} \
+	    /Maximum resident/ {peak = $$2} END {printf "bench-tables: CPU %.1f s (user %.1f s, system %.1f s), wall %s, largest process %.0f MB\n", \
+	    user + kernel, user, kernel, wall, peak / 1024}' build/bench-tables.txt
 
 views: $(BUILD)/ota.spice
 

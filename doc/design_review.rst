@@ -30,16 +30,17 @@ the cases S1 to S3 at the end.
      - high
      - PMOS input pair on both kits. Tables over several VDS values, every device read at its
        own VDS, and the VDS margin of every device reported per corner.
-     - Gain row at ss_hot on SG13G2 (SG13G2 block, not built yet). The table-point check
-       against a single-device operating point comes with the tables part.
+     - Gain row at ss_hot on SG13G2 (SG13G2 block, not built yet). Tables over VDS from 0.1 V
+       to 0.8 VDD for both kits, and a table point read between stored VDS and gm/ID values
+       compared with a single-device operating point within 2 % (``tests/tables.test``).
    * - R3
      - A single wide finger on SG13G2 does not carry a current in proportion to its width
        (40 um single finger 22 uA, four 10 um fingers 183 uA).
      - high
      - One finger width per kit, sizes written as W and ng, the same ng in schematic and
        layout. SKY130 uses 2 um fingers (``kits/sky130.tcl``).
-     - The 8-finger current test comes with the tables part. On SKY130 the tests of the writer
-       hold W = ng x finger width for every device.
+     - On SG13G2 a device of 8 fingers of 2 um carries 8 times the table's current within 5 %
+       (``tests/tables.test``). The sizes reader holds W = ng x finger width for every device.
    * - R4
      - An open-loop SAR search with 10 us bits misreads residuals under 0.39 mV after
        saturation, so the final residual can reach 0.89 mV.

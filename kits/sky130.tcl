@@ -50,6 +50,18 @@ dict set kit corners {
 }
 dict set kit lengths {0.15 0.25 0.5 1 2 4 8 10}
 
+# gm/ID tables: one 2 um finger per kind, length and VDS, from the
+# combined library's corner section
+dict set kit tables {
+    family bsim4
+    library {.lib pdk/libs.tech/combined/sky130.lib.spice @PROCESS@}
+    options {wnflag=1}
+    instance {w=@W@ l=@L@ nf=@NG@}
+    transistor {m.%1$s.m%2$s}
+    vds {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.44}
+    vgs_step 0.01
+}
+
 # passives at tt, 27 C, read off single-device ngspice runs
 #   MIM: C = ca (W + dw) (L + dw)
 #   poly: R = head + per_um * L, for the 0.35 um wide devices

@@ -6,6 +6,9 @@ namespace eval zantrim::sim {
 
 # Corner of the kit's own runs: process res cap temp vdd
 proc zantrim::sim::corner {kit name} {
+    if {![dict exists $kit sim_corners]} {
+        error "kit [dict get $kit name] has no corners for zantrim's own runs yet"
+    }
     set corners [dict get $kit sim_corners]
     if {![dict exists $corners $name]} {
         error "kit [dict get $kit name] has no corner '$name' (known: [join [dict keys $corners] {, }])"

@@ -1,0 +1,51 @@
+# IHP SG13G2 kit description
+
+dict set kit name sg13g2
+dict set kit pdk ihp-sg13g2
+dict set kit vdd 1.2
+
+# A single finger wider than about 12 um does not carry a current in
+# proportion to its width (a 20 um PMOS finger at L = 0.13 carries half
+# of two 10 um fingers, a 40 um one a twentieth), while ng fingers of one
+# width carry exactly ng times one finger. Every device is therefore made
+# of 2 um fingers, well inside the proportional range and small enough
+# for the bias and trim devices.
+dict set kit finger_w 2.0
+
+# device names
+dict set kit devices nfet sg13_lv_nmos
+dict set kit devices pfet sg13_lv_pmos
+
+# corners: process temperature supply
+dict set kit corners {
+    tt_027 {process tt temp 27  vdd 1.2}
+    ss_m40 {process ss temp -40 vdd 1.2}
+    ss_027 {process ss temp 27  vdd 1.2}
+    ss_125 {process ss temp 125 vdd 1.2}
+    ff_m40 {process ff temp -40 vdd 1.2}
+    ff_027 {process ff temp 27  vdd 1.2}
+    ff_125 {process ff temp 125 vdd 1.2}
+    sf_m40 {process sf temp -40 vdd 1.2}
+    sf_027 {process sf temp 27  vdd 1.2}
+    sf_125 {process sf temp 125 vdd 1.2}
+    fs_m40 {process fs temp -40 vdd 1.2}
+    fs_027 {process fs temp 27  vdd 1.2}
+    fs_125 {process fs temp 125 vdd 1.2}
+    tt_m40 {process tt temp -40 vdd 1.2}
+    tt_125 {process tt temp 125 vdd 1.2}
+}
+dict set kit lengths {0.13 0.25 0.5 1 2 4 8}
+
+# gm/ID tables. The models come in through the kit's .spiceinit, which
+# loads the OSDI models and finds the libraries through $PDK, so PDK is
+# set to the kit's folder for these runs only.
+dict set kit tables {
+    family psp103
+    spiceinit libs.tech/ngspice/.spiceinit
+    environment {PDK ihp-sg13g2}
+    library {.lib cornerMOSlv.lib mos_@PROCESS@}
+    instance {w=@W@u l=@L@u ng=@NG@}
+    transistor {n.%1$s.n%2$s}
+    vds {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96}
+    vgs_step 0.01
+}

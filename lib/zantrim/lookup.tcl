@@ -1,0 +1,155 @@
+# Table reader and interpolation by L, VDS and gm/ID
+
+namespace eval zantrim::lookup {
+    variable required {kit corner device temperature {finger width}}
+    variable cache {}
+}
+
+# Read a table into a dict: path, meta (the "# key: value" lines),
+# columns, sweeps ({L VDS} -> rows in file order), curves (each sweep
+# ready for lookups), and the lengths and drain voltages in order
+proc zantrim::lookup::read {path} {
+    variable required
+    if {![file isfile $path]} {
+        error "table $path does not exist"
+    }
+    set shown [zantrim::writer::display_path $path]
+    set meta {}
+    set columns {}
+    set sweeps {}
+    set number 0
+    foreach line [split [string trimright [zantrim::writer::read_file $path] \n] \n] {
+        incr number
+        if {[string index $line 0] eq "#"} {
+            if {[regexp {^#\s*([a-z][a-z ]*):\s*(.*)$} $line -> key value]} {
+                dict set meta $key [string trim $value]
+            }
+            continue
+        }
+        set fields [split $line ,]
+        if {![llength $columns]} {
+            set columns $fields
+            foreach column $zantrim::tables::columns {
+                if {$column ni $columns} {
+                    error "table $shown has no column $column"
+                }
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "table $shown, line $number: [llength $fields] fields, not [llength $columns]"
+        }
+        set row {}
+        foreach column $columns field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field]} {
+                error "table $shown, line $number: '$field' is not a number"
+            }
+            dict set row $column $field
+        }
+        dict lappend sweeps [list [expr {double([dict get $row l])}] [expr {double([dict get $row vds])}]] $row
+    }
+    foreach key $required {
+        if {![dict exists $meta $key]} {
+            error "table $shown has no '$key' line"
+        }
+    }
+    if {![dict size $sweeps]} {
+        error "table $shown holds no rows"
+    }
+    set lengths [lsort -unique -real [lmap key [dict keys $sweeps] {lindex $key 0}]]
+    set drains [lsort -unique -real [lmap key [dict keys $sweeps] {lindex $key 1}]]
+    foreach length $lengths {
+        foreach vds $drains {
+            if {![dict exists $sweeps [list $length $vds]]} {
+                error "table $shown has no sweep at L = $length um, VDS = $vds V"
+            }
+        }
+    }
+    set curves [dict map {key rows} $sweeps {curve $rows}]
+    return [dict create path $shown meta $meta columns $columns sweeps $sweeps \
+        curves $curves lengths $lengths drains $drains]
+}
+
+# Table of a device at a corner, read once; folder holds the corner
+# folders (build/KIT/tables by default)
+proc zantrim::lookup::table {kit_name corner device {folder {}}} {
+    variable cache
+    if {$folder eq ""} {
+        set folder [file join $zantrim::root build $kit_name tables]
+    }
+    set path [file normalize [file join $folder $corner $device.csv]]
+    if {![dict exists $cache $path]} {
+        dict set cache $path [read $path]
+    }
+    return [dict get $cache $path]
+}
+
+# The two grid values around a value and the weight of the upper one;
+# a value on the grid gives that value twice
+proc zantrim::lookup::bracket {grid value label unit table} {
+    set low [lindex $grid 0]
+    set high [lindex $grid end]
+    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+        error "$label = $value $unit is outside table [dict get $table path] ($low to $high $unit)"
+    }
+    foreach below [lrange $grid 0 end-1] above [lrange $grid 1 end] {
+        if {abs($value - $below) <= 1e-9} {
+            return [list $below $below 0.0]
+        }
+        if {$value < $above - 1e-9} {
+            return [list $below $above [expr {($value - $below) / double($above - $below)}]]
+        }
+    }
+    return [list $high $high 0.0]
+}
+
+# Rows of a sweep from the highest VGS down, with the range of gm/ID a
+# lookup can read: from gm/ID at the highest VGS up to the sweep's peak
+proc zantrim::lookup::curve {rows} {
+    set order [lsort -real -decreasing -indices [lmap row $rows {dict get $row vgs}]]
+    set sorted [lmap index $order {lindex $rows $index}]
+    set values [lmap row $sorted {dict get $row gm_id}]
+    return [dict create rows $sorted low [lindex $values 0] high [tcl::mathfunc::max {*}$values]]
+}
+
+# A column of one sweep at a gm/ID. Walking down from the highest VGS,
+# the first pair of neighbouring rows that holds the gm/ID gives the
+# value, linear between them. The SKY130 pfet_01v8 has a dip in gm/ID in
+# moderate inversion, so a gm/ID can be reached at more than one VGS,
+# and this reads the one of the highest current density.
+proc zantrim::lookup::along {table length vds column gm_id} {
+    set curve [dict get $table curves [list $length $vds]]
+    set low [dict get $curve low]
+    set high [dict get $curve high]
+    if {$gm_id < $low || $gm_id > $high} {
+        error "gm/ID = $gm_id S/A is outside table [dict get $table path] at L = $length um, VDS = $vds V ([format %.4g $low] to [format %.4g $high] S/A)"
+    }
+    set rows [dict get $curve rows]
+    foreach upper [lrange $rows 0 end-1] lower [lrange $rows 1 end] {
+        set first [dict get $upper gm_id]
+        set second [dict get $lower gm_id]
+        if {$gm_id >= min($first, $second) && $gm_id <= max($first, $second)} {
+            set weight [expr {$first == $second ? 0.0 : ($gm_id - $first) / double($second - $first)}]
+            return [expr {[dict get $upper $column] + $weight * ([dict get $lower $column] - [dict get $upper $column])}]
+        }
+    }
+    error "gm/ID = $gm_id S/A is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
+}
+
+# A column at (L, VDS, gm/ID), linear in each between the table's
+# neighbours. A point outside the table fails rather than extrapolates.
+proc zantrim::lookup::value {table column length vds gm_id} {
+    if {$column ni [dict get $table columns]} {
+        error "table [dict get $table path] has no column $column"
+    }
+    lassign [bracket [dict get $table lengths] $length L um $table] short long length_weight
+    lassign [bracket [dict get $table drains] $vds VDS V $table] low high vds_weight
+    set values {}
+    foreach grid_length [list $short $long] {
+        set near [along $table $grid_length $low $column $gm_id]
+        set far [along $table $grid_length $high $column $gm_id]
+        lappend values [expr {$near + $vds_weight * ($far - $near)}]
+    }
+    lassign $values first second
+    return [expr {$first + $length_weight * ($second - $first)}]
+}

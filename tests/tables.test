@@ -1,0 +1,458 @@
+# gm/ID tables: build, lookup and single-device checks
+
+package require tcltest
+namespace import tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require zantrim
+
+set cases [file join $root tests cases tables]
+set scratch_folders {}
+
+proc scratch {} {
+    global scratch_folders
+    set path [zantrim::writer::scratch_folder]
+    lappend scratch_folders $path
+    return $path
+}
+
+interp alias {} read_text {} zantrim::writer::read_file
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Run bin/zantrim; returns the exit code, stdout and stderr
+proc zantrim {args} {
+    global root
+    set folder [scratch]
+    set code [catch {
+        exec [info nameofexecutable] [file join $root bin zantrim] {*}$args \
+            > [file join $folder stdout] 2> [file join $folder stderr]
+    }]
+    return [list $code [string trim [read_text [file join $folder stdout]]] \
+        [string trim [read_text [file join $folder stderr]]]]
+}
+
+# Run body with an environment variable set, or unset when value is {}
+proc with_env {name value body} {
+    set saved [array get ::env $name]
+    if {$value eq ""} {
+        unset -nocomplain ::env($name)
+    } else {
+        set ::env($name) $value
+    }
+    try {
+        uplevel 1 $body
+    } finally {
+        unset -nocomplain ::env($name)
+        array set ::env $saved
+    }
+}
+
+# PATH with a stand-in ngspice first. It prints output and messages,
+# then exits with code, or kills itself when code is "kill".
+proc fake_path {output messages code} {
+    set folder [scratch]
+    set path [file join $folder ngspice]
+    set channel [open $path w]
+    puts $channel "#!/usr/bin/env tclsh"
+    puts $channel [list puts -nonewline stdout $output]
+    puts $channel [list puts -nonewline stderr $messages]
+    puts $channel "flush stdout"
+    if {$code eq "kill"} {
+        puts $channel {exec kill -KILL [pid]}
+    }
+    puts $channel [list exit $code]
+    close $channel
+    file attributes $path -permissions 0755
+    return "$folder$::tcl_platform(pathSeparator)$::env(PATH)"
+}
+
+# Build sg13g2 tt_027 into out with a stand-in ngspice; returns the
+# error (empty when the build passed), the progress and the tables left
+proc fake_build {out output messages code} {
+    set ::progress {}
+    with_env PATH [fake_path $output $messages $code] {
+        set failed [catch {
+            zantrim::tables::build sg13g2 -corner tt_027 -jobs 1 -out $out -report {lappend ::progress}
+        } message]
+    }
+    set left [glob -nocomplain -directory [file join $out tables] -type f */*]
+    return [list [expr {$failed ? $message : ""}] $::progress $left]
+}
+
+# A table point and the single-device op at it, printed
+proc show {label expected measured} {
+    set line "$label: VGS [format %.4f [dict get $expected vgs]] V"
+    foreach {quantity name format} {gm_id gm/ID %.3f gm_gds gm/gds %.2f id_w ID/W %.4g} {
+        append line [format ", %s table $format op $format" $name \
+            [dict get $expected $quantity] [dict get $measured $quantity]]
+    }
+    puts $line
+}
+
+# tt tables of both kits, built once
+set built {}
+foreach kit_name {sky130 sg13g2} {
+    set out [file join [scratch] $kit_name]
+    set progress {}
+    set written [zantrim::tables::build $kit_name -corner tt_027 -jobs 2 -out $out -report {lappend ::progress}]
+    dict set built $kit_name [dict create out $out progress $progress written $written]
+}
+
+proc tables_of {kit_name} {
+    global built
+    return [file join [dict get $built $kit_name out] tables]
+}
+
+# build
+test tables-1.1 {a tt build of each kit writes two tables with one line of progress} -body {
+    lmap kit_name {sky130 sg13g2} {
+        list [lmap path [dict get $built $kit_name written] {file tail $path}] [dict get $built $kit_name progress]
+    }
+} -result {{{nfet.csv pfet.csv} {{[1/1] sky130 tt_027: 2 tables at tt_027}}} {{nfet.csv pfet.csv} {{[1/1] sg13g2 tt_027: 2 tables at tt_027}}}}
+
+test tables-1.2 {each table names its generator, kit, corner, device, temperature and finger width} -body {
+    set found {}
+    foreach kit_name {sky130 sg13g2} {
+        set kit [zantrim::kit::load $kit_name]
+        foreach kind {nfet pfet} {
+            set path [file join [tables_of $kit_name] tt_027 $kind.csv]
+            set text [read_text $path]
+            if {[lindex [split $text \n] 0] ne "# $kit_name $kind table at tt_027, written by zantrim tables"} {
+                lappend found "$kit_name $kind: first line"
+            }
+            set meta [dict get [zantrim::lookup::read $path] meta]
+            set want [list kit $kit_name corner tt_027 device "$kind [dict get $kit devices $kind]" \
+                temperature "27 C" "finger width" "[dict get $kit finger_w] um"]
+            dict for {key value} $want {
+                if {[dict get $meta $key] ne $value} {
+                    lappend found "$kit_name $kind: $key"
+                }
+            }
+            if {[regexp {(?:^|[\s=,"'])/[A-Za-z]} $text] || [string first $root $text] >= 0} {
+                lappend found "$kit_name $kind: path"
+            }
+        }
+    }
+    set found
+} -result {}
+
+test tables-1.3 {each table holds every length and VDS, each swept over every VGS step} -body {
+    set found {}
+    foreach kit_name {sky130 sg13g2} {
+        set kit [zantrim::kit::load $kit_name]
+        set points [zantrim::tables::points $kit]
+        foreach kind {nfet pfet} {
+            set table [zantrim::lookup::read [file join [tables_of $kit_name] tt_027 $kind.csv]]
+            if {[dict get $table lengths] != [lmap value [dict get $kit lengths] {expr {double($value)}}] ||
+                    [dict get $table drains] != [lmap value [dict get $kit tables vds] {expr {double($value)}}]} {
+                lappend found "$kit_name $kind: grid"
+            }
+            dict for {key rows} [dict get $table sweeps] {
+                if {[llength $rows] != $points || [dict get [lindex $rows end] vgs] != [dict get $kit vdd]} {
+                    lappend found "$kit_name $kind $key: [llength $rows] rows"
+                }
+            }
+        }
+    }
+    set found
+} -result {}
+
+test tables-1.4 {the run folders hold titled decks, one thread and the kit's models, and no folder of this machine} -body {
+    set found {}
+    foreach kit_name {sky130 sg13g2} expected {
+        {".lib pdk/libs.tech/combined/sky130.lib.spice tt" ".option wnflag=1" "option temp=27"}
+        {".lib cornerMOSlv.lib mos_tt" "option temp=27"}
+    } {
+        set folder [file join [dict get $built $kit_name out] runs tables_tt_027]
+        set deck [read_text [file join $folder deck.sp]]
+        set init [read_text [file join $folder .spiceinit]]
+        if {[lindex [split $deck \n] 0] ne "* $kit_name tables at tt_027, written by zantrim tables"} {
+            lappend found "$kit_name: title"
+        }
+        foreach line $expected {
+            if {$line ni [split $deck \n]} {
+                lappend found "$kit_name: no '$line'"
+            }
+        }
+        if {"set num_threads=1" ni [split $init \n]} {
+            lappend found "$kit_name: threads"
+        }
+        foreach text [list $deck $init] {
+            if {[regexp {(?:^|[\s=,"'])/[A-Za-z]} $text] || [string first $root $text] >= 0} {
+                lappend found "$kit_name: path"
+            }
+        }
+    }
+    if {![string match "*osdi*psp103.osdi*" [read_text [file join [dict get $built sg13g2 out] runs tables_tt_027 .spiceinit]]]} {
+        lappend found "sg13g2: no OSDI models"
+    }
+    set found
+} -result {}
+
+test tables-1.5 {a full build runs each process section once, with its three temperatures} -body {
+    set kit [zantrim::kit::load sky130]
+    set runs [lmap run [zantrim::tables::runs $kit] {list [dict get $run name] [dict get $run corners]}]
+    set deck [zantrim::tables::deck $kit {ss_m40 ss_027 ss_125}]
+    list $runs [lsearch -all -inline -regexp [split $deck \n] {^option temp=}]
+} -result {{{tt {tt_027 tt_m40 tt_125}} {ss {ss_m40 ss_027 ss_125}} {ff {ff_m40 ff_027 ff_125}} {sf {sf_m40 sf_027 sf_125}} {fs {fs_m40 fs_027 fs_125}}} {{option temp=-40} {option temp=27} {option temp=125}}}
+
+test tables-1.6 {one run cannot mix process sections} -body {
+    zantrim::tables::deck [zantrim::kit::load sky130] {tt_027 ss_027}
+} -returnCodes error -result {one run cannot take the process sections ss, tt}
+
+test tables-1.7 {a build of one corner writes no index, so make builds every corner again} -body {
+    file exists [file join [tables_of sg13g2] index.csv]
+} -result 0
+
+test tables-1.8 {the command prints one line per finished run} -body {
+    lassign [zantrim tables --kit sg13g2 --corner tt_m40 --jobs 1 --out [scratch]] code output errors
+    list $code $output $errors
+} -result {0 {[1/1] sg13g2 tt_m40: 2 tables at tt_m40
+wrote 2 tables} {}}
+
+# single-device operating points at a VDS and gm/ID between the stored ones
+set checks {}
+foreach kit_name {sky130 sg13g2} vds {0.55 0.45} {
+    set kit [zantrim::kit::load $kit_name]
+    set pair [zantrim::tables::check_point $kit tt_027 pfet 0.5 $vds 15 [tables_of $kit_name] [file join [scratch] op]]
+    dict set checks $kit_name $pair
+    show "$kit_name pfet L = 0.5 um, VSD = $vds V, gm/ID = 15 S/A" {*}$pair
+}
+
+test tables-2.1 {SKY130: the table read at VSD 0.55 V and gm/ID 15 matches a single-device op within 2 %} -body {
+    dict get [zantrim::tables::compare {*}[dict get $checks sky130] 0.02] failures
+} -result {}
+
+test tables-2.2 {SG13G2: the table read at VSD 0.45 V and gm/ID 15 matches a single-device op within 2 %} -body {
+    dict get [zantrim::tables::compare {*}[dict get $checks sg13g2] 0.02] failures
+} -result {}
+
+test tables-2.3 {the compare fails just past its tolerance and passes just inside it} -body {
+    set result {}
+    foreach kit_name {sky130 sg13g2} {
+        lassign [dict get $checks $kit_name] expected measured
+        set largest [tcl::mathfunc::max {*}[lmap value [dict values [dict get [zantrim::tables::compare $expected $measured 1] differences]] {expr {abs($value)}}]]
+        foreach tolerance [list [expr {0.99 * $largest}] [expr {1.01 * $largest}]] {
+            lappend result [expr {[llength [dict get [zantrim::tables::compare $expected $measured $tolerance] failures]] > 0}]
+        }
+    }
+    set expected {gm_id 15.0 gm_gds 100.0 id_w 1e-6}
+    foreach {quantity value} {gm_gds 102.01 gm_gds 101.99 id_w 0.9799e-6 id_w 0.9801e-6 gm_id 15.31 gm_id 15.29} {
+        lappend result [llength [dict get [zantrim::tables::compare $expected [dict replace $expected $quantity $value] 0.02] failures]]
+    }
+    set result
+} -result {1 0 1 0 1 0 1 0 1 0}
+
+test tables-2.4 {the compare names the quantity and the limit} -body {
+    dict get [zantrim::tables::compare {gm_id 15.0 gm_gds 100.0 id_w 1e-6} {gm_id 15.0 gm_gds 103.0 id_w 1e-6} 0.02] failures
+} -result {{gm_gds is 3.00 % off the table (limit 2.00 %)}}
+
+# SG13G2 fingers (design review R3)
+test tables-3.1 {SG13G2: 8 fingers carry 8 times the table's ID/W x finger width within 5 %} -body {
+    set kit [zantrim::kit::load sg13g2]
+    set table_path [tables_of sg13g2]
+    set found {}
+    foreach kind {nfet pfet} {
+        set table [zantrim::lookup::table sg13g2 tt_027 $kind $table_path]
+        set vgs [zantrim::lookup::value $table vgs 0.5 0.45 15]
+        set predicted [expr {8 * [zantrim::lookup::value $table id_w 0.5 0.45 15] * [dict get $kit finger_w]}]
+        set op [zantrim::tables::device_op $kit tt_027 $kind 0.5 $vgs 0.45 8 [file join [scratch] op]]
+        set ratio [expr {[dict get $op id] / $predicted}]
+        puts [format "sg13g2 %s, 8 fingers of 2 um, L = 0.5 um at VGS %.4f V: %.4g A against %.4g A from the table (ratio %.4f)" \
+            $kind $vgs [dict get $op id] $predicted $ratio]
+        if {abs($ratio - 1) > 0.05} {
+            lappend found "$kind: ratio $ratio"
+        }
+    }
+    set found
+} -result {}
+
+test tables-3.2 {SG13G2: one 40 um PMOS finger carries far less than 20 fingers of 2 um} -body {
+    set kit [zantrim::kit::load sg13g2]
+    set table [zantrim::lookup::table sg13g2 tt_027 pfet [tables_of sg13g2]]
+    set vgs [zantrim::lookup::value $table vgs 0.5 0.45 15]
+    set predicted [expr {20 * [zantrim::lookup::value $table id_w 0.5 0.45 15] * [dict get $kit finger_w]}]
+    dict set kit tables instance {w=@W@u l=@L@u ng=1}
+    set op [zantrim::tables::device_op $kit tt_027 pfet 0.5 $vgs 0.45 20 [file join [scratch] op]]
+    expr {[dict get $op id] / $predicted < 0.5}
+} -result 1
+
+# noise columns against a noise analysis of one finger at a stored point
+proc noise_check {kit_name vgs} {
+    set kit [zantrim::kit::load $kit_name]
+    set table [zantrim::lookup::read [file join [tables_of $kit_name] tt_027 pfet.csv]]
+    set row [lsearch -inline -exact -index 5 [dict get $table sweeps {0.5 0.4}] $vgs]
+    set gm [expr {[dict get $row gm_id] * [dict get $row id_w] * [dict get $kit finger_w]}]
+    set op [zantrim::tables::device_op $kit tt_027 pfet 0.5 $vgs 0.4 1 [file join [scratch] op] 1]
+    return [list $gm [expr {$gm * [dict get $row vn_thermal]}] [expr {$gm * [dict get $row vn_flicker]}] $op]
+}
+
+test tables-4.1 {SKY130: the noise columns give the drain current noise of a noise analysis within 3 %} -body {
+    set found {}
+    foreach vgs {0.75 1.2} {
+        lassign [noise_check sky130 $vgs] gm thermal flicker op
+        set ratio [expr {[dict get $op noise] / hypot($thermal, $flicker)}]
+        puts [format "sky130 pfet L = 0.5 um, VSD = 0.4 V, VSG = %s V: noise analysis %.4g A/rtHz, table %.4g A/rtHz (ratio %.4f)" \
+            $vgs [dict get $op noise] [expr {hypot($thermal, $flicker)}] $ratio]
+        if {$ratio < 1 || $ratio > 1.03} {
+            lappend found "$vgs: ratio $ratio"
+        }
+    }
+    set found
+} -result {}
+
+# The flicker part falls by 10^ef over the decade, so the two
+# frequencies split the analysis into its white and flicker parts.
+test tables-4.2 {SG13G2: sid and sfl give the thermal and flicker parts of a noise analysis within 3 %} -body {
+    set found {}
+    foreach vgs {0.5 0.9} {
+        lassign [noise_check sg13g2 $vgs] gm thermal flicker op
+        set low [expr {[dict get $op noise] ** 2}]
+        set high [expr {[dict get $op noise_decade] ** 2}]
+        set analysis_flicker [expr {sqrt(($low - $high) / (1 - 10.0 ** -[dict get $op ef]))}]
+        set analysis_thermal [expr {sqrt($low - $analysis_flicker ** 2)}]
+        puts [format "sg13g2 pfet L = 0.5 um, VSD = 0.4 V, VSG = %s V: thermal %.4g A/rtHz (table %.4g), flicker %.4g A/rtHz (table %.4g)" \
+            $vgs $analysis_thermal $thermal $analysis_flicker $flicker]
+        foreach part {thermal flicker} {
+            set ratio [expr "\$analysis_$part / \$$part"]
+            if {abs($ratio - 1) > 0.03} {
+                lappend found "$vgs $part: ratio $ratio"
+            }
+        }
+    }
+    set found
+} -result {}
+
+# lookup on small tables whose columns are linear in L, VDS and gm/ID
+set linear [zantrim::lookup::read [file join $cases linear.csv]]
+set reversed [zantrim::lookup::read [file join $cases reversed.csv]]
+
+proc looked_up {table length vds gm_id} {
+    lmap column {gm_gds id_w vgs} {format %.6g [zantrim::lookup::value $table $column $length $vds $gm_id]}
+}
+
+test tables-5.1 {a point between the stored ones reads the linear values} -body {
+    looked_up $linear 0.75 0.4 12.5
+} -result {49.5 4.95e-06 0.55}
+
+test tables-5.2 {a table with L, VDS and VGS in descending order reads the same} -body {
+    set differ {}
+    foreach point {{0.75 0.4 12.5} {1.5 0.8 20} {1 0.6 15} {2 1.0 6} {0.5 0.2 24} {1.9 0.25 7.5}} {
+        if {[looked_up $linear {*}$point] ne [looked_up $reversed {*}$point]} {
+            lappend differ $point
+        }
+    }
+    set differ
+} -result {}
+
+test tables-5.3 {L and VDS each between the right neighbours, and on a stored point} -body {
+    list [looked_up $reversed 1.5 0.8 20] [looked_up $reversed 1 0.6 20] [zantrim::lookup::bracket {0.5 1.0 2.0} 1.5 L um $linear]
+} -result {{84 8.4e-06 0.4} {68 6.8e-06 0.4} {1.0 2.0 0.5}}
+
+test tables-5.4 {a gm/ID reached twice is read at the higher VGS} -body {
+    looked_up $linear 1 0.6 23
+} -result {71 7.1e-06 0.325}
+
+test tables-5.5 {a dip in gm/ID is read at the highest VGS that reaches it} -body {
+    set rows {}
+    foreach vgs {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8} gm_id {30 25 18 17 17.5 16 12 8} {
+        lappend rows [dict create vgs $vgs gm_id $gm_id]
+    }
+    set table [dict create path dip curves [dict create {1.0 0.5} [zantrim::lookup::curve $rows]]]
+    lmap gm_id {17.2 17.75 8 30} {format %.4g [zantrim::lookup::along $table 1.0 0.5 vgs $gm_id]}
+} -result {0.52 0.325 0.8 0.1}
+
+test tables-5.6 {L below the table fails} -body {
+    zantrim::lookup::value $linear gm_gds 0.4 0.6 15
+} -returnCodes error -result {L = 0.4 um is outside table tests/cases/tables/linear.csv (0.5 to 2.0 um)}
+
+test tables-5.7 {VDS above the table fails} -body {
+    zantrim::lookup::value $reversed gm_gds 1 1.01 15
+} -returnCodes error -result {VDS = 1.01 V is outside table tests/cases/tables/reversed.csv (0.2 to 1.0 V)}
+
+test tables-5.8 {gm/ID above the peak or below the top of the sweep fails} -body {
+    list [catch {zantrim::lookup::value $linear gm_gds 1 0.6 24.5} first] $first \
+        [catch {zantrim::lookup::value $linear gm_gds 1 0.6 5.9} second] $second
+} -result {1 {gm/ID = 24.5 S/A is outside table tests/cases/tables/linear.csv at L = 1.0 um, VDS = 0.6 V (6 to 24 S/A)} 1 {gm/ID = 5.9 S/A is outside table tests/cases/tables/linear.csv at L = 1.0 um, VDS = 0.6 V (6 to 24 S/A)}}
+
+test tables-5.9 {an unknown column fails} -body {
+    zantrim::lookup::value $linear gain 1 0.6 15
+} -returnCodes error -result {table tests/cases/tables/linear.csv has no column gain}
+
+# errors
+test tables-6.1 {tables of an unknown kit fail with one line} -body {
+    zantrim tables --kit nokit
+} -result {1 {} {zantrim: unknown kit 'nokit' (known: sg13g2, sky130)}}
+
+test tables-6.2 {a missing PDK_ROOT fails and leaves no table} -body {
+    set out [scratch]
+    with_env PDK_ROOT {} {
+        set failed [catch {zantrim::tables::build sg13g2 -corner tt_027 -out $out -report {lappend ::progress}} message]
+    }
+    list $failed $message [glob -nocomplain -directory $out *]
+} -result {1 {PDK_ROOT is not set} {}}
+
+test tables-6.3 {a garbled table fails and names the line} -body {
+    zantrim::lookup::read [file join $cases garbled.csv]
+} -returnCodes error -result {table tests/cases/tables/garbled.csv, line 27: '5l.2' is not a number}
+
+test tables-6.4 {a table with a missing column fails} -body {
+    zantrim::lookup::read [file join $cases no_column.csv]
+} -returnCodes error -result {table tests/cases/tables/no_column.csv has no column vn_flicker}
+
+test tables-6.5 {a failing ngspice run fails, names its log and removes the corner's old tables} -body {
+    set out [scratch]
+    file mkdir [file join $out tables tt_027]
+    write_text [file join $out tables tt_027 nfet.csv] "# an earlier table\n"
+    lassign [fake_build $out "" "" 3] message progress left
+    list $message $progress $left
+} -result {{tables of sg13g2 failed in 1 of 1 runs (tt_027)} {{[1/1] sg13g2 tt_027 failed: ngspice exited with 3 (log run.log)}} {}}
+
+set real_log [read_text [file join [dict get $built sg13g2 out] runs tables_tt_027 run.log]]
+
+test tables-6.6 {a run that stops halfway leaves no table} -body {
+    lassign [fake_build [scratch] [string range $real_log 0 [expr {[string length $real_log] / 2}]] "" 0] message progress left
+    list $message [regexp {failed: the run did not finish \(log .*run.log\)$} [lindex $progress 0]] $left
+} -result {{tables of sg13g2 failed in 1 of 1 runs (tt_027)} 1 {}}
+
+test tables-6.7 {a killed run leaves no table} -body {
+    lassign [fake_build [scratch] $real_log "" kill] message progress left
+    list [regexp {failed: ngspice was killed by SIGKILL} [lindex $progress 0]] $left
+} -result {1 {}}
+
+test tables-6.8 {an ngspice error among the messages fails the run} -body {
+    lassign [fake_build [scratch] $real_log "Error: unknown model sg13_lv_nmos\n" 0] message progress left
+    list [regexp {failed: ngspice: Error: unknown model sg13_lv_nmos \(log } [lindex $progress 0]] $left
+} -result {1 {}}
+
+test tables-6.9 {a number that does not read fails the run} -body {
+    set broken [regsub {(\nop tt_027 nfet 1 1 gm \S+ )\S+} $real_log {\11.2.3}]
+    lassign [fake_build [scratch] $broken "" 0] message progress left
+    list [regexp {failed: line [0-9]+: '1.2.3' is not a number} [lindex $progress 0]] $left
+} -result {1 {}}
+
+test tables-6.10 {the full log of the stand-in passes, so the failures above come from their faults} -body {
+    lassign [fake_build [scratch] $real_log "" 0] message progress left
+    list $message [llength $left]
+} -result {{} 2}
+
+test tables-6.11 {no ngspice on PATH fails} -body {
+    with_env PATH [scratch] {
+        catch {zantrim::tables::build sg13g2 -corner tt_027 -out [scratch]} message
+    }
+    set message
+} -result {ngspice is not on PATH}
+
+test tables-6.12 {an unknown corner and a bad job count fail} -body {
+    list [catch {zantrim::tables::build sg13g2 -corner slow -out [scratch]} first] $first \
+        [catch {zantrim::tables::build sg13g2 -jobs 0 -out [scratch]} second] $second
+} -result {1 {kit sg13g2 has no corner 'slow' (known: tt_027, ss_m40, ss_027, ss_125, ff_m40, ff_027, ff_125, sf_m40, sf_027, sf_125, fs_m40, fs_027, fs_125, tt_m40, tt_125)} 1 {--jobs must be a positive whole number, not '0'}}
+
+file delete -force {*}$scratch_folders
+cleanupTests

@@ -1,0 +1,189 @@
+# gm/ID tables
+
+The sizer reads every transistor from tables of one finger at the kit's finger width. For each kind
+(nfet, pfet), each channel length on the kit's list and each drain-source voltage on its list, the
+table holds a sweep of VGS from 0 to VDD in 10 mV steps, at each of the kit's 15 corners (tt, ss, ff,
+sf and fs at -40, 27 and 125 C). `zantrim tables` builds them with ngspice:
+
+    bin/zantrim tables --kit sky130
+    bin/zantrim tables --kit sg13g2 --corner tt_027 --jobs 4 --out scratch/sg13g2
+
+`make tables` builds both kits. The tables land in `build/KIT/tables/CORNER/nfet.csv` and
+`pfet.csv`, and the runs in `build/KIT/runs/`. A build of every corner ends by writing
+`build/KIT/tables/index.csv`, which lists the 30 tables and is the target that make checks. A build
+of one corner removes the index, so the next `make tables` builds the kit again.
+
+## Runs
+
+The corners of one process section share an ngspice run, which sets each temperature in turn with
+`option temp`. That gives five runs per kit, and `--corner` makes a run of that corner alone. The
+SKY130 library takes about 8 s to load, close to the time that the sweeps of one temperature take,
+so the shared runs save two loads in every three. Each run has its own
+folder `build/KIT/runs/tables_NAME` with the deck, a `.spiceinit` that sets one thread, a link
+`pdk` to the kit's folder, the output `run.log` and ngspice's messages `stderr.log`. The runs start
+in a fixed order, at most `--jobs` at a time (by default the number of cores that `nproc` reports,
+at most 8), and each prints one line when it ends:
+
+    [2/5] sky130 ss: 6 tables at ss_m40, ss_027, ss_125
+
+Every run goes to its end even when another fails, and the command then exits with 1 and names the
+failed runs. A run counts as failed when ngspice exits with an error or is killed, when its output
+or its messages hold an ngspice error, when the output stops before its last line, or when any
+value is missing or does not read as a number. The tables of a run are first written into its
+folder and then renamed into place, so a table exists only when its run finished and parsed
+completely. The tables of the corners a run will replace are removed before it starts.
+
+The deck gives every kind, length and VDS its own finger. All gates hang on one source (the PMOS
+gates through a gain of -1), so one DC sweep of that source gives every operating point of a
+temperature. The operating-point values are saved during the sweep and printed as one line per
+device and value. For SKY130, every run holds 2 x 8 x 15 = 240 fingers and for SG13G2
+2 x 7 x 12 = 168.
+
+## Noise
+
+Each table gives the thermal and the flicker noise at 100 kHz, referred to the gate (drain current
+noise divided by gm), in V/rtHz.
+
+SKY130 uses BSIM4, which reports no noise at an operating point. After the DC sweep the run sets the
+gate source to each VGS in turn and runs a noise analysis at 100 kHz with the per-device summary.
+Each drain current drives its own current-controlled voltage source of 1 V/A, and these sources are
+in series, so one output carries the drain noise of every finger and the summary splits it by device
+and source. The table takes the channel thermal source (`id`) and the flicker source (`1overf`). The
+other sources of the model (gate current, series and body resistors) are left out. At the two
+points that the tests check they add under 0.1 % to the drain noise. The summary creates a few
+thousand vectors per analysis, so every plot is destroyed once its values are printed, because
+lookups slow down as plots pile up.
+
+SG13G2 uses PSP103, which reports the drain current noise at the operating point:
+
+| value | meaning | unit |
+|---|---|---|
+| sid | white (thermal) drain current noise density | A^2/Hz |
+| sfl | flicker drain current noise density at 1 Hz, falling as 1/f^ef | A^2/Hz |
+| lp_ef | the flicker exponent ef (1 on this kit) | |
+
+The table holds
+
+    vn_thermal = sqrt(sid) / gm
+    vn_flicker = sqrt(sfl / 100e3^ef) / gm
+
+We read these units off a noise analysis of one finger at 100 kHz and 1 MHz. Its flicker part falls
+by exactly ten in power over the decade, and the two frequencies split the analysis into a white
+and a flicker part that match sqrt(sid) and sqrt(sfl / f) within 0.1 % (tables-4.2). Note that the
+noise analysis shows PSP103's thermal noise as two sources, `idid` and the correlated gate part
+`igig`, whose powers add up to sid.
+
+## Table format
+
+A table is a CSV file with comment lines first. The first line names the generator, and the others
+are `# key: value` pairs: kit, corner, device (kind and model), process, temperature, vdd, finger
+width, noise frequency and units. Then come the column names and one row per point.
+
+| column | unit | meaning |
+|---|---|---|
+| l | um | channel length |
+| vds | V | drain-source voltage |
+| vgs | V | gate-source voltage |
+| id_w | A/um | drain current per um of width |
+| gm_id | S/A | gm/ID |
+| gm_gds | | intrinsic gain gm/gds |
+| ft | Hz | gm / (2 pi Cgg) |
+| vdsat | V | saturation voltage from the model (vdsat in BSIM4, vdss in PSP103) |
+| vn_thermal | V/rtHz | gate-referred thermal noise at 100 kHz |
+| vn_flicker | V/rtHz | gate-referred flicker noise at 100 kHz |
+
+For the pfet, vgs, vds, id_w and vdsat are magnitudes (VSG, VSD). At the bottom of a sweep the
+current can be so small that gm comes out zero or slightly negative (the SG13G2 pfet at VGS = 0 and
+-40 C, where gm is about -7e-14 S). The rows below the first point from which ID, gm, gds and Cgg
+stay positive are therefore left out. A stretch like that must lie in the lower half of the sweep,
+or the run fails.
+
+## Kit settings
+
+The `tables` entry of `kits/KIT.tcl` holds the settings. The corners and lengths are the kit's own
+`corners` and `lengths`.
+
+| setting | SKY130 | SG13G2 |
+|---|---|---|
+| model family | BSIM4 | PSP103 |
+| models | `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER` | `.lib cornerMOSlv.lib mos_CORNER`, found through the kit's `.spiceinit` |
+| options and environment | `.option wnflag=1` | PDK=ihp-sg13g2 for the run |
+| supply | 1.8 V | 1.2 V |
+| finger width | 2 um | 2 um |
+| lengths (um) | 0.15 0.25 0.5 1 2 4 8 10 | 0.13 0.25 0.5 1 2 4 8 |
+| VDS (V) | 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.44 | 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96 |
+
+The SKY130 models need `wnflag=1` for multi-finger devices. The SG13G2 `.spiceinit` loads the OSDI
+models and finds the model libraries through `$PDK`, while the machine's default PDK is sky130A, so
+the runner sets PDK for each SG13G2 run. The run folder holds a copy of that `.spiceinit` with one
+line added for the thread count.
+
+The VDS list is dense below 0.4 V, because gm/gds changes fastest near the edge of saturation,
+where a device at low supply sits (design review R2).
+
+## SG13G2 finger width
+
+A single wide SG13G2 finger does not carry a current in proportion to its width (design review R3).
+The table gives the current per um of single fingers at VGS = VDS = 0.6 V (magnitudes), tt, 27 C:
+
+| finger width (um) | 1 | 2 | 5 | 10 | 12 | 15 | 20 | 40 | 8 x 2 |
+|---|---|---|---|---|---|---|---|---|---|
+| nmos, L = 0.13 (uA/um) | 18.37 | 21.11 | 25.73 | 30.41 | 31.73 | 33.41 | 35.69 | 41.35 | 21.11 |
+| nmos, L = 0.5 (uA/um) | 30.22 | 31.71 | 35.24 | 39.21 | 40.38 | 41.86 | 43.85 | 48.63 | 31.71 |
+| pmos, L = 0.13 (uA/um) | 12.75 | 13.12 | 13.16 | 13.09 | 13.06 | 12.29 | 6.62 | 0.60 | 13.12 |
+| pmos, L = 0.5 (uA/um) | 5.17 | 4.92 | 4.68 | 4.58 | 4.56 | 4.46 | 3.39 | 0.55 | 4.92 |
+
+The PMOS current per um falls away above about 12 um, and the NMOS current per um keeps rising
+with the finger width. A device of ng fingers (the last column, W = 16 um, ng = 8) carries exactly
+ng times one finger of its width. Every SG13G2 device is therefore made of 2 um fingers, which
+keeps the PMOS well inside the proportional range and lets the bias and trim devices stay small. The
+tables, the schematic and the layout all use that width and a finger count.
+
+## Lookup
+
+    set table [zantrim::lookup::table sky130 tt_027 pfet]
+    zantrim::lookup::value $table id_w 0.5 0.58 17.1
+
+`table` reads `build/KIT/tables/CORNER/DEVICE.csv` once (or the same path under another folder),
+and `value` gives any column at a length, a VDS and a gm/ID. Between the listed lengths and
+voltages it is linear in L and in VDS, from the two neighbours on each side, whatever order the
+table lists them in. Along each sweep it is linear in gm/ID between two neighbouring rows. A point
+outside the lengths, the VDS list or the gm/ID range of a sweep fails with a message that names the
+table and its range, and nothing is extrapolated. The gm/ID range of a sweep runs from its value at
+VGS = VDD up to its peak.
+
+gm/ID is not always monotonic in VGS. The SKY130 pfet_01v8 has a dip in moderate inversion: at tt,
+L = 0.5 um and VSD = 0.6 V, gm/ID is 17.18 S/A at VSG = 0.80 V, 17.10 at 0.83 V and 17.16 at 0.88 V.
+At ff, -40 C and L = 0.15 um the dip runs from 16.8 to 18.9 S/A over about 0.3 V of VSG. The lookup walks
+each sweep down from VGS = VDD and takes the first pair of rows that holds the gm/ID. So it reads
+the highest VGS at which the device reaches that gm/ID, which is the point of the highest current
+density. The example above gives VSG = 0.903 V and ID/W = 0.111 uA/um. Just above the top of a dip
+the answer jumps to a much lower current density, because no point at higher VGS reaches that
+gm/ID.
+
+We compared the lookup with single-finger operating points at 120 random points per kit at tt (L
+from the list, VDS and gm/ID from 4 to 22 S/A at random), with a short script that is not kept. gm/ID and ID/W agree within 0.7 % at
+every point. gm/gds has a median error of about 0.1 % and is within 1 % at nine points in ten. It
+is off by more than 2 % at 7 of the 120 points on each kit, all near the edge of saturation (VDS
+under 0.25 V, or within about 0.15 V of VDSAT in strong inversion), and by up to 25 % at VDS near
+0.11 V in weak inversion with long channels. At lengths between the listed ones the linear
+interpolation is rough: ID/W has a median error of about 7 % and up to 50 %, so the sizer picks its
+lengths from the list.
+
+## Checks
+
+`tests/tables.test` builds tt_027 of both kits into a scratch folder and checks:
+
+| check | result at the last run |
+|---|---|
+| SKY130 pfet, L = 0.5 um, VSD = 0.55 V, gm/ID = 15 S/A, read from the table and run as one finger at the table's VSG (0.9945 V) | gm/ID 15.003 (table 15), gm/gds 113.25 (113.00), ID/W 0.4957 uA/um (0.4967) |
+| SG13G2 pfet, L = 0.5 um, VSD = 0.45 V, gm/ID = 15 S/A, at VSG = 0.4476 V | gm/ID 14.996 (15), gm/gds 90.65 (90.59), ID/W 0.9422 uA/um (0.9431) |
+| the same compare with the tolerance just under and just over the largest difference | fails, passes |
+| SG13G2, 8 fingers of 2 um at the table point, against 8 x ID/W x 2 um | nfet 0.9997, pfet 0.9991 (limit 5 %) |
+| SG13G2, one 40 um pfet finger against 20 x ID/W x 2 um | under 0.5 |
+| noise columns against a noise analysis of one pfet finger, VSD = 0.4 V | SKY130 1.0000 at VSG 0.75 and 1.2 V, SG13G2 thermal and flicker each 1.000 |
+| lookup on small tables whose columns are linear in L, VDS and gm/ID, in either order | exact |
+| nokit, no PDK_ROOT, no ngspice, a garbled table, a missing column, an ngspice run that fails, stops halfway, is killed, reports an error or prints a bad number | one clear message, no table |
+
+The compare (`zantrim::tables::compare`) takes its tolerance as an argument, and the single-device
+checks use 2 %. Each check prints its figures when `tclsh tests/all.tcl -file tables.test` runs.
