@@ -98,17 +98,24 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 
 ## Measured after extraction
 
-`signoff run signoff/ota_sky130.toml` simulates the op and ac benches on the netlist that Magic
-extracts from the layout (wiring capacitance 1.84 pF in all). These figures come from that run.
+`signoff run signoff/ota_sky130.toml` simulates every bench on the netlist that Magic extracts from
+the layout (wiring capacitance 1.84 pF in all). These figures come from that run, with the sizes in
+`designs/sky130/ota.sizes.tcl` (Rz 3.3 kohm, Rdeg 50 kohm).
 
-| corner | gain (dB) | UGF (MHz) | supply (mA) | vocm error (mV) |
+| row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| tt | 73.3 | 30.1 | 0.240 | 9.0 |
-| ss_hot | 69.9 | 22.7 | 0.241 | 13.7 |
-| ff_cold | 74.7 | 41.3 | 0.243 | 6.3 |
+| gain (dB) | >= 60 | 73.3 | 69.9 | 74.7 |
+| ugf (MHz) | >= 20 | 35.4 | 26.5 | 49.4 |
+| pm (deg) | >= 60 | 78.7 | 82.0 | 73.4 |
+| cm_pm (deg) | >= 60 | 73.5 | 73.7 | 72.5 |
+| noise (nV/rtHz) | <= 20 | 13.2 | 15.7 | 10.9 |
+| idd (mA) | <= 1 | 0.240 | 0.241 | 0.243 |
+| start (us) | <= 20 | 1.23 | 1.49 | 1.14 |
+| vocm_error (mV), stretch | <= 20 | 11.2 | 16.8 | 7.8 |
+| swing (Vpp), stretch | >= 1 | 1.36 | 1.22 | 1.46 |
+| area (um2), stretch | <= 10000 | 9641 | | |
 
-The wiring costs about 10 % of the UGF against the schematic (33.1 MHz at tt with
-`signoff sim signoff/ota_sky130.toml ac --schematic`), which leaves 14 % of margin at ss_hot.
+The crossings are in `doc/crossings-sky130.md`.
 
 ## Rules for the sizer
 
