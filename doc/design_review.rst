@@ -123,5 +123,7 @@ the cases S1 to S3 at the end.
      - Sizing the trim step at tt where gm1 is highest lets the step exceed 0.5 mV at 125 C.
      - medium
      - Iu of 62.5 nA gives a step of 0.38 mV at the lowest gm1 (ss_hot) and a range of
-       +-4.0 mV at the highest (ff_cold), above four times the offset sigma.
+       +-4.0 mV at the highest (ff_cold). Four offset sigmas must fit in that range. A
+       40-sample mismatch run of an early hand netlist at tt gave a sigma near 0.95 mV; the
+       trim bench has to measure it on the block.
      - Offset row with mismatch samples, once also at ss_hot (trim part). Not built yet.
