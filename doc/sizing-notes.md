@@ -73,9 +73,10 @@ offset in the error amplifier. The replica feeds the tails and not the diode, so
 with the outputs high the loads still sink nothing and the DAC pulls the first-stage nodes up.
 
 **Trim DAC.** Iu = ibias x (MB4 / MB1) / MDR = 10 uA x 1/10 / 16 = 62.5 nA. The step 2 Iu / gm1 is
-0.31 mV at tt and 0.38 mV at the lowest gm1 (ss, 125 C, 325 uS), so step plus 0.1 mV of DAC error
+0.32 mV at tt and 0.38 mV at the lowest gm1 (ss, 125 C, 325 uS), so step plus 0.1 mV of DAC error
 stays under 0.5 mV at every corner. The range 31 Iu / gm1 is +-4.0 mV at the highest gm1 (ff, -40 C,
-487 uS). The DAC switches are NMOS, which stay on with their sources at the first-stage nodes near
+487 uS). The gm1 values are those that `bin/zantrim check noise --kit sky130 --corner C` prints for
+XM1 on the schematic (388, 325 and 487 uS at tt, ss_hot and ff_cold). The DAC switches are NMOS, which stay on with their sources at the first-stage nodes near
 0.77 V.
 
 **Common-mode reference.** vcm = 0.45 V. At ss, -40 C and 1.62 V the pair needs about 1.05 V of
