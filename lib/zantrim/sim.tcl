@@ -80,16 +80,33 @@ proc zantrim::sim::deck {text header netlist vdd} {
     return "[join [list $title ".include $header" ".include $netlist" {*}$body] \n]\n"
 }
 
+# Run folder with a link pdk to the kit's folder (so that no file names a
+# folder of this machine) and a .spiceinit of the given lines that ends
+# with one thread
+proc zantrim::sim::folder {kit folder init} {
+    set pdk [file normalize [zantrim::kit::pdk_path $kit]]
+    file delete -force $folder
+    file mkdir $folder
+    file link -symbolic [file join $folder pdk] $pdk
+    append init "set num_threads=1\n"
+    zantrim::writer::write_file [file join $folder .spiceinit] $init
+    return $pdk
+}
+
+# An ngspice error, an aborted analysis or a failed convergence in a log
+# fails the run
+proc zantrim::sim::check_log {text} {
+    if {[regexp -line -nocase {^\s*error\M.*$|^.*(?:aborted|singular matrix|timestep too small).*$} $text line]} {
+        error "ngspice: [string trim $line]"
+    }
+}
+
 # Figures of a run log, in the order printed. Any "name = ..." line must
 # hold a number (meas may add at=, from= and to=), and every expected
 # name must be there.
 proc zantrim::sim::figures {text expected} {
     variable number
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|aborted} $line]} {
-            error "ngspice: [string trim $line]"
-        }
-    }
+    check_log $text
     set figures {}
     foreach line [split $text \n] {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$} $line -> name rest]} continue
@@ -121,14 +138,9 @@ proc zantrim::sim::run {kit deck_path netlist_path corner_name name expected {ru
             error "$path does not exist"
         }
     }
-    set pdk [file normalize [zantrim::kit::pdk_path $kit]]
-
     # run folder
     set folder [file normalize [file join $runs $name]]
-    file delete -force $folder
-    file mkdir $folder
-    file link -symbolic [file join $folder pdk] $pdk
-    zantrim::writer::write_file [file join $folder .spiceinit] "* written by zantrim sim\nset num_threads=1\n"
+    folder $kit $folder "* written by zantrim sim\n"
     zantrim::writer::write_file [file join $folder models.sp] [header $kit $corner_name]
     file copy [file normalize $netlist_path] [file join $folder netlist.spice]
     if {[catch {

@@ -205,7 +205,7 @@ proc zantrim::tables::parse {kit corner_names text} {
     set quantities [dict keys [dict get $families $family]]
     set count [points $kit]
 
-    check_log $text
+    zantrim::sim::check_log $text
     set sweeps {}
     set op {}
     set noise {}
@@ -378,14 +378,10 @@ proc zantrim::tables::csv {kit corner_name kind rows} {
     return "[join $lines \n]\n"
 }
 
-# Run folder with a deck, a .spiceinit with one thread (after the kit's
-# own, where it has one) and a link pdk to the kit's folder, so that no
-# file names a folder of this machine
+# Run folder with a deck and a .spiceinit that holds the kit's own
+# first, where it has one
 proc zantrim::tables::prepare {kit folder deck} {
     set pdk [file normalize [zantrim::kit::pdk_path $kit]]
-    file delete -force $folder
-    file mkdir $folder
-    file link -symbolic [file join $folder pdk] $pdk
     set init "* written by zantrim tables\n"
     if {[dict exists $kit tables spiceinit]} {
         set source [file join $pdk [dict get $kit tables spiceinit]]
@@ -395,8 +391,7 @@ proc zantrim::tables::prepare {kit folder deck} {
         set init "* the kit's [dict get $kit tables spiceinit] and one thread, written by zantrim tables\n"
         append init [string trimright [zantrim::writer::read_file $source] \n] \n
     }
-    append init "set num_threads=1\n"
-    zantrim::writer::write_file [file join $folder .spiceinit] $init
+    zantrim::sim::folder $kit $folder $init
     zantrim::writer::write_file [file join $folder deck.sp] $deck
 }
 
@@ -574,15 +569,8 @@ proc zantrim::tables::finish {run folder message} {
     }
 }
 
-# An ngspice error in a run's output or messages fails the run
-proc zantrim::tables::check_log {text} {
-    if {[regexp -line -nocase {^\s*error\M.*$|^.*(?:aborted|singular matrix|timestep too small).*$} $text line]} {
-        error "ngspice: [string trim $line]"
-    }
-}
-
 proc zantrim::tables::messages {folder} {
-    check_log [zantrim::writer::read_file [file join $folder stderr.log]]
+    zantrim::sim::check_log [zantrim::writer::read_file [file join $folder stderr.log]]
 }
 
 # Whether PATH holds an executable of that name. Tcl's auto_execok
@@ -659,7 +647,7 @@ proc zantrim::tables::device_op {kit corner_name kind length vgs vds fingers fol
         error "ngspice failed on the single-device run (log $shown)"
     }
     messages $folder
-    check_log $text
+    zantrim::sim::check_log $text
     set result {}
     set done 0
     foreach line [split $text \n] {
