@@ -7,23 +7,7 @@ lappend auto_path [file join $root lib]
 package require zantrim
 
 set cases [file join $root tests cases]
-set scratch_files {}
-
-# Base case with one text replaced, in a scratch file
-proc variant {from to} {
-    global cases scratch_files
-    set channel [open [file join $cases sizes_base.tcl] r]
-    set text [read $channel]
-    close $channel
-    if {[string first $from $text] < 0} {
-        error "sizes_base.tcl holds no '$from'"
-    }
-    set channel [file tempfile path zantrim-sizes.tcl]
-    puts -nonewline $channel [string map [list $from $to] $text]
-    close $channel
-    lappend scratch_files $path
-    return $path
-}
+source [file join $root tests variants.tcl]
 
 # reader inputs
 test sizes-1.1 {the base case reads} -body {
@@ -36,40 +20,40 @@ test sizes-1.2 {a missing file fails} -body {
 } -returnCodes error -match glob -result {sizes file */no_such_sizes.tcl does not exist}
 
 test sizes-1.3 {a garbled dict fails} -body {
-    zantrim::sizes::read [file join $cases sizes_garbled.tcl]
+    zantrim::sizes::read [sizes_garbled]
 } -returnCodes error -match glob -result {sizes file */sizes_garbled.tcl is not a Tcl dict}
 
 test sizes-1.4 {a missing device fails} -body {
-    zantrim::sizes::read [file join $cases sizes_no_device.tcl]
+    zantrim::sizes::read [sizes_no_device]
 } -returnCodes error -match glob -result {sizes file */sizes_no_device.tcl has no device 'M3'}
 
 test sizes-1.5 {a device without a length fails} -body {
-    zantrim::sizes::read [file join $cases sizes_no_length.tcl]
+    zantrim::sizes::read [sizes_no_length]
 } -returnCodes error -match glob -result {*device 'M1' has no 'L'}
 
 # reader limits
 test sizes-2.1 {W one finger over ng x finger fails} -body {
-    zantrim::sizes::read [variant {M1   {W 192  L 0.5  ng 96}} {M1   {W 194  L 0.5  ng 96}}]
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {M1   {W 192  L 0.5  ng 96}} {M1   {W 194  L 0.5  ng 96}}]
 } -returnCodes error -match glob -result {*device 'M1' has W = 194, not ng x 2.0}
 
 test sizes-2.2 {W one finger under ng x finger fails} -body {
-    zantrim::sizes::read [variant {M1   {W 192  L 0.5  ng 96}} {M1   {W 190  L 0.5  ng 96}}]
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {M1   {W 192  L 0.5  ng 96}} {M1   {W 190  L 0.5  ng 96}}]
 } -returnCodes error -match glob -result {*device 'M1' has W = 190, not ng x 2.0}
 
 test sizes-2.3 {a fractional finger count fails} -body {
-    zantrim::sizes::read [variant {M1   {W 192  L 0.5  ng 96}} {M1   {W 193  L 0.5  ng 96.5}}]
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {M1   {W 192  L 0.5  ng 96}} {M1   {W 193  L 0.5  ng 96.5}}]
 } -returnCodes error -match glob -result {*device 'M1' has a fractional finger count (96.5)}
 
 test sizes-2.4 {a zero capacitance fails} -body {
-    zantrim::sizes::read [variant {cc 1.6e-12} {cc 0}]
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {cc 1.6e-12} {cc 0}]
 } -returnCodes error -match glob -result {*'cc' is not a positive number (0)}
 
 test sizes-2.5 {iu 0.96 % off the bias fingers reads} -body {
-    dict get [zantrim::sizes::read [variant {iu 62.5e-9} {iu 63.1e-9}]] iu
+    dict get [zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 63.1e-9}]] iu
 } -result 63.1e-9
 
 test sizes-2.6 {iu 1.12 % off the bias fingers fails} -body {
-    zantrim::sizes::read [variant {iu 62.5e-9} {iu 63.2e-9}]
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 63.2e-9}]
 } -returnCodes error -match glob -result {*iu is 63.2e-9 but the bias fingers give 6.25e-08}
 
 # kit
@@ -101,5 +85,5 @@ test kit-2.6 {rxhigh just below the minimum length fails} -body {
     zantrim::kit::res_length [zantrim::kit::load sky130] rxhigh 3470
 } -returnCodes error -result {rxhigh resistor of 3470 ohm is below the minimum length}
 
-file delete {*}$scratch_files
+remove_variants
 cleanupTests

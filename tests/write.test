@@ -7,6 +7,7 @@ lappend auto_path [file join $root lib]
 package require zantrim
 
 set cases [file join $root tests cases]
+source [file join $root tests variants.tcl]
 set views {ota.sch ota.sym ota.spice bench/ac.sp bench/op.sp}
 set scratch_folders {}
 
@@ -136,7 +137,7 @@ test write-2.1 {an unknown kit fails with one line and writes nothing} -body {
 test write-2.2 {a garbled sizes file fails and writes nothing} -body {
     set out [file join [scratch] sky130]
     lassign [zantrim [list HOME [scratch]] write --kit sky130 \
-        --sizes [file join $cases sizes_garbled.tcl] --out $out] code output errors
+        --sizes [sizes_garbled] --out $out] code output errors
     list $code [string match "zantrim: sizes file *sizes_garbled.tcl is not a Tcl dict" $errors] \
         [file exists $out]
 } -result {1 1 0}
@@ -159,7 +160,7 @@ test write-2.4 {a failed run leaves earlier views untouched} -body {
     zantrim [list HOME [scratch]] write --kit sky130 --out $out
     set before [read_text [file join $out ota.spice]]
     lassign [zantrim [list HOME [scratch]] write --kit sky130 \
-        --sizes [file join $cases sizes_no_device.tcl] --out $out] code
+        --sizes [sizes_no_device] --out $out] code
     list $code [expr {[read_text [file join $out ota.spice]] eq $before}]
 } -result {1 1}
 
@@ -169,4 +170,5 @@ test write-2.5 {an unknown option fails with one line} -body {
 } -result {1 {zantrim: unknown option '--corner'}}
 
 file delete -force {*}$scratch_folders
+remove_variants
 cleanupTests
