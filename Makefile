@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all tables bench-tables views layout views-commit points crossings test signoff clean
+.PHONY: all tables bench-tables views layout views-commit layout-commit points crossings test signoff clean
 
 all: tables views layout
 
@@ -45,6 +45,10 @@ $(BUILD)/ota.gds: $(SIZES) $(wildcard layout/$(KIT)/*.tcl) lib/zantrim/topology.
 # copy the views just built over the committed ones
 views-commit: views
 	$(TCLSH) bin/zantrim write --kit $(KIT) --out designs/$(KIT)
+
+# copy the row and pin table of the layout just drawn over the committed one
+layout-commit: layout
+	cp $(BUILD)/ota.floorplan.md designs/$(KIT)/ota.floorplan.md
 
 # single-device operating points behind the first sizes
 points:

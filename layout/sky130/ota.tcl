@@ -41,6 +41,7 @@ proc layout_main {root here} {
     }
 
     set row_y [dict get $result row_y]
+    set row_lines {}
     set index 0
     foreach row $rows {
         set names {}
@@ -54,10 +55,14 @@ proc layout_main {root here} {
                 if {$net ni $names} {lappend names $net}
             }
         }
+        set y [layout::um [lindex $row_y $index]]
+        set row_width [layout::um [expr {[dict get $row x1] - [dict get $row x0]}]]
+        set row_height [layout::um [dict get $row height]]
         puts [format "%-12s y %7s  width %7s  height %6s um  %s" [dict get $row name] \
-            [layout::um [lindex $row_y $index]] \
-            [layout::um [expr {[dict get $row x1] - [dict get $row x0]}]] \
-            [layout::um [dict get $row height]] $names]
+            $y $row_width $row_height $names]
+        if {[llength $names]} {
+            lappend row_lines [list [dict get $row name] $y $row_width $row_height [join $names {, }]]
+        }
         incr index
     }
 
@@ -67,12 +72,47 @@ proc layout_main {root here} {
     puts [format "ota: %.2f x %.2f um, %.0f um2, tracks per channel %s, %d trunks" \
         $width $height [expr {$width * $height}] [dict get $result channels] [dict get $result trunks]]
 
-    # Magic reports a failed write without raising an error
     file mkdir $folder
+    floorplan_table [file join $folder ota.floorplan.md] $row_lines [dict get $result pins] \
+        $y1 [format %.2f $width] [format %.2f $height]
+
+    # Magic reports a failed write without raising an error
     gds write $gds
     if {![file exists $gds]} {
         error "Magic did not write $gds"
     }
+}
+
+# Row and pin positions of the drawn block, from the numbers the layout
+# was drawn with, so the documentation never goes stale
+proc floorplan_table {path rows pins top width height} {
+    set lines [list \
+        "<!-- written by layout/sky130/ota.tcl from designs/sky130/ota.sizes.tcl; make layout-commit copies it -->" \
+        "# ota on SKY130: rows and pins" "" \
+        "The block is $width um wide and $height um high. The x axis of mirror symmetry is x = 0, and y" \
+        "runs up from the bottom edge. Row y is the bottom of the row." "" \
+        "| row | y (um) | width (um) | height (um) | devices or nets |" "|---|---|---|---|---|"]
+    foreach row $rows {
+        lappend lines "| [join $row { | }] |"
+    }
+
+    set edges {}
+    set xs {}
+    foreach pin $pins {
+        lassign $pin name rect
+        lassign $rect px0 py0 px1 py1
+        dict set edges $name [expr {$py1 == $top ? "top" : "bottom"}]
+        dict lappend xs $name [layout::um [expr {($px0 + $px1) / 2}]]
+    }
+    lappend lines "" "| pin | edge | x (um) |" "|---|---|---|"
+    foreach name [zantrim::topology::pins] {
+        if {![dict exists $edges $name]} {
+            error "pin $name was not drawn"
+        }
+        set places [lsort -real [dict get $xs $name]]
+        lappend lines "| $name | [dict get $edges $name] | [join $places {, }] |"
+    }
+    zantrim::writer::write_file $path "[join $lines \n]\n"
 }
 
 if {[catch {layout_main $root $here} message]} {

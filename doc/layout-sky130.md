@@ -17,24 +17,13 @@ drawn, or when the router finds no room for a wire. Nothing is committed from th
 The devices stand in horizontal rows, each centred on one vertical axis at x = 0. The p side of the
 signal path (n1p, M3, M6, M7, CC1, RZ1, RCM1, CCM1) is on the left and the n side is its mirror
 image on the right. Shared devices (tail, bias, error amplifier, trim DAC and cal switch) sit on or
-about the axis. Between two rows runs a routing channel. The table gives the rows from the bottom up,
-for the present sizes.
-
-| row | y (um) | width (um) | devices, left to right |
-|---|---|---|---|
-| nmos_bias | 5.09 | 81.9 | M6, MSP4 to MSP0, MIN4 to MIN2, MB1, MB4, MB2, MCN, MCIN, MIN1, MIN0, MSN0 to MSN4, M6B |
-| pmos_stage | 11.95 | 89.2 | MET1, M7, M5, M7B, MET2 |
-| pmos_long_a | 16.39 | 88.1 | MCR1, MU3, MCR2 (half of each) |
-| pmos_long_b | 20.83 | 88.1 | MCR1, MU3, MCR2 (other half) |
-| pmos_long_c | 25.39 | 92.8 | MB3, MU4, MU2, MU4 |
-| pmos_long_d | 30.59 | 93.2 | MIP4 to MIP2, MDR, MU0, MU1, MDR, MIP1, MIP0, MCIP, MCP |
-| error_pair | 36.13 | 78.8 | ME1 (well on et1), ME2 (well on et2) |
-| ring_bottom | 41.67 | 85.8 | guard ring strip |
-| pair_a | 43.54 | 82.1 | dummy, M1, M2, M2, M1, dummy |
-| pair_b | 48.57 | 82.1 | dummy, M2, M1, M1, M2, dummy (row upside down) |
-| ring_top | 54.11 | 85.8 | guard ring strip |
-| nmos_long_0 to 2 | 54.88 to 63.31 | 85.0 | M3, MD1, MD2, M4 (a third of each per row) |
-| passives | 70.34 | 92.1 | CCM1, CC1 over RCM1 and RZ1, RDEG, CC2 over RZ2 and RCM2, CCM2 |
+about the axis. Between two rows runs a routing channel. From the bottom up, the rows are the NMOS bias row
+(M6, the DAC switches and inverters, the bias mirror, the cal switch, M6B), the PMOS stage row
+(MET1, M7, M5, M7B, MET2), four rows of long PMOS (the replicas, the DAC units, MB3, MDR and the
+inverters' PMOS), the error amplifier's pair, the guard ring with the two rows of the input pair, three
+rows of the long NMOS (a third of M3, MD1, MD2 and M4 in each) and the passive row. The layout script
+writes the position, width and height of every row for the present sizes into
+`designs/sky130/ota.floorplan.md` (`make layout-commit`, held equal to the build by `[[rebuilt]]`).
 
 A device that is split over several units keeps its total finger count, and LVS merges the parallel
 units. The splits are worked out from the sizes, so a new sizing gives a new layout without edits.
@@ -108,18 +97,8 @@ its direction and use (power for vdd, ground for vss). The GDS keeps the label t
 label layer and the pin shape on the metal2 pin layer. There is no other text in the layout. Mirrored
 pins stand at mirrored x, and vdd has two pins because its trunk is a mirrored pair.
 
-| pin | edge | x (um) |
-|---|---|---|
-| inp, inn | top | -23.5, 23.5 |
-| outp, outn | top | -21.5, 21.5 |
-| senp, senn | top | -40.2, 40.2 |
-| vcm | top | 18.6 |
-| vdd | top | -1.3 and 1.3 |
-| vss | bottom | -1.75 |
-| ibias | bottom | -4.3 |
-| trim[4], trim[3], trim[2] | bottom | -36.8, -36.3, -29.5 |
-| trim[1], trim[0] | bottom | 23.0, 29.5 |
-| cal | bottom | 28.3 |
+The pin positions for the present sizes are in `designs/sky130/ota.floorplan.md`. Inputs, outputs,
+sense pins, vcm and vdd are on the top edge, and vss, ibias, trim[4:0] and cal on the bottom edge.
 
 ## Results
 
