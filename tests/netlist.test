@@ -14,27 +14,123 @@ set pins [lrange [zantrim::topology::pins] 0 end]
 
 interp alias {} read_text {} zantrim::writer::read_file
 
+# Pins and devices (name -> kind and nets) of a connectivity case
+proc read_connectivity {text} {
+    set terminals {nfet 4 pfet 4 rhigh 3 rxhigh 3 mim 2}
+    lassign [zantrim::spice::parse $text] -> records
+    set subckt [lindex $records 0]
+    if {[dict get $subckt card] ne ".subckt" || [lindex [dict get $subckt words] 1] ne "ota"
+            || [dict get [lindex $records end] card] ne ".ends"} {
+        error "connectivity case is no subcircuit ota"
+    }
+    set devices {}
+    foreach record [lrange $records 1 end-1] {
+        if {[dict get $record card] ne "instance"} {
+            error "connectivity case holds a [dict get $record card] card at line [dict get $record line]"
+        }
+        set name [dict get $record name]
+        set kind [dict get $record model]
+        set nets [dict get $record nodes]
+        if {![dict exists $terminals $kind]} {
+            error "connectivity case: $name has an unknown kind '$kind'"
+        }
+        if {[llength $nets] != [dict get $terminals $kind]} {
+            error "connectivity case: $name ($kind) has [llength $nets] nets, not [dict get $terminals $kind]"
+        }
+        if {[dict exists $devices $name]} {
+            error "connectivity case: $name is there twice"
+        }
+        dict set devices $name [list $kind $nets]
+    }
+    return [list [lrange [dict get $subckt words] 2 end] $devices]
+}
+
+# Every difference between a netlist and a connectivity case, one line each
+proc connectivity_faults {kit text case} {
+    set labels {nfet {d g s b} pfet {d g s b} rhigh {end end body} rxhigh {end end body} mim {top bottom}}
+    lassign $case pins devices
+    lassign [zantrim::spice::parse $text] -> records
+    set faults {}
+    set subckt [lindex $records 0]
+    if {[dict get $subckt card] ne ".subckt" || [lindex [dict get $subckt words] 1] ne "ota"} {
+        lappend faults "no subcircuit ota"
+    } elseif {[lrange [dict get $subckt words] 2 end] ne $pins} {
+        lappend faults "pins [join [lrange [dict get $subckt words] 2 end]]"
+    }
+    set seen {}
+    foreach record $records {
+        if {[dict get $record card] ne "instance"} continue
+        set name [dict get $record name]
+        if {![dict exists $devices $name]} {
+            lappend faults "$name is extra"
+            continue
+        }
+        if {[dict exists $seen $name]} {
+            lappend faults "$name is there twice"
+            continue
+        }
+        dict set seen $name 1
+        lassign [dict get $devices $name] kind nets
+        set model [dict get $kit devices $kind]
+        if {[dict get $record model] ne $model} {
+            lappend faults "$name is [dict get $record model], not $model"
+        }
+        set nodes [dict get $record nodes]
+        if {[llength $nodes] != [llength $nets]} {
+            lappend faults "$name has [llength $nodes] terminals, not [llength $nets]"
+            continue
+        }
+        foreach label [dict get $labels $kind] node $nodes net $nets {
+            if {$node ne $net} {
+                lappend faults "$name $label on $node, not $net"
+            }
+        }
+    }
+    foreach name [dict keys $devices] {
+        if {![dict exists $seen $name]} {
+            lappend faults "$name is missing"
+        }
+    }
+    return $faults
+}
+
 # one fresh write
 set scratch [zantrim::writer::scratch_folder]
-file mkdir [file join $scratch home]
 set out [file join $scratch sky130]
 set saved_home [array get ::env HOME]
-set ::env(HOME) [file join $scratch home]
-exec [info nameofexecutable] [file join $root bin zantrim] write --kit sky130 --out $out
-unset ::env(HOME)
-array set ::env $saved_home
 
-set netlist_text [read_text [file join $out ota.spice]]
-lassign [zantrim::spice::parse $netlist_text] -> netlist
-set instances {}
-foreach record $netlist {
-    if {[dict get $record card] eq "instance"} {
-        dict set instances [dict get $record name] $record
+# A failed write or parse ends this file, so the scratch folder goes first.
+try {
+    file mkdir [file join $scratch home]
+    set ::env(HOME) [file join $scratch home]
+    try {
+        exec [info nameofexecutable] [file join $root bin zantrim] write --kit sky130 --out $out
+    } finally {
+        unset -nocomplain ::env(HOME)
+        array set ::env $saved_home
     }
-}
-set benches {}
-foreach path [lsort [glob -directory [file join $out bench] *.sp]] {
-    dict set benches [file tail $path] [lindex [zantrim::spice::parse [read_text $path] -title] 1]
+
+    set netlist_text [read_text [file join $out ota.spice]]
+    lassign [zantrim::spice::parse $netlist_text] -> netlist
+    set instances {}
+    foreach record $netlist {
+        if {[dict get $record card] eq "instance"} {
+            dict set instances [dict get $record name] $record
+        }
+    }
+    set benches {}
+    foreach path [lsort [glob -directory [file join $out bench] *.sp]] {
+        dict set benches [file tail $path] [lindex [zantrim::spice::parse [read_text $path] -title] 1]
+    }
+
+    # connectivity case, written from the circuit description and not
+    # from the topology
+    set case_text [read_text [file join $cases ota_connectivity.spice]]
+    set case [read_connectivity $case_text]
+    set committed_text [read_text [file join $root designs sky130 ota.spice]]
+} on error {message options} {
+    file delete -force $scratch
+    return -options $options $message
 }
 
 # Within one part in a million
@@ -291,6 +387,66 @@ test netlist-6.5 {a kit device with m=2 fails the check} -body {
     lset lines $first+1 [regsub { m=1$} [lindex $lines $first+1] { m=2}]
     zantrim::writer::check_netlist $kit [join $lines \n]
 } -returnCodes error -result {xschem netlist: XM1 (sky130_fd_pr__pfet_01v8) carries m=2}
+
+# connectivity
+test netlist-7.1 {the written netlist has the connectivity of the circuit description} -body {
+    connectivity_faults $kit $netlist_text $case
+} -result {}
+
+test netlist-7.2 {the committed netlist has the connectivity of the circuit description} -body {
+    connectivity_faults $kit $committed_text $case
+} -result {}
+
+test netlist-7.3 {a missing device is caught} -body {
+    set lines [split $netlist_text \n]
+    set first [lsearch -regexp $lines {^XMIN4 }]
+    connectivity_faults $kit [join [lreplace $lines $first $first+1] \n] $case
+} -result {{XMIN4 is missing}}
+
+test netlist-7.4 {an extra device is caught} -body {
+    set lines [split $netlist_text \n]
+    set first [lsearch -regexp $lines {^XMIN4 }]
+    set copy [lrange $lines $first $first+1]
+    lset copy 0 [regsub {^XMIN4 } [lindex $copy 0] {XMIN5 }]
+    connectivity_faults $kit [join [linsert $lines $first {*}$copy] \n] $case
+} -result {{XMIN5 is extra}}
+
+test netlist-7.5 {a trim switch on the other first-stage node is caught} -body {
+    connectivity_faults $kit [string map {"XMSN2 d2 tb2 n1n vss" "XMSN2 d2 tb2 n1p vss"} $netlist_text] $case
+} -result {{XMSN2 s on n1p, not n1n}}
+
+test netlist-7.6 {swapped ends of a resistor, a wrong device and a wrong bulk are caught} -body {
+    connectivity_faults $kit [string map {
+        "XRZ1 zp n1p vss" "XRZ1 n1p zp vss"
+        "XM3 n1p cmc vss vss sky130_fd_pr__nfet_01v8" "XM3 n1p cmc vss vss sky130_fd_pr__pfet_01v8"
+        "XM1 n1p inp tail tail" "XM1 n1p inp tail vdd"
+    } $netlist_text] $case
+} -result {{XM1 b on vdd, not tail} {XM3 is sky130_fd_pr__pfet_01v8, not sky130_fd_pr__nfet_01v8} {XRZ1 end on n1p, not zp} {XRZ1 end on zp, not n1p}}
+
+test netlist-7.7 {two pins out of order are caught} -body {
+    connectivity_faults $kit [string map {".subckt ota inp inn " ".subckt ota inn inp "} $netlist_text] $case
+} -result {{pins inn inp outp outn senp senn vcm ibias trim[4] trim[3] trim[2] trim[1] trim[0] cal vdd vss}}
+
+test netlist-7.8 {a case device with a net too few fails} -body {
+    read_connectivity [string map {"XM1 n1p inp tail tail pfet" "XM1 n1p inp tail pfet"} $case_text]
+} -returnCodes error -result {connectivity case: XM1 (pfet) has 3 nets, not 4}
+
+test netlist-7.9 {a case device of an unknown kind fails} -body {
+    read_connectivity [string map {"XCC1 zp outp mim" "XCC1 zp outp cap"} $case_text]
+} -returnCodes error -result {connectivity case: XCC1 has an unknown kind 'cap'}
+
+test netlist-7.10 {a case without its subcircuit line fails} -body {
+    read_connectivity [regsub -line {^\.subckt .*$} $case_text {}]
+} -returnCodes error -result {connectivity case is no subcircuit ota}
+
+# trim offset at mid code
+test netlist-8.1 {at trim code 16 the differential output in unity-gain feedback at tt is under one step} -body {
+    set figures [zantrim::sim::run $kit [file join $out checks op_show.sp] [file join $out ota.spice] tt \
+        op_show_tt {vod_mv pair_gm} [file join $scratch runs]]
+    set vod [dict get $figures vod_mv]
+    set step [expr {2e3 * [dict get $sizes iu] / [dict get $figures pair_gm]}]
+    expr {abs($vod) < $step ? "under one step" : "vod_mv $vod against a step of [format %.3f $step] mV"}
+} -result {under one step}
 
 file delete -force $scratch
 cleanupTests

@@ -40,5 +40,9 @@ echo "load_gm = $&load_gm"
 echo "load_id = $&load_id"
 echo "load_vgs = $&load_vgs"
 echo "load_vds = $&load_vds"
+
+* differential output at trim code 16
+let vod_mv = (v(outp) - v(outn)) * 1e3
+echo "vod_mv = $&vod_mv"
 .endc
 .end
