@@ -24,7 +24,15 @@ proc zantrim {args} {
     set errors [file join [scratch] stderr]
     set code [catch {
         exec [info nameofexecutable] [file join $root bin zantrim] {*}$args 2> $errors
-    } output]
+    } output options]
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set code [lindex $status 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
     return [list $code [string trim $output] [string trim [read_text $errors]]]
 }
 
@@ -69,10 +77,16 @@ set fake_deck [write_text [file join $fake_folder deck.sp] \
     "* fake deck\n.param vdd=1.8\nvdd vdd 0 {vdd}\n.end\n"]
 set fake_netlist [write_text [file join $fake_folder ota.spice] "* fake netlist\n"]
 
-# both comparisons on the schematic netlist at tt
+# both comparisons on the schematic netlist at tt; a failed run ends this
+# file, so the scratch folders go first
 set runs [scratch]
-set cm_result [zantrim::compare::run_cm_step sky130 tt $runs]
-set noise_result [zantrim::compare::run_noise sky130 tt $runs]
+try {
+    set cm_result [zantrim::compare::run_cm_step sky130 tt $runs]
+    set noise_result [zantrim::compare::run_noise sky130 tt $runs]
+} on error {message options} {
+    file delete -force {*}$scratch_folders
+    return -options $options $message
+}
 
 test compare-1.1 {the step and the stb bench agree on the common-mode margin at tt} -body {
     list [dict get $cm_result failures] \
@@ -102,10 +116,20 @@ test compare-1.4 {the single-device runs carry the amplifier's currents} -body {
     set off
 } -result {}
 
-test compare-1.5 {check noise passes and exits 0} -body {
-    lassign [zantrim check noise --kit sky130] code output errors
-    list $code [lindex [split $output \n] end] $errors
-} -result {0 PASS {}}
+test compare-1.5 {check noise passes, exits 0 and runs in the folder given} -body {
+    set folder [scratch]
+    lassign [zantrim check noise --kit sky130 --runs $folder] code output errors
+    list $code [lindex [split $output \n] end] $errors \
+        [lsort [glob -nocomplain -tails -directory $folder *]]
+} -result {0 PASS {} {device_decks_tt device_m1_tt device_m3_tt noise_tt op_show_tt}}
+
+test compare-1.6 {at trim code 16 the differential output in unity-gain feedback at tt is under one step} -body {
+    set figures [zantrim::sim::figures [read_text [file join $runs op_show_tt run.log]] {vod_mv pair_gm}]
+    set iu [dict get [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]] iu]
+    set vod [dict get $figures vod_mv]
+    set step [expr {2e3 * $iu / [dict get $figures pair_gm]}]
+    expr {abs($vod) < $step ? "under one step" : "vod_mv $vod against a step of [format %.3f $step] mV"}
+} -result {under one step}
 
 # common-mode margin: limits on both sides
 set step {step_mv 9.9 overshoot_pct 1.2 drift_pct 0.0}
@@ -137,6 +161,25 @@ test compare-2.4 {a step without overshoot gives no margin} -body {
 test compare-2.5 {a missing stb figure fails} -body {
     zantrim::compare::cm_step $step {pm_deg 72}
 } -returnCodes error -result {figure cm_pm_deg is missing}
+
+test compare-2.6 {each missing step figure fails} -body {
+    set messages {}
+    foreach name {step_mv overshoot_pct drift_pct} {
+        catch {zantrim::compare::cm_step [dict remove $step $name] {cm_pm_deg 72}} message
+        lappend messages $message
+    }
+    set messages
+} -result {{figure step_mv is missing} {figure overshoot_pct is missing} {figure drift_pct is missing}}
+
+test compare-2.7 {an overshoot of 99.9 % gives a margin, 100 % and 150 % fail} -body {
+    set messages [list [format %.3f [dict get [zantrim::compare::cm_step \
+        [dict replace $step overshoot_pct 99.9] {cm_pm_deg 72}] step_pm_deg]]]
+    foreach overshoot {100 150} {
+        catch {zantrim::compare::cm_step [dict replace $step overshoot_pct $overshoot] {cm_pm_deg 72}} message
+        lappend messages $message
+    }
+    set messages
+} -result {0.036 {an overshoot of 100 % is no second-order response} {an overshoot of 150 % is no second-order response}}
 
 # second-order relations
 test compare-3.1 {zeta 0.5 gives a margin of 51.8 deg} -body {
@@ -198,6 +241,61 @@ test compare-4.5 {a single-device run 5 % off the amplifier's current fails} -bo
 test compare-4.6 {a missing op figure fails} -body {
     zantrim::compare::noise_estimate [dict remove $op load_gm] $pair_alone $load_alone 27
 } -returnCodes error -result {figure load_gm is missing}
+
+# Whether the estimate goes on or stops on the device currents: the
+# single-device run of role at factor times the amplifier's current, or
+# the given amplifier and single-device currents
+proc current_check {role factor {amplifier {}} {alone {}}} {
+    global op pair_alone load_alone
+    set values $op
+    set devices [dict create pair $pair_alone load $load_alone]
+    if {$amplifier eq ""} {
+        set amplifier [dict get $op ${role}_id]
+        set alone [expr {$amplifier * $factor}]
+    }
+    dict set values ${role}_id $amplifier
+    dict set devices $role id $alone
+    if {[catch {
+        zantrim::compare::noise_estimate $values [dict get $devices pair] [dict get $devices load] 27
+    } message]} {
+        if {[string match "the $role device alone carries *" $message]} {
+            return stops
+        }
+        return $message
+    }
+    return goes
+}
+
+test compare-4.7 {the pair device alone 0.99 % over or under the amplifier's current passes, 1.01 % fails} -body {
+    lmap factor {1.0099 1.0101 0.9901 0.9899} {current_check pair $factor}
+} -result {goes stops goes stops}
+
+test compare-4.8 {the load device alone 0.99 % over or under the amplifier's current passes, 1.01 % fails} -body {
+    lmap factor {1.0099 1.0101 0.9901 0.9899} {current_check load $factor}
+} -result {goes stops goes stops}
+
+test compare-4.9 {an amplifier current of zero or a negative one fails} -body {
+    list [current_check pair {} 0 22.68e-6] [current_check pair {} -22.71e-6 -22.68e-6] \
+        [current_check load {} 0 23.69e-6] [current_check load {} -23.72e-6 -23.69e-6]
+} -result {stops stops stops stops}
+
+test compare-4.10 {a single-device current of zero or a negative one fails} -body {
+    list [current_check pair {} 22.71e-6 0] [current_check pair {} 22.71e-6 -22.68e-6] \
+        [current_check load {} 23.72e-6 0] [current_check load {} 23.72e-6 -23.69e-6]
+} -result {stops stops stops stops}
+
+test compare-4.11 {a bench noise of zero or less fails} -body {
+    set messages {}
+    foreach bench {0 -13.2} {
+        catch {zantrim::compare::noise $estimate [list vn_nv $bench]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{the noise bench gives vn_nv = 0} {the noise bench gives vn_nv = -13.2}}
+
+test compare-4.12 {a missing bench noise fails} -body {
+    zantrim::compare::noise $estimate {noise_nv 13.2}
+} -returnCodes error -result {figure vn_nv is missing}
 
 # log parser
 set good_log {Circuit: * noise bench
@@ -323,6 +421,38 @@ test compare-7.4 {the committed check decks are those the writer gives} -body {
     }
     set differ
 } -result {}
+
+# exit status of a failing check, with a stand-in ngspice
+test compare-7.5 {a failing cm-step check exits 1} -body {
+    set folder [scratch]
+    with_path [fake_path "step_mv = 9.9\novershoot_pct = 1.2\ndrift_pct = 0.5\ncm_pm_deg = 70.5\n" 0] {
+        lassign [zantrim check cm-step --kit sky130 --runs $folder] code output errors
+    }
+    list $code [lrange [split $output \n] end-1 end] $errors [file isdirectory [file join $folder stb_tt]]
+} -result {1 {{  the step has not settled (drift 0.5 %, limit 0.1 %)} FAIL} {} 1}
+
+test compare-7.6 {a failing noise check exits 1} -body {
+    set figures {
+        pair_gm = 3.879e-4
+        pair_id = 2.271e-5
+        pair_vgs = 0.906
+        pair_vds = 0.580
+        load_gm = 1.058e-4
+        load_id = 2.271e-5
+        load_vgs = 0.961
+        load_vds = 0.767
+        id = 2.271e-5
+        gm = 3.879e-4
+        flicker = 1.5e-12
+        thermal = 2.0e-12
+        vn_nv = 40
+    }
+    set text [join [lmap line [split [string trim $figures] \n] {string trim $line}] \n]
+    with_path [fake_path "$text\n" 0] {
+        lassign [zantrim check noise --kit sky130 --runs [scratch]] code output errors
+    }
+    list $code [lindex [split $output \n] end] $errors
+} -result {1 FAIL {}}
 
 file delete -force {*}$scratch_folders
 cleanupTests

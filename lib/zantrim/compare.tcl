@@ -1,9 +1,9 @@
 # Second opinions on the benches' cm_pm_deg and vn_nv
 
 namespace eval zantrim::compare {
-    # We allow 5 deg, because the second-order fit of the step reads 2.4 deg
+    # We allow 5 deg, because the second-order fit of the step reads 3.5 deg
     # under the probe at tt, while a probe that saw twice or half the loop
-    # gain would read about 10 deg off the step and a reversed probe about 180.
+    # gain would read 7 to 10 deg off the step and a reversed probe about 180.
     variable pm_limit_deg 5.0
 
     # change of the output common mode over the step's last microsecond,

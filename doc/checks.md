@@ -15,8 +15,10 @@ Both checks run the schematic netlist `designs/sky130/ota.spice` with the commit
 Each prints its figures and ends with `PASS` or `FAIL`. The command exits with 1 on `FAIL` and on
 any error, for example a missing deck, ngspice not on `PATH`, an ngspice error or a figure that is
 not printed. The corner is tt unless `--corner` names another one of the kit's `sim_corners`. The
-check decks are written by `zantrim write` from `templates/checks/` into `build/sky130/checks/`, and
-`make views-commit` copies them to `designs/sky130/checks/` with the benches.
+ngspice runs go into `build/sky130/runs/` unless `--runs` names another folder, which the tests use
+to keep their runs out of `build/`. The check decks are written by `zantrim write` from
+`templates/checks/` into `build/sky130/checks/`, and `make views-commit` copies them to
+`designs/sky130/checks/` with the benches.
 
 ## Common-mode margin from a step
 
@@ -32,7 +34,7 @@ vocm = (v(outp) + v(outn)) / 2 at the step, at 2 us and at 3 us, and its peak af
 | overshoot_pct | 100 (peak - vocm(3 us)) / step |
 | drift_pct | 100 (vocm(3 us) - vocm(2 us)) / step, which shows whether the step has settled |
 
-The overshoot at tt is about 1.2 %, so the deck runs with `reltol=1e-5` and a maximum time step of
+The overshoot at tt is about 0.5 %, so the deck runs with `reltol=1e-5` and a maximum time step of
 0.5 ns. With `reltol=1e-6` the overshoot moves by about 0.001 %.
 
 The overshoot OS (as a fraction) is converted with the second-order relations
@@ -42,21 +44,23 @@ The overshoot OS (as a fraction) is converted with the second-order relations
 
 which give, for example, 16.3 % and 51.8 deg for zeta = 0.5 and 4.6 % and 65.2 deg for zeta = 0.7.
 A step without overshoot (zeta of 1 or more) only says that the margin is above 76.3 deg, and the
-check fails.
+check fails. An overshoot of 100 % or more is no second-order response and fails as well, and so
+does a step figure that the deck does not print.
 
 The check passes when the step has settled (|drift_pct| at most 0.1 %) and the margin from the step
 is within 5 deg of `cm_pm_deg`. The loop is not exactly second order, and at tt the step reads
-2.4 deg below the probe. A probe error shows up much larger. The stb bench's common-mode loop gain
-falls to 1/2 at 3.7 MHz, where the margin would be 60.8 deg, and to 2 at 1.0 MHz, where it would be
-80.2 deg, so a probe that saw twice or half the loop gain would read about 10 deg away from the
-step. A reversed probe sense shifts the phase by 180 deg. We read the two scaled margins at tt from a
-copy of the stb deck with two extra `meas` lines on its loop-gain vector, and that copy is not kept.
+3.5 deg below the probe. A probe error shows up larger. The stb bench's common-mode loop gain
+falls to 1/2 at 3.1 MHz, where the margin would be 65.2 deg, and to 2 at 0.85 MHz, where it would
+be 82.0 deg, so a probe that saw twice or half the loop gain would read 7 to 10 deg away from the
+step (72.1 deg). A reversed probe sense shifts the phase by 180 deg. We read the two scaled margins
+at tt from a copy of the stb deck with `meas` lines on its loop-gain vector at -6.02 dB and at
+6.02 dB, run through `zantrim::sim::run` on `designs/sky130/ota.spice`, and that copy is not kept.
 
 | corner | step (mV) | overshoot (%) | zeta | margin from step (deg) | cm_pm_deg (deg) | difference (deg) |
 |---|---|---|---|---|---|---|
-| tt | 9.900 | 1.204 | 0.815 | 70.47 | 72.83 | -2.35 |
-| ss_hot | 9.866 | 1.289 | 0.811 | 70.30 | 73.15 | -2.85 |
-| ff_cold | 9.950 | 1.540 | 0.799 | 69.82 | 71.82 | -2.00 |
+| tt | 9.881 | 0.511 | 0.859 | 72.14 | 75.62 | -3.49 |
+| ss_hot | 9.842 | 0.591 | 0.853 | 71.91 | 75.73 | -3.82 |
+| ff_cold | 9.940 | 0.654 | 0.848 | 71.74 | 74.79 | -3.05 |
 
 The rows come from `bin/zantrim check cm-step --kit sky130` with `--corner tt`, `ss_hot` and
 `ff_cold`. Each run takes about 4.5 s.
@@ -77,7 +81,8 @@ and vds of M1 and M3. It then writes one deck per device, which holds that devic
 from the netlist (same model, W, L, nf and diffusion parameters) alone at the same VGS and VDS with
 source and bulk grounded. An ngspice noise analysis of each deck gives the model's flicker source
 (`1overf`) and thermal source (`id`) of the drain current separately. The device alone must carry
-the amplifier's current within 1 %, or the check stops with an error.
+the amplifier's current within 1 % either way, or the check stops with an error. An amplifier
+current of zero or less stops it too, as does a `vn_nv` of zero or less from the noise bench.
 
 The check passes when the estimate is within a factor of 1.2 of `vn_nv` either way. At tt the
 estimate is 9 % low. A factor of sqrt 2 in vn, which is a noise power doubled or halved (as when the
@@ -91,8 +96,8 @@ estimate at tt would be 13.1 nV/rtHz, within 1 % of the bench.
 
 | part (tt) | value |
 |---|---|
-| M1: gm, id, VGS, VDS | 387.9 uS, 22.71 uA, 0.906 V, 0.580 V |
-| M3: gm, id, VGS, VDS | 105.8 uS, 23.72 uA, 0.961 V, 0.767 V |
+| M1: gm, id, VGS, VDS | 388.0 uS, 22.71 uA, 0.906 V, 0.578 V |
+| M3: gm, id, VGS, VDS | 105.9 uS, 23.73 uA, 0.961 V, 0.767 V |
 | M1 thermal, flicker (gate-referred) | 5.34, 3.93 nV/rtHz |
 | M3 thermal, flicker (gate-referred) | 10.22, 16.45 nV/rtHz |
 | gm3/gm1 | 0.273 |
@@ -103,15 +108,33 @@ estimate at tt would be 13.1 nV/rtHz, within 1 % of the bench.
 | estimate / bench | 0.908 |
 
 The table comes from `bin/zantrim check noise --kit sky130`, which takes about 1.5 s. With
-`--corner ss_hot` the ratio is 0.887 (13.92 against 15.69 nV/rtHz), and with `--corner ff_cold` it
+`--corner ss_hot` the ratio is 0.887 (13.91 against 15.68 nV/rtHz), and with `--corner ff_cold` it
 is 0.917 (10.01 against 10.93 nV/rtHz).
+
+## Offset at mid code
+
+At trim code 16 the DAC steers 16 units into n1p and 15 into n1n, so the amplifier in unity-gain
+feedback should settle with a differential output of about one unit referred to the input
+(Iu / gm1), which is half a trim step. A DAC switch on the wrong node moves it by many steps, and a
+netlist comparison against the topology table would not notice, because the writer reads the same
+table. `checks/op_show.sp` therefore also prints `vod_mv`, the differential output
+v(outp) - v(outn) in mV. Two tests (netlist-8.1 on a freshly written netlist, compare-1.6 on the
+committed one) hold it under one step 2 Iu / gm1, with Iu from the sizes and gm1 of M1 from the
+same run. After `bin/zantrim check noise --kit sky130 --corner C`, the op_show
+run of each corner (`op_show_C/run.log` in the runs folder) gives:
+
+| corner | vod_mv (mV) | gm1 (uS) | step 2 Iu / gm1 (mV) |
+|---|---|---|---|
+| tt | -0.163 | 388.0 | 0.322 |
+| ss_hot | -0.198 | 324.7 | 0.385 |
+| ff_cold | -0.127 | 487.1 | 0.257 |
 
 ## Simulation runs
 
 The checks run ngspice themselves through `zantrim::sim::run`, which takes a deck, a netlist and a
 corner of the kit and returns the figures that the deck prints as `name = number`. Every run has its
-own folder `build/sky130/runs/NAME/` (for example `cm_step_tt`, `stb_tt`, `device_m1_tt`), which
-holds:
+own folder `build/sky130/runs/NAME/`, or `NAME/` in the folder that `--runs` gives (for example
+`cm_step_tt`, `stb_tt`, `device_m1_tt`), which holds:
 
 | file | contents |
 |---|---|
@@ -133,4 +156,5 @@ or `.temp`. The corners are in `kits/sky130.tcl` under `sim_corners`:
 | ss_hot | ss | high | 125 | 1.62 |
 | ff_cold | ff | low | -40 | 1.98 |
 
-The checks and the runner are tested in `tests/compare.test`, which runs both comparisons at tt.
+The checks and the runner are tested in `tests/compare.test`, which runs both comparisons at tt and
+the command line with a stand-in ngspice.
