@@ -31,6 +31,14 @@ test sizes-1.5 {a device without a length fails} -body {
     zantrim::sizes::read [sizes_no_length]
 } -returnCodes error -match glob -result {*device 'M1' has no 'L'}
 
+test sizes-1.6 {a missing top-level key fails} -body {
+    zantrim::sizes::read [sizes_variant sizes_no_key.tcl "rdeg 40e3\n" ""]
+} -returnCodes error -match glob -result {sizes file */sizes_no_key.tcl has no 'rdeg'}
+
+test sizes-1.7 {an unknown top-level key fails} -body {
+    zantrim::sizes::read [sizes_variant sizes_unknown_key.tcl "rdeg 40e3\n" "rdeg 40e3\nrdegen 40e3\n"]
+} -returnCodes error -match glob -result {sizes file */sizes_unknown_key.tcl has an unknown key 'rdegen'}
+
 # reader limits
 test sizes-2.1 {W one finger over ng x finger fails} -body {
     zantrim::sizes::read [sizes_variant sizes_limit.tcl {M1   {W 192  L 0.5  ng 96}} {M1   {W 194  L 0.5  ng 96}}]
@@ -48,13 +56,21 @@ test sizes-2.4 {a zero capacitance fails} -body {
     zantrim::sizes::read [sizes_variant sizes_limit.tcl {cc 1.6e-12} {cc 0}]
 } -returnCodes error -match glob -result {*'cc' is not a positive number (0)}
 
-test sizes-2.5 {iu 0.96 % off the bias fingers reads} -body {
-    dict get [zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 63.1e-9}]] iu
-} -result 63.1e-9
+test sizes-2.5 {iu 0.98 % over the bias fingers reads} -body {
+    dict get [zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 63.11e-9}]] iu
+} -result 63.11e-9
 
-test sizes-2.6 {iu 1.12 % off the bias fingers fails} -body {
-    zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 63.2e-9}]
-} -returnCodes error -match glob -result {*iu is 63.2e-9 but the bias fingers give 6.25e-08}
+test sizes-2.6 {iu 1.02 % over the bias fingers fails} -body {
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 63.14e-9}]
+} -returnCodes error -match glob -result {*iu is 63.14e-9 but the bias fingers give 6.25e-08}
+
+test sizes-2.7 {iu 0.98 % under the bias fingers reads} -body {
+    dict get [zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 61.89e-9}]] iu
+} -result 61.89e-9
+
+test sizes-2.8 {iu 1.02 % under the bias fingers fails} -body {
+    zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 61.86e-9}]
+} -returnCodes error -match glob -result {*iu is 61.86e-9 but the bias fingers give 6.25e-08}
 
 # kit
 test kit-1.1 {an unknown kit fails} -body {

@@ -12,9 +12,7 @@ proc sizes_variant {name from to} {
     if {[string first $from $text] < 0} {
         error "sizes_base.tcl holds no '$from'"
     }
-    close [file tempfile folder zantrim-case]
-    file delete $folder
-    file mkdir $folder
+    set folder [zantrim::writer::scratch_folder]
     lappend variant_folders $folder
     set path [file join $folder $name]
     set channel [open $path w]
