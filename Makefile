@@ -58,16 +58,19 @@ points:
 	cd $(BUILD)/points && ngspice -b points.sp > points.log 2>&1
 	grep -E '^ *(device|id|vgs|vds|vdsat|gm|gds|cgg) ' $(BUILD)/points/points.log
 
-# every bench at the crossings, on the extracted netlist; outside CI
+# every bench at the crossings, on the extracted netlist; outside CI.
+# Each bench has its own run folder, so `make -j6 crossings` runs them side by side.
 CROSSINGS := ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc
 BENCHES := op ac stb noise start swing
-crossings: all
+crossings: $(addprefix crossings-,$(BENCHES))
+
+crossings-%: all
 	mkdir -p $(BUILD)/crossings
-	@status=0; for bench in $(BENCHES); do for corner in $(CROSSINGS); do \
-	    signoff sim signoff/crossings/ota_$(KIT).toml $$bench --corner $$corner \
-	        > $(BUILD)/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
-	    grep -E '^row ' $(BUILD)/crossings/$$bench.$$corner.txt; \
-	done; done; exit $$status
+	@status=0; for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/ota_$(KIT).toml $* --corner $$corner \
+	        > $(BUILD)/crossings/$*.$$corner.txt 2>&1 || status=1; \
+	    grep -E '^row ' $(BUILD)/crossings/$*.$$corner.txt; \
+	done; exit $$status
 
 test: all
 	$(TCLSH) tests/all.tcl

@@ -29,15 +29,21 @@ slowp outp 0 hold_low 0 rail
 slown outn 0 hold_low 0 rail
 .model rail sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
+* The extracted netlist holds tens of thousands of wiring resistors, and
+* KLU solves it five times faster than the default sparse solver with the
+* same figures. ngspice has no noise analysis with KLU, so the noise
+* bench keeps the default.
+.option klu
 .control
 * Settled means the output common mode is within 50 mV of vcm from the
 * last crossing of that band to the end of the run. A run that ends
 * outside the band, or never enters it, gives no settle time, and then
-* settle_us is not printed.
+* settle_us is not printed. Steps of up to 100 ns give settle times within
+* 0.01 us of 10 ns steps and keep the extracted runs to about a minute.
 let settled = 0
 let worst = 0
 
-tran 10n 40u
+tran 10n 40u 0 100n
 let band = abs((v(outp) + v(outn)) / 2 - v(vcm)) - 0.05
 meas tran ramp_last when band=0 cross=last
 let ramp_end = band[length(band) - 1]
@@ -48,7 +54,7 @@ end
 
 alterparam high=1
 reset
-tran 10n 40u
+tran 10n 40u 0 100n
 let band = abs((v(outp) + v(outn)) / 2 - v(vcm)) - 0.05
 meas tran high_last when band=0 cross=last
 let high_end = band[length(band) - 1]
@@ -63,7 +69,7 @@ end
 alterparam high=0
 alterparam low=1
 reset
-tran 10n 40u
+tran 10n 40u 0 100n
 let band = abs((v(outp) + v(outn)) / 2 - v(vcm)) - 0.05
 meas tran low_last when band=0 cross=last
 let low_end = band[length(band) - 1]

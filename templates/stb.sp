@@ -31,6 +31,11 @@ cloadn yn 0 {cload}
 .nodeset v(xdut.et1)={vcmref+1} v(xdut.et2)={vcmref+1}
 .nodeset v(xdut.calb)={vdd} v(xdut.tb4)=0 v(xdut.tb3)={vdd} v(xdut.tb2)={vdd} v(xdut.tb1)={vdd} v(xdut.tb0)={vdd}
 
+* The extracted netlist holds tens of thousands of wiring resistors, and
+* KLU solves it five times faster than the default sparse solver with the
+* same figures. ngspice has no noise analysis with KLU, so the noise
+* bench keeps the default.
+.option klu
 .control
 * Two injections per mode. The voltage ratio Tv = -vx/vy comes from the
 * voltage run, the current ratio Ti = -ix/iy from the current run, and

@@ -39,6 +39,11 @@ cloadn outn 0 {cload}
 .nodeset v(xdut.calb)={vdd} v(xdut.tb4)=0 v(xdut.tb3)={vdd} v(xdut.tb2)={vdd} v(xdut.tb1)={vdd} v(xdut.tb0)={vdd}
 
 .option reltol=1e-5
+* The extracted netlist holds tens of thousands of wiring resistors, and
+* KLU solves it five times faster than the default sparse solver with the
+* same figures. ngspice has no noise analysis with KLU, so the noise
+* bench keeps the default.
+.option klu
 .control
 * The swing is the differential output range around vd = 0 over which
 * the incremental closed-loop gain stays within 1 % of 1. vd ramps from 0
@@ -49,7 +54,7 @@ cloadn outn 0 {cload}
 * error far below 1 %. The first 5 us (100 mV of vd) are skipped, because
 * the start of the ramp rings out through the slow pole-zero pairs for
 * several microseconds at the cold corners.
-tran 0.5u 40u 0 20n
+tran 0.5u 40u 0 100n
 linearize
 let vout = v(outp) - v(outn)
 let input = v(vd)
@@ -70,7 +75,7 @@ set top_text = $&top
 
 alterparam vstop=-0.8
 reset
-tran 0.5u 40u 0 20n
+tran 0.5u 40u 0 100n
 linearize
 let vout = v(outp) - v(outn)
 let input = v(vd)

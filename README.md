@@ -17,10 +17,12 @@ On a fresh machine of the `chip` kind, from the repository root:
 `make KIT=sky130` names the kit explicitly. `make views-commit` copies the views just written over
 the committed ones in `designs/KIT/`.
 
-Outside CI, `make crossings` runs every bench at the corner crossings on the extracted netlist
+Outside CI, `make -j6 crossings` runs every bench at the corner crossings on the extracted netlist
 (`doc/crossings-sky130.md`), `make points` prints the single-device operating points behind the
-first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit sky130` repeats the
-two second-opinion checks that the test suite also runs (`doc/checks.md`).
+first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit sky130 [--corner C]
+[--runs FOLDER]` repeats the two second-opinion checks that the test suite also runs
+(`doc/checks.md`). `make layout-commit` copies the row and pin table of the layout just drawn over
+`designs/sky130/ota.floorplan.md`.
 
 ## Tables
 

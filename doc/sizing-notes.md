@@ -49,9 +49,9 @@ bias diode 6 to 1. Rz started at 2.2 kohm. After extraction that left 61.9 degre
 at ff_cold (`signoff sim signoff/ota_sky130.toml stb --corner ff_cold`), because the wiring adds
 about 0.14 pF to each output and 0.12 pF to each first-stage node (extracted netlist of that run).
 At the crossings the margin then fell to 60.2 degrees (ss, 125 C, 1.62 V with low R and C). With
-3.3 kohm the lowest margin over the three corners and the four crossings is 65.0 degrees
-(`signoff sim signoff/crossings/ota_sky130.toml stb`), and halving Cc still takes it to 45 to 55
-degrees at the three corners, so the Miller fault stays visible.
+3.3 kohm the lowest margin over the three corners and the four crossings was 65.0 degrees
+(`signoff sim signoff/crossings/ota_sky130.toml stb`, capacitance extracted alone). The figures
+with wire resistance are below.
 
 **Gain.** A1 = gm1 / (gds1 + gds3) = 406 / (3.3 + 0.38) = 110 and A2 = gm6 / (gds6 + gds7 + 1/Rcm)
 = 733 / (10.0 + 5.1 + 2.0) = 43, which is 73.5 dB at tt. Each output sees one Rcm to the sense node,
@@ -100,21 +100,45 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 ## Measured after extraction
 
 `signoff run signoff/ota_sky130.toml` simulates every bench on the netlist that Magic extracts from
-the layout (wiring capacitance 1.84 pF in all). These figures come from that run, with the sizes in
-`designs/sky130/ota.sizes.tcl` (Rz 3.3 kohm, Rdeg 50 kohm).
+the layout with wire resistance and capacitance (`parasitics = "rc"`: 1839 fF of wiring capacitance
+and 46519 wiring resistors). These figures come from that run, with the sizes in
+`designs/sky130/ota.sizes.tcl` (Rz 3.3 kohm, Rdeg 50 kohm). It took 201 s of wall time and 964 s of
+CPU on 8 cores.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| gain (dB) | >= 60 | 73.3 | 69.9 | 74.7 |
-| ugf (MHz) | >= 20 | 35.4 | 26.5 | 49.4 |
-| pm (deg) | >= 60 | 78.7 | 82.0 | 73.4 |
-| cm_pm (deg) | >= 60 | 73.5 | 73.7 | 72.5 |
-| noise (nV/rtHz) | <= 20 | 13.2 | 15.7 | 10.9 |
-| idd (mA) | <= 1 | 0.240 | 0.241 | 0.243 |
-| start (us) | <= 20 | 1.23 | 1.49 | 1.14 |
-| vocm_error (mV), stretch | <= 20 | 11.2 | 16.8 | 7.8 |
-| swing (Vpp), stretch | >= 1 | 1.36 | 1.22 | 1.46 |
+| gain (dB) | >= 60 | 73.0 | 69.5 | 74.4 |
+| ugf (MHz) | >= 20 | 35.0 | 26.2 | 48.5 |
+| pm (deg) | >= 60 | 77.5 | 81.1 | 71.9 |
+| cm_pm (deg) | >= 60 | 73.4 | 73.6 | 72.4 |
+| noise (nV/rtHz) | <= 20 | 13.3 | 15.8 | 11.0 |
+| idd (mA) | <= 1 | 0.239 | 0.240 | 0.242 |
+| start (us) | <= 20 | 1.23 | 1.53 | 1.15 |
+| vocm_error (mV), stretch | <= 20 | 12.6 | 18.4 | 9.4 |
+| swing (Vpp), stretch | >= 1 | 1.33 | 1.18 | 1.42 |
 | area (um2), stretch | <= 10000 | 9641 | | |
+
+The wire resistance costs little. Against the earlier extraction of capacitance alone, the phase
+margin at ff_cold falls from 73.4 to 71.9 degrees, the UGF at ss_hot from 26.5 to 26.2 MHz and the
+swing at ss_hot from 1.22 to 1.18 Vpp. The other figures move by less than 0.4 dB, 0.2 degrees or
+2 %. The Miller fault (Cc halved) gives 43.7 to 53.7 degrees of phase margin over the three corners
+in the same run, so it is still caught.
+
+The stretch row vocm_error_mc runs the op bench on 40 mismatch samples at tt. The common-mode error
+has a sigma of 23.5 mV there, 25 of the 40 samples exceed 20 mV and the worst (sample 27) reaches
+84.3 mV. The degenerated error amplifier has only about 18 uS, so any current mismatch around the
+common-mode loop needs a large input difference to be made up. We expect the tails (M5 against MET1
+and MET2) and the loads against the diode to carry most of that mismatch, but the error has not been
+split by device yet. The sizer has to trade the error amplifier's gm against the common-mode margin
+(design review R9) and give these devices more area. The row gates nothing and stays listed until then.
+
+One change was tried on a copy of the project and not kept, because it doubles the error
+amplifier's row and belongs with the sizer and the layout of matched groups. With ME1 and ME2 at the
+pair's current density (W 192, ng 96), `signoff sim signoff/crossings/ota_sky130.toml op --corner
+ss_cold_low --schematic` gives a common-mode error of 7.8 mV against 45.2 mV, and `signoff sim
+signoff/ota_sky130.toml op --schematic` gives 3.2, 6.8 and 1.2 mV at tt, ss_hot and ff_cold against
+10.8, 17.4 and 6.4 mV. With `--samples 40` the worst sample at tt still reaches 68.1 mV (sigma
+16.3 mV), so mismatch, not the nominal point, sets the stretch row vocm_error_mc.
 
 The crossings are in `doc/crossings-sky130.md`.
 
