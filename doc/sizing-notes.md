@@ -103,7 +103,11 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 the layout with wire resistance and capacitance (`parasitics = "rc"`: 1839 fF of wiring capacitance
 and 46519 wiring resistors). These figures come from that run, with the sizes in
 `designs/sky130/ota.sizes.tcl` (Rz 3.3 kohm, Rdeg 50 kohm). It took 201 s of wall time and 964 s of
-CPU on 8 cores.
+CPU on 8 cores. The transient and AC benches solve with KLU (`.option klu`), which is about five
+times faster on this netlist. A run of the same configuration with the default sparse solver gave
+the same gain, UGF, phase margins, supply current and common-mode error to four digits. Its start
+and swing runs had not finished after ten minutes and were stopped, so those two were compared on
+the schematic netlist instead, where KLU and the default solver agree within 0.006 us and 0.0001 Vpp.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
