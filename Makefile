@@ -8,12 +8,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all tables bench-tables views layout views-commit points crossings test signoff clean
+.PHONY: all tables bench-tables midpoints views layout views-commit points crossings test signoff clean
 
 all: tables views layout
 
 # gm/ID tables of both kits; JOBS=n sets the runs at a time
-TABLES_TOOL := bin/zantrim lib/zantrim/zantrim.tcl lib/zantrim/kit.tcl lib/zantrim/writer.tcl lib/zantrim/tables.tcl
+TABLES_TOOL := bin/zantrim lib/zantrim/zantrim.tcl lib/zantrim/kit.tcl lib/zantrim/writer.tcl lib/zantrim/sim.tcl lib/zantrim/tables.tcl
+JOBS ?= 3
 JOBS_OPTION = $(if $(JOBS),--jobs $(JOBS))
 
 tables: build/sky130/tables/index.csv build/sg13g2/tables/index.csv
@@ -30,6 +31,10 @@ bench-tables:
 	@awk -F': ' '/User time/ {user = $$2} /System time/ {kernel = $$2} /Elapsed/ {wall = $$2} \
 	    /Maximum resident/ {peak = $$2} END {printf "bench-tables: CPU %.1f s (user %.1f s, system %.1f s), wall %s, largest process %.0f MB\n", \
 	    user + kernel, user, kernel, wall, peak / 1024}' build/bench-tables.txt
+
+# lookup between stored VDS values against single-finger runs at tt_027; outside CI
+midpoints:
+	$(TCLSH) tests/midpoints.tcl --out build/midpoints
 
 views: $(BUILD)/ota.spice
 

@@ -46,6 +46,6 @@ dict set kit tables {
     library {.lib cornerMOSlv.lib mos_@PROCESS@}
     instance {w=@W@u l=@L@u ng=@NG@}
     transistor {n.%1$s.n%2$s}
-    vds {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96}
+    vds {0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96}
     vgs_step 0.01
 }

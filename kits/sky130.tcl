@@ -58,7 +58,7 @@ dict set kit tables {
     options {wnflag=1}
     instance {w=@W@ l=@L@ nf=@NG@}
     transistor {m.%1$s.m%2$s}
-    vds {0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.44}
+    vds {0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.44}
     vgs_step 0.01
 }
 

@@ -85,10 +85,20 @@ proc fake_build {out output messages code} {
     return [list [expr {$failed ? $message : ""}] $::progress $left]
 }
 
+# linear.csv with one text replaced, as name in a scratch folder
+proc table_variant {name from to} {
+    global cases
+    set text [read_text [file join $cases linear.csv]]
+    if {[string first $from $text] < 0} {
+        error "linear.csv holds no '$from'"
+    }
+    return [write_text [file join [scratch] $name] [string map [list $from $to] $text]]
+}
+
 # A table point and the single-device op at it, printed
 proc show {label expected measured} {
     set line "$label: VGS [format %.4f [dict get $expected vgs]] V"
-    foreach {quantity name format} {gm_id gm/ID %.3f gm_gds gm/gds %.2f id_w ID/W %.4g} {
+    foreach {quantity name format} {gm_id gm/ID %.3f gm_gds gm/gds %.2f id_w ID/W %.4g ft fT %.4g vdsat VDSAT %.4f} {
         append line [format ", %s table $format op $format" $name \
             [dict get $expected $quantity] [dict get $measured $quantity]]
     }
@@ -195,6 +205,14 @@ test tables-1.4 {the run folders hold titled decks, one thread and the kit's mod
     set found
 } -result {}
 
+test tables-1.9 {every finger has a sense source at its gate, and an AC run follows every VGS step} -body {
+    set deck [split [read_text [file join [dict get $built sg13g2 out] runs tables_tt_027 deck.sp]] \n]
+    set kit [zantrim::kit::load sg13g2]
+    set fingers [expr {2 * [llength [dict get $kit lengths]] * [llength [dict get $kit tables vds]]}]
+    list [expr {[llength [lsearch -all -regexp $deck {^vgsense[0-9]+ g[np] gate[0-9]+ dc 0$}]] == $fingers}] \
+        [lsearch -inline -regexp $deck {^ac }] [lsearch -inline -regexp $deck {^while point}]
+} -result {1 {ac lin 1 1e6 1e6} {while point < 121}}
+
 test tables-1.5 {a full build runs each process section once, with its three temperatures} -body {
     set kit [zantrim::kit::load sky130]
     set runs [lmap run [zantrim::tables::runs $kit] {list [dict get $run name] [dict get $run corners]}]
@@ -225,11 +243,11 @@ foreach kit_name {sky130 sg13g2} vds {0.55 0.45} {
     show "$kit_name pfet L = 0.5 um, VSD = $vds V, gm/ID = 15 S/A" {*}$pair
 }
 
-test tables-2.1 {SKY130: the table read at VSD 0.55 V and gm/ID 15 matches a single-device op within 2 %} -body {
+test tables-2.1 {SKY130: the table read at VSD 0.55 V and gm/ID 15 matches a single-device op and AC run within 2 %} -body {
     dict get [zantrim::tables::compare {*}[dict get $checks sky130] 0.02] failures
 } -result {}
 
-test tables-2.2 {SG13G2: the table read at VSD 0.45 V and gm/ID 15 matches a single-device op within 2 %} -body {
+test tables-2.2 {SG13G2: the table read at VSD 0.45 V and gm/ID 15 matches a single-device op and AC run within 2 %} -body {
     dict get [zantrim::tables::compare {*}[dict get $checks sg13g2] 0.02] failures
 } -result {}
 
@@ -242,16 +260,58 @@ test tables-2.3 {the compare fails just past its tolerance and passes just insid
             lappend result [expr {[llength [dict get [zantrim::tables::compare $expected $measured $tolerance] failures]] > 0}]
         }
     }
-    set expected {gm_id 15.0 gm_gds 100.0 id_w 1e-6}
-    foreach {quantity value} {gm_gds 102.01 gm_gds 101.99 id_w 0.9799e-6 id_w 0.9801e-6 gm_id 15.31 gm_id 15.29} {
+    set expected {gm_id 15.0 gm_gds 100.0 id_w 1e-6 ft 1e9 vdsat 0.1}
+    foreach {quantity value} {
+        gm_gds 102.01 gm_gds 101.99 id_w 0.9799e-6 id_w 0.9801e-6 gm_id 15.31 gm_id 15.29
+        ft 1.0201e9 ft 1.0199e9 ft 0.9799e9 ft 0.9801e9 vdsat 0.10201 vdsat 0.10199 vdsat 0.09799 vdsat 0.09801
+    } {
         lappend result [llength [dict get [zantrim::tables::compare $expected [dict replace $expected $quantity $value] 0.02] failures]]
     }
     set result
-} -result {1 0 1 0 1 0 1 0 1 0}
+} -result {1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}
 
 test tables-2.4 {the compare names the quantity and the limit} -body {
     dict get [zantrim::tables::compare {gm_id 15.0 gm_gds 100.0 id_w 1e-6} {gm_id 15.0 gm_gds 103.0 id_w 1e-6} 0.02] failures
 } -result {{gm_gds is 3.00 % off the table (limit 2.00 %)}}
+
+test tables-2.5 {a compare with a quantity missing from the op, or with nothing to compare, fails} -body {
+    list [catch {zantrim::tables::compare {gm_id 15.0 ft 1e9} {gm_id 15.0} 0.02} first] $first \
+        [catch {zantrim::tables::compare {vgs 0.5} {vgs 0.5} 0.02} second] $second
+} -result {1 {the operating point has no ft} 1 {the table point holds no quantity to compare}}
+
+# single-device runs between stored VDS values below 0.3 V, where gm/gds
+# rises steeply with VDS and a straight line between the stored values
+# overstates it by more than 5 %
+set midpoints {sky130 pfet 10 0.225 8 sg13g2 pfet 8 0.1125 18}
+set midpoint_checks {}
+foreach {kit_name kind length vds gm_id} $midpoints {
+    set kit [zantrim::kit::load $kit_name]
+    set pair [zantrim::tables::check_point $kit tt_027 $kind $length $vds $gm_id [tables_of $kit_name] [file join [scratch] op]]
+    dict set midpoint_checks $kit_name $pair
+    show "$kit_name $kind L = $length um, VDS = $vds V, gm/ID = $gm_id S/A" {*}$pair
+}
+
+test tables-2.6 {SKY130 and SG13G2: gm/gds read between stored VDS values below 0.3 V matches a single-device op within 5 %} -body {
+    set found {}
+    dict for {kit_name pair} $midpoint_checks {
+        lassign $pair expected measured
+        set result [zantrim::tables::compare [dict create gm_gds [dict get $expected gm_gds]] $measured 0.05]
+        lappend found {*}[lmap failure [dict get $result failures] {list $kit_name $failure}]
+    }
+    set found
+} -result {}
+
+test tables-2.7 {the 5 % compare of gm/gds fails just past 5 % on either side and passes just inside} -body {
+    set result {}
+    dict for {kit_name pair} $midpoint_checks {
+        set expected [dict create gm_gds [dict get [lindex $pair 0] gm_gds]]
+        foreach factor {1.0501 1.0499 0.9499 0.9501} {
+            set measured [dict create gm_gds [expr {$factor * [dict get $expected gm_gds]}]]
+            lappend result [llength [dict get [zantrim::tables::compare $expected $measured 0.05] failures]]
+        }
+    }
+    set result
+} -result {1 0 1 0 1 0 1 0}
 
 # SG13G2 fingers (design review R3)
 test tables-3.1 {SG13G2: 8 fingers carry 8 times the table's ID/W x finger width within 5 %} -body {
@@ -283,14 +343,32 @@ test tables-3.2 {SG13G2: one 40 um PMOS finger carries far less than 20 fingers 
     expr {[dict get $op id] / $predicted < 0.5}
 } -result 1
 
+# Stored table rows (L = 0.5 um, VDS = 0.4 V) and the single-finger run
+# at each, with its noise and AC analyses; each run once
+set stored_runs {}
+proc stored_point {kit_name kind vgs} {
+    global stored_runs
+    set key [list $kit_name $kind $vgs]
+    if {![dict exists $stored_runs $key]} {
+        set kit [zantrim::kit::load $kit_name]
+        set table [zantrim::lookup::read [file join [tables_of $kit_name] tt_027 $kind.csv]]
+        set row [lsearch -inline -exact -index 5 [dict get $table sweeps {0.5 0.4}] $vgs]
+        if {$row eq ""} {
+            error "$kit_name $kind table has no row at VGS = $vgs V"
+        }
+        set gm [expr {[dict get $row gm_id] * [dict get $row id_w] * [dict get $kit finger_w]}]
+        set op [zantrim::tables::device_op $kit tt_027 $kind 0.5 $vgs 0.4 1 [file join [scratch] op] 1]
+        dict set stored_runs $key [dict create row $row gm $gm op $op]
+    }
+    return [dict get $stored_runs $key]
+}
+
 # noise columns against a noise analysis of one finger at a stored point
 proc noise_check {kit_name vgs} {
-    set kit [zantrim::kit::load $kit_name]
-    set table [zantrim::lookup::read [file join [tables_of $kit_name] tt_027 pfet.csv]]
-    set row [lsearch -inline -exact -index 5 [dict get $table sweeps {0.5 0.4}] $vgs]
-    set gm [expr {[dict get $row gm_id] * [dict get $row id_w] * [dict get $kit finger_w]}]
-    set op [zantrim::tables::device_op $kit tt_027 pfet 0.5 $vgs 0.4 1 [file join [scratch] op] 1]
-    return [list $gm [expr {$gm * [dict get $row vn_thermal]}] [expr {$gm * [dict get $row vn_flicker]}] $op]
+    set point [stored_point $kit_name pfet $vgs]
+    set row [dict get $point row]
+    set gm [dict get $point gm]
+    return [list $gm [expr {$gm * [dict get $row vn_thermal]}] [expr {$gm * [dict get $row vn_flicker]}] [dict get $point op]]
 }
 
 test tables-4.1 {SKY130: the noise columns give the drain current noise of a noise analysis within 3 %} -body {
@@ -329,7 +407,64 @@ test tables-4.2 {SG13G2: sid and sfl give the thermal and flicker parts of a noi
     set found
 } -result {}
 
-# lookup on small tables whose columns are linear in L, VDS and gm/ID
+# At VSG 0.75 V the thermal part is the larger, at 1.2 V the flicker part.
+test tables-4.3 {SKY130: the thermal and the flicker column each match their source in the noise analysis within 2 %} -body {
+    set found {}
+    foreach vgs {0.75 1.2} {
+        lassign [noise_check sky130 $vgs] gm thermal flicker op
+        puts [format "sky130 pfet L = 0.5 um, VSD = 0.4 V, VSG = %s V: channel thermal %.4g A/rtHz (table %.4g), flicker %.4g A/rtHz (table %.4g)" \
+            $vgs [dict get $op thermal] $thermal [dict get $op flicker] $flicker]
+        set result [zantrim::tables::compare [dict create thermal $thermal flicker $flicker] $op 0.02]
+        lappend found {*}[lmap failure [dict get $result failures] {list $vgs $failure}]
+    }
+    set found
+} -result {}
+
+test tables-4.4 {SKY130: the per-source compare fails with the two columns swapped} -body {
+    lassign [noise_check sky130 1.2] gm thermal flicker op
+    llength [dict get [zantrim::tables::compare [dict create thermal $flicker flicker $thermal] $op 0.02] failures]
+} -result 2
+
+# fT and VDSAT at stored points against single-finger runs, fT from the
+# run's own gm and its AC-measured Cgg
+set transit_points {
+    sky130 nfet 0.8 sky130 pfet 0.75 sky130 pfet 1.2
+    sg13g2 nfet 0.6 sg13g2 pfet 0.5 sg13g2 pfet 0.9
+}
+
+proc transit_check {kit_name kind vgs {factor 1}} {
+    set point [stored_point $kit_name $kind $vgs]
+    set row [dict get $point row]
+    set op [dict get $point op]
+    set measured [dict create \
+        ft [expr {[dict get $op gm] / (2 * acos(-1) * $factor * [dict get $op cgg])}] \
+        vdsat [expr {abs([dict get $op vdsat])}]]
+    return [list [dict create ft [dict get $row ft] vdsat [dict get $row vdsat]] $measured $op]
+}
+
+test tables-4.5 {fT matches gm / (2 pi Cgg) of a single-finger op and AC run, and VDSAT the op, within 2 %} -body {
+    set found {}
+    foreach {kit_name kind vgs} $transit_points {
+        lassign [transit_check $kit_name $kind $vgs] expected measured op
+        puts [format "%s %s L = 0.5 um, VDS = 0.4 V, VGS = %s V: fT table %.4g Hz, op %.4g Hz (Cgg from AC %.4g F, model's cgg %.4g F), VDSAT table %.4f V, op %.4f V" \
+            $kit_name $kind $vgs [dict get $expected ft] [dict get $measured ft] [dict get $op cgg] [dict get $op cgg_model] \
+            [dict get $expected vdsat] [dict get $measured vdsat]]
+        lappend found {*}[lmap failure [dict get [zantrim::tables::compare $expected $measured 0.02] failures] {list $kit_name $kind $vgs $failure}]
+    }
+    set found
+} -result {}
+
+test tables-4.6 {with twice the measured Cgg the compare fails on fT alone} -body {
+    set found {}
+    foreach {kit_name kind vgs} $transit_points {
+        lassign [transit_check $kit_name $kind $vgs 2] expected measured
+        lappend found [lmap failure [dict get [zantrim::tables::compare $expected $measured 0.02] failures] {lindex $failure 0}]
+    }
+    set found
+} -result {ft ft ft ft ft ft}
+
+# lookup on small tables whose columns are linear in L, VDS and gm/ID,
+# but for ln(gm/gds), which is linear in VDS (tests/cases/tables/cases.tcl)
 set linear [zantrim::lookup::read [file join $cases linear.csv]]
 set reversed [zantrim::lookup::read [file join $cases reversed.csv]]
 
@@ -337,9 +472,9 @@ proc looked_up {table length vds gm_id} {
     lmap column {gm_gds id_w vgs} {format %.6g [zantrim::lookup::value $table $column $length $vds $gm_id]}
 }
 
-test tables-5.1 {a point between the stored ones reads the linear values} -body {
+test tables-5.1 {a point between the stored ones reads the linear values, and gm/gds log-linear in VDS} -body {
     looked_up $linear 0.75 0.4 12.5
-} -result {49.5 4.95e-06 0.55}
+} -result {61.5183 4.95e-06 0.55}
 
 test tables-5.2 {a table with L, VDS and VGS in descending order reads the same} -body {
     set differ {}
@@ -353,11 +488,11 @@ test tables-5.2 {a table with L, VDS and VGS in descending order reads the same}
 
 test tables-5.3 {L and VDS each between the right neighbours, and on a stored point} -body {
     list [looked_up $reversed 1.5 0.8 20] [looked_up $reversed 1 0.6 20] [zantrim::lookup::bracket {0.5 1.0 2.0} 1.5 L um $linear]
-} -result {{84 8.4e-06 0.4} {68 6.8e-06 0.4} {1.0 2.0 0.5}}
+} -result {{186.676 8.4e-06 0.4} {112 6.8e-06 0.4} {1.0 2.0 0.5}}
 
 test tables-5.4 {a gm/ID reached twice is read at the higher VGS} -body {
     looked_up $linear 1 0.6 23
-} -result {71 7.1e-06 0.325}
+} -result {118 7.1e-06 0.325}
 
 test tables-5.5 {a dip in gm/ID is read at the highest VGS that reaches it} -body {
     set rows {}
@@ -368,13 +503,15 @@ test tables-5.5 {a dip in gm/ID is read at the highest VGS that reaches it} -bod
     lmap gm_id {17.2 17.75 8 30} {format %.4g [zantrim::lookup::along $table 1.0 0.5 vgs $gm_id]}
 } -result {0.52 0.325 0.8 0.1}
 
-test tables-5.6 {L below the table fails} -body {
-    zantrim::lookup::value $linear gm_gds 0.4 0.6 15
-} -returnCodes error -result {L = 0.4 um is outside table tests/cases/tables/linear.csv (0.5 to 2.0 um)}
+test tables-5.6 {L just below and just above the table fails} -body {
+    list [catch {zantrim::lookup::value $linear gm_gds 0.499 0.6 15} first] $first \
+        [catch {zantrim::lookup::value $reversed gm_gds 2.001 0.6 15} second] $second
+} -result {1 {L = 0.499 um is outside table tests/cases/tables/linear.csv (0.5 to 2.0 um)} 1 {L = 2.001 um is outside table tests/cases/tables/reversed.csv (0.5 to 2.0 um)}}
 
-test tables-5.7 {VDS above the table fails} -body {
-    zantrim::lookup::value $reversed gm_gds 1 1.01 15
-} -returnCodes error -result {VDS = 1.01 V is outside table tests/cases/tables/reversed.csv (0.2 to 1.0 V)}
+test tables-5.7 {VDS just below and just above the table fails} -body {
+    list [catch {zantrim::lookup::value $reversed gm_gds 1 0.199 15} first] $first \
+        [catch {zantrim::lookup::value $linear gm_gds 1 1.001 15} second] $second
+} -result {1 {VDS = 0.199 V is outside table tests/cases/tables/reversed.csv (0.2 to 1.0 V)} 1 {VDS = 1.001 V is outside table tests/cases/tables/linear.csv (0.2 to 1.0 V)}}
 
 test tables-5.8 {gm/ID above the peak or below the top of the sweep fails} -body {
     list [catch {zantrim::lookup::value $linear gm_gds 1 0.6 24.5} first] $first \
@@ -384,6 +521,23 @@ test tables-5.8 {gm/ID above the peak or below the top of the sweep fails} -body
 test tables-5.9 {an unknown column fails} -body {
     zantrim::lookup::value $linear gain 1 0.6 15
 } -returnCodes error -result {table tests/cases/tables/linear.csv has no column gain}
+
+# Points (0, 0), (1, 1), (2, 1), (3, 1). The slopes are 1 at the first
+# point (its secant), 0 at the second (the secants 1 and 0 differ in
+# sign) and 0 at the third, so the cubic gives 0.625 at 0.5 and stays 1
+# on the flat stretch, where a cubic through all four would overshoot.
+test tables-5.10 {the monotone cubic follows the hand calculation and holds a flat stretch flat} -body {
+    lmap x {0.5 1.5 2.5 3} {format %.6g [zantrim::lookup::monotone {0 1 2 3} {0 1 1 1} $x]}
+} -result {0.625 1 1 1}
+
+test tables-5.11 {the monotone cubic is exact on a straight line, with two to four points} -body {
+    list [zantrim::lookup::monotone {0 1} {1 3} 0.25] [zantrim::lookup::monotone {0 1 3} {1 3 7} 2.0] \
+        [zantrim::lookup::monotone {0 1 2 4} {1 3 5 9} 1.5]
+} -result {1.5 5.0 4.0}
+
+test tables-5.12 {L and VDS on each edge of the table read} -body {
+    list [looked_up $linear 0.5 0.2 15] [looked_up $reversed 2.0 1.0 15]
+} -result {{41 4.1e-06 0.5} {284 9.5e-06 0.5}}
 
 # errors
 test tables-6.1 {tables of an unknown kit fail with one line} -body {
@@ -399,12 +553,12 @@ test tables-6.2 {a missing PDK_ROOT fails and leaves no table} -body {
 } -result {1 {PDK_ROOT is not set} {}}
 
 test tables-6.3 {a garbled table fails and names the line} -body {
-    zantrim::lookup::read [file join $cases garbled.csv]
-} -returnCodes error -result {table tests/cases/tables/garbled.csv, line 27: '5l.2' is not a number}
+    zantrim::lookup::read [table_variant garbled.csv "\n1,0.2,0.3,6e-06,24,60," "\n1,0.2,0.3,6e-06,24,6O,"]
+} -returnCodes error -result {table garbled.csv, line 27: '6O' is not a number}
 
 test tables-6.4 {a table with a missing column fails} -body {
-    zantrim::lookup::read [file join $cases no_column.csv]
-} -returnCodes error -result {table tests/cases/tables/no_column.csv has no column vn_flicker}
+    zantrim::lookup::read [table_variant no_column.csv ,vn_thermal,vn_flicker ,vn_thermal]
+} -returnCodes error -result {table no_column.csv has no column vn_flicker}
 
 test tables-6.5 {a failing ngspice run fails, names its log and removes the corner's old tables} -body {
     set out [scratch]
@@ -416,9 +570,16 @@ test tables-6.5 {a failing ngspice run fails, names its log and removes the corn
 
 set real_log [read_text [file join [dict get $built sg13g2 out] runs tables_tt_027 run.log]]
 
-test tables-6.6 {a run that stops halfway leaves no table} -body {
-    lassign [fake_build [scratch] [string range $real_log 0 [expr {[string length $real_log] / 2}]] "" 0] message progress left
+test tables-6.6 {a run that stops halfway, at the end of a line, leaves no table} -body {
+    set half [string last \n $real_log [expr {[string length $real_log] / 2}]]
+    lassign [fake_build [scratch] [string range $real_log 0 $half] "" 0] message progress left
     list $message [regexp {failed: the run did not finish \(log .*run.log\)$} [lindex $progress 0]] $left
+} -result {{tables of sg13g2 failed in 1 of 1 runs (tt_027)} 1 {}}
+
+test tables-6.20 {a run that stops inside a number leaves no table} -body {
+    set cut [string first E $real_log [expr {[string length $real_log] / 2}]]
+    lassign [fake_build [scratch] [string range $real_log 0 $cut] "" 0] message progress left
+    list $message [regexp {failed: line [0-9]+: '[0-9.]+E' is not a number} [lindex $progress 0]] $left
 } -result {{tables of sg13g2 failed in 1 of 1 runs (tt_027)} 1 {}}
 
 test tables-6.7 {a killed run leaves no table} -body {
@@ -437,6 +598,12 @@ test tables-6.9 {a number that does not read fails the run} -body {
     list [regexp {failed: line [0-9]+: '1.2.3' is not a number} [lindex $progress 0]] $left
 } -result {1 {}}
 
+test tables-6.19 {a run without the last Cgg point of one finger fails} -body {
+    set broken [regsub {\ncgg tt_027 nfet 1 1 120 [^\n]*} $real_log {}]
+    lassign [fake_build [scratch] $broken "" 0] message progress left
+    list [regexp {failed: cgg of xnfet_1_1 at tt_027 is missing or does not have 121 points} [lindex $progress 0]] $left
+} -result {1 {}}
+
 test tables-6.10 {the full log of the stand-in passes, so the failures above come from their faults} -body {
     lassign [fake_build [scratch] $real_log "" 0] message progress left
     list $message [llength $left]
@@ -453,6 +620,39 @@ test tables-6.12 {an unknown corner and a bad job count fail} -body {
     list [catch {zantrim::tables::build sg13g2 -corner slow -out [scratch]} first] $first \
         [catch {zantrim::tables::build sg13g2 -jobs 0 -out [scratch]} second] $second
 } -result {1 {kit sg13g2 has no corner 'slow' (known: tt_027, ss_m40, ss_027, ss_125, ff_m40, ff_027, ff_125, sf_m40, sf_027, sf_125, fs_m40, fs_027, fs_125, tt_m40, tt_125)} 1 {--jobs must be a positive whole number, not '0'}}
+
+test tables-6.13 {the command fails with one line on an unknown corner and writes nothing} -body {
+    set out [scratch]
+    lassign [zantrim tables --kit sg13g2 --corner nocorner --jobs 1 --out $out] code output errors
+    list $code $output $errors [glob -nocomplain -directory $out *]
+} -result {1 {} {zantrim: kit sg13g2 has no corner 'nocorner' (known: tt_027, ss_m40, ss_027, ss_125, ff_m40, ff_027, ff_125, sf_m40, sf_027, sf_125, fs_m40, fs_027, fs_125, tt_m40, tt_125)} {}}
+
+test tables-6.14 {a missing table fails} -body {
+    zantrim::lookup::read [file join [scratch] tt_027 nfet.csv]
+} -returnCodes error -match glob -result {table */tt_027/nfet.csv does not exist}
+
+test tables-6.15 {a table without its corner line or its line of column names fails} -body {
+    list [catch {zantrim::lookup::read [table_variant no_corner.csv "# corner: tt_027\n" ""]} first] $first \
+        [catch {zantrim::lookup::read [table_variant no_names.csv "l,vds,vgs,id_w,gm_id,gm_gds,ft,vdsat,vn_thermal,vn_flicker\n" ""]} second] $second
+} -result {1 {table no_corner.csv has no 'corner' line} 1 {table no_names.csv, line 7: numbers before the line of column names}}
+
+test tables-6.16 {a row with a field too many or too few fails} -body {
+    list [catch {zantrim::lookup::read [table_variant long.csv "\n0.5,0.6,0.4," "\n0.5,0.6,0.4,0,"]} first] $first \
+        [catch {zantrim::lookup::read [table_variant short.csv "\n0.5,0.6,0.4," "\n0.5,0.6,"]} second] $second
+} -result {1 {table long.csv, line 16: 11 fields, not 10} 1 {table short.csv, line 16: 9 fields, not 10}}
+
+test tables-6.17 {a table without the sweep at one length and VDS fails} -body {
+    set text [read_text [file join $cases linear.csv]]
+    set kept [lsearch -all -inline -not -glob [split $text \n] {1,0.6,*}]
+    zantrim::lookup::read [write_text [file join [scratch] incomplete.csv] [join $kept \n]]
+} -returnCodes error -result {table incomplete.csv has no sweep at L = 1.0 um, VDS = 0.6 V}
+
+test tables-6.18 {a table with no rows, and an empty file, fail} -body {
+    set text [read_text [file join $cases linear.csv]]
+    set header [lsearch -all -inline -not -regexp [split $text \n] {^[0-9]}]
+    list [catch {zantrim::lookup::read [write_text [file join [scratch] no_rows.csv] [join $header \n]]} first] $first \
+        [catch {zantrim::lookup::read [write_text [file join [scratch] empty.csv] ""]} second] $second
+} -result {1 {table no_rows.csv holds no rows} 1 {table empty.csv is empty}}
 
 file delete -force {*}$scratch_folders
 cleanupTests

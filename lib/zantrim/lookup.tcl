@@ -18,7 +18,11 @@ proc zantrim::lookup::read {path} {
     set columns {}
     set sweeps {}
     set number 0
-    foreach line [split [string trimright [zantrim::writer::read_file $path] \n] \n] {
+    set text [string trimright [zantrim::writer::read_file $path] \n]
+    if {[string trim $text] eq ""} {
+        error "table $shown is empty"
+    }
+    foreach line [split $text \n] {
         incr number
         if {[string index $line 0] eq "#"} {
             if {[regexp {^#\s*([a-z][a-z ]*):\s*(.*)$} $line -> key value]} {
@@ -28,6 +32,9 @@ proc zantrim::lookup::read {path} {
         }
         set fields [split $line ,]
         if {![llength $columns]} {
+            if {[string is double -strict [lindex $fields 0]]} {
+                error "table $shown, line $number: numbers before the line of column names"
+            }
             set columns $fields
             foreach column $zantrim::tables::columns {
                 if {$column ni $columns} {
@@ -47,6 +54,9 @@ proc zantrim::lookup::read {path} {
             dict set row $column $field
         }
         dict lappend sweeps [list [expr {double([dict get $row l])}] [expr {double([dict get $row vds])}]] $row
+    }
+    if {![llength $columns]} {
+        error "table $shown has no line of column names"
     }
     foreach key $required {
         if {![dict exists $meta $key]} {
@@ -136,8 +146,9 @@ proc zantrim::lookup::along {table length vds column gm_id} {
     error "gm/ID = $gm_id S/A is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
 }
 
-# A column at (L, VDS, gm/ID), linear in each between the table's
-# neighbours. A point outside the table fails rather than extrapolates.
+# A column at (L, VDS, gm/ID), linear in L. Along VDS gm/gds is read in
+# log on a monotone cubic (across), the other columns are linear. A point
+# outside the table fails rather than extrapolates.
 proc zantrim::lookup::value {table column length vds gm_id} {
     if {$column ni [dict get $table columns]} {
         error "table [dict get $table path] has no column $column"
@@ -146,10 +157,83 @@ proc zantrim::lookup::value {table column length vds gm_id} {
     lassign [bracket [dict get $table drains] $vds VDS V $table] low high vds_weight
     set values {}
     foreach grid_length [list $short $long] {
+        if {$column eq "gm_gds" && $low != $high} {
+            lappend values [across $table $grid_length $vds $low $gm_id]
+            continue
+        }
         set near [along $table $grid_length $low $column $gm_id]
         set far [along $table $grid_length $high $column $gm_id]
         lappend values [expr {$near + $vds_weight * ($far - $near)}]
     }
     lassign $values first second
     return [expr {$first + $length_weight * ($second - $first)}]
+}
+
+# gm/gds between two stored VDS values. gm/gds rises steeply near the
+# edge of saturation and then flattens, and a straight line between two
+# VDS values overstates it there. ln(gm/gds) is read on a monotone cubic
+# (Fritsch and Carlson) through the two stored VDS values around the
+# point and one more on each side, where that sweep reaches the gm/ID.
+proc zantrim::lookup::across {table length vds low gm_id} {
+    set drains [dict get $table drains]
+    set index [lsearch -exact -real $drains $low]
+    set xs {}
+    set ys {}
+    foreach neighbour [list [expr {$index - 1}] $index [expr {$index + 1}] [expr {$index + 2}]] {
+        if {$neighbour < 0 || $neighbour >= [llength $drains]} {
+            continue
+        }
+        set drain [lindex $drains $neighbour]
+        if {$neighbour == $index || $neighbour == $index + 1} {
+            set value [along $table $length $drain gm_gds $gm_id]
+        } elseif {[catch {along $table $length $drain gm_gds $gm_id} value]} {
+            continue
+        }
+        lappend xs $drain
+        lappend ys [expr {log($value)}]
+    }
+    return [expr {exp([monotone $xs $ys $vds])}]
+}
+
+# Monotone cubic through points (xs ascending) read at x. The slope at an
+# inner point is the weighted harmonic mean of the secants on either side,
+# or zero where they differ in sign. At the first and the last point it
+# is the secant next to it: the three-point end formula overshoots at the
+# knee of gm/gds, where the curve bends hard within one interval.
+proc zantrim::lookup::monotone {xs ys x} {
+    set count [llength $xs]
+    set widths {}
+    set secants {}
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        lappend widths [expr {double($x1 - $x0)}]
+        lappend secants [expr {($y1 - $y0) / double($x1 - $x0)}]
+    }
+
+    # slopes at the points
+    set slopes [list [lindex $secants 0]]
+    for {set point 1} {$point < $count - 1} {incr point} {
+        set before [lindex $secants $point-1]
+        set after [lindex $secants $point]
+        if {$before * $after <= 0} {
+            lappend slopes 0.0
+        } else {
+            set first [expr {2 * [lindex $widths $point] + [lindex $widths $point-1]}]
+            set second [expr {[lindex $widths $point] + 2 * [lindex $widths $point-1]}]
+            lappend slopes [expr {($first + $second) / ($first / $before + $second / $after)}]
+        }
+    }
+    lappend slopes [lindex $secants end]
+
+    # Hermite cubic on the interval that holds x
+    for {set point 0} {$point < $count - 2} {incr point} {
+        if {$x <= [lindex $xs $point+1]} {
+            break
+        }
+    }
+    set width [lindex $widths $point]
+    set t [expr {($x - [lindex $xs $point]) / $width}]
+    return [expr {(2 * $t**3 - 3 * $t**2 + 1) * [lindex $ys $point]
+        + ($t**3 - 2 * $t**2 + $t) * $width * [lindex $slopes $point]
+        + (-2 * $t**3 + 3 * $t**2) * [lindex $ys $point+1]
+        + ($t**3 - $t**2) * $width * [lindex $slopes $point+1]}]
 }

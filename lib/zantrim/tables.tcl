@@ -8,6 +8,11 @@ namespace eval zantrim::tables {
         vn_thermal V/rtHz vn_flicker V/rtHz
     }
     variable noise_hz 100e3
+
+    # Cgg comes from an AC run at the gate, which sees the overlap
+    # capacitance that the models' operating-point cgg leaves out. At
+    # 1 MHz the gate resistance and the gate leakage add nothing visible.
+    variable cgg_hz 1e6
     variable number_pattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
     variable settings_keys {family library instance transistor vds vgs_step}
 
@@ -21,8 +26,8 @@ namespace eval zantrim::tables {
     # only through a noise analysis. PSP103 reports the drain current noise
     # at op: sid (white) and sfl (flicker at 1 Hz, falling as 1/f^ef).
     variable families {
-        bsim4 {id id gm gm gds gds cgg cgg vdsat vdsat}
-        psp103 {id ids gm gm gds gds cgg cgg vdsat vdss sid sid sfl sfl ef lp_ef}
+        bsim4 {id id gm gm gds gds vdsat vdsat}
+        psp103 {id ids gm gm gds gds vdsat vdss sid sid sfl sfl ef lp_ef}
     }
 }
 
@@ -105,14 +110,16 @@ proc zantrim::tables::models {kit process} {
 # Deck of the corners of one process section. Every kind, length and VDS
 # gets its own finger, all gates on one swept source (the PMOS gates
 # through a gain of -1), so one DC sweep gives every operating point of a
-# temperature. For BSIM4 a noise analysis then runs at each VGS. Each
-# drain current drives its own CCVS of 1 V/A, and the CCVS are in series,
-# so that one output carries every drain's noise and the per-device
-# summary splits it by source.
+# temperature. An AC run at each VGS then gives every finger's Cgg from
+# the current in a sense source at its gate. For BSIM4 a noise analysis
+# runs at each VGS as well. Each drain current drives its own CCVS of
+# 1 V/A, and the CCVS are in series, so that one output carries every
+# drain's noise and the per-device summary splits it by source.
 proc zantrim::tables::deck {kit corner_names} {
     variable kinds
     variable families
     variable noise_hz
+    variable cgg_hz
     set settings [settings $kit]
     set family [dict get $settings family]
     set quantities [dict get $families $family]
@@ -137,16 +144,19 @@ proc zantrim::tables::deck {kit corner_names} {
     set saves {v(gn)}
     set prints {}
     set noises {}
+    set capacitances {}
     set sense 0
     foreach kind $kinds {
         set letter [string index $kind 0]
+        set drive [expr {$kind eq "pfet" ? -1 : 1}]
         foreach length [dict get $kit lengths] length_index [range [llength [dict get $kit lengths]]] {
             foreach vds_index [range [llength [dict get $settings vds]]] {
                 set name [instance $kind $length_index $vds_index]
                 set device [transistor $kit $name $kind]
                 incr sense
                 lappend lines "vsense$sense d$letter$vds_index drain$sense dc 0"
-                lappend lines "$name drain$sense g$letter 0 0 [dict get $kit devices $kind] [parameters $kit $length]"
+                lappend lines "vgsense$sense g$letter gate$sense dc 0"
+                lappend lines "$name drain$sense gate$sense 0 0 [dict get $kit devices $kind] [parameters $kit $length]"
                 if {$family eq "bsim4"} {
                     set previous [expr {$sense > 1 ? "sense[expr {$sense - 1}]" : 0}]
                     lappend lines "hsense$sense sense$sense $previous vsense$sense 1"
@@ -156,6 +166,8 @@ proc zantrim::tables::deck {kit corner_names} {
                     lappend prints "echo op @CORNER@ $kind $length_index $vds_index $quantity \$&@$device\[$parameter\]"
                 }
                 lappend noises "echo noise @CORNER@ $kind $length_index $vds_index \$&point \$&onoise.$device.id \$&onoise.$device.1overf"
+                lappend capacitances "let cgg = $drive * imag(vgsense$sense#branch) / (2 * pi * $cgg_hz)" \
+                    "echo cgg @CORNER@ $kind $length_index $vds_index \$&point \$&cgg"
             }
         }
     }
@@ -163,7 +175,8 @@ proc zantrim::tables::deck {kit corner_names} {
     # The saves hold for the DC sweep only; with them the noise analysis
     # would leave out its per-device summary. Each noise analysis leaves
     # two plots, and lookups slow down as they pile up, so every plot goes
-    # once its values are printed.
+    # once its values are printed. The AC runs save the gate currents
+    # alone, because each vector lookup walks the whole plot.
     lappend lines "" .control
     foreach corner_name $corner_names {
         set map [list @CORNER@ $corner_name]
@@ -181,6 +194,13 @@ proc zantrim::tables::deck {kit corner_names} {
                 "noise v(sense$sense) vgate lin 1 $noise_hz $noise_hz 1" \
                 {*}[string map $map $noises] "destroy all" "let point = point + 1" "end"
         }
+        for {set index 1} {$index <= $sense} {incr index} {
+            lappend lines "save vgsense$index#branch"
+        }
+        lappend lines "let point = 0" "while point < $count" \
+            "let vgs = point * $step" {alter vgate dc = $&vgs} \
+            "ac lin 1 $cgg_hz $cgg_hz" {*}[string map $map $capacitances] \
+            "destroy all" "let point = point + 1" "end" "delete all"
     }
     lappend lines "echo tables done" .endc .end
     return "[join $lines \n]\n"
@@ -194,10 +214,11 @@ proc zantrim::tables::range {count} {
     return $values
 }
 
-# Operating points and noise of a run log, for each of its corners a
-# dict of vgs (the sweep), op ({kind length_index vds_index quantity} ->
-# values) and noise ({kind length_index vds_index} -> {thermal flicker}
-# pairs). Anything missing, short or unreadable fails.
+# Operating points, Cgg and noise of a run log, for each of its corners
+# a dict of vgs (the sweep), op ({kind length_index vds_index quantity}
+# -> values), cgg ({kind length_index vds_index} -> values) and noise
+# ({kind length_index vds_index} -> {thermal flicker} pairs). Anything
+# missing, short or unreadable fails.
 proc zantrim::tables::parse {kit corner_names text} {
     variable kinds
     variable families
@@ -208,34 +229,35 @@ proc zantrim::tables::parse {kit corner_names text} {
     zantrim::sim::check_log $text
     set sweeps {}
     set op {}
-    set noise {}
+    set per_point {}
     set done 0
     set number 0
     foreach line [split $text \n] {
         incr number
         set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
         set corner [lindex $words 1]
-        if {[lindex $words 0] in {vgs op noise} && $corner ni $corner_names} {
+        if {$keyword in {vgs op noise cgg} && $corner ni $corner_names} {
             error "line $number: unknown corner in '[string range $line 0 60]'"
         }
-        switch -- [lindex $words 0] {
+        switch -- $keyword {
             vgs {
                 dict set sweeps $corner [numbers [lrange $words 2 end] $number]
             }
             op {
                 dict set op [lrange $words 1 5] [numbers [lrange $words 6 end] $number]
             }
-            noise {
-                if {[llength $words] != 8} {
-                    error "line $number: garbled noise line '$line'"
+            noise - cgg {
+                if {[llength $words] != ($keyword eq "noise" ? 8 : 7)} {
+                    error "line $number: garbled $keyword line '$line'"
                 }
-                lassign [numbers [lrange $words 5 end] $number] point thermal flicker
-                set key [lrange $words 1 4]
-                set have [expr {[dict exists $noise $key] ? [llength [dict get $noise $key]] : 0}]
-                if {$point != $have} {
-                    error "line $number: noise point $point of [join $key { }] out of order"
+                set values [numbers [lrange $words 5 end] $number]
+                set key [lrange $words 0 4]
+                set have [expr {[dict exists $per_point $key] ? [llength [dict get $per_point $key]] : 0}]
+                if {[lindex $values 0] != $have} {
+                    error "line $number: $keyword point [lindex $values 0] of [join [lrange $key 1 end] { }] out of order"
                 }
-                dict lappend noise $key [list $thermal $flicker]
+                dict lappend per_point $key [lrange $values 1 end]
             }
             tables {
                 if {$line eq "tables done"} {
@@ -266,12 +288,17 @@ proc zantrim::tables::parse {kit corner_names text} {
                         }
                         dict set results $corner op [list {*}$device $quantity] [dict get $op $key]
                     }
-                    if {$family eq "bsim4"} {
-                        set key [list $corner {*}$device]
-                        if {![dict exists $noise $key] || [llength [dict get $noise $key]] != $count} {
-                            error "noise of $name is missing or does not have $count points"
+                    set wanted [expr {$family eq "bsim4" ? {cgg noise} : {cgg}}]
+                    foreach keyword $wanted {
+                        set key [list $keyword $corner {*}$device]
+                        if {![dict exists $per_point $key] || [llength [dict get $per_point $key]] != $count} {
+                            error "$keyword of $name is missing or does not have $count points"
                         }
-                        dict set results $corner noise $device [dict get $noise $key]
+                        set values [dict get $per_point $key]
+                        if {$keyword eq "cgg"} {
+                            set values [concat {*}$values]
+                        }
+                        dict set results $corner $keyword $device $values
                     }
                 }
             }
@@ -312,6 +339,7 @@ proc zantrim::tables::rows {kit kind result} {
             foreach quantity [dict keys [dict get $families $family]] {
                 set op($quantity) [dict get $result op [list $kind $length_index $vds_index $quantity]]
             }
+            set capacitance [dict get $result cgg [list $kind $length_index $vds_index]]
             if {$family eq "bsim4"} {
                 set noise [dict get $result noise [list $kind $length_index $vds_index]]
             }
@@ -319,7 +347,7 @@ proc zantrim::tables::rows {kit kind result} {
             set first 0
             for {set point 0} {$point < $count} {incr point} {
                 if {[lindex $op(id) $point] == 0 || [lindex $op(gm) $point] <= 0 ||
-                        [lindex $op(gds) $point] <= 0 || [lindex $op(cgg) $point] <= 0} {
+                        [lindex $op(gds) $point] <= 0 || [lindex $capacitance $point] <= 0} {
                     set first [expr {$point + 1}]
                 }
             }
@@ -340,7 +368,7 @@ proc zantrim::tables::rows {kit kind result} {
                     [format %.6g [expr {$drain / $width}]] \
                     [format %.6g [expr {$transconductance / $drain}]] \
                     [format %.6g [expr {$transconductance / [lindex $op(gds) $point]}]] \
-                    [format %.6g [expr {$transconductance / (2 * $pi * [lindex $op(cgg) $point])}]] \
+                    [format %.6g [expr {$transconductance / (2 * $pi * [lindex $capacitance $point])}]] \
                     [format %.6g [expr {abs([lindex $op(vdsat) $point])}]] \
                     [format %.6g [expr {$thermal / $transconductance}]] \
                     [format %.6g [expr {$flicker / $transconductance}]]]
@@ -604,39 +632,10 @@ proc zantrim::tables::write_index {kit path written} {
     zantrim::writer::write_file $path "[join $lines \n]\n"
 }
 
-# Operating point of n fingers at one length, VGS and VDS (magnitudes),
-# source and bulk grounded: a dict of the model family's quantities (id,
-# gm, gds, cgg, vdsat and for PSP103 sid, sfl and ef). With noise set it
-# also holds the drain current noise of every source of the device at
-# the table's frequency (noise) and ten times that (noise_decade), in
-# A/rtHz. The run goes in folder.
-proc zantrim::tables::device_op {kit corner_name kind length vgs vds fingers folder {noise 0}} {
-    variable families
-    variable noise_hz
-    set corner [dict get $kit corners $corner_name]
-    set sign [expr {$kind eq "pfet" ? -1 : 1}]
-    set device [transistor $kit xdevice $kind]
-    set lines [list "* [dict get $kit name] $kind operating point at $corner_name, written by zantrim tables"]
-    lappend lines {*}[models $kit [dict get $corner process]] ".temp [dict get $corner temp]" \
-        "vgate gate 0 dc [format %.6g [expr {$sign * $vgs}]] ac 1" \
-        "vdrain supply 0 dc [format %.6g [expr {$sign * $vds}]]" \
-        "vsense supply drain dc 0" \
-        "xdevice drain gate 0 0 [dict get $kit devices $kind] [parameters $kit $length $fingers]" \
-        "hsense sense 0 vsense 1" \
-        .control op
-    set quantities [dict get $families [dict get $kit tables family]]
-    dict for {quantity parameter} $quantities {
-        lappend lines "echo op $quantity \$&@$device\[$parameter\]"
-    }
-    if {$noise} {
-        lappend lines "noise v(sense) vgate lin 2 $noise_hz [expr {10 * $noise_hz}]" \
-            "let noise = noise1.onoise_spectrum\[0\]" "let noise_decade = noise1.onoise_spectrum\[1\]" \
-            {echo op noise $&noise} {echo op noise_decade $&noise_decade}
-        lappend quantities noise {} noise_decade {}
-    }
-    lappend lines "echo tables done" .endc .end
-    prepare $kit $folder "[join $lines \n]\n"
-
+# Run a deck of one's own in a run folder and wait for it; returns the
+# output, which must end with "tables done"
+proc zantrim::tables::run_deck {kit folder deck} {
+    prepare $kit $folder $deck
     set channel [launch $kit $folder]
     fconfigure $channel -blocking 1
     set text [::read $channel]
@@ -644,34 +643,88 @@ proc zantrim::tables::device_op {kit corner_name kind length vgs vds fingers fol
     zantrim::writer::write_file $log $text
     set shown [zantrim::writer::display_path $log]
     if {[catch {close $channel}]} {
-        error "ngspice failed on the single-device run (log $shown)"
+        error "ngspice failed (log $shown)"
     }
     messages $folder
     zantrim::sim::check_log $text
+    if {"tables done" ni [split $text \n]} {
+        error "the run did not finish (log $shown)"
+    }
+    return $text
+}
+
+# Operating point of n fingers at one length, VGS and VDS (magnitudes),
+# source and bulk grounded: a dict of the model family's quantities (id,
+# gm, gds, vdsat and for PSP103 sid, sfl and ef), the model's own cgg
+# (cgg_model) and Cgg from an AC run at the gate (cgg). With noise set it
+# also holds the drain current noise at the table's frequency (noise) and
+# ten times that (noise_decade), in A/rtHz, and for BSIM4 the channel
+# thermal (thermal) and flicker (flicker) parts at the table's frequency.
+# The run goes in folder.
+proc zantrim::tables::device_op {kit corner_name kind length vgs vds fingers folder {noise 0}} {
+    variable families
+    variable noise_hz
+    variable cgg_hz
+    set corner [dict get $kit corners $corner_name]
+    set family [dict get $kit tables family]
+    set sign [expr {$kind eq "pfet" ? -1 : 1}]
+    set device [transistor $kit xdevice $kind]
+    set lines [list "* [dict get $kit name] $kind operating point at $corner_name, written by zantrim tables"]
+    lappend lines {*}[models $kit [dict get $corner process]] ".temp [dict get $corner temp]" \
+        "vgate input 0 dc [format %.6g [expr {$sign * $vgs}]] ac 1" \
+        "vgsense input gate dc 0" \
+        "vdrain supply 0 dc [format %.6g [expr {$sign * $vds}]]" \
+        "vsense supply drain dc 0" \
+        "xdevice drain gate 0 0 [dict get $kit devices $kind] [parameters $kit $length $fingers]" \
+        "hsense sense 0 vsense 1" \
+        .control op
+    set quantities [dict get $families $family]
+    dict set quantities cgg_model cgg
+    dict for {quantity parameter} $quantities {
+        lappend lines "echo op $quantity \$&@$device\[$parameter\]"
+    }
+    lappend lines "ac lin 1 $cgg_hz $cgg_hz" "let cgg = imag(vgsense#branch) / (2 * pi * $cgg_hz)" \
+        {echo op cgg $&cgg}
+    dict set quantities cgg {}
+    if {$noise} {
+        lappend lines "noise v(sense) vgate lin 2 $noise_hz [expr {10 * $noise_hz}]" \
+            "let noise = noise1.onoise_spectrum\[0\]" "let noise_decade = noise1.onoise_spectrum\[1\]" \
+            {echo op noise $&noise} {echo op noise_decade $&noise_decade} "destroy all"
+        lappend quantities noise {} noise_decade {}
+
+        # per-source summary at one frequency
+        if {$family eq "bsim4"} {
+            lappend lines "noise v(sense) vgate lin 1 $noise_hz $noise_hz 1" \
+                "echo op thermal \$&onoise.$device.id" "echo op flicker \$&onoise.$device.1overf"
+            lappend quantities thermal {} flicker {}
+        }
+    }
+    lappend lines "echo tables done" .endc .end
+    set text [run_deck $kit $folder "[join $lines \n]\n"]
+
     set result {}
-    set done 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[lindex $words 0] eq "op" && [llength $words] == 3} {
             dict set result [lindex $words 1] [lindex [numbers [lrange $words 2 2] 0] 0]
         }
-        if {$line eq "tables done"} {
-            set done 1
-        }
     }
-    if {!$done || [dict size $result] != [dict size $quantities]} {
-        error "the single-device run did not print every figure (log $shown)"
+    foreach quantity [dict keys $quantities] {
+        if {![dict exists $result $quantity]} {
+            error "the single-device run did not print $quantity (log [zantrim::writer::display_path [file join $folder run.log]])"
+        }
     }
     dict set result id [expr {abs([dict get $result id])}]
     return $result
 }
 
 # A table point read at (L, VDS, gm/ID) and the operating point of one
-# finger at that point's VGS, each as gm_id, gm_gds and id_w
+# finger at that point's VGS, each as vgs, gm_id, gm_gds, id_w, ft and
+# vdsat. The measured fT takes Cgg from the run's own AC analysis.
 proc zantrim::tables::check_point {kit corner_name kind length vds gm_id tables folder} {
     set table [zantrim::lookup::table [dict get $kit name] $corner_name $kind $tables]
     set expected [dict create gm_id $gm_id]
-    foreach column {vgs gm_gds id_w} {
+    foreach column {vgs gm_gds id_w ft vdsat} {
         dict set expected $column [zantrim::lookup::value $table $column $length $vds $gm_id]
     }
     set op [device_op $kit $corner_name $kind $length [dict get $expected vgs] $vds 1 $folder]
@@ -679,22 +732,34 @@ proc zantrim::tables::check_point {kit corner_name kind length vds gm_id tables 
         vgs [dict get $expected vgs] \
         gm_id [expr {[dict get $op gm] / [dict get $op id]}] \
         gm_gds [expr {[dict get $op gm] / [dict get $op gds]}] \
-        id_w [expr {[dict get $op id] / [dict get $kit finger_w]}]]
+        id_w [expr {[dict get $op id] / [dict get $kit finger_w]}] \
+        ft [expr {[dict get $op gm] / (2 * acos(-1) * [dict get $op cgg])}] \
+        vdsat [expr {abs([dict get $op vdsat])}]]
     return [list $expected $measured]
 }
 
-# Relative differences of gm/ID, gm/gds and ID/W of an operating point
-# from a table point, and a failure for each beyond tolerance (a fraction)
+# Relative differences of an operating point from a table point in each
+# quantity of the table point but its VGS, and a failure for each beyond
+# tolerance (a fraction). A quantity the operating point lacks fails.
 proc zantrim::tables::compare {expected measured tolerance} {
     set differences {}
     set failures {}
-    foreach quantity {gm_id gm_gds id_w} {
-        set difference [expr {[dict get $measured $quantity] / [dict get $expected $quantity] - 1}]
+    foreach quantity [dict keys $expected] {
+        if {$quantity eq "vgs"} {
+            continue
+        }
+        if {![dict exists $measured $quantity]} {
+            error "the operating point has no $quantity"
+        }
+        set difference [expr {[dict get $measured $quantity] / double([dict get $expected $quantity]) - 1}]
         dict set differences $quantity $difference
         if {abs($difference) > $tolerance} {
             lappend failures [format "%s is %.2f %% off the table (limit %.2f %%)" \
                 $quantity [expr {100 * $difference}] [expr {100 * $tolerance}]]
         }
+    }
+    if {![dict size $differences]} {
+        error "the table point holds no quantity to compare"
     }
     return [dict create differences $differences failures $failures]
 }

@@ -25,10 +25,15 @@ two second-opinion checks that the test suite also runs (`doc/checks.md`).
 ## Tables
 
 `make tables` builds the gm/ID tables of both kits (`bin/zantrim tables --kit KIT`, described in
-`doc/tables.md`), and `make` builds them first. `make bench-tables JOBS=6` builds all 30 corners
-from scratch under `/usr/bin/time -v`. Its last run took 301.6 s of CPU (282.8 s user, 18.8 s
-system) and 1:55 of wall time, with at most 5 ngspice runs at a time because each kit has five, and
-its largest process (one SKY130 run) used 326 MB.
+`doc/tables.md`), three ngspice runs at a time unless `JOBS=n` says otherwise, and `make` builds
+them first. `make bench-tables JOBS=3` builds all 30 corners from scratch under `/usr/bin/time -v`.
+Its last run took 453.9 s of CPU (421.9 s user, 31.9 s system) and 3:51 of wall time, on a machine
+that other jobs kept busy, and its largest process used 385 MB. The run before the AC analysis for
+Cgg and the VDS values at 0.125 and 0.175 V (`make bench-tables JOBS=6`) took 301.6 s of CPU.
+
+Outside CI, `make midpoints` compares the lookup between stored VDS values with single-finger
+sweeps at tt_027 of both kits and exits with 1 while any value is more than 5 % off
+(`doc/tables.md`, Between stored VDS values). Its last run took about 1.5 min.
 
 ## Tools
 

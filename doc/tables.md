@@ -8,7 +8,7 @@ sf and fs at -40, 27 and 125 C). `zantrim tables` builds them with ngspice:
     bin/zantrim tables --kit sky130
     bin/zantrim tables --kit sg13g2 --corner tt_027 --jobs 4 --out scratch/sg13g2
 
-`make tables` builds both kits. The tables land in `build/KIT/tables/CORNER/nfet.csv` and
+`make tables` builds both kits, three runs at a time unless `JOBS` says otherwise. The tables land in `build/KIT/tables/CORNER/nfet.csv` and
 `pfet.csv`, and the runs in `build/KIT/runs/`. A build of every corner ends by writing
 `build/KIT/tables/index.csv`, which lists the 30 tables and is the target that make checks. A build
 of one corner removes the index, so the next `make tables` builds the kit again.
@@ -36,8 +36,29 @@ completely. The tables of the corners a run will replace are removed before it s
 The deck gives every kind, length and VDS its own finger. All gates hang on one source (the PMOS
 gates through a gain of -1), so one DC sweep of that source gives every operating point of a
 temperature. The operating-point values are saved during the sweep and printed as one line per
-device and value. For SKY130, every run holds 2 x 8 x 15 = 240 fingers and for SG13G2
-2 x 7 x 12 = 168.
+device and value. For SKY130, every run holds 2 x 8 x 17 = 272 fingers and for SG13G2
+2 x 7 x 14 = 196.
+
+## Gate capacitance
+
+The ft column is gm / (2 pi Cgg), where Cgg is the whole capacitance that a signal on the gate
+sees with drain, source and bulk held, as an AC run at the gate of one finger sees it. The models'
+operating-point `cgg` leaves out the overlap capacitance to drain and source, so an fT built on it
+comes out high, most of all at short lengths and low current density, where the overlap is a large
+part of the total.
+
+Each finger's gate therefore sits behind its own zero-volt sense source (`vgsenseN`). After the DC
+sweep, the run sets the gate source to every VGS in turn and runs an AC analysis at 1 MHz, and
+Cgg is the imaginary part of the sense current divided by 2 pi f. The PMOS gates are driven through
+the gain of -1, so their sense current has the opposite sign, and the deck multiplies it by -1.
+At 1 MHz the gate resistance plays no part. The AC runs save the sense currents alone, because
+ngspice finds a vector by walking the whole plot and the per-finger reads would otherwise take
+longer than the analyses. The rows below the first point from which Cgg stays positive are left out,
+like those of gm and gds (see Table format).
+
+The single-device runs of the checks measure Cgg the same way on their own deck, with the sense
+source between the gate source and the gate. At L = 0.5 um and VDS = 0.4 V the AC Cgg is 5 % to 18 %
+above the model's `cgg` on SKY130 and 24 % to 35 % above it on SG13G2 (see Checks).
 
 ## Noise
 
@@ -87,7 +108,7 @@ width, noise frequency and units. Then come the column names and one row per poi
 | id_w | A/um | drain current per um of width |
 | gm_id | S/A | gm/ID |
 | gm_gds | | intrinsic gain gm/gds |
-| ft | Hz | gm / (2 pi Cgg) |
+| ft | Hz | gm / (2 pi Cgg), with Cgg from the AC run at the gate |
 | vdsat | V | saturation voltage from the model (vdsat in BSIM4, vdss in PSP103) |
 | vn_thermal | V/rtHz | gate-referred thermal noise at 100 kHz |
 | vn_flicker | V/rtHz | gate-referred flicker noise at 100 kHz |
@@ -111,15 +132,17 @@ The `tables` entry of `kits/KIT.tcl` holds the settings. The corners and lengths
 | supply | 1.8 V | 1.2 V |
 | finger width | 2 um | 2 um |
 | lengths (um) | 0.15 0.25 0.5 1 2 4 8 10 | 0.13 0.25 0.5 1 2 4 8 |
-| VDS (V) | 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.44 | 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96 |
+| VDS (V) | 0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.2 1.44 | 0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96 |
 
 The SKY130 models need `wnflag=1` for multi-finger devices. The SG13G2 `.spiceinit` loads the OSDI
 models and finds the model libraries through `$PDK`, while the machine's default PDK is sky130A, so
 the runner sets PDK for each SG13G2 run. The run folder holds a copy of that `.spiceinit` with one
 line added for the thread count.
 
-The VDS list is dense below 0.4 V, because gm/gds changes fastest near the edge of saturation,
-where a device at low supply sits (design review R2).
+The VDS list steps by 25 mV up to 0.2 V and by 50 mV up to 0.4 V, because gm/gds changes fastest
+near the edge of saturation, where a device at low supply sits (design review R2). The steps below
+0.2 V and the lookup's cubic in VDS (see Lookup) go together: neither alone keeps gm/gds between
+the stored values within 5 %.
 
 ## SG13G2 finger width
 
@@ -145,12 +168,21 @@ tables, the schematic and the layout all use that width and a finger count.
     zantrim::lookup::value $table id_w 0.5 0.58 17.1
 
 `table` reads `build/KIT/tables/CORNER/DEVICE.csv` once (or the same path under another folder),
-and `value` gives any column at a length, a VDS and a gm/ID. Between the listed lengths and
-voltages it is linear in L and in VDS, from the two neighbours on each side, whatever order the
-table lists them in. Along each sweep it is linear in gm/ID between two neighbouring rows. A point
-outside the lengths, the VDS list or the gm/ID range of a sweep fails with a message that names the
-table and its range, and nothing is extrapolated. The gm/ID range of a sweep runs from its value at
-VGS = VDD up to its peak.
+and `value` gives any column at a length, a VDS and a gm/ID. Along each sweep it is linear in gm/ID
+between two neighbouring rows. Between the listed lengths it is linear in L, from the two
+neighbours, whatever order the table lists them in. Between the listed VDS values every column but
+gm/gds is linear in VDS. A point outside the lengths, the VDS list or the gm/ID range of a sweep
+fails with a message that names the table and its range, and nothing is extrapolated. The gm/ID
+range of a sweep runs from its value at VGS = VDD up to its peak.
+
+gm/gds at a fixed gm/ID rises steeply with VDS at the edge of saturation and then flattens, so a
+straight line between two stored VDS values overstates it. The lookup therefore reads ln(gm/gds) on
+a monotone cubic through the two stored VDS values around the point and one more on each side,
+where that sweep reaches the gm/ID. The slope at an inner point is the weighted harmonic mean of
+the secants on either side (Fritsch and Carlson), or zero where they differ in sign, and at the
+first and the last point it is the secant next to it. We take the secant there because the
+three-point end formula overshoots at the knee, where the curve bends within one interval. Where
+ln(gm/gds) is a straight line in VDS, the cubic gives that line exactly.
 
 gm/ID is not always monotonic in VGS. The SKY130 pfet_01v8 has a dip in moderate inversion: at tt,
 L = 0.5 um and VSD = 0.6 V, gm/ID is 17.18 S/A at VSG = 0.80 V, 17.10 at 0.83 V and 17.16 at 0.88 V.
@@ -161,14 +193,36 @@ density. The example above gives VSG = 0.903 V and ID/W = 0.111 uA/um. Just abov
 the answer jumps to a much lower current density, because no point at higher VGS reaches that
 gm/ID.
 
-We compared the lookup with single-finger operating points at 120 random points per kit at tt (L
-from the list, VDS and gm/ID from 4 to 22 S/A at random), with a short script that is not kept. gm/ID and ID/W agree within 0.7 % at
-every point. gm/gds has a median error of about 0.1 % and is within 1 % at nine points in ten. It
-is off by more than 2 % at 7 of the 120 points on each kit, all near the edge of saturation (VDS
-under 0.25 V, or within about 0.15 V of VDSAT in strong inversion), and by up to 25 % at VDS near
-0.11 V in weak inversion with long channels. At lengths between the listed ones the linear
-interpolation is rough: ID/W has a median error of about 7 % and up to 50 %, so the sizer picks its
-lengths from the list.
+Between the listed lengths the linear interpolation is rough, because ID/W changes quickly with L
+at short lengths, so the sizer picks its lengths from the list.
+
+## Between stored VDS values
+
+`make midpoints` (`tests/midpoints.tcl`, outside CI) judges the lookup at every midpoint between
+neighbouring stored VDS values from 0.1 V up, at tt_027 for both kits. It builds the tt_027 tables
+into `build/midpoints/KIT`, and for every kind, every listed length and every midpoint it sweeps one
+finger at the midpoint VDS in 1 mV steps of VGS. Each sweep is read at gm/ID = 4, 6, ..., 22 S/A
+with the lookup's own rule (walking down from VGS = VDD), and an operating point and an AC run at
+the VGS found give fT. The lookup at the same L, VDS and gm/ID is compared with that reference in
+gm/gds, ID/W, VGS and fT. The points and both figures of each are written to
+`build/midpoints/KIT/midpoints.csv`, and the run exits with 1 while any value is more than 5 % off.
+
+| kit | points | over 5 % | worst gm/gds | worst ID/W | worst VGS | worst fT |
+|---|---|---|---|---|---|---|
+| SKY130 | 2559 at 16 midpoints | 1 point, in every column | -6.6 % | -36.2 % | -8.1 % | -35.8 % |
+| SG13G2 | 1820 at 13 midpoints | none | -3.6 % (nfet, L = 8 um, VDS = 0.225 V, 10 S/A) | -1.5 % | -0.5 % | -2.2 % |
+
+One SKY130 sweep (pfet, L 0.15 um, VSD 1.32 V) never reaches 22 S/A, so that point is left out.
+
+The one point over 5 % is the SKY130 pfet at L = 0.25 um, VSD = 0.55 V and 16 S/A, which sits on
+the top of the pfet's gm/ID dip. In the tables of that run the dip tops out at 16.06 S/A at
+VSD = 0.5 V and at 15.98 S/A at 0.6 V. At 0.5 V the lookup therefore reads 16 S/A above the dip
+(VSG = 0.830 V) and at 0.6 V below it (0.675 V), and the two readings belong to different branches.
+The reference at 0.55 V still reaches 16 S/A above the dip (VSG = 0.819 V). The lookup gives
+gm/gds 33.33 (reference 35.70), ID/W 0.142 uA/um (0.223), VSG 0.752 V (0.819) and fT 300 MHz
+(467 MHz). This is the jump described above, moved to a gm/ID between two stored VDS values, and a
+finer VDS grid would not remove it. A design point within about 0.1 S/A of a dip's top should be
+read at a stored VDS or moved off the top.
 
 ## Checks
 
@@ -176,14 +230,34 @@ lengths from the list.
 
 | check | result at the last run |
 |---|---|
-| SKY130 pfet, L = 0.5 um, VSD = 0.55 V, gm/ID = 15 S/A, read from the table and run as one finger at the table's VSG (0.9945 V) | gm/ID 15.003 (table 15), gm/gds 113.25 (113.00), ID/W 0.4957 uA/um (0.4967) |
-| SG13G2 pfet, L = 0.5 um, VSD = 0.45 V, gm/ID = 15 S/A, at VSG = 0.4476 V | gm/ID 14.996 (15), gm/gds 90.65 (90.59), ID/W 0.9422 uA/um (0.9431) |
-| the same compare with the tolerance just under and just over the largest difference | fails, passes |
+| SKY130 pfet, L = 0.5 um, VSD = 0.55 V, gm/ID = 15 S/A, read from the table and run as one finger at the table's VSG (0.9945 V) | gm/ID 15.003 (table 15), gm/gds 113.25 (113.23), ID/W 0.4957 uA/um (0.4967), fT 485.3 MHz (485.5), VDSAT 0.0984 V (0.0984) |
+| SG13G2 pfet, L = 0.5 um, VSD = 0.45 V, gm/ID = 15 S/A, at VSG = 0.4476 V | gm/ID 14.996 (15), gm/gds 90.65 (90.64), ID/W 0.9422 uA/um (0.9431), fT 568.1 MHz (567.9), VDSAT 0.1435 V (0.1435) |
+| the same compare with the tolerance just under and just over the largest difference, and each quantity just past 2 % | fails, passes |
+| gm/gds between stored VDS values below 0.3 V against one finger (limit 5 %): SKY130 pfet, L = 10 um, VSD = 0.225 V, 8 S/A, and SG13G2 pfet, L = 8 um, VSD = 0.1125 V, 18 S/A | 15.65 (table 15.47), 17.20 (17.39) |
+| the 5 % compare with gm/gds 5.01 % above and below the table, and 4.99 % | fails, passes |
 | SG13G2, 8 fingers of 2 um at the table point, against 8 x ID/W x 2 um | nfet 0.9997, pfet 0.9991 (limit 5 %) |
 | SG13G2, one 40 um pfet finger against 20 x ID/W x 2 um | under 0.5 |
-| noise columns against a noise analysis of one pfet finger, VSD = 0.4 V | SKY130 1.0000 at VSG 0.75 and 1.2 V, SG13G2 thermal and flicker each 1.000 |
-| lookup on small tables whose columns are linear in L, VDS and gm/ID, in either order | exact |
-| nokit, no PDK_ROOT, no ngspice, a garbled table, a missing column, an ngspice run that fails, stops halfway, is killed, reports an error or prints a bad number | one clear message, no table |
+| noise columns against a noise analysis of one pfet finger, VSD = 0.4 V | SKY130 total 1.0000 at VSG 0.75 and 1.2 V, SG13G2 thermal and flicker each 1.000 |
+| SKY130 thermal and flicker columns each against the channel thermal (`id`) and flicker (`1overf`) source of the analysis (limit 2 %), and with the columns swapped | 1.000 each, both fail when swapped |
+| fT against gm / (2 pi Cgg) of one finger with Cgg from its own AC run, and VDSAT, at stored rows (L = 0.5 um, VDS = 0.4 V, limit 2 %) | equal to four digits at the six points below |
+| the same with twice the measured Cgg | fails on fT alone |
+| lookup on small tables (`tests/cases/tables/cases.tcl`) whose columns are linear in L, VDS and gm/ID and whose ln(gm/gds) is linear in VDS, in either order | exact |
+| the monotone cubic on a flat stretch and on straight lines of two to four points | the hand calculation |
+| L and VDS just below and just above the grid, gm/ID outside a sweep, an unknown column | one message naming the table and its range |
+| a missing table, an empty file, a table without rows, without its corner line or its line of column names, a row with a field too many or too few, a garbled number, a missing column, a missing sweep | one message naming the table |
+| nokit, an unknown corner (function and command), no PDK_ROOT, no ngspice, an ngspice run that fails, stops halfway, is killed, reports an error, prints a bad number or leaves out a Cgg point | one clear message, no table |
 
-The compare (`zantrim::tables::compare`) takes its tolerance as an argument, and the single-device
-checks use 2 %. Each check prints its figures when `tclsh tests/all.tcl -file tables.test` runs.
+The six stored points of the fT check give these gate capacitances:
+
+| kit, kind, VGS | Cgg from AC (fF) | model's cgg (fF) | fT (GHz) |
+|---|---|---|---|
+| SKY130 nfet, 0.8 V | 6.417 | 5.457 | 3.799 |
+| SKY130 pfet, 0.75 V | 2.970 | 2.674 | 0.01492 |
+| SKY130 pfet, 1.2 V | 5.848 | 5.590 | 1.690 |
+| SG13G2 nfet, 0.6 V | 9.550 | 7.052 | 6.059 |
+| SG13G2 pfet, 0.5 V | 8.565 | 6.547 | 0.7996 |
+| SG13G2 pfet, 0.9 V | 10.77 | 8.682 | 2.011 |
+
+The compare (`zantrim::tables::compare`) takes its tolerance as an argument. The single-device
+checks at stored rows and at VSD 0.55 and 0.45 V use 2 %, and the checks below 0.3 V use 5 % on
+gm/gds. Each check prints its figures when `tclsh tests/all.tcl -file tables.test` runs.
