@@ -539,6 +539,48 @@ test tables-5.12 {L and VDS on each edge of the table read} -body {
     list [looked_up $linear 0.5 0.2 15] [looked_up $reversed 2.0 1.0 15]
 } -result {{41 4.1e-06 0.5} {284 9.5e-06 0.5}}
 
+# the midpoint study's own reading and report (make midpoints)
+source [file join $root tests midpoints.tcl]
+
+proc study_point {kind error} {
+    set reference {gm_gds 10.0 id_w 1e-6 vgs 0.5 ft 1e9 gm_id 10.0}
+    set lookup [dict map {column value} $reference {expr {$value * (1 + $error)}}]
+    dict set point finger [list $kind 1 0.125]
+    dict set point target 10
+    dict set point reference $reference
+    dict set point lookup $lookup
+    dict set point error [dict map {column value} $lookup {expr {$error}}]
+    return $point
+}
+
+test tables-8.1 {the study names the worst point and counts those over 5 %, in either order} -body {
+    set kit [zantrim::kit::load sky130]
+    set result {}
+    foreach order {{-0.0501 0.03} {0.03 -0.0501}} {
+        set judged [lmap error $order {study_point [expr {$error < 0 ? "pfet" : "nfet"}] $error}]
+        lassign [midpoints::report $kit $judged {} {}] text count
+        lappend result $count [regexp {gm_gds +1 over 5 %, worst pfet L 1, VDS 0.125, gm/ID 10: lookup 9.499, reference 10 \(-5.0 %\)} $text]
+    }
+    lassign [midpoints::report $kit [list [study_point nfet 0.0499] [study_point pfet -0.0499]] {} {}] text count
+    lappend result $count
+} -result {4 1 4 1 0}
+
+test tables-8.2 {the study fails with no point to judge} -body {
+    midpoints::report [zantrim::kit::load sky130] {} {} {}
+} -returnCodes error -result {sky130: no point could be judged}
+
+# A sweep whose gm/ID (gm over id) is 20, 16, 18, 12 at VGS 0.1 to 0.4 V
+# and whose gm/gds is 40, 32, 36, 24. 17 S/A lies between 0.4 and 0.3 V
+# (12 and 18) and again between 0.3 and 0.2 V. The first pair from the
+# top gives VGS = 0.4 - 5/6 x 0.1 V and gm/gds = 24 + 5/6 x 12 = 34.
+test tables-8.3 {the study reads a sweep at the highest VGS that reaches the gm/ID, and misses one out of range} -body {
+    set kit [zantrim::kit::load sky130]
+    set sweep {id {1e-6 1e-6 1e-6 1e-6} gm {20e-6 16e-6 18e-6 12e-6} gds {0.5e-6 0.5e-6 0.5e-6 0.5e-6}}
+    set reading [midpoints::read_at $kit {0.1 0.2 0.3 0.4} $sweep 17]
+    list [lmap column {vgs gm_gds id_w} {format %.6g [dict get $reading $column]}] \
+        [midpoints::read_at $kit {0.1 0.2 0.3 0.4} $sweep 21] [midpoints::drains $kit]
+} -result {{0.316667 34 5e-07} {} {0.1125 0.1375 0.1625 0.1875 0.225 0.275 0.325 0.375 0.45 0.55 0.65 0.75 0.85 0.95 1.1 1.32}}
+
 # errors
 test tables-6.1 {tables of an unknown kit fail with one line} -body {
     zantrim tables --kit nokit

@@ -204,8 +204,9 @@ into `build/midpoints/KIT`, and for every kind, every listed length and every mi
 finger at the midpoint VDS in 1 mV steps of VGS. Each sweep is read at gm/ID = 4, 6, ..., 22 S/A
 with the lookup's own rule (walking down from VGS = VDD), and an operating point and an AC run at
 the VGS found give fT. The lookup at the same L, VDS and gm/ID is compared with that reference in
-gm/gds, ID/W, VGS and fT. The points and both figures of each are written to
+gm/gds, ID/W, VGS and fT. Every point, with the lookup's and the reference's values, is written to
 `build/midpoints/KIT/midpoints.csv`, and the run exits with 1 while any value is more than 5 % off.
+The last run gave:
 
 | kit | points | over 5 % | worst gm/gds | worst ID/W | worst VGS | worst fT |
 |---|---|---|---|---|---|---|
@@ -245,7 +246,8 @@ read at a stored VDS or moved off the top.
 | the monotone cubic on a flat stretch and on straight lines of two to four points | the hand calculation |
 | L and VDS just below and just above the grid, gm/ID outside a sweep, an unknown column | one message naming the table and its range |
 | a missing table, an empty file, a table without rows, without its corner line or its line of column names, a row with a field too many or too few, a garbled number, a missing column, a missing sweep | one message naming the table |
-| nokit, an unknown corner (function and command), no PDK_ROOT, no ngspice, an ngspice run that fails, stops halfway, is killed, reports an error, prints a bad number or leaves out a Cgg point | one clear message, no table |
+| the midpoint study's reading of a sweep (a gm/ID reached twice, one out of range), its worst point and count with the values in either order, and with no point to judge | the hand calculation, the same worst point either way, one clear message |
+| nokit, an unknown corner (function and command), no PDK_ROOT, no ngspice, an ngspice run that fails, stops halfway or inside a number, is killed, reports an error, prints a bad number or leaves out a Cgg point | one clear message, no table |
 
 The six stored points of the fT check give these gate capacitances:
 
