@@ -12,7 +12,7 @@ namespace eval midpoints {
     variable lowest 0.1
     variable step 0.001
     variable limit 0.05
-    variable columns {gm_gds id_w vgs ft}
+    variable columns {gm_gds id_w vgs ft vdsat vn_thermal vn_flicker}
 }
 
 # Midpoints between neighbouring stored VDS values, from the lowest up
@@ -125,29 +125,39 @@ proc midpoints::read_at {kit vgs sweep target} {
     return {}
 }
 
-# fT and gm/ID of every point from an operating point and an AC run at
-# its VGS. Each finger has a sense source at its gate, and one run steps
+# fT, VDSAT, noise and gm/ID of every point from an operating point, an
+# AC run and for BSIM4 a noise analysis at its VGS. Each finger has a
+# sense source at its gate and one in its drain, and one run steps
 # through the gm/ID targets, because a deck of one finger per point takes
 # minutes to set up.
-proc midpoints::transit {kit fingers points folder} {
+proc midpoints::operating {kit fingers points folder} {
     variable targets
+    set family [dict get $kit tables family]
+    set noise_hz $zantrim::tables::noise_hz
+    set cgg_hz $zantrim::tables::cgg_hz
     set lines [list "* [dict get $kit name] single fingers at VDS midpoints and gm/ID targets, written by tests/midpoints.tcl"]
     lappend lines {*}[model_lines $kit]
-    set names [dict get $zantrim::tables::families [dict get $kit tables family]]
+    set names [dict get $zantrim::tables::families $family]
     set prints {}
+    set noises {}
     set capacitances {}
     foreach finger $fingers index [zantrim::tables::range [llength $fingers]] {
         lassign $finger kind length vds
         set sign [expr {$kind eq "pfet" ? -1 : 1}]
         set device [zantrim::tables::transistor $kit xfinger$index $kind]
+        set previous [expr {$index > 1 ? "sense[expr {$index - 1}]" : 0}]
         lappend lines "vgate$index input$index 0 dc 0 ac 1" \
             "vsense$index input$index gate$index dc 0" \
-            "vdrain$index drain$index 0 dc [expr {$sign * $vds}]" \
+            "vdrain$index supply$index 0 dc [expr {$sign * $vds}]" \
+            "vdsense$index supply$index drain$index dc 0" \
+            "hsense$index sense$index $previous vdsense$index 1" \
             "xfinger$index drain$index gate$index 0 0 [dict get $kit devices $kind] [zantrim::tables::parameters $kit $length]"
-        foreach quantity {id gm} {
-            lappend prints "echo point @TARGET@ $index $quantity \$&@$device\[[dict get $names $quantity]\]"
+        dict for {quantity parameter} $names {
+            lappend prints "echo point @TARGET@ $index $quantity \$&@$device\[$parameter\]"
         }
-        lappend capacitances "let cgg = imag(vsense$index#branch) / (2 * pi * $zantrim::tables::cgg_hz)" \
+        lappend noises "echo point @TARGET@ $index thermal \$&onoise.$device.id" \
+            "echo point @TARGET@ $index flicker \$&onoise.$device.1overf"
+        lappend capacitances "let cgg = imag(vsense$index#branch) / (2 * pi * $cgg_hz)" \
             "echo point @TARGET@ $index cgg \$&cgg"
     }
     lappend lines .control
@@ -162,10 +172,14 @@ proc midpoints::transit {kit fingers points folder} {
         }
         set map [list @TARGET@ $target]
         lappend lines op {*}[string map $map $prints] "destroy all"
+        if {$family eq "bsim4"} {
+            lappend lines "noise v(sense[llength $fingers]) vgate1 lin 1 $noise_hz $noise_hz 1" \
+                {*}[string map $map $noises] "destroy all"
+        }
         foreach index [zantrim::tables::range [llength $fingers]] {
             lappend lines "save vsense$index#branch"
         }
-        lappend lines "ac lin 1 $zantrim::tables::cgg_hz $zantrim::tables::cgg_hz" {*}[string map $map $capacitances] \
+        lappend lines "ac lin 1 $cgg_hz $cgg_hz" {*}[string map $map $capacitances] \
             "destroy all" "delete all"
     }
     lappend lines "echo tables done" .endc .end
@@ -178,18 +192,26 @@ proc midpoints::transit {kit fingers points folder} {
             dict set values [lrange $words 1 2] [lindex $words 3] [lindex [zantrim::tables::numbers [lrange $words 4 4] 0] 0]
         }
     }
+    set wanted [list {*}[dict keys $names] cgg {*}[expr {$family eq "bsim4" ? {thermal flicker} : {}}]]
     set result {}
     foreach point $points {
         set key [list [dict get $point target] [expr {[lsearch -exact $fingers [dict get $point finger]] + 1}]]
-        foreach quantity {id gm cgg} {
+        foreach quantity $wanted {
             if {![dict exists $values $key $quantity]} {
                 error "point [join $key { }] has no $quantity (log [zantrim::writer::display_path [file join $folder run.log]])"
             }
         }
-        set id [expr {abs([dict get $values $key id])}]
-        set gm [dict get $values $key gm]
-        dict set point reference ft [expr {$gm / (2 * acos(-1) * [dict get $values $key cgg])}]
-        dict set point reference gm_id [expr {$gm / $id}]
+        set op [dict get $values $key]
+        set gm [dict get $op gm]
+        if {$family eq "psp103"} {
+            dict set op thermal [expr {sqrt([dict get $op sid])}]
+            dict set op flicker [expr {sqrt([dict get $op sfl] / pow($noise_hz, [dict get $op ef]))}]
+        }
+        dict set point reference gm_id [expr {$gm / abs([dict get $op id])}]
+        dict set point reference ft [expr {$gm / (2 * acos(-1) * [dict get $op cgg])}]
+        dict set point reference vdsat [expr {abs([dict get $op vdsat])}]
+        dict set point reference vn_thermal [expr {[dict get $op thermal] / $gm}]
+        dict set point reference vn_flicker [expr {[dict get $op flicker] / $gm}]
         lappend result $point
     }
     return $result
@@ -212,7 +234,7 @@ proc midpoints::references {kit folder} {
             lappend points [dict create finger $finger target $target reference $reference]
         }
     }
-    return [list [transit $kit $fingers $points [file join $folder transit]] $missed]
+    return [list [operating $kit $fingers $points [file join $folder operating]] $missed]
 }
 
 # Lookup at every reference point; a point the lookup cannot read is
@@ -267,13 +289,17 @@ proc midpoints::report {kit judged unread missed} {
     lappend lines [format "  reference gm/ID at the VGS read off the sweep: within %.3f %% of the target" [expr {100 * $drift}]]
     set total 0
     foreach column $columns {
-        set over [lmap point $judged {expr {abs([dict get $point error $column]) > $limit ? $point : [continue]}}]
-        set worst [lindex [lsort -decreasing -command [list apply {{column first second} {
+        set sorted [lsort -decreasing -command [list apply {{column first second} {
             expr {abs([dict get $first error $column]) < abs([dict get $second error $column]) ? -1 : 1}
-        }} $column] $judged] 0]
-        lappend lines [format "  %-6s %3d over %.0f %%, worst %s" $column [llength $over] [expr {100 * $limit}] [describe $worst $column]]
+        }} $column] $judged]
+        set over [lmap point $sorted {expr {abs([dict get $point error $column]) > $limit ? $point : [continue]}}]
+        lappend lines [format "  %-10s %3d over %.0f %%, worst %s" $column [llength $over] [expr {100 * $limit}] \
+            [describe [lindex $sorted 0] $column]]
         foreach point $over {
             lappend lines "    [describe $point $column]"
+        }
+        if {[llength $over] && [llength $over] < [llength $sorted]} {
+            lappend lines "    worst within [format %.0f [expr {100 * $limit}]] %: [describe [lindex $sorted [llength $over]] $column]"
         }
         incr total [llength $over]
     }

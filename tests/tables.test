@@ -543,7 +543,7 @@ test tables-5.12 {L and VDS on each edge of the table read} -body {
 source [file join $root tests midpoints.tcl]
 
 proc study_point {kind error} {
-    set reference {gm_gds 10.0 id_w 1e-6 vgs 0.5 ft 1e9 gm_id 10.0}
+    set reference {gm_gds 10.0 id_w 1e-6 vgs 0.5 ft 1e9 vdsat 0.1 vn_thermal 1e-8 vn_flicker 1e-8 gm_id 10.0}
     set lookup [dict map {column value} $reference {expr {$value * (1 + $error)}}]
     dict set point finger [list $kind 1 0.125]
     dict set point target 10
@@ -559,11 +559,12 @@ test tables-8.1 {the study names the worst point and counts those over 5 %, in e
     foreach order {{-0.0501 0.03} {0.03 -0.0501}} {
         set judged [lmap error $order {study_point [expr {$error < 0 ? "pfet" : "nfet"}] $error}]
         lassign [midpoints::report $kit $judged {} {}] text count
-        lappend result $count [regexp {gm_gds +1 over 5 %, worst pfet L 1, VDS 0.125, gm/ID 10: lookup 9.499, reference 10 \(-5.0 %\)} $text]
+        lappend result $count [regexp {gm_gds +1 over 5 %, worst pfet L 1, VDS 0.125, gm/ID 10: lookup 9.499, reference 10 \(-5.0 %\)} $text] \
+            [regexp {worst within 5 %: nfet L 1, VDS 0.125, gm/ID 10: lookup 10.3, reference 10 \(\+3.0 %\)} $text]
     }
     lassign [midpoints::report $kit [list [study_point nfet 0.0499] [study_point pfet -0.0499]] {} {}] text count
     lappend result $count
-} -result {4 1 4 1 0}
+} -result {7 1 1 7 1 1 0}
 
 test tables-8.2 {the study fails with no point to judge} -body {
     midpoints::report [zantrim::kit::load sky130] {} {} {}

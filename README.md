@@ -33,7 +33,7 @@ Cgg and the VDS values at 0.125 and 0.175 V (`make bench-tables JOBS=6`) took 30
 
 Outside CI, `make midpoints` compares the lookup between stored VDS values with single-finger
 sweeps at tt_027 of both kits and exits with 1 while any value is more than 5 % off
-(`doc/tables.md`, Between stored VDS values). Its last run took about 1.5 min.
+(`doc/tables.md`, Between stored VDS values). Its last run took 1 min 40 s.
 
 ## Tools
 

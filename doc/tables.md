@@ -202,16 +202,27 @@ at short lengths, so the sizer picks its lengths from the list.
 neighbouring stored VDS values from 0.1 V up, at tt_027 for both kits. It builds the tt_027 tables
 into `build/midpoints/KIT`, and for every kind, every listed length and every midpoint it sweeps one
 finger at the midpoint VDS in 1 mV steps of VGS. Each sweep is read at gm/ID = 4, 6, ..., 22 S/A
-with the lookup's own rule (walking down from VGS = VDD), and an operating point and an AC run at
-the VGS found give fT. The lookup at the same L, VDS and gm/ID is compared with that reference in
-gm/gds, ID/W, VGS and fT. Every point, with the lookup's and the reference's values, is written to
+with the lookup's own rule (walking down from VGS = VDD), which gives gm/gds, ID/W and VGS. An
+operating point, an AC run and on SKY130 a noise analysis at the VGS found give the other columns.
+The lookup at the same L, VDS and gm/ID is compared with that reference in every column it gives: gm/gds, ID/W, VGS, fT, VDSAT and both noise columns (from the noise
+analysis's channel thermal and flicker sources on SKY130, and from sid and sfl on SG13G2). Every
+point, with the lookup's and the reference's values, is written to
 `build/midpoints/KIT/midpoints.csv`, and the run exits with 1 while any value is more than 5 % off.
-The last run gave:
 
-| kit | points | over 5 % | worst gm/gds | worst ID/W | worst VGS | worst fT |
-|---|---|---|---|---|---|---|
-| SKY130 | 2559 at 16 midpoints | 1 point, in every column | -6.6 % | -36.2 % | -8.1 % | -35.8 % |
-| SG13G2 | 1820 at 13 midpoints | none | -3.6 % (nfet, L = 8 um, VDS = 0.225 V, 10 S/A) | -1.5 % | -0.5 % | -2.2 % |
+The last run judged 2559 points at 16 midpoints on SKY130 and 1820 points at 13 midpoints on
+SG13G2, and the gm/ID at the VGS read off each sweep was within 0.001 % of its target. On SG13G2 no
+value is more than 5 % off. On SKY130 one point is, in every column, and it is described below. The
+worst of the rest:
+
+| column | SKY130 | SG13G2 |
+|---|---|---|
+| gm/gds | -1.7 % (pfet, L = 0.5 um, VSD = 0.1125 V, 18 S/A) | -3.6 % (nfet, L = 8 um, VDS = 0.225 V, 10 S/A) |
+| ID/W | -2.1 % (pfet, 0.25 um, 0.1125 V, 16 S/A) | -1.5 % (nfet, 8 um, 0.225 V, 8 S/A) |
+| VGS | -0.2 % (nfet, 10 um, 0.45 V, 4 S/A) | -0.5 % (nfet, 8 um, 0.45 V, 4 S/A) |
+| fT | -2.0 % (pfet, 0.25 um, 0.1125 V, 16 S/A) | -2.2 % (nfet, 8 um, 0.45 V, 4 S/A) |
+| VDSAT | -0.7 % (pfet, 0.25 um, 0.1125 V, 16 S/A) | -0.6 % (nfet, 8 um, 0.45 V, 4 S/A) |
+| vn_thermal | +1.6 % (pfet, 0.25 um, 0.1125 V, 16 S/A) | +1.6 % (nfet, 8 um, 0.225 V, 8 S/A) |
+| vn_flicker | +0.5 % (pfet, 0.25 um, 0.1125 V, 16 S/A) | +0.2 % (nfet, 0.13 um, 0.88 V, 22 S/A) |
 
 One SKY130 sweep (pfet, L 0.15 um, VSD 1.32 V) never reaches 22 S/A, so that point is left out.
 
@@ -220,9 +231,10 @@ the top of the pfet's gm/ID dip. In the tables of that run the dip tops out at 1
 VSD = 0.5 V and at 15.98 S/A at 0.6 V. At 0.5 V the lookup therefore reads 16 S/A above the dip
 (VSG = 0.830 V) and at 0.6 V below it (0.675 V), and the two readings belong to different branches.
 The reference at 0.55 V still reaches 16 S/A above the dip (VSG = 0.819 V). The lookup gives
-gm/gds 33.33 (reference 35.70), ID/W 0.142 uA/um (0.223), VSG 0.752 V (0.819) and fT 300 MHz
-(467 MHz). This is the jump described above, moved to a gm/ID between two stored VDS values, and a
-finer VDS grid would not remove it. A design point within about 0.1 S/A of a dip's top should be
+gm/gds 33.33 (reference 35.70, -6.6 %), ID/W 0.142 uA/um (0.223, -36.2 %), VSG 0.752 V (0.819,
+-8.1 %), fT 300 MHz (467 MHz, -35.8 %), VDSAT 59.2 mV (66.3 mV, -10.7 %), vn_thermal 70.4 nV/rtHz
+(38.5, +83.0 %) and vn_flicker 43.9 nV/rtHz (40.1, +9.6 %). This is the jump described above,
+moved to a gm/ID between two stored VDS values, and a finer VDS grid would not remove it. A design point within about 0.1 S/A of a dip's top should be
 read at a stored VDS or moved off the top.
 
 ## Checks
