@@ -4,7 +4,7 @@ Design review
 The plan was reviewed once before any design work. Each finding below is written in our words,
 with the change it made to the design and the test or run that covers it. Where that test or run
 does not exist yet, the row names the part that will bring it. A second review of the plan added
-the cases S1 to S3 at the end.
+the cases S1 to S3, and a review of the measured block and tables added C1 to C5 at the end.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +109,10 @@ the cases S1 to S3 at the end.
        output common mode above vcm, at every crossing. In the first sizes the error
        amplifier's input devices run at twice the pair's current density and lose headroom
        first. vcm is 0.45 V.
-     - Start bench at the crossing ss_cold_low, rail releases included: settles in 1.90 us,
-       45 mV below vcm (``make crossings``, ``doc/crossings-sky130.md``).
+     - Start bench at the crossing ss_cold_low with R and C extracted, rail releases included:
+       the nominal block settles (2.90 us) and rests 49.1 mV below vcm, not above it,
+       but 21 of 40 mismatch samples end outside the 50 mV band, which stays listed with C5
+       (``make crossings``, ``doc/crossings-sky130.md``).
    * - S2
      - Crossings run only with the shortest bench show idd and vocm_err, which stay good while
        gm1, UGF, noise and start-up miss.
@@ -127,3 +129,52 @@ the cases S1 to S3 at the end.
        40-sample mismatch run of an early hand netlist at tt gave a sigma near 0.95 mV; the
        trim bench has to measure it on the block.
      - Offset row with mismatch samples, once also at ss_hot (trim part). Not built yet.
+   * - C1
+     - The block was signed off on a netlist with extracted capacitance only, while the
+       specification re-simulates extracted R and C.
+     - medium
+     - ``parasitics = "rc"`` on the cell. The transient and AC benches solve with KLU and the
+       transient steps may grow to 100 ns, so the run stays within the CI budget.
+     - ``signoff run signoff/ota_sky130.toml`` (201 s on 8 cores): every binding row holds, the
+       lowest phase margin is 71.9 degrees at ff_cold (73.4 with C only) and the UGF 26.2 MHz at
+       ss_hot (``doc/sizing-notes.md``). The crossings with RC are in
+       ``doc/crossings-sky130.md``.
+   * - C2
+     - The fT column used the model's operating-point Cgg, which leaves out the overlap
+       capacitance, so fT was 73 % high for a short SKY130 nfet and five times high for a short
+       SG13G2 pfet.
+     - medium
+     - Cgg is measured by a small-signal AC run at the gate of every finger at every VGS, with
+       drain, source and bulk held.
+     - ``tests/tables.test`` holds fT and VDSAT at stored points against a single-finger op and
+       AC run within 2 %, and a case with twice the capacitance fails.
+   * - C3
+     - Between stored VDS values the lookup overstated gm/gds near the edge of saturation (up to
+       +51 %), because it was linear across the knee.
+     - medium
+     - VDS points at 0.125 and 0.175 V, and gm/gds read in log on a monotone cubic through four
+       VDS values.
+     - ``make midpoints`` (outside CI): 2558 of 2559 SKY130 and all 1820 SG13G2 readings within
+       5 % of single-finger sweeps at tt_027 (``doc/tables.md``). The one miss sits on the pfet's
+       gm/ID dip and is listed. ``tests/tables.test`` holds one midpoint per kit below 0.3 V
+       within 5 %.
+   * - C4
+     - The netlist test and LVS both compared the circuit with the topology table that the writer
+       reads, so all five trim switches of one side wired to the other node went through (the
+       differential output moved from -0.16 to -5.07 mV).
+     - high
+     - A connectivity case written from the description of the amplifier, independent of the
+       topology table, and a bound on the nominal offset at trim code 16.
+     - ``tests/netlist.test`` compares the written and the committed netlist with
+       ``tests/cases/ota_connectivity.spice`` terminal by terminal and holds the differential
+       output at code 16 under one trim step (-0.163 mV against 0.322 mV at tt).
+   * - C5
+     - Under mismatch the output common-mode error has a sigma of 23.5 mV and reaches 84 mV at
+       tt, so the 20 mV of the stretch row holds only for the nominal block. At the crossing
+       ss_cold_low the start bench then ends outside its 50 mV band on 21 of 40 samples.
+     - medium
+     - None yet. The error amplifier's gm, its current density and the areas of the tails and
+       loads are the sizer's to set. ME1 and ME2 at the pair's density cut the nominal error at
+       ss_cold_low from 45 to 8 mV on the schematic but leave a sigma of 16 mV.
+     - Stretch row vocm_error_mc (op bench, 40 samples) in every ``signoff run``, listed in
+       ``signoff/pending`` with the start samples at ss_cold_low.
