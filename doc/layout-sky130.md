@@ -110,7 +110,7 @@ These figures are for the present sizes. They were produced after removing `buil
 | DRC, KLayout deck and Magic full rules | `signoff run signoff/ota_sky130.toml --only drc,lvs -v` | no violation |
 | LVS against `designs/sky130/ota.spice` | same run | 60 devices and 16 ports match, port order as configured |
 | area | same run, figure `ota.area_um2` | 9641 um2 (93.18 um x 103.47 um) |
-| wiring capacitance | `signoff run signoff/ota_sky130.toml --only pex -v` | 1838 fF (`ota.wiring_fF`) |
+| wiring, R and C | `signoff run signoff/ota_sky130.toml -v` (pex) | 1839 fF (`ota.wiring_fF`) and 46519 wiring resistors |
 | extraction | `signoff extract signoff/ota_sky130.toml` | writes `build/extracted/ota.spice` |
 
 The area meets the stretch row ota.area_um2 of at most 10000 um2. Most of the height goes to the
