@@ -93,3 +93,15 @@ dict set kit sim_corners {
 # Each MOS device is a subcircuit around one BSIM4 instance, which ngspice
 # names m.<path of the call>.m<device>.
 dict set kit sim_transistor {m.%1$s.m%2$s}
+
+# Sizer constants. Drain capacitance per um of width from an AC run of a
+# 20/0.5 device at tt (junction and overlap). Wiring from the extracted
+# layout. Threshold mismatch per device from models_global.spice. The
+# layout's rows hold current sources up to 1 um and DAC units up to 4 um
+# long within the area row; longer ones are left to the redrawn layout.
+dict set kit sizer {
+    drain_cap {nfet 0.57e-15 pfet 0.34e-15}
+    wiring {n1 0.12e-12 out 0.14e-12}
+    mismatch {nfet 3.356e-3 pfet 5.856e-3}
+    longest {source 1 unit 4}
+}

@@ -237,3 +237,90 @@ proc zantrim::lookup::monotone {xs ys x} {
         + (-2 * $t**3 + 3 * $t**2) * [lindex $ys $point+1]
         + ($t**3 - $t**2) * $width * [lindex $slopes $point+1]}]
 }
+
+# Every column of one sweep at a VGS or a current density (id_w), read
+# between the two rows around it, linear in VGS and in ln(id_w)
+proc zantrim::lookup::sample {table length vds key value} {
+    set rows [dict get $table curves [list $length $vds] rows]
+    set rows [lreverse $rows]
+    set first [dict get [lindex $rows 0] $key]
+    set last [dict get [lindex $rows end] $key]
+    if {$value < $first || $value > $last} {
+        error "$key = [format %.4g $value] is outside table [dict get $table path] at L = $length um, VDS = $vds V ([format %.4g $first] to [format %.4g $last])"
+    }
+    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
+        set below [dict get $lower $key]
+        set above [dict get $upper $key]
+        if {$value > $above} continue
+        if {$key eq "id_w"} {
+            set weight [expr {$above == $below ? 0.0 : log($value / $below) / log($above / $below)}]
+        } else {
+            set weight [expr {$above == $below ? 0.0 : ($value - $below) / double($above - $below)}]
+        }
+        set point {}
+        foreach column [dict get $table columns] {
+            set low [dict get $lower $column]
+            set high [dict get $upper $column]
+            if {$column eq "id_w" && $low > 0 && $high > 0} {
+                dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
+            } else {
+                dict set point $column [expr {$low + $weight * ($high - $low)}]
+            }
+        }
+        return $point
+    }
+    error "$key = $value is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
+}
+
+# Every column at (L, VDS) for a given VGS or current density. Linear in
+# L and VDS, except gm/gds, which is read across VDS as in value.
+proc zantrim::lookup::point {table length vds key value} {
+    if {$key ni {vgs id_w}} {
+        error "a point is looked up by vgs or id_w, not $key"
+    }
+    lassign [bracket [dict get $table lengths] $length L um $table] short long length_weight
+    lassign [bracket [dict get $table drains] $vds VDS V $table] low high vds_weight
+    set points {}
+    foreach grid_length [list $short $long] {
+        set near [sample $table $grid_length $low $key $value]
+        set far [sample $table $grid_length $high $key $value]
+        set point {}
+        dict for {column first} $near {
+            dict set point $column [expr {$first + $vds_weight * ([dict get $far $column] - $first)}]
+        }
+        if {$low != $high} {
+            dict set point gm_gds [across_by $table $grid_length $vds $low $key $value]
+        }
+        lappend points $point
+    }
+    lassign $points first second
+    set point {}
+    dict for {column value} $first {
+        dict set point $column [expr {$value + $length_weight * ([dict get $second $column] - $value)}]
+    }
+    return $point
+}
+
+# gm/gds between two stored VDS values at a VGS or current density, on
+# the monotone cubic in ln(gm/gds) of across
+proc zantrim::lookup::across_by {table length vds low key value} {
+    set drains [dict get $table drains]
+    set index [lsearch -exact -real $drains $low]
+    set xs {}
+    set ys {}
+    foreach neighbour [list [expr {$index - 1}] $index [expr {$index + 1}] [expr {$index + 2}]] {
+        if {$neighbour < 0 || $neighbour >= [llength $drains]} {
+            continue
+        }
+        set drain [lindex $drains $neighbour]
+        if {[catch {sample $table $length $drain $key $value} point]} {
+            if {$neighbour == $index || $neighbour == $index + 1} {
+                error $point
+            }
+            continue
+        }
+        lappend xs $drain
+        lappend ys [expr {log([dict get $point gm_gds])}]
+    }
+    return [expr {exp([monotone $xs $ys $vds])}]
+}

@@ -1,0 +1,1263 @@
+# Sizer: OTA sizes from the gm/ID tables and the specification, and the
+# figures that the tables predict for any sizes
+
+namespace eval zantrim::sizer {
+    variable pi [expr {acos(-1)}]
+    variable boltzmann 1.380649e-23
+
+    # pins of the architecture
+    variable ibias 10e-6
+    variable dac_units 31
+
+    # the analogue devices whose drain-source margin is reported
+    variable analog {
+        MB1 MB2 MB3 MB4 MDR M5 M1 M2 M3 M4 M6 M6B M7 M7B
+        MET1 MET2 MCR1 MCR2 ME1 ME2 MD1 MD2 MU0 MU1 MU2 MU3 MU4
+    }
+}
+
+# Small complex arithmetic on {re im}
+proc zantrim::sizer::cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+proc zantrim::sizer::csub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+proc zantrim::sizer::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc zantrim::sizer::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+proc zantrim::sizer::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+proc zantrim::sizer::carg {a} {
+    expr {atan2([lindex $a 1], [lindex $a 0])}
+}
+
+# Table corner of a corner: process and the nearest stored temperature
+proc zantrim::sizer::table_corner {kit corner} {
+    set temp [dict get $corner temp]
+    set best ""
+    dict for {name entry} [dict get $kit corners] {
+        if {[dict get $entry process] ne [dict get $corner process]} continue
+        if {abs([dict get $entry temp] - $temp) > 0.5} continue
+        set best $name
+    }
+    if {$best eq ""} {
+        error "kit [dict get $kit name] has no table at [dict get $corner process], $temp C (corner [dict get $corner name])"
+    }
+    return $best
+}
+
+# Table of one kind (nfet, pfet) at a corner
+proc zantrim::sizer::table {context kind} {
+    set kit [dict get $context kit]
+    return [zantrim::lookup::table [dict get $kit name] [dict get $context table_corner] $kind \
+        [dict get $context tables]]
+}
+
+# One device at a current or a gate voltage and a drain voltage, all
+# magnitudes. A drain voltage outside the table is read at the table's
+# edge, and below it the current scales with VDS, as in the linear region.
+proc zantrim::sizer::device {context kind length fingers by value vds} {
+    set table [table $context $kind]
+    set finger [dict get $context finger_w]
+    set drains [dict get $table drains]
+    set low [lindex $drains 0]
+    set high [lindex $drains end]
+    set read [expr {min(max($vds, $low), $high)}]
+    set scale [expr {$vds < $low ? max($vds, 0.01) / $low : 1.0}]
+    if {$by eq "id"} {
+        set point [zantrim::lookup::point $table $length $read id_w [expr {$value / ($fingers * $finger * $scale)}]]
+    } else {
+        set point [zantrim::lookup::point $table $length $read vgs $value]
+    }
+    set id [expr {[dict get $point id_w] * $fingers * $finger * $scale}]
+    set gm [expr {[dict get $point gm_id] * $id}]
+    dict set point id $id
+    dict set point vds $vds
+    dict set point gm $gm
+    dict set point gds [expr {$gm / [dict get $point gm_gds]}]
+    dict set point cgg [expr {$gm / (2 * $zantrim::sizer::pi * [dict get $point ft])}]
+    dict set point margin [expr {$vds - [dict get $point vdsat]}]
+    dict set point fingers $fingers
+    dict set point length $length
+    return $point
+}
+
+# Diode-connected device at a current
+proc zantrim::sizer::diode {context kind length fingers current} {
+    set vgs 0.7
+    for {set step 0} {$step < 30} {incr step} {
+        set point [device $context $kind $length $fingers id $current $vgs]
+        set next [dict get $point vgs]
+        if {abs($next - $vgs) < 1e-6} break
+        set vgs $next
+    }
+    return [device $context $kind $length $fingers id $current $vgs]
+}
+
+# Context of one corner: the kit, its tables and the corner's supply
+proc zantrim::sizer::context {kit corner tables cload} {
+    return [dict create kit $kit corner $corner tables $tables cload $cload \
+        table_corner [table_corner $kit $corner] finger_w [dict get $kit finger_w] \
+        vdd [dict get $corner vdd] temp [dict get $corner temp]]
+}
+
+# Kinds of the pair and of the other polarity
+proc zantrim::sizer::kinds {polarity} {
+    switch -- $polarity {
+        pfet {return {pfet nfet}}
+        nfet {return {nfet pfet}}
+    }
+    error "unknown pair polarity '$polarity'"
+}
+
+# Operating point of the whole block at one corner. Voltages are taken
+# from the pair's rail (vdd for a PMOS pair), so one set of equations
+# serves both polarities. Returns every device's point and the nodes.
+proc zantrim::sizer::operate {context sizes polarity} {
+    variable ibias
+    lassign [kinds $polarity] pk nk
+    set vdd [dict get $context vdd]
+    set vcm [dict get $sizes vcm]
+    if {$polarity eq "nfet"} {
+        set vcm [expr {$vdd - $vcm}]
+    }
+    set devices [dict get $sizes devices]
+    foreach name [dict keys $devices] {
+        set L($name) [dict get $devices $name L]
+        set N($name) [dict get $devices $name ng]
+    }
+    set reference [dict get $sizes ibias]
+
+    # bias diodes
+    set p(MB1) [diode $context $nk $L(MB1) $N(MB1) $reference]
+    set vgs_b1 [dict get $p(MB1) vgs]
+    set vsg_b3 0.7
+    set vsg_dr 0.7
+    for {set step 0} {$step < 20} {incr step} {
+        set p(MB2) [device $context $nk $L(MB2) $N(MB2) vgs $vgs_b1 [expr {$vdd - $vsg_b3}]]
+        set p(MB3) [diode $context $pk $L(MB3) $N(MB3) [dict get $p(MB2) id]]
+        set p(MB4) [device $context $nk $L(MB4) $N(MB4) vgs $vgs_b1 [expr {$vdd - $vsg_dr}]]
+        set p(MDR) [diode $context $pk $L(MDR) $N(MDR) [dict get $p(MB4) id]]
+        set vsg_b3 [dict get $p(MB3) vgs]
+        set vsg_dr [dict get $p(MDR) vgs]
+    }
+
+    # second stage sets the first-stage nodes
+    set p(M7) [device $context $pk $L(M7) $N(M7) vgs $vsg_b3 [expr {$vdd - $vcm}]]
+    set p(M7B) $p(M7)
+    set p(M6) [device $context $nk $L(M6) $N(M6) id [dict get $p(M7) id] $vcm]
+    set p(M6B) $p(M6)
+    set n1 [dict get $p(M6) vgs]
+
+    # pair and tail
+    set tail [expr {$vcm + 0.8}]
+    for {set step 0} {$step < 30} {incr step} {
+        set p(M5) [device $context $pk $L(M5) $N(M5) vgs $vsg_b3 [expr {$vdd - $tail}]]
+        set p(M1) [device $context $pk $L(M1) $N(M1) id [expr {[dict get $p(M5) id] / 2}] [expr {$tail - $n1}]]
+        set next [expr {$vcm + [dict get $p(M1) vgs]}]
+        if {abs($next - $tail) < 1e-6} break
+        set tail [expr {0.5 * ($tail + $next)}]
+    }
+    set p(M2) $p(M1)
+
+    # trim DAC, its common-mode current split evenly
+    set dac 0.0
+    foreach bit {0 1 2 3 4} {
+        set p(MU$bit) [device $context $pk $L(MU$bit) $N(MU$bit) vgs $vsg_dr [expr {$vdd - $n1}]]
+        set dac [expr {$dac + [dict get $p(MU$bit) id]}]
+    }
+
+    # loads and the diode that they mirror
+    set load [expr {[dict get $p(M1) id] + $dac / 2}]
+    set p(M3) [device $context $nk $L(M3) $N(M3) id $load $n1]
+    set p(M4) $p(M3)
+    set cmc [dict get $p(M3) vgs]
+    set p(MD1) [device $context $nk $L(MD1) $N(MD1) vgs $cmc $cmc]
+
+    # error amplifier, sensed side
+    set sensed [dict get $p(MD1) id]
+    set et1 [expr {$vcm + 0.8}]
+    for {set step 0} {$step < 30} {incr step} {
+        set p(MET1) [device $context $pk $L(MET1) $N(MET1) vgs $vsg_b3 [expr {$vdd - $et1}]]
+        set p(MCR1) [device $context $pk $L(MCR1) $N(MCR1) vgs $vsg_dr [expr {$vdd - $et1}]]
+        set p(ME1) [device $context $pk $L(ME1) $N(ME1) id $sensed [expr {$et1 - $cmc}]]
+        set next [expr {$vcm + [dict get $p(ME1) vgs]}]
+        if {abs($next - $et1) < 1e-6} break
+        set et1 [expr {0.5 * ($et1 + $next)}]
+    }
+    set through [expr {[dict get $p(MET1) id] + [dict get $p(MCR1) id] - $sensed}]
+
+    # reference side takes its tails and what Rdeg carries over
+    set et2 $et1
+    for {set step 0} {$step < 30} {incr step} {
+        set p(MET2) [device $context $pk $L(MET2) $N(MET2) vgs $vsg_b3 [expr {$vdd - $et2}]]
+        set p(MCR2) [device $context $pk $L(MCR2) $N(MCR2) vgs $vsg_dr [expr {$vdd - $et2}]]
+        set reference_side [expr {[dict get $p(MET2) id] + [dict get $p(MCR2) id] + $through}]
+        set p(MD2) [diode $context $nk $L(MD2) $N(MD2) $reference_side]
+        set cmr [dict get $p(MD2) vgs]
+        set p(ME2) [device $context $pk $L(ME2) $N(ME2) id $reference_side [expr {$et2 - $cmr}]]
+        set next [expr {$vcm + [dict get $p(ME2) vgs]}]
+        if {abs($next - $et2) < 1e-6} break
+        set et2 [expr {0.5 * ($et2 + $next)}]
+    }
+    set vocm_offset [expr {[dict get $p(ME2) vgs] - [dict get $p(ME1) vgs]}]
+
+    # supply current, the reference included
+    set idd $reference
+    foreach name {MB3 MDR M5 M7 M7B MET1 MET2 MCR1 MCR2} {
+        set idd [expr {$idd + [dict get $p($name) id]}]
+    }
+    set idd [expr {$idd + $dac}]
+
+    set points {}
+    foreach name [array names p] {
+        dict set points $name $p($name)
+    }
+    return [dict create points $points n1 $n1 tail $tail cmc $cmc et1 $et1 et2 $et2 \
+        dac $dac load $load through $through vocm_offset $vocm_offset idd $idd vsg_b3 $vsg_b3 vsg_dr $vsg_dr vgs_b1 $vgs_b1]
+}
+
+# Open-loop transfer of the two-stage Miller amplifier at one frequency:
+# gm1 into node 1 (admittance y1), gm6 from node 1 into the output (y2),
+# Cc in series with Rz between them. inject gives the transimpedance
+# from a current at node 1 instead.
+proc zantrim::sizer::miller {stage omega {inject 0}} {
+    set y1 [list [dict get $stage g1] [expr {$omega * [dict get $stage c1]}]]
+    set y2 [list [dict get $stage g2] [expr {$omega * [dict get $stage c2]}]]
+    set yc [list 0.0 [expr {$omega * [dict get $stage cc]}]]
+    set gz [list [expr {1.0 / [dict get $stage rz]}] 0.0]
+    set ys [cdiv [cmul $gz $yc] [cadd $gz $yc]]
+    set gm6 [list [dict get $stage gm6] 0.0]
+    set numerator [csub $gm6 $ys]
+    set denominator [csub [cmul [cadd $y1 $ys] [cadd $y2 $ys]] [cmul $ys [csub $ys $gm6]]]
+    set transfer [cdiv $numerator $denominator]
+    if {!$inject} {
+        set transfer [cmul $transfer [list [dict get $stage gm1] 0.0]]
+    }
+    return $transfer
+}
+
+# Crossing of a loop gain with unity and the phase margin there. The
+# loop is given as a command that takes omega and returns {re im}; it
+# must be real and positive at DC. The phase is followed from 1 Hz up in
+# small steps, so it does not wrap.
+proc zantrim::sizer::crossing {loop} {
+    variable pi
+    set start [{*}$loop [expr {2 * $pi}]]
+    if {[lindex $start 0] <= 0} {
+        error "the loop gain is not positive at low frequency"
+    }
+    set phase [carg $start]
+    set previous_magnitude [cabs $start]
+    if {$previous_magnitude < 1} {
+        error "the loop gain is below one at low frequency"
+    }
+    set previous_phase $phase
+    set previous_hz 1.0
+    for {set step 1} {$step <= 500} {incr step} {
+        set hz [expr {10 ** ($step / 50.0)}]
+        set value [{*}$loop [expr {2 * $pi * $hz}]]
+        set angle [carg $value]
+        set turn [expr {$angle - fmod($phase, 2 * $pi)}]
+        while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
+        while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
+        set phase [expr {$phase + $turn}]
+        set magnitude [cabs $value]
+        if {$magnitude < 1} {
+            set weight [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
+            set crossing_hz [expr {exp(log($previous_hz) + $weight * (log($hz) - log($previous_hz)))}]
+            set crossing_phase [expr {$previous_phase + $weight * ($phase - $previous_phase)}]
+            return [list $crossing_hz [expr {180 + $crossing_phase * 180 / $pi}]]
+        }
+        set previous_magnitude $magnitude
+        set previous_phase $phase
+        set previous_hz $hz
+    }
+    error "the loop gain does not cross unity below 10 GHz"
+}
+
+proc zantrim::sizer::differential_loop {stage omega} {
+    return [miller $stage $omega]
+}
+
+# Common-mode loop: error amplifier, sense network, diode pole, the
+# loads' mirror and the Miller stage's transimpedance
+proc zantrim::sizer::common_loop {loop omega} {
+    set sense [list [expr {2.0 / [dict get $loop rcm]}] [expr {2 * $omega * [dict get $loop ccm]}]]
+    set gate [list 0.0 [expr {$omega * [dict get $loop c_sense]}]]
+    set divider [cdiv $sense [cadd $sense $gate]]
+    set pole [cdiv {1.0 0.0} [list 1.0 [expr {$omega / [dict get $loop diode_omega]}]]]
+    set gain [list [expr {[dict get $loop g_ea] * [dict get $loop mirror]}] 0.0]
+    set stage [miller [dict get $loop stage] $omega 1]
+    return [cmul [cmul [cmul $gain $divider] $pole] $stage]
+}
+
+# Figures of one corner from its operating point
+proc zantrim::sizer::figures {context sizes polarity op} {
+    variable pi
+    variable boltzmann
+    variable dac_units
+    lassign [kinds $polarity] pk nk
+    set kit [dict get $context kit]
+    set sizer [dict get $kit sizer]
+    set points [dict get $op points]
+    foreach name [dict keys $points] {
+        set p($name) [dict get $points $name]
+    }
+    set cload [dict get $context cload]
+    set drain [dict get $sizer drain_cap]
+    set wiring [dict get $sizer wiring]
+    set width [dict get $context finger_w]
+
+    # gain path
+    set gm1 [dict get $p(M1) gm]
+    set gm3 [dict get $p(M3) gm]
+    set gm6 [dict get $p(M6) gm]
+    set dac_gds 0.0
+    foreach bit {0 1 2 3 4} {
+        set dac_gds [expr {$dac_gds + [dict get $p(MU$bit) gds]}]
+    }
+    set g1 [expr {[dict get $p(M1) gds] + [dict get $p(M3) gds] + $dac_gds / 2}]
+    set g2 [expr {[dict get $p(M6) gds] + [dict get $p(M7) gds] + 1.0 / [dict get $sizes rcm]}]
+    set gain [expr {$gm1 / $g1 * $gm6 / $g2}]
+
+    # node capacitances
+    set switch [dict get $sizes devices MSW ng]
+    set c1 [expr {[dict get $p(M6) cgg] + [drain_cap $context $p(M1) $pk] + [drain_cap $context $p(M3) $nk]
+        + 5 * $switch * $width * [dict get $drain $nk] + [dict get $wiring n1]}]
+    set c2 [expr {$cload + [dict get $p(M1) cgg] + [drain_cap $context $p(M6) $nk] + [drain_cap $context $p(M7) $pk]
+        + [dict get $sizes ccm] + [dict get $wiring out]}]
+    set stage [dict create gm1 $gm1 gm6 $gm6 g1 $g1 g2 $g2 c1 $c1 c2 $c2 \
+        cc [dict get $sizes cc] rz [dict get $sizes rz]]
+    lassign [crossing [list zantrim::sizer::differential_loop $stage]] ugf pm
+
+    # common-mode loop
+    set g_ea [expr {1.0 / ([dict get $sizes rdeg] + 1.0 / [dict get $p(ME1) gm] + 1.0 / [dict get $p(ME2) gm])}]
+    set c_cmc [expr {[dict get $p(MD1) cgg] + 2 * [dict get $p(M3) cgg] + [drain_cap $context $p(MD1) $nk] + [drain_cap $context $p(ME1) $pk]}]
+    set diode_omega [expr {[dict get $p(MD1) gm] / $c_cmc}]
+    set common_stage [dict merge $stage [dict create \
+        g1 [expr {[dict get $p(M3) gds] + $dac_gds / 2}] \
+        g2 [expr {[dict get $p(M6) gds] + [dict get $p(M7) gds]}] \
+        c2 [expr {$c2 - [dict get $p(M1) cgg] - [dict get $sizes ccm]}]]]
+    set loop [dict create stage $common_stage rcm [dict get $sizes rcm] ccm [dict get $sizes ccm] \
+        c_sense [dict get $p(ME1) cgg] diode_omega $diode_omega g_ea $g_ea \
+        mirror [expr {$gm3 / [dict get $p(MD1) gm]}]]
+    lassign [crossing [list zantrim::sizer::common_loop $loop]] cm_crossover cm_pm
+
+    # noise at the tables' frequency
+    set noise [expr {2 * [noise_density $p(M1)] ** 2 + 2 * ($gm3 * [noise_density $p(M3)] / $gm1) ** 2}]
+    foreach bit {0 1 2 3 4} {
+        set noise [expr {$noise + ([dict get $p(MU$bit) gm] * [noise_density $p(MU$bit)] / $gm1) ** 2}]
+    }
+
+    # trim
+    set unit [expr {[dict get $op dac] / $dac_units}]
+    set step [expr {2 * $unit / $gm1}]
+    set range [expr {$dac_units * $unit / $gm1}]
+
+    set result [dict create \
+        gain_db [expr {20 * log10($gain)}] \
+        ugf_mhz [expr {$ugf / 1e6}] \
+        pm_deg $pm \
+        cm_pm_deg $cm_pm \
+        noise_nv [expr {sqrt($noise) * 1e9}] \
+        idd_ma [expr {[dict get $op idd] * 1e3}] \
+        cm_crossover_mhz [expr {$cm_crossover / 1e6}] \
+        diode_pole_mhz [expr {$diode_omega / (2 * $pi) / 1e6}] \
+        trim_step_mv [expr {$step * 1e3}] \
+        trim_range_mv [expr {$range * 1e3}] \
+        vocm_error_mv [expr {([dict get $op through] * [dict get $sizes rdeg] + [dict get $op vocm_offset]) * 1e3}] \
+        gm1_us [expr {$gm1 * 1e6}] \
+        g_ea_us [expr {$g_ea * 1e6}] \
+        c1_ff [expr {$c1 * 1e15}] \
+        c2_ff [expr {$c2 * 1e15}] \
+        temp_c [dict get $context temp]]
+    return $result
+}
+
+# Drain capacitance of a device: junction and overlap per um of width
+proc zantrim::sizer::drain_cap {context point kind} {
+    set drain [dict get $context kit sizer drain_cap $kind]
+    return [expr {[dict get $point fingers] * [dict get $context finger_w] * $drain}]
+}
+
+# Input-referred noise density of a device from its table point
+proc zantrim::sizer::noise_density {point} {
+    return [expr {hypot([dict get $point vn_thermal], [dict get $point vn_flicker]) / sqrt([dict get $point fingers])}]
+}
+
+# Threshold mismatch sigma of one device (V), from the kit's constant per
+# device and the gate area
+proc zantrim::sizer::sigma_vt {context kind point} {
+    set constant [dict get $context kit sizer mismatch $kind]
+    set area [expr {[dict get $point fingers] * [dict get $context finger_w] * [dict get $point length]}]
+    return [expr {$constant / sqrt($area)}]
+}
+
+# Relative current mismatch sigma of a device: gm/ID x sigma(VT)
+proc zantrim::sizer::sigma_current {context kind point} {
+    return [expr {[dict get $point gm_id] * [sigma_vt $context $kind $point]}]
+}
+
+# Mismatch figures at one corner: input offset, the major-carry step
+# error of the trim DAC, and the output common-mode error
+proc zantrim::sizer::mismatch {context sizes polarity op figures} {
+    variable dac_units
+    lassign [kinds $polarity] pk nk
+    set points [dict get $op points]
+    foreach name [dict keys $points] {
+        set p($name) [dict get $points $name]
+    }
+    set gm1 [dict get $p(M1) gm]
+    set ratio [expr {[dict get $p(M3) gm] / $gm1}]
+
+    # input offset: pair and loads
+    set offset [expr {sqrt(2 * [sigma_vt $context $pk $p(M1)] ** 2
+        + 2 * ($ratio * [sigma_vt $context $nk $p(M3)]) ** 2)}]
+
+    # major carry: MU4 against MU0 to MU3, each unit of MU0's area
+    set unit [sigma_current $context $pk $p(MU0)]
+    set carry [expr {sqrt($dac_units) * $unit * [dict get $figures trim_step_mv] * 1e-3}]
+
+    # common mode: current errors at the sensed input of the error
+    # amplifier, over its transconductance, and the pair's own mismatch
+    set mirror [expr {[dict get $p(M3) id] / [dict get $p(MD1) id]}]
+    set dac [dict get $op dac]
+    set terms [list \
+        [expr {[dict get $p(MET1) id] * [sigma_current $context $pk $p(MET1)]}] \
+        [expr {[dict get $p(MCR1) id] * [sigma_current $context $pk $p(MCR1)]}] \
+        [expr {[dict get $p(M5) id] / 2 * [sigma_current $context $pk $p(M5)] / $mirror}] \
+        [expr {[dict get $p(MD1) id] * [dict get $p(M3) gm_id] * sqrt([sigma_vt $context $nk $p(M3)] ** 2 / 2 + [sigma_vt $context $nk $p(MD1)] ** 2)}] \
+        [expr {sqrt($dac_units) * $dac / $dac_units * $unit / 2 / $mirror}]]
+    set current 0.0
+    foreach term $terms {
+        set current [expr {$current + $term ** 2}]
+    }
+    set g_ea [expr {[dict get $figures g_ea_us] * 1e-6}]
+    set other [expr {[dict get $p(MET2) id] * [sigma_current $context $pk $p(MET2)] / [dict get $p(ME2) gm]}]
+    set vocm [expr {sqrt($current / $g_ea ** 2 + [sigma_vt $context $pk $p(ME1)] ** 2
+        + [sigma_vt $context $pk $p(ME2)] ** 2 + $other ** 2)}]
+
+    return [dict create \
+        offset_sigma_mv [expr {$offset * 1e3}] \
+        carry_sigma_mv [expr {$carry * 1e3}] \
+        vocm_sigma_mv [expr {$vocm * 1e3}] \
+        vocm_terms_ua [lmap term $terms {expr {$term * 1e6}}]]
+}
+
+# Every corner of a set of sizes: operating point, figures and mismatch.
+# wired adds the kit's wiring allowance to the node capacitances.
+proc zantrim::sizer::evaluate {setup sizes {wired 1} {corners {}}} {
+    if {![llength $corners]} {
+        set corners [dict get $setup corners]
+    }
+    set results {}
+    foreach corner $corners {
+        set context [dict get $setup contexts [dict get $corner name]]
+        if {!$wired} {
+            dict set context kit sizer wiring {n1 0.0 out 0.0}
+        }
+        set op [operate $context $sizes [dict get $setup polarity]]
+        set figures [figures $context $sizes [dict get $setup polarity] $op]
+        set figures [dict merge $figures [mismatch $context $sizes [dict get $setup polarity] $op $figures]]
+        dict set results [dict get $corner name] [dict create op $op figures $figures]
+    }
+    return $results
+}
+
+# Least or greatest of a figure over evaluated corners, and the corner
+proc zantrim::sizer::extreme {results figure which} {
+    set best ""
+    set where ""
+    foreach name [lsort [dict keys $results]] {
+        set value [dict get $results $name figures $figure]
+        if {$best eq "" || ($which eq "least" ? $value < $best : $value > $best)} {
+            set best $value
+            set where $name
+        }
+    }
+    return [list $best $where]
+}
+
+namespace eval zantrim::sizer {
+    # design margins against the specification
+    variable noise_share 0.8
+    variable pair_share 0.6
+    variable other_share 0.05
+    variable ugf_margin 1.3
+    variable pm_margin 20
+    variable cm_pm_margin 5
+    variable gain_margin 2
+    variable vds_margin 0.05
+    variable pair_ft_ratio 5
+    variable dac_error 0.1e-3
+    variable offset_sigmas 4
+    variable vocm_sigmas 3
+
+    # inversion levels by role (gm/ID in S/A)
+    variable levels {source 12 second 12 error 16 bias 17}
+    variable bias_length 2
+    variable switch_fingers 1
+}
+
+# Current density (A/um) of a kind at a gm/ID, length and drain voltage
+proc zantrim::sizer::density {context kind length vds gm_id} {
+    set table [table $context $kind]
+    return [zantrim::lookup::value $table id_w $length $vds $gm_id]
+}
+
+# Whole fingers for a current at a density, at least a minimum and a
+# multiple of a step
+proc zantrim::sizer::fingers {current density finger {least 1} {multiple 1}} {
+    set count [expr {round($current / ($density * $finger))}]
+    set count [expr {max($count, $least)}]
+    return [expr {int(ceil($count / double($multiple))) * $multiple}]
+}
+
+proc zantrim::sizer::set_device {sizes name fingers length finger} {
+    dict set sizes devices $name [dict create W [zantrim::writer::number [expr {$fingers * $finger}]] \
+        L [zantrim::writer::number $length] ng $fingers]
+    return $sizes
+}
+
+# The input pair: length and gm/ID that meet the pair's part of the
+# noise budget at every corner with the least current, with its fT well
+# above the UGF and the tail's headroom kept
+proc zantrim::sizer::pair {setup polarity vcm} {
+    variable dac_units
+    variable dac_error
+    variable offset_sigmas
+    variable noise_share
+    variable pair_share
+    variable pair_ft_ratio
+    variable vds_margin
+    lassign [kinds $polarity] pk nk
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set target [expr {$noise_share * [dict get $setup limits noise] * 1e-9}]
+    set least_ft [expr {$pair_ft_ratio * [dict get $setup limits ugf] * 1e6}]
+    set limit [expr {[dict get $setup limits offset] * 1e-3}]
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set best {}
+    set tried 0
+    foreach length [dict get $kit lengths] {
+        for {set level 8} {$level <= 26} {incr level} {
+            if {[catch {density $typical $pk $length 0.5 $level} per_um]} continue
+            incr tried
+            set needed 0
+            set ft Inf
+            set fits 1
+            set levels_seen {}
+            foreach corner [dict get $setup corners] {
+                set context [dict get $setup contexts [dict get $corner name]]
+                if {[catch {zantrim::lookup::point [table $context $pk] $length 0.5 id_w $per_um} point]} {
+                    set fits 0
+                    break
+                }
+                set noise [expr {hypot([dict get $point vn_thermal], [dict get $point vn_flicker])}]
+                set needed [expr {max($needed, 2 * $noise ** 2 / ($pair_share * $target ** 2))}]
+                set ft [expr {min($ft, [dict get $point ft])}]
+                lappend levels_seen [dict get $point gm_id]
+                set vdd [dict get $corner vdd]
+                set rail [expr {$polarity eq "pfet" ? $vdd - $vcm : $vcm}]
+                if {$rail - [dict get $point vgs] < 0.1 + $vds_margin} {
+                    set fits 0
+                }
+            }
+            if {!$fits || $ft < $least_ft} continue
+
+            # Enough area that a trim unit exists: the range covers the
+            # offset sigmas at the highest gm1 with a step that leaves the
+            # DAC's error at the lowest, with 10 % to spare.
+            set spread [expr {[tcl::mathfunc::min {*}$levels_seen] / [tcl::mathfunc::max {*}$levels_seen]}]
+            set sigma [expr {($limit - $dac_error) * $dac_units / (2 * $offset_sigmas * 1.1) * $spread}]
+            set matched [expr {(1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / $sigma) ** 2 / ($finger * $length)}]
+            set needed [expr {max($needed, $matched)}]
+            set count [expr {max(4, int(ceil($needed / 4.0)) * 4)}]
+            set current [expr {$count * $finger * $per_um}]
+            set area [expr {$count * $finger * $length}]
+            if {![llength $best] || $current < [dict get $best current] - 1e-9
+                    || (abs($current - [dict get $best current]) <= 1e-9 && $area < [dict get $best area])} {
+                set best [dict create length $length level $level fingers $count current $current \
+                    area $area ft $ft polarity $polarity]
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "no $pk input pair meets [format %.3g [expr {$target * 1e9}]] nV/rtHz with its fT above [format %.3g [expr {$least_ft / 1e6}]] MHz and the tail's headroom (tried $tried lengths and gm/ID)"
+    }
+    return $best
+}
+
+# Pair and loads' offset sigma at one corner (V), for a pair of given
+# fingers and length at a density, and loads as given (or none yet)
+proc zantrim::sizer::pair_gm {setup polarity pair corner_name vds} {
+    set context [dict get $setup contexts $corner_name]
+    lassign [kinds $polarity] pk
+    set per_um [expr {[dict get $pair current] / ([dict get $pair fingers] * [dict get $context finger_w])}]
+    set point [zantrim::lookup::point [table $context $pk] [dict get $pair length] $vds id_w $per_um]
+    return [expr {[dict get $point gm_id] * [dict get $pair current]}]
+}
+
+# Noise density of one pair device at a corner (V/rtHz)
+proc zantrim::sizer::pair_noise {setup polarity pair corner_name} {
+    set context [dict get $setup contexts $corner_name]
+    lassign [kinds $polarity] pk
+    set per_um [expr {[dict get $pair current] / ([dict get $pair fingers] * [dict get $context finger_w])}]
+    set point [zantrim::lookup::point [table $context $pk] [dict get $pair length] 0.5 id_w $per_um]
+    return [expr {hypot([dict get $point vn_thermal], [dict get $point vn_flicker]) / sqrt([dict get $pair fingers])}]
+}
+
+# Trim DAC: the unit current from the range and step rules, the bias
+# fingers that give it, and the unit length from the major-carry error
+proc zantrim::sizer::dac {setup polarity pair offset} {
+    variable dac_units
+    variable dac_error
+    variable offset_sigmas
+    variable ibias
+    variable bias_length
+    variable levels
+    lassign [kinds $polarity] pk nk
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set limit [expr {[dict get $setup limits offset] * 1e-3}]
+
+    # gm1 over the corners
+    set gms {}
+    foreach corner [dict get $setup corners] {
+        lappend gms [pair_gm $setup $polarity $pair [dict get $corner name] 0.5]
+    }
+    set least [tcl::mathfunc::min {*}$gms]
+    set most [tcl::mathfunc::max {*}$gms]
+    set lowest_unit [expr {$offset_sigmas * $offset * $most / $dac_units}]
+    set highest_unit [expr {($limit - $dac_error) * $least / 2}]
+    if {$lowest_unit > $highest_unit} {
+        error "no trim unit covers $offset_sigmas offset sigmas ([format %.3g [expr {$offset * 1e3}]] mV) at the highest gm1 with a step under [format %.3g [expr {($limit - $dac_error) * 1e3}]] mV at the lowest"
+    }
+
+    # bias fingers: reference diode at the bias level, then the tap and
+    # the DAC diode that divide ibias down to the unit
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set reference [fingers $ibias [density $typical $nk $bias_length 0.6 [dict get $levels bias]] $finger 2]
+    set best {}
+    for {set tap 1} {$tap <= $reference} {incr tap} {
+        for {set diode 2} {$diode <= 64} {incr diode 2} {
+            set unit [expr {$ibias * $tap / double($reference) / $diode}]
+            if {$unit < 1.1 * $lowest_unit || $unit > $highest_unit} continue
+            if {![llength $best] || $unit < [dict get $best unit] - 1e-15
+                    || (abs($unit - [dict get $best unit]) <= 1e-15 && $tap + $diode < [dict get $best tap] + [dict get $best diode])} {
+                set best [dict create unit $unit tap $tap diode $diode]
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "no whole fingers of the bias give a trim unit between [format %.3g [expr {1.1 * $lowest_unit}]] and [format %.3g $highest_unit] A"
+    }
+    dict set best reference $reference
+    dict set best least_gm1 $least
+    dict set best most_gm1 $most
+    return $best
+}
+
+# Sizes from the design choices
+proc zantrim::sizer::compose {kit choices} {
+    variable bias_length
+    set finger [dict get $kit finger_w]
+    set minimum [lindex [dict get $kit lengths] 0]
+    set sizes [dict create kit [dict get $kit name] finger_w [zantrim::writer::number $finger] \
+        vcm [dict get $choices vcm] ibias [dict get $choices ibias] devices {}]
+    foreach {name fingers length} [list \
+        MB1 [dict get $choices reference] $bias_length \
+        MB2 [dict get $choices reference] $bias_length \
+        MB3 [dict get $choices source_diode] [dict get $choices source_length] \
+        MB4 [dict get $choices tap] $bias_length \
+        MDR [dict get $choices dac_diode] [dict get $choices unit_length] \
+        M1 [dict get $choices pair_fingers] [dict get $choices pair_length] \
+        M2 [dict get $choices pair_fingers] [dict get $choices pair_length] \
+        M5 [dict get $choices tail_fingers] [dict get $choices source_length] \
+        M3 [dict get $choices load_fingers] [dict get $choices load_length] \
+        M4 [dict get $choices load_fingers] [dict get $choices load_length] \
+        M6 [dict get $choices second_fingers] [dict get $choices second_length] \
+        M6B [dict get $choices second_fingers] [dict get $choices second_length] \
+        M7 [dict get $choices top_fingers] [dict get $choices source_length] \
+        M7B [dict get $choices top_fingers] [dict get $choices source_length] \
+        ME1 [dict get $choices error_fingers] [dict get $choices error_length] \
+        ME2 [dict get $choices error_fingers] [dict get $choices error_length] \
+        MET1 [dict get $choices error_tail_fingers] [dict get $choices source_length] \
+        MET2 [dict get $choices error_tail_fingers] [dict get $choices source_length] \
+        MD1 [dict get $choices diode_fingers] [dict get $choices load_length] \
+        MD2 [dict get $choices diode_fingers] [dict get $choices load_length] \
+        MCR1 [dict get $choices replica_fingers] [dict get $choices unit_length] \
+        MCR2 [dict get $choices replica_fingers] [dict get $choices unit_length] \
+        MU0 [dict get $choices unit_fingers] [dict get $choices unit_length] \
+        MU1 [expr {2 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
+        MU2 [expr {4 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
+        MU3 [expr {8 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
+        MU4 [expr {16 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
+        MSW 1 $minimum \
+        MINV 1 $minimum \
+        MCAL 1 $minimum] {
+        set sizes [set_device $sizes $name $fingers $length $finger]
+    }
+    foreach key {cc rz rcm ccm rdeg} {
+        dict set sizes $key [dict get $choices $key]
+    }
+    dict set sizes iu [expr {[dict get $choices ibias] * [dict get $choices tap]
+        / double([dict get $choices reference]) / [dict get $choices dac_diode]}]
+    return $sizes
+}
+
+# Operating points are cached by what they depend on, so trying other
+# passives costs only the small-signal figures
+proc zantrim::sizer::assess {setup sizes {wired 1}} {
+    variable cache
+    set key [list [dict get $sizes vcm] [dict get $sizes devices] [dict get $setup polarity]]
+    set results {}
+    foreach corner [dict get $setup corners] {
+        set name [dict get $corner name]
+        set context [dict get $setup contexts $name]
+        if {!$wired} {
+            dict set context kit sizer wiring {n1 0.0 out 0.0}
+        }
+        if {![info exists cache] || ![dict exists $cache $key $name]} {
+            dict set cache $key $name [operate $context $sizes [dict get $setup polarity]]
+        }
+        set op [dict get $cache $key $name]
+        set figures [figures $context $sizes [dict get $setup polarity] $op]
+        set figures [dict merge $figures [mismatch $context $sizes [dict get $setup polarity] $op $figures]]
+        dict set results $name [dict create op $op figures $figures]
+    }
+    return $results
+}
+
+proc zantrim::sizer::least {results figure} {
+    return [lindex [extreme $results $figure least] 0]
+}
+
+proc zantrim::sizer::greatest {results figure} {
+    return [lindex [extreme $results $figure greatest] 0]
+}
+
+# Unit length: the shortest whose major-carry error (three sigmas) stays
+# within the DAC's error budget at every corner, else the longest
+proc zantrim::sizer::unit_length {setup polarity pair unit fingers} {
+    variable dac_units
+    variable dac_error
+    lassign [kinds $polarity] pk
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set chosen ""
+    foreach length [dict get $kit lengths] {
+        if {$length > [dict get $kit sizer longest unit]} break
+        set worst 0.0
+        foreach corner [dict get $setup corners] {
+            set context [dict get $setup contexts [dict get $corner name]]
+            set point [zantrim::lookup::point [table $context $pk] $length 0.8 id_w [expr {$unit / ($fingers * $finger)}]]
+            set sigma [expr {[dict get $point gm_id] * [dict get $kit sizer mismatch $pk] / sqrt($fingers * $finger * $length)}]
+            set step [expr {2 * $unit / [pair_gm $setup $polarity $pair [dict get $corner name] 0.5]}]
+            set worst [expr {max($worst, 3 * sqrt($dac_units) * $sigma * $step)}]
+        }
+        set chosen $length
+        if {$worst <= $dac_error} break
+    }
+    return [list $chosen $worst]
+}
+
+# Loads: the length and gm/ID that keep their noise within their part of
+# the budget with the highest fT, which sets the diode pole
+proc zantrim::sizer::loads {setup polarity pair current n1 vcm error_length} {
+    variable levels
+    variable vds_margin
+    variable noise_share
+    variable other_share
+    lassign [kinds $polarity] pk nk
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set target [expr {$noise_share * [dict get $setup limits noise] * 1e-9}]
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set best {}
+    foreach length [dict get $kit lengths] {
+        foreach level {3 4 5 6 8} {
+            if {[catch {density $typical $nk $length $n1 $level} per_um]} continue
+            # three rows of the layout take a third of each load
+            set count [fingers $current $per_um $finger 3]
+            set per_um [expr {$current / ($count * $finger)}]
+            set fits 1
+            set ft Inf
+            foreach corner [dict get $setup corners] {
+                set context [dict get $setup contexts [dict get $corner name]]
+                if {[catch {zantrim::lookup::point [table $context $nk] $length $n1 id_w $per_um} point]} {
+                    set fits 0
+                    break
+                }
+                set gm1 [pair_gm $setup $polarity $pair [dict get $corner name] 0.5]
+                set gm3 [expr {[dict get $point gm_id] * $current}]
+                set noise [expr {hypot([dict get $point vn_thermal], [dict get $point vn_flicker]) / sqrt($count)}]
+                set room [expr {(1 - $other_share) * $target ** 2 - 2 * [pair_noise $setup $polarity $pair [dict get $corner name]] ** 2}]
+                if {2 * ($gm3 * $noise / $gm1) ** 2 > $room} {
+                    set fits 0
+                }
+                set ft [expr {min($ft, [dict get $point ft])}]
+
+                # the diode's gate must leave the error amplifier's input saturated
+                set error_point [zantrim::lookup::point [table $context $pk] $error_length 0.4 id_w \
+                    [density $typical $pk $error_length 0.4 [dict get $levels error]]]
+                set rail [expr {$polarity eq "pfet" ? $vcm : [dict get $context vdd] - $vcm}]
+                if {[dict get $point vgs] > $rail + [dict get $error_point vgs] - [dict get $error_point vdsat] - $vds_margin} {
+                    set fits 0
+                }
+            }
+            if {!$fits} continue
+            set area [expr {$count * $finger * $length}]
+            if {![llength $best] || $ft > [dict get $best ft] * 1.02
+                    || ($ft > [dict get $best ft] * 0.98 && $area < [dict get $best area])} {
+                set best [dict create length $length level $level fingers $count ft $ft area $area]
+            }
+        }
+    }
+    if {![llength $best]} {
+        error "no load keeps the noise within [format %.3g [expr {$target * 1e9}]] nV/rtHz beside the pair with its gate below the error amplifier's headroom"
+    }
+    return $best
+}
+
+# Second stage: Cc from the UGF, then the least M6 current, with its Rz,
+# that gives the phase margin at every corner
+proc zantrim::sizer::second_stage {setup choices} {
+    variable ugf_margin
+    variable pm_margin
+    variable levels
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    lassign [kinds [dict get $setup polarity]] pk nk
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set ugf_target [expr {$ugf_margin * [dict get $setup limits ugf] * 1e6}]
+    set pm_target [expr {[dict get $setup limits pm] + $pm_margin}]
+    set vcm [dict get $choices vcm]
+    set vds [expr {[dict get $setup polarity] eq "pfet" ? $vcm : [dict get $typical vdd] - $vcm}]
+    set per_um [density $typical $nk [dict get $choices second_length] $vds [dict get $levels second]]
+    set diode [dict get $choices source_diode]
+    set most [expr {40 * $diode}]
+
+    for {set pass 0} {$pass < 4} {incr pass} {
+        # least mirror fingers that reach the margin: doubling, then halving
+        set low [expr {max(1, [dict get $choices tail_fingers] / 2)}]
+        set high $low
+        while {1} {
+            set tried [phase_margin $setup $choices $high $per_um]
+            if {[lindex $tried 1] >= $pm_target} break
+            set low $high
+            set high [expr {2 * $high}]
+            if {$high > $most} {
+                error "no second-stage current up to $most mirror fingers gives [format %.0f $pm_target] deg of phase margin"
+            }
+        }
+        set found $tried
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            set tried [phase_margin $setup $choices $middle $per_um]
+            if {[lindex $tried 1] >= $pm_target} {
+                set high $middle
+                set found $tried
+            } else {
+                set low $middle
+            }
+        }
+        dict set choices top_fingers $high
+        dict set choices second_fingers [fingers [expr {$high / double($diode) * [dict get $choices source_current]}] $per_um $finger]
+        dict set choices rz [lindex $found 0]
+
+        # Cc to the UGF target at the slowest corner
+        set ugf [expr {[least [assess $setup [compose $kit $choices]] ugf_mhz] * 1e6}]
+        set cc [expr {round([dict get $choices cc] * $ugf / $ugf_target * 1e14) / 1e14}]
+        if {abs($cc - [dict get $choices cc]) < 0.011e-12} {
+            break
+        }
+        dict set choices cc $cc
+    }
+    return $choices
+}
+
+# Best Rz for a second stage of the given mirror fingers, and the least
+# phase margin over the corners with it
+proc zantrim::sizer::phase_margin {setup choices top per_um} {
+    set kit [dict get $setup kit]
+    set current [expr {$top / double([dict get $choices source_diode]) * [dict get $choices source_current]}]
+    dict set choices top_fingers $top
+    dict set choices second_fingers [fingers $current $per_um [dict get $kit finger_w]]
+    set sizes [compose $kit $choices]
+    set gm6 [dict get [assess $setup $sizes] [dict get $setup typical] op points M6 gm]
+    set best {}
+    foreach factor {0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.5 4 5} {
+        dict set sizes rz [expr {round($factor / $gm6 / 10.0) * 10.0}]
+        set margin [least [assess $setup $sizes] pm_deg]
+        if {![llength $best] || $margin > [lindex $best 1]} {
+            set best [list [dict get $sizes rz] $margin]
+        }
+    }
+    return $best
+}
+
+# Common-mode loop: error amplifier and diode at the ratio given, Rdeg
+# for the mismatch target, and the largest error-amplifier gm that the
+# common-mode margin allows where the target cannot be kept
+proc zantrim::sizer::common_mode {setup choices} {
+    variable cm_pm_margin
+    variable vocm_sigmas
+    set kit [dict get $setup kit]
+    set target [expr {[dict get $setup limits cm_pm] + $cm_pm_margin}]
+    set sigma_target [expr {[dict get $setup limits vocm] / $vocm_sigmas * 1e-3}]
+
+    # Rdeg that meets the mismatch target, from the current terms
+    set sizes [compose $kit $choices]
+    set results [assess $setup $sizes]
+    set rdeg 0.0
+    foreach name [dict keys $results] {
+        set figures [dict get $results $name figures]
+        set op [dict get $results $name op]
+        set terms [dict get $figures vocm_terms_ua]
+        set current 0.0
+        foreach term $terms {
+            set current [expr {$current + ($term * 1e-6) ** 2}]
+        }
+        set rest [expr {([dict get $figures vocm_sigma_mv] * 1e-3) ** 2 - $current * ([dict get $figures g_ea_us] * 1e-6) ** -2}]
+        set room [expr {$sigma_target ** 2 - $rest}]
+        set gm_sum [expr {1.0 / [dict get $op points ME1 gm] + 1.0 / [dict get $op points ME2 gm]}]
+        if {$room <= 0} {
+            set needed 0.0
+        } else {
+            set needed [expr {sqrt($room / $current) - $gm_sum}]
+        }
+        set rdeg [expr {$name eq [lindex [dict keys $results] 0] ? $needed : min($rdeg, $needed)}]
+    }
+    set rdeg [expr {max($rdeg, 1e3)}]
+    dict set choices rdeg [expr {round($rdeg / 100.0) * 100.0}]
+    set margin [least [assess $setup [compose $kit $choices]] cm_pm_deg]
+    if {$margin >= $target} {
+        return [list $choices 1]
+    }
+
+    # otherwise the least Rdeg that keeps the margin
+    set low [dict get $choices rdeg]
+    set high 400e3
+    dict set choices rdeg $high
+    if {[least [assess $setup [compose $kit $choices]] cm_pm_deg] < $target} {
+        return [list $choices 0]
+    }
+    for {set step 0} {$step < 14} {incr step} {
+        set middle [expr {0.5 * ($low + $high)}]
+        dict set choices rdeg $middle
+        if {[least [assess $setup [compose $kit $choices]] cm_pm_deg] >= $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    dict set choices rdeg [expr {ceil($high / 100.0) * 100.0}]
+    return [list $choices 0]
+}
+
+# Replica fingers that give the error amplifier's sensed side exactly
+# the diode's current, so that Rdeg carries none at the typical corner
+proc zantrim::sizer::balance {setup choices} {
+    set kit [dict get $setup kit]
+    for {set step 0} {$step < 3} {incr step} {
+        set op [dict get [assess $setup [compose $kit $choices]] [dict get $setup typical] op]
+        set unit [dict get $op points MU0 id]
+        set change [expr {round(-[dict get $op through] / $unit)}]
+        if {$change == 0} break
+        dict set choices replica_fingers [expr {max(2, [dict get $choices replica_fingers] + $change)}]
+    }
+    return $choices
+}
+
+# Length on the kit's list nearest a wanted one
+proc zantrim::sizer::nearest {kit wanted} {
+    set best ""
+    foreach length [dict get $kit lengths] {
+        if {$best eq "" || abs($length - $wanted) < abs($best - $wanted)} {
+            set best $length
+        }
+    }
+    return $best
+}
+
+# The whole sizing, forward from the specification. Returns the sizes and
+# a log of the choices.
+proc zantrim::sizer::design {setup} {
+    variable levels
+    variable ibias
+    variable dac_units
+    variable vds_margin
+    variable gain_margin
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set vdd [dict get $typical vdd]
+    set notes {}
+
+    # pair polarity from the tables
+    set pairs {}
+    foreach polarity {pfet nfet} {
+        set vcm [expr {$polarity eq "pfet" ? 0.25 * $vdd : 0.75 * $vdd}]
+        if {[catch {pair $setup $polarity $vcm} found]} {
+            lappend notes "$polarity pair: $found"
+            continue
+        }
+        lappend notes [format "%s pair: L %g um, gm/ID %g S/A, %d fingers, %.1f uA each" $polarity \
+            [dict get $found length] [dict get $found level] [dict get $found fingers] [expr {[dict get $found current] * 1e6}]]
+        dict set pairs $polarity $found
+    }
+    if {![dict size $pairs]} {
+        error "neither pair polarity meets the specification: [join $notes {; }]"
+    }
+    set polarity [lindex [lsort -real -index 1 [lmap {name found} $pairs {list $name [dict get $found current]}]] 0 0]
+    lappend notes "$polarity pair chosen, the least current"
+    dict set setup polarity $polarity
+    lassign [kinds $polarity] pk nk
+    set vcm [expr {$polarity eq "pfet" ? 0.25 * $vdd : 0.75 * $vdd}]
+    set n1 [expr {$polarity eq "pfet" ? 0.75 : $vdd - 0.75}]
+
+    set minimum [lindex [dict get $kit lengths] 0]
+    set swing [expr {[dict get $setup limits swing] / 4.0}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set pair [pair $setup $polarity $vcm]
+        set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
+        set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
+        set dac [dac $setup $polarity $pair $offset]
+        set unit [dict get $dac unit]
+        lassign [unit_length $setup $polarity $pair $unit 1] unit_length carry
+        set load_current [expr {[dict get $pair current] + $dac_units / 2.0 * $unit}]
+        set loads [loads $setup $polarity $pair $load_current $n1 $vcm [nearest $kit 0.5]]
+
+        set choices [dict create vcm $vcm ibias $ibias \
+            reference [dict get $dac reference] tap [dict get $dac tap] dac_diode [dict get $dac diode] \
+            unit_length $unit_length unit_fingers 1 replica_fingers 16 \
+            pair_fingers [dict get $pair fingers] pair_length [dict get $pair length] \
+            load_fingers [dict get $loads fingers] load_length [dict get $loads length] \
+            second_length [nearest $kit 0.5] error_length [nearest $kit 0.5] \
+            cc 1.5e-12 rz 3e3 rcm 500e3 ccm 0.2e-12 rdeg 50e3 source_current $ibias]
+
+        # current sources, error amplifier and diodes at a ratio. The
+        # sources take the lowest gm/ID that keeps the tails saturated,
+        # which matches them best for their area.
+        set outcome {}
+        set options {}
+        set second_current [expr {3 * [dict get $pair current]}]
+        set longest [dict get $kit sizer longest source]
+        foreach source_length [dict get $kit lengths] {
+            if {$source_length < [nearest $kit 0.5] || $source_length > $longest} continue
+            foreach level {6 8 10 12} {
+                foreach ratio {1} {
+                    set diode_current [expr {$ratio * $load_current}]
+                    if {[catch {density $typical $pk $source_length 0.8 $level} per_um]} continue
+                    set source_diode [fingers $ibias $per_um $finger]
+                    dict set choices source_length $source_length
+                    dict set choices source_diode $source_diode
+                    dict set choices tail_fingers [expr {max(1, round(2 * [dict get $pair current] / $ibias * $source_diode))}]
+                    dict set choices diode_fingers [expr {$ratio * [dict get $loads fingers]}]
+                    dict set choices error_fingers [fingers $diode_current \
+                        [density $typical $pk [dict get $choices error_length] 0.4 [dict get $levels error]] $finger]
+                    set replica [expr {16 * $unit}]
+                    dict set choices error_tail_fingers [expr {max(1, round(($diode_current - $replica) / $ibias * $source_diode))}]
+                    dict set choices top_fingers [expr {max(1, round($second_current / $ibias * $source_diode))}]
+                    dict set choices second_fingers [fingers $second_current \
+                        [density $typical $nk [dict get $choices second_length] $vcm [dict get $levels second]] $finger]
+                    dict set choices replica_fingers 16
+                    set choices [balance $setup $choices]
+                    set results [assess $setup [compose $kit $choices]]
+                    set saturated 1
+                    foreach name [dict keys $results] {
+                        foreach device {M5 MET1 MET2} {
+                            if {[dict get $results $name op points $device margin] < $vds_margin} {
+                                set saturated 0
+                            }
+                        }
+                    }
+                    if {!$saturated} continue
+                    lassign [common_mode $setup $choices] tried met
+                    set results [assess $setup [compose $kit $tried]]
+                    set sigma [greatest $results vocm_sigma_mv]
+                    set margin [least $results cm_pm_deg]
+                    if {1} {
+                        lappend options [format "sources at L %g um and gm/ID %g, diode ratio %d: common-mode sigma %.1f mV, margin %.1f deg, Rdeg %.0f kohm" \
+                            $source_length $level $ratio $sigma $margin [expr {[dict get $tried rdeg] / 1e3}]]
+                    }
+                    if {$outcome eq "" || ($met && ![lindex $outcome 1]) || (!$met && ![lindex $outcome 1] && $sigma < [lindex $outcome 4])} {
+                        set outcome [list $tried $met $source_length $ratio $sigma $level]
+                    }
+                }
+            }
+            if {[llength $outcome] && [lindex $outcome 1]} break
+        }
+        if {![llength $outcome]} {
+            error "no current-source length and gm/ID keeps the tails saturated"
+        }
+        lassign $outcome choices met source_length ratio
+        if {!$met} {
+            lappend notes "no source length and diode ratio keeps the common-mode error sigma within its target with the margin"
+        }
+
+        # second stage, then the loop again with it
+        set choices [balance $setup [second_stage $setup $choices]]
+        lassign [common_mode $setup $choices] choices met
+
+        # sense network: about 1 dB of gain, zero below the crossover
+        set results [assess $setup [compose $kit $choices]]
+        set points [dict get $results [dict get $setup typical] op points]
+        set output [expr {[dict get $points M6 gds] + [dict get $points M7 gds]}]
+        dict set choices rcm [expr {ceil(1.0 / (0.135 * $output) / 50e3) * 50e3}]
+        set crossover [expr {[least $results cm_crossover_mhz] * 1e6}]
+        dict set choices ccm [expr {max(0.1e-12, ceil(1e14 / (2 * $zantrim::sizer::pi * [dict get $choices rcm] * $crossover)) / 1e14)}]
+        set choices [balance $setup [second_stage $setup $choices]]
+        lassign [common_mode $setup $choices] choices met
+
+        # common mode from the second stage's saturation at the lowest swing
+        set results [assess $setup [compose $kit $choices]]
+        set needed 0.0
+        foreach name [dict keys $results] {
+            set needed [expr {max($needed, [dict get $results $name op points M6 vdsat] + $swing + $vds_margin)}]
+        }
+        set needed [expr {ceil($needed * 100 - 1e-6) / 100.0}]
+        if {$polarity eq "nfet"} {
+            set needed [expr {$vdd - $needed}]
+        }
+        set n1 [dict get $results [dict get $setup typical] op n1]
+        if {abs($needed - $vcm) < 0.005} break
+        set vcm $needed
+    }
+
+    set notes [concat $notes $options]
+    set sizes [compose $kit $choices]
+    set results [assess $setup $sizes]
+    set gain [least $results gain_db]
+    if {$gain < [dict get $setup limits gain] + $gain_margin} {
+        lappend notes [format "gain %.1f dB misses its target" $gain]
+    }
+    lappend notes [format "common mode %.2f V, unit %.1f nA at L %g um (major carry 3 sigma %.3f mV), source length %g um, diode ratio %d" \
+        $vcm [expr {[dict get $sizes iu] * 1e9}] $unit_length [expr {$carry * 1e3}] $source_length $ratio]
+    return [dict create sizes $sizes results $results notes $notes polarity $polarity \
+        carry_met [expr {$carry <= $zantrim::sizer::dac_error}] vocm_met $met]
+}
+
+# Setup of a kit: specification, corners with their tables, crossings
+proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
+    set kit [zantrim::kit::load $kit_name]
+    if {![dict exists $kit sizer]} {
+        error "kit $kit_name has no sizer constants"
+    }
+    if {$tables eq ""} {
+        set tables [file join $zantrim::root build $kit_name tables]
+    }
+    set spec [zantrim::spec::limits $kit_name $root]
+    set limits {}
+    foreach {row bound} {gain min ugf min pm min cm_pm min noise max offset max vocm_error max swing min idd max} {
+        dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] [zantrim::spec::limit $spec $row $bound]
+    }
+    set cload ""
+    foreach entry [dict get $spec spec] {
+        if {[dict get $entry name] eq "ugf" && [dict exists $entry at cload]} {
+            set cload [zantrim::spec::farads [dict get $entry at cload]]
+        }
+    }
+    if {$cload eq ""} {
+        error "the specification gives no load capacitance for the ugf row"
+    }
+    set corners [dict get $spec corner]
+    set crossings [zantrim::spec::crossings $kit_name $root]
+    set contexts {}
+    foreach corner [concat $corners $crossings] {
+        dict set contexts [dict get $corner name] [context $kit $corner $tables $cload]
+    }
+    set typical ""
+    foreach corner $corners {
+        if {[dict get $corner process] eq "tt"} {
+            set typical [dict get $corner name]
+            break
+        }
+    }
+    if {$typical eq ""} {
+        error "the specification has no typical corner"
+    }
+    return [dict create kit $kit limits $limits corners $corners crossings $crossings \
+        contexts $contexts typical $typical cload $cload polarity pfet]
+}
+
+# The sizes file, in the form that zantrim::sizes::read takes
+proc zantrim::sizer::sizes_text {sizes limits_path} {
+    set lines [list "# written by zantrim size from the tables and $limits_path; do not edit" \
+        "# W and L in um, W = ng x finger_w; passives in F, ohm and A."]
+    lappend lines "kit [dict get $sizes kit]"
+    foreach key {finger_w vcm ibias} {
+        lappend lines "$key [zantrim::writer::number [dict get $sizes $key]]"
+    }
+    lappend lines "devices \{"
+    dict for {name device} [dict get $sizes devices] {
+        lappend lines [format "    %-4s \{W %-4s L %-4s ng %s\}" $name [dict get $device W] [dict get $device L] [dict get $device ng]]
+    }
+    lappend lines "\}"
+    foreach key {cc rz rcm ccm rdeg iu} {
+        lappend lines "$key [format %.6g [dict get $sizes $key]]"
+    }
+    return "[join $lines \n]\n"
+}
+
+# Predicted figures at every corner and crossing, as CSV. Gain, UGF and
+# noise are given with the ac and noise benches' loading on the
+# schematic; the margins with the wiring allowance, as after layout.
+proc zantrim::sizer::predicted_text {setup sizes limits_path} {
+    variable analog
+    set all [concat [dict get $setup corners] [dict get $setup crossings]]
+    set bare [evaluate $setup $sizes 0 $all]
+    set wired [evaluate $setup $sizes 1 $all]
+    set lines [list "# written by zantrim size from the [dict get $setup kit name] tables and $limits_path" \
+        "corner,figure,value,unit"]
+    set units {gain_db dB ugf_mhz MHz noise_nv nV/rtHz idd_ma mA temp_c C}
+    set wired_units {pm_deg deg cm_pm_deg deg ugf_mhz MHz cm_crossover_mhz MHz diode_pole_mhz MHz
+        trim_step_mv mV trim_range_mv mV vocm_error_mv mV offset_sigma_mv mV carry_sigma_mv mV vocm_sigma_mv mV}
+    foreach corner $all {
+        set name [dict get $corner name]
+        dict for {figure unit} $units {
+            lappend lines [format "%s,%s,%.6g,%s" $name $figure [dict get $bare $name figures $figure] $unit]
+        }
+        dict for {figure unit} $wired_units {
+            set label [expr {$figure eq "ugf_mhz" ? "ugf_wired_mhz" : $figure}]
+            lappend lines [format "%s,%s,%.6g,%s" $name $label [dict get $wired $name figures $figure] $unit]
+        }
+        set points [dict get $bare $name op points]
+        foreach device $analog {
+            set point [dict get $points $device]
+            lappend lines [format "%s,id_ua.%s,%.6g,uA" $name $device [expr {[dict get $point id] * 1e6}]]
+            lappend lines [format "%s,gm_us.%s,%.6g,uS" $name $device [expr {[dict get $point gm] * 1e6}]]
+            lappend lines [format "%s,vds_margin_mv.%s,%.6g,mV" $name $device [expr {[dict get $point margin] * 1e3}]]
+        }
+    }
+    return "[join $lines \n]\n"
+}
+
+# zantrim size: the sizes file and the predicted figures. Nothing is
+# written unless the whole sizing succeeds.
+proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}}} {
+    set setup [setup $kit_name $tables]
+    set design [design $setup]
+    set limits_path signoff/ota_$kit_name.limits.toml
+    set sizes [dict get $design sizes]
+    dict set setup polarity [dict get $design polarity]
+    zantrim::sizes::check $sizes "the sizer's result"
+    set sizes_text [sizes_text $sizes $limits_path]
+    set predicted_text [predicted_text $setup $sizes $limits_path]
+    file mkdir [file dirname $sizes_path] [file dirname $predicted_path]
+    zantrim::writer::write_file $sizes_path $sizes_text
+    zantrim::writer::write_file $predicted_path $predicted_text
+    return $design
+}
