@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all tables bench-tables midpoints views layout views-commit layout-commit points crossings test signoff clean
+.PHONY: all tables bench-tables midpoints views layout views-commit layout-commit points predict crossings test signoff clean
 
 all: tables views layout
 
@@ -61,6 +61,10 @@ points:
 	cp designs/$(KIT)/sizing/points.sp $(BUILD)/points/
 	cd $(BUILD)/points && ngspice -b points.sp > points.log 2>&1
 	grep -E '^ *(device|id|vgs|vds|vdsat|gm|gds|cgg) ' $(BUILD)/points/points.log
+
+# the sizer's gain, UGF and noise against ngspice on the schematic
+predict:
+	$(TCLSH) bin/zantrim predict --kit $(KIT)
 
 # every bench at the crossings, on the extracted netlist; outside CI.
 # Each bench has its own run folder, so `make -j6 crossings` runs them side by side.

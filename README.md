@@ -22,7 +22,9 @@ Outside CI, `make -j6 crossings` runs every bench at the corner crossings on the
 first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit sky130 [--corner C]
 [--runs FOLDER]` repeats the two second-opinion checks that the test suite also runs
 (`doc/checks.md`). `make layout-commit` copies the row and pin table of the layout just drawn over
-`designs/sky130/ota.floorplan.md`.
+`designs/sky130/ota.floorplan.md`. `make predict` compares the sizer's gain, UGF and noise in
+`build/KIT/predicted.csv` with ngspice on the schematic netlist at tt, ss_hot and ff_cold, beside a
+square-law estimate of the same sizes, and prints each miss as a pending row.
 
 ## Tables
 
