@@ -24,7 +24,10 @@ first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit 
 (`doc/checks.md`). `make layout-commit` copies the row and pin table of the layout just drawn over
 `designs/sky130/ota.floorplan.md`. `make predict` compares the sizer's gain, UGF and noise in
 `build/KIT/predicted.csv` with ngspice on the schematic netlist at tt, ss_hot and ff_cold, beside a
-square-law estimate of the same sizes, and prints each miss as a pending row.
+square-law estimate of the same sizes, and prints each miss as a pending row. `bin/zantrim size --kit
+sky130` sizes the block from the tables and the locked specification and writes
+`build/sky130/ota.sizes.tcl` and `build/sky130/predicted.csv` (about two minutes of CPU). Its sizes
+are not the signed-off ones yet, because their layout is wider than the area row allows.
 
 ## Tables
 
