@@ -175,6 +175,13 @@ proc zantrim::lookup::value {table column length vds gm_id} {
 # (Fritsch and Carlson) through the two stored VDS values around the
 # point and one more on each side, where that sweep reaches the gm/ID.
 proc zantrim::lookup::across {table length vds low gm_id} {
+    return [cubic_across $table $vds $low [list along $table $length] [list gm_gds $gm_id]]
+}
+
+# ln(gm/gds) on the monotone cubic through up to four stored VDS values
+# around vds; read DRAIN args gives gm/gds at one of them, and the two
+# around the point must be readable
+proc zantrim::lookup::cubic_across {table vds low read arguments} {
     set drains [dict get $table drains]
     set index [lsearch -exact -real $drains $low]
     set xs {}
@@ -184,9 +191,10 @@ proc zantrim::lookup::across {table length vds low gm_id} {
             continue
         }
         set drain [lindex $drains $neighbour]
-        if {$neighbour == $index || $neighbour == $index + 1} {
-            set value [along $table $length $drain gm_gds $gm_id]
-        } elseif {[catch {along $table $length $drain gm_gds $gm_id} value]} {
+        if {[catch {{*}$read $drain {*}$arguments} value]} {
+            if {$neighbour == $index || $neighbour == $index + 1} {
+                error $value
+            }
             continue
         }
         lappend xs $drain
@@ -304,23 +312,9 @@ proc zantrim::lookup::point {table length vds key value} {
 # gm/gds between two stored VDS values at a VGS or current density, on
 # the monotone cubic in ln(gm/gds) of across
 proc zantrim::lookup::across_by {table length vds low key value} {
-    set drains [dict get $table drains]
-    set index [lsearch -exact -real $drains $low]
-    set xs {}
-    set ys {}
-    foreach neighbour [list [expr {$index - 1}] $index [expr {$index + 1}] [expr {$index + 2}]] {
-        if {$neighbour < 0 || $neighbour >= [llength $drains]} {
-            continue
-        }
-        set drain [lindex $drains $neighbour]
-        if {[catch {sample $table $length $drain $key $value} point]} {
-            if {$neighbour == $index || $neighbour == $index + 1} {
-                error $point
-            }
-            continue
-        }
-        lappend xs $drain
-        lappend ys [expr {log([dict get $point gm_gds])}]
-    }
-    return [expr {exp([monotone $xs $ys $vds])}]
+    return [cubic_across $table $vds $low [list sampled_gm_gds $table $length] [list $key $value]]
+}
+
+proc zantrim::lookup::sampled_gm_gds {table length drain key value} {
+    return [dict get [sample $table $length $drain $key $value] gm_gds]
 }
