@@ -8,9 +8,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all tables bench-tables midpoints views layout views-commit layout-commit points predict crossings test signoff clean
+.PHONY: all tables sizes bench-size bench-tables midpoints views layout views-commit layout-commit points predict crossings test signoff clean
 
-all: tables views layout
+all: tables sizes views layout
 
 # gm/ID tables of both kits; JOBS=n sets the runs at a time
 TABLES_TOOL := bin/zantrim lib/zantrim/zantrim.tcl lib/zantrim/kit.tcl lib/zantrim/writer.tcl lib/zantrim/sim.tcl lib/zantrim/tables.tcl
@@ -34,6 +34,29 @@ bench-tables:
 # lookup between stored VDS values against single-finger runs at tt_027; outside CI
 midpoints:
 	$(TCLSH) tests/midpoints.tcl --out build/midpoints
+
+# the sizer's sizes and predictions; the committed sizes must equal them
+SIZER := bin/zantrim $(wildcard lib/zantrim/*.tcl) kits/$(KIT).tcl signoff/ota_$(KIT).limits.toml \
+    $(wildcard signoff/crossings/ota_$(KIT).toml) $(wildcard layout/$(KIT)/*.tcl)
+
+sizes: $(BUILD)/ota.sizes.tcl
+
+$(BUILD)/ota.sizes.tcl: $(BUILD)/tables/index.csv $(SIZER)
+	$(TCLSH) bin/zantrim size --kit $(KIT)
+
+# CPU time of zantrim size for each kit beside one ngspice run of the ac
+# bench at tt; a benchmark, not a test
+bench-size: tables sizes views
+	mkdir -p build/bench-size
+	@for kit in sky130 sg13g2; do \
+	    /usr/bin/time -f '%U %S' -o build/bench-size/$$kit.time $(TCLSH) bin/zantrim size --kit $$kit \
+	        --out build/bench-size/$$kit/ota.sizes.tcl --predicted build/bench-size/$$kit/predicted.csv \
+	        > build/bench-size/$$kit.log 2>&1 || { echo "bench-size: zantrim size --kit $$kit failed"; tail -1 build/bench-size/$$kit.log; continue; }; \
+	    awk -v kit=$$kit '{printf "bench-size: zantrim size --kit %s: CPU %.1f s (user %.1f s, system %.1f s)\n", kit, $$1 + $$2, $$1, $$2}' build/bench-size/$$kit.time; \
+	done
+	$(TCLSH) bin/zantrim predict --kit $(KIT) --runs build/bench-size/runs > build/bench-size/predict.log 2>&1
+	cd build/bench-size/runs/ac_tt && /usr/bin/time -f '%U %S' -o ../../ac.time ngspice -b deck.sp > /dev/null 2>&1
+	@awk '{printf "bench-size: one ngspice run of the ac bench at tt ($(KIT)): CPU %.1f s (user %.1f s, system %.1f s)\n", $$1 + $$2, $$1, $$2}' build/bench-size/ac.time
 
 views: $(BUILD)/ota.spice
 

@@ -99,6 +99,12 @@ dict set kit sim_transistor {m.%1$s.m%2$s}
 # layout. Threshold mismatch per device from models_global.spice. The
 # layout's rows hold current sources up to 1 um and DAC units up to 4 um
 # long within the area row; longer ones are left to the redrawn layout.
+# layout generator that zantrim size draws its candidates with
+dict set kit layout {
+    tool magic
+    arguments {-dnull -noconsole -rcfile pdk/libs.tech/magic/sky130A.magicrc layout/sky130/ota.tcl}
+}
+
 dict set kit sizer {
     drain_cap {nfet 0.57e-15 pfet 0.34e-15}
     wiring {n1 0.12e-12 out 0.14e-12}

@@ -47,7 +47,7 @@ N 620 310 620 330 {lab=vss}
 C {lab_pin.sym} 620 330 0 1 {name=l7 lab=vss}
 N 620 280 720 280 {lab=vss}
 C {lab_pin.sym} 720 280 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MB3 W=10 L=0.5 nf=5 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 260 100 0 0 {name=MB3 W=8 L=0.5 nf=4 mult=1}
 N 280 130 280 150 {lab=pb}
 C {lab_pin.sym} 280 150 0 1 {name=l9 lab=pb}
 N 240 100 210 100 {lab=pb}
@@ -65,7 +65,7 @@ N 960 310 960 330 {lab=vss}
 C {lab_pin.sym} 960 330 0 1 {name=l15 lab=vss}
 N 960 280 1060 280 {lab=vss}
 C {lab_pin.sym} 1060 280 0 1 {name=l16 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MDR W=32 L=4 nf=16 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MDR W=28 L=4 nf=14 mult=1}
 N 620 130 620 150 {lab=pdac}
 C {lab_pin.sym} 620 150 0 1 {name=l17 lab=pdac}
 N 580 100 550 100 {lab=pdac}
@@ -74,7 +74,7 @@ N 620 70 620 50 {lab=vdd}
 C {lab_pin.sym} 620 50 0 1 {name=l19 lab=vdd}
 N 620 100 720 100 {lab=vdd}
 C {lab_pin.sym} 720 100 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M5 W=48 L=0.5 nf=24 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=M5 W=42 L=0.5 nf=21 mult=1}
 N 1420 130 1420 150 {lab=tail}
 C {lab_pin.sym} 1420 150 0 1 {name=l21 lab=tail}
 N 1380 100 1350 100 {lab=pb}
@@ -83,7 +83,7 @@ N 1420 70 1420 50 {lab=vdd}
 C {lab_pin.sym} 1420 50 0 1 {name=l23 lab=vdd}
 N 1420 100 1520 100 {lab=vdd}
 C {lab_pin.sym} 1520 100 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 280 0 0 {name=M1 W=192 L=0.5 nf=96 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 280 0 0 {name=M1 W=184 L=0.5 nf=92 mult=1}
 N 1420 310 1420 330 {lab=n1p}
 C {lab_pin.sym} 1420 330 0 1 {name=l25 lab=n1p}
 N 1380 280 1350 280 {lab=inp}
@@ -92,7 +92,7 @@ N 1420 250 1420 230 {lab=tail}
 C {lab_pin.sym} 1420 230 0 1 {name=l27 lab=tail}
 N 1420 280 1520 280 {lab=tail}
 C {lab_pin.sym} 1520 280 0 1 {name=l28 lab=tail}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 280 0 0 {name=M2 W=192 L=0.5 nf=96 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 280 0 0 {name=M2 W=184 L=0.5 nf=92 mult=1}
 N 1760 310 1760 330 {lab=n1n}
 C {lab_pin.sym} 1760 330 0 1 {name=l29 lab=n1n}
 N 1720 280 1690 280 {lab=inn}
@@ -101,7 +101,7 @@ N 1760 250 1760 230 {lab=tail}
 C {lab_pin.sym} 1760 230 0 1 {name=l31 lab=tail}
 N 1760 280 1860 280 {lab=tail}
 C {lab_pin.sym} 1860 280 0 1 {name=l32 lab=tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 460 0 0 {name=M3 W=12 L=10 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 460 0 0 {name=M3 W=8 L=8 nf=4 mult=1}
 N 1420 430 1420 410 {lab=n1p}
 C {lab_pin.sym} 1420 410 0 1 {name=l33 lab=n1p}
 N 1380 460 1350 460 {lab=cmc}
@@ -110,7 +110,7 @@ N 1420 490 1420 510 {lab=vss}
 C {lab_pin.sym} 1420 510 0 1 {name=l35 lab=vss}
 N 1420 460 1520 460 {lab=vss}
 C {lab_pin.sym} 1520 460 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 460 0 0 {name=M4 W=12 L=10 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 460 0 0 {name=M4 W=8 L=8 nf=4 mult=1}
 N 1760 430 1760 410 {lab=n1n}
 C {lab_pin.sym} 1760 410 0 1 {name=l37 lab=n1n}
 N 1720 460 1690 460 {lab=cmc}
@@ -119,7 +119,7 @@ N 1760 490 1760 510 {lab=vss}
 C {lab_pin.sym} 1760 510 0 1 {name=l39 lab=vss}
 N 1760 460 1860 460 {lab=vss}
 C {lab_pin.sym} 1860 460 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 460 0 0 {name=M6 W=12 L=0.5 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 460 0 0 {name=M6 W=10 L=0.5 nf=5 mult=1}
 N 2220 430 2220 410 {lab=outp}
 C {lab_pin.sym} 2220 410 0 1 {name=l41 lab=outp}
 N 2180 460 2150 460 {lab=n1p}
@@ -128,7 +128,7 @@ N 2220 490 2220 510 {lab=vss}
 C {lab_pin.sym} 2220 510 0 1 {name=l43 lab=vss}
 N 2220 460 2320 460 {lab=vss}
 C {lab_pin.sym} 2320 460 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 460 0 0 {name=M6B W=12 L=0.5 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 460 0 0 {name=M6B W=10 L=0.5 nf=5 mult=1}
 N 2560 430 2560 410 {lab=outn}
 C {lab_pin.sym} 2560 410 0 1 {name=l45 lab=outn}
 N 2520 460 2490 460 {lab=n1n}
@@ -137,7 +137,7 @@ N 2560 490 2560 510 {lab=vss}
 C {lab_pin.sym} 2560 510 0 1 {name=l47 lab=vss}
 N 2560 460 2660 460 {lab=vss}
 C {lab_pin.sym} 2660 460 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=M7 W=60 L=0.5 nf=30 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=M7 W=38 L=0.5 nf=19 mult=1}
 N 2220 130 2220 150 {lab=outp}
 C {lab_pin.sym} 2220 150 0 1 {name=l49 lab=outp}
 N 2180 100 2150 100 {lab=pb}
@@ -146,7 +146,7 @@ N 2220 70 2220 50 {lab=vdd}
 C {lab_pin.sym} 2220 50 0 1 {name=l51 lab=vdd}
 N 2220 100 2320 100 {lab=vdd}
 C {lab_pin.sym} 2320 100 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 100 0 0 {name=M7B W=60 L=0.5 nf=30 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 100 0 0 {name=M7B W=38 L=0.5 nf=19 mult=1}
 N 2560 130 2560 150 {lab=outn}
 C {lab_pin.sym} 2560 150 0 1 {name=l53 lab=outn}
 N 2520 100 2490 100 {lab=pb}
@@ -155,55 +155,55 @@ N 2560 70 2560 50 {lab=vdd}
 C {lab_pin.sym} 2560 50 0 1 {name=l55 lab=vdd}
 N 2560 100 2660 100 {lab=vdd}
 C {lab_pin.sym} 2660 100 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 280 0 0 {name=CC1 W=28.135 L=28.135 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 280 0 0 {name=CC1 W=28.225 L=28.225 MF=1}
 N 2880 250 2880 230 {lab=zp}
 C {lab_pin.sym} 2880 230 0 1 {name=l57 lab=zp}
 N 2880 310 2880 330 {lab=outp}
 C {lab_pin.sym} 2880 330 0 1 {name=l58 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 280 0 0 {name=CC2 W=28.135 L=28.135 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 280 0 0 {name=CC2 W=28.225 L=28.225 MF=1}
 N 3220 250 3220 230 {lab=zn}
 C {lab_pin.sym} 3220 230 0 1 {name=l59 lab=zn}
 N 3220 310 3220 330 {lab=outn}
 C {lab_pin.sym} 3220 330 0 1 {name=l60 lab=outn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 280 0 0 {name=RZ1 L=2.35 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 280 0 0 {name=RZ1 L=3.195 mult=1}
 N 2200 310 2200 330 {lab=zp}
 C {lab_pin.sym} 2200 330 0 1 {name=l61 lab=zp}
 N 2200 250 2200 230 {lab=n1p}
 C {lab_pin.sym} 2200 230 0 1 {name=l62 lab=n1p}
 N 2180 280 2150 280 {lab=vss}
 C {lab_pin.sym} 2150 280 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2540 280 0 0 {name=RZ2 L=2.35 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2540 280 0 0 {name=RZ2 L=3.195 mult=1}
 N 2540 310 2540 330 {lab=zn}
 C {lab_pin.sym} 2540 330 0 1 {name=l64 lab=zn}
 N 2540 250 2540 230 {lab=n1n}
 C {lab_pin.sym} 2540 230 0 1 {name=l65 lab=n1n}
 N 2520 280 2490 280 {lab=vss}
 C {lab_pin.sym} 2490 280 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1340 0 0 {name=RCM1 L=67.82 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1340 0 0 {name=RCM1 L=88.155 mult=1}
 N 260 1370 260 1390 {lab=senp}
 C {lab_pin.sym} 260 1390 0 1 {name=l67 lab=senp}
 N 260 1310 260 1290 {lab=cms}
 C {lab_pin.sym} 260 1290 0 1 {name=l68 lab=cms}
 N 240 1340 210 1340 {lab=vss}
 C {lab_pin.sym} 210 1340 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1340 0 0 {name=RCM2 L=67.82 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1340 0 0 {name=RCM2 L=88.155 mult=1}
 N 600 1370 600 1390 {lab=senn}
 C {lab_pin.sym} 600 1390 0 1 {name=l70 lab=senn}
 N 600 1310 600 1290 {lab=cms}
 C {lab_pin.sym} 600 1290 0 1 {name=l71 lab=cms}
 N 580 1340 550 1340 {lab=vss}
 C {lab_pin.sym} 550 1340 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1340 0 0 {name=CCM1 W=9.85 L=9.85 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1340 0 0 {name=CCM1 W=6.925 L=6.925 MF=1}
 N 940 1310 940 1290 {lab=cms}
 C {lab_pin.sym} 940 1290 0 1 {name=l73 lab=cms}
 N 940 1370 940 1390 {lab=senp}
 C {lab_pin.sym} 940 1390 0 1 {name=l74 lab=senp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1340 0 0 {name=CCM2 W=9.85 L=9.85 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1340 0 0 {name=CCM2 W=6.925 L=6.925 MF=1}
 N 1280 1310 1280 1290 {lab=cms}
 C {lab_pin.sym} 1280 1290 0 1 {name=l75 lab=cms}
 N 1280 1370 1280 1390 {lab=senn}
 C {lab_pin.sym} 1280 1390 0 1 {name=l76 lab=senn}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MET1 W=24 L=0.5 nf=12 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MET1 W=22 L=0.5 nf=11 mult=1}
 N 280 830 280 850 {lab=et1}
 C {lab_pin.sym} 280 850 0 1 {name=l77 lab=et1}
 N 240 800 210 800 {lab=pb}
@@ -212,7 +212,7 @@ N 280 770 280 750 {lab=vdd}
 C {lab_pin.sym} 280 750 0 1 {name=l79 lab=vdd}
 N 280 800 380 800 {lab=vdd}
 C {lab_pin.sym} 380 800 0 1 {name=l80 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 800 0 0 {name=MET2 W=24 L=0.5 nf=12 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 800 0 0 {name=MET2 W=22 L=0.5 nf=11 mult=1}
 N 1300 830 1300 850 {lab=et2}
 C {lab_pin.sym} 1300 850 0 1 {name=l81 lab=et2}
 N 1260 800 1230 800 {lab=pb}
@@ -221,14 +221,14 @@ N 1300 770 1300 750 {lab=vdd}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=vdd}
 N 1300 800 1400 800 {lab=vdd}
 C {lab_pin.sym} 1400 800 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 980 0 0 {name=RDEG L=49.285 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 980 0 0 {name=RDEG L=47.075 mult=1}
 N 600 1010 600 1030 {lab=et1}
 C {lab_pin.sym} 600 1030 0 1 {name=l85 lab=et1}
 N 600 950 600 930 {lab=et2}
 C {lab_pin.sym} 600 930 0 1 {name=l86 lab=et2}
 N 580 980 550 980 {lab=vss}
 C {lab_pin.sym} 550 980 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MCR1 W=32 L=4 nf=16 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MCR1 W=6 L=4 nf=3 mult=1}
 N 620 830 620 850 {lab=et1}
 C {lab_pin.sym} 620 850 0 1 {name=l88 lab=et1}
 N 580 800 550 800 {lab=pdac}
@@ -237,7 +237,7 @@ N 620 770 620 750 {lab=vdd}
 C {lab_pin.sym} 620 750 0 1 {name=l90 lab=vdd}
 N 620 800 720 800 {lab=vdd}
 C {lab_pin.sym} 720 800 0 1 {name=l91 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 940 800 0 0 {name=MCR2 W=32 L=4 nf=16 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 940 800 0 0 {name=MCR2 W=6 L=4 nf=3 mult=1}
 N 960 830 960 850 {lab=et2}
 C {lab_pin.sym} 960 850 0 1 {name=l92 lab=et2}
 N 920 800 890 800 {lab=pdac}
@@ -246,7 +246,7 @@ N 960 770 960 750 {lab=vdd}
 C {lab_pin.sym} 960 750 0 1 {name=l94 lab=vdd}
 N 960 800 1060 800 {lab=vdd}
 C {lab_pin.sym} 1060 800 0 1 {name=l95 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 980 0 0 {name=ME1 W=96 L=0.5 nf=48 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 260 980 0 0 {name=ME1 W=84 L=0.5 nf=42 mult=1}
 N 280 1010 280 1030 {lab=cmc}
 C {lab_pin.sym} 280 1030 0 1 {name=l96 lab=cmc}
 N 240 980 210 980 {lab=cms}
@@ -255,7 +255,7 @@ N 280 950 280 930 {lab=et1}
 C {lab_pin.sym} 280 930 0 1 {name=l98 lab=et1}
 N 280 980 380 980 {lab=et1}
 C {lab_pin.sym} 380 980 0 1 {name=l99 lab=et1}
-C {sky130_fd_pr/pfet_01v8.sym} 940 980 0 0 {name=ME2 W=96 L=0.5 nf=48 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 940 980 0 0 {name=ME2 W=84 L=0.5 nf=42 mult=1}
 N 960 1010 960 1030 {lab=cmr}
 C {lab_pin.sym} 960 1030 0 1 {name=l100 lab=cmr}
 N 920 980 890 980 {lab=vcm}
@@ -264,7 +264,7 @@ N 960 950 960 930 {lab=et2}
 C {lab_pin.sym} 960 930 0 1 {name=l102 lab=et2}
 N 960 980 1060 980 {lab=et2}
 C {lab_pin.sym} 1060 980 0 1 {name=l103 lab=et2}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1160 0 0 {name=MD1 W=12 L=10 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1160 0 0 {name=MD1 W=8 L=8 nf=4 mult=1}
 N 280 1130 280 1110 {lab=cmc}
 C {lab_pin.sym} 280 1110 0 1 {name=l104 lab=cmc}
 N 240 1160 210 1160 {lab=cmc}
@@ -273,7 +273,7 @@ N 280 1190 280 1210 {lab=vss}
 C {lab_pin.sym} 280 1210 0 1 {name=l106 lab=vss}
 N 280 1160 380 1160 {lab=vss}
 C {lab_pin.sym} 380 1160 0 1 {name=l107 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1160 0 0 {name=MD2 W=12 L=10 nf=6 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1160 0 0 {name=MD2 W=8 L=8 nf=4 mult=1}
 N 620 1130 620 1110 {lab=cmr}
 C {lab_pin.sym} 620 1110 0 1 {name=l108 lab=cmr}
 N 580 1160 550 1160 {lab=cmr}

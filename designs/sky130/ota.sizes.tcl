@@ -1,32 +1,32 @@
-# First SKY130 sizes, derived in doc/sizing-notes.md; the sizer replaces them.
+# written by zantrim size from the tables and signoff/ota_sky130.limits.toml; do not edit
 # W and L in um, W = ng x finger_w; passives in F, ohm and A.
 kit sky130
-finger_w 2.0
-vcm 0.45
-ibias 10e-6
+finger_w 2
+vcm 0.48
+ibias 1e-05
 devices {
     MB1  {W 20   L 2    ng 10}
     MB2  {W 20   L 2    ng 10}
-    MB3  {W 10   L 0.5  ng 5}
+    MB3  {W 8    L 0.5  ng 4}
     MB4  {W 2    L 2    ng 1}
-    MDR  {W 32   L 4    ng 16}
-    M1   {W 192  L 0.5  ng 96}
-    M2   {W 192  L 0.5  ng 96}
-    M5   {W 48   L 0.5  ng 24}
-    M3   {W 12   L 10   ng 6}
-    M4   {W 12   L 10   ng 6}
-    M6   {W 12   L 0.5  ng 6}
-    M6B  {W 12   L 0.5  ng 6}
-    M7   {W 60   L 0.5  ng 30}
-    M7B  {W 60   L 0.5  ng 30}
-    ME1  {W 96   L 0.5  ng 48}
-    ME2  {W 96   L 0.5  ng 48}
-    MET1 {W 24   L 0.5  ng 12}
-    MET2 {W 24   L 0.5  ng 12}
-    MD1  {W 12   L 10   ng 6}
-    MD2  {W 12   L 10   ng 6}
-    MCR1 {W 32   L 4    ng 16}
-    MCR2 {W 32   L 4    ng 16}
+    MDR  {W 28   L 4    ng 14}
+    M1   {W 184  L 0.5  ng 92}
+    M2   {W 184  L 0.5  ng 92}
+    M5   {W 42   L 0.5  ng 21}
+    M3   {W 8    L 8    ng 4}
+    M4   {W 8    L 8    ng 4}
+    M6   {W 10   L 0.5  ng 5}
+    M6B  {W 10   L 0.5  ng 5}
+    M7   {W 38   L 0.5  ng 19}
+    M7B  {W 38   L 0.5  ng 19}
+    ME1  {W 84   L 0.5  ng 42}
+    ME2  {W 84   L 0.5  ng 42}
+    MET1 {W 22   L 0.5  ng 11}
+    MET2 {W 22   L 0.5  ng 11}
+    MD1  {W 8    L 8    ng 4}
+    MD2  {W 8    L 8    ng 4}
+    MCR1 {W 6    L 4    ng 3}
+    MCR2 {W 6    L 4    ng 3}
     MU0  {W 2    L 4    ng 1}
     MU1  {W 4    L 4    ng 2}
     MU2  {W 8    L 4    ng 4}
@@ -36,9 +36,9 @@ devices {
     MINV {W 2    L 0.15 ng 1}
     MCAL {W 2    L 0.15 ng 1}
 }
-cc 1.6e-12
-rz 3.3e3
-rcm 500e3
-ccm 0.2e-12
-rdeg 50e3
-iu 62.5e-9
+cc 1.61e-12
+rz 4140
+rcm 650000
+ccm 1e-13
+rdeg 47800
+iu 7.14286e-08

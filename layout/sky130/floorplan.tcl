@@ -7,12 +7,12 @@ namespace eval layout {
     variable fingers_drawn {}
 }
 
-proc layout::load_design {root} {
+proc layout::load_design {path} {
     variable instances
     variable sizes
     variable kit
     variable mirror_nets
-    set sizes [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+    set sizes [zantrim::sizes::read $path]
     set kit [zantrim::kit::load sky130]
     foreach instance [zantrim::topology::ota] {
         dict set instances [dict get $instance name] $instance

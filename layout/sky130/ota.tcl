@@ -1,5 +1,7 @@
 # SKY130 layout of the ota block; run by Magic from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/ota.tcl
+# ZANTRIM_SIZES names another sizes file and ZANTRIM_OUT another output
+# folder; zantrim size draws its candidates that way.
 
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
@@ -8,6 +10,13 @@ lappend auto_path [file join $root lib]
 proc layout_main {root here} {
     # no stale GDS is left behind by a failed run
     set folder [file join $root build sky130]
+    set sizes [file join $root designs sky130 ota.sizes.tcl]
+    if {[info exists ::env(ZANTRIM_OUT)]} {
+        set folder [file normalize $::env(ZANTRIM_OUT)]
+    }
+    if {[info exists ::env(ZANTRIM_SIZES)]} {
+        set sizes [file normalize $::env(ZANTRIM_SIZES)]
+    }
     set gds [file join $folder ota.gds]
     file delete $gds
 
@@ -18,7 +27,7 @@ proc layout_main {root here} {
     units internal
     snap internal
 
-    layout::load_design $root
+    layout::load_design $sizes
     lassign [layout::floorplan] rows rings pins
 
     cellname create ota

@@ -457,24 +457,6 @@ proc zantrim::sizer::mismatch {context sizes polarity op figures} {
 
 # Every corner of a set of sizes: operating point, figures and mismatch.
 # wired adds the kit's wiring allowance to the node capacitances.
-proc zantrim::sizer::evaluate {setup sizes {wired 1} {corners {}}} {
-    if {![llength $corners]} {
-        set corners [dict get $setup corners]
-    }
-    set results {}
-    foreach corner $corners {
-        set context [dict get $setup contexts [dict get $corner name]]
-        if {!$wired} {
-            dict set context kit sizer wiring {n1 0.0 out 0.0}
-        }
-        set op [operate $context $sizes [dict get $setup polarity]]
-        set figures [figures $context $sizes [dict get $setup polarity] $op]
-        set figures [dict merge $figures [mismatch $context $sizes [dict get $setup polarity] $op $figures]]
-        dict set results [dict get $corner name] [dict create op $op figures $figures]
-    }
-    return $results
-}
-
 # Least or greatest of a figure over evaluated corners, and the corner
 proc zantrim::sizer::extreme {results figure which} {
     set best ""
@@ -503,6 +485,9 @@ namespace eval zantrim::sizer {
     variable dac_error 0.1e-3
     variable offset_sigmas 4
     variable vocm_sigmas 3
+    variable area_margin 0.97
+    variable replica_band {4 24}
+    variable attempts 5
 
     # inversion levels by role (gm/ID in S/A)
     variable levels {source 12 second 12 error 16 bias 17}
@@ -547,6 +532,7 @@ proc zantrim::sizer::pair {setup polarity vcm} {
     set target [expr {$noise_share * [dict get $setup limits noise] * 1e-9}]
     set least_ft [expr {$pair_ft_ratio * [dict get $setup limits ugf] * 1e6}]
     set limit [expr {[dict get $setup limits offset] * 1e-3}]
+    set supply [expr {[dict get $setup limits idd] * 1e-3}]
     set typical [dict get $setup contexts [dict get $setup typical]]
     set best {}
     set tried 0
@@ -585,6 +571,7 @@ proc zantrim::sizer::pair {setup polarity vcm} {
             set needed [expr {max($needed, $matched)}]
             set count [expr {max(4, int(ceil($needed / 4.0)) * 4)}]
             set current [expr {$count * $finger * $per_um}]
+            if {2 * $current > $supply} continue
             set area [expr {$count * $finger * $length}]
             if {![llength $best] || $current < [dict get $best current] - 1e-9
                     || (abs($current - [dict get $best current]) <= 1e-9 && $area < [dict get $best area])} {
@@ -594,7 +581,7 @@ proc zantrim::sizer::pair {setup polarity vcm} {
         }
     }
     if {![llength $best]} {
-        error "no $pk input pair meets [format %.3g [expr {$target * 1e9}]] nV/rtHz with its fT above [format %.3g [expr {$least_ft / 1e6}]] MHz and the tail's headroom (tried $tried lengths and gm/ID)"
+        error "no $pk input pair meets [format %.3g [expr {$target * 1e9}]] nV/rtHz with its fT above [format %.3g [expr {$least_ft / 1e6}]] MHz, the tail's headroom and a tail within the [format %.3g [expr {$supply * 1e3}]] mA supply limit (tried $tried lengths and gm/ID)"
     }
     return $best
 }
@@ -719,11 +706,14 @@ proc zantrim::sizer::compose {kit choices} {
 
 # Operating points are cached by what they depend on, so trying other
 # passives costs only the small-signal figures
-proc zantrim::sizer::assess {setup sizes {wired 1}} {
+proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
     variable cache
+    if {![llength $corners]} {
+        set corners [dict get $setup corners]
+    }
     set key [list [dict get $sizes vcm] [dict get $sizes devices] [dict get $setup polarity]]
     set results {}
-    foreach corner [dict get $setup corners] {
+    foreach corner $corners {
         set name [dict get $corner name]
         set context [dict get $setup contexts $name]
         if {!$wired} {
@@ -880,6 +870,9 @@ proc zantrim::sizer::second_stage {setup choices} {
         # Cc to the UGF target at the slowest corner
         set ugf [expr {[least [assess $setup [compose $kit $choices]] ugf_mhz] * 1e6}]
         set cc [expr {round([dict get $choices cc] * $ugf / $ugf_target * 1e14) / 1e14}]
+        if {[dict exists $choices cc_most]} {
+            set cc [expr {min($cc, [dict get $choices cc_most])}]
+        }
         if {abs($cc - [dict get $choices cc]) < 0.011e-12} {
             break
         }
@@ -968,15 +961,32 @@ proc zantrim::sizer::common_mode {setup choices} {
 }
 
 # Replica fingers that give the error amplifier's sensed side exactly
-# the diode's current, so that Rdeg carries none at the typical corner
+# the diode's current, so that Rdeg carries none at the typical corner.
+# A replica outside its band moves the error tail by a finger instead,
+# which keeps the long replica devices few.
 proc zantrim::sizer::balance {setup choices} {
+    variable replica_band
+    lassign $replica_band fewest most
     set kit [dict get $setup kit]
-    for {set step 0} {$step < 3} {incr step} {
+    set moved 0
+    for {set step 0} {$step < 8} {incr step} {
         set op [dict get [assess $setup [compose $kit $choices]] [dict get $setup typical] op]
         set unit [dict get $op points MU0 id]
         set change [expr {round(-[dict get $op through] / $unit)}]
-        if {$change == 0} break
-        dict set choices replica_fingers [expr {max(2, [dict get $choices replica_fingers] + $change)}]
+        set replica [expr {[dict get $choices replica_fingers] + $change}]
+        set tail [dict get $choices error_tail_fingers]
+        # the tail moves one way only, so it cannot swing round
+        if {$replica > $most && $moved >= 0} {
+            dict set choices error_tail_fingers [expr {$tail + 1}]
+            set moved 1
+        } elseif {$replica < $fewest && $tail > 1 && $moved <= 0} {
+            dict set choices error_tail_fingers [expr {$tail - 1}]
+            set moved -1
+        } elseif {$change == 0} {
+            break
+        } else {
+            dict set choices replica_fingers [expr {max(1, $replica)}]
+        }
     }
     return $choices
 }
@@ -994,7 +1004,7 @@ proc zantrim::sizer::nearest {kit wanted} {
 
 # The whole sizing, forward from the specification. Returns the sizes and
 # a log of the choices.
-proc zantrim::sizer::design {setup} {
+proc zantrim::sizer::design {setup {options {}}} {
     variable levels
     variable ibias
     variable dac_units
@@ -1047,14 +1057,20 @@ proc zantrim::sizer::design {setup} {
             load_fingers [dict get $loads fingers] load_length [dict get $loads length] \
             second_length [nearest $kit 0.5] error_length [nearest $kit 0.5] \
             cc 1.5e-12 rz 3e3 rcm 500e3 ccm 0.2e-12 rdeg 50e3 source_current $ibias]
+        if {[dict exists $options cc_most]} {
+            dict set choices cc_most [dict get $options cc_most]
+        }
 
         # current sources, error amplifier and diodes at a ratio. The
         # sources take the lowest gm/ID that keeps the tails saturated,
         # which matches them best for their area.
         set outcome {}
-        set options {}
+        set tried_options {}
         set second_current [expr {3 * [dict get $pair current]}]
         set longest [dict get $kit sizer longest source]
+        if {[dict exists $options longest_source]} {
+            set longest [dict get $options longest_source]
+        }
         foreach source_length [dict get $kit lengths] {
             if {$source_length < [nearest $kit 0.5] || $source_length > $longest} continue
             foreach level {6 8 10 12} {
@@ -1089,10 +1105,8 @@ proc zantrim::sizer::design {setup} {
                     set results [assess $setup [compose $kit $tried]]
                     set sigma [greatest $results vocm_sigma_mv]
                     set margin [least $results cm_pm_deg]
-                    if {1} {
-                        lappend options [format "sources at L %g um and gm/ID %g, diode ratio %d: common-mode sigma %.1f mV, margin %.1f deg, Rdeg %.0f kohm" \
-                            $source_length $level $ratio $sigma $margin [expr {[dict get $tried rdeg] / 1e3}]]
-                    }
+                    lappend tried_options [format "sources at L %g um and gm/ID %g, diode ratio %d: common-mode sigma %.1f mV, margin %.1f deg, Rdeg %.0f kohm" \
+                        $source_length $level $ratio $sigma $margin [expr {[dict get $tried rdeg] / 1e3}]]
                     if {$outcome eq "" || ($met && ![lindex $outcome 1]) || (!$met && ![lindex $outcome 1] && $sigma < [lindex $outcome 4])} {
                         set outcome [list $tried $met $source_length $ratio $sigma $level]
                     }
@@ -1137,7 +1151,13 @@ proc zantrim::sizer::design {setup} {
         set vcm $needed
     }
 
-    set notes [concat $notes $options]
+    set unique {}
+    foreach note [concat $notes $tried_options] {
+        if {$note ni $unique} {
+            lappend unique $note
+        }
+    }
+    set notes $unique
     set sizes [compose $kit $choices]
     set results [assess $setup $sizes]
     set gain [least $results gain_db]
@@ -1161,7 +1181,7 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
     }
     set spec [zantrim::spec::limits $kit_name $root]
     set limits {}
-    foreach {row bound} {gain min ugf min pm min cm_pm min noise max offset max vocm_error max swing min idd max} {
+    foreach {row bound} {gain min ugf min pm min cm_pm min noise max offset max vocm_error max swing min idd max area max} {
         dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] [zantrim::spec::limit $spec $row $bound]
     }
     set cload ""
@@ -1218,8 +1238,8 @@ proc zantrim::sizer::sizes_text {sizes limits_path} {
 proc zantrim::sizer::predicted_text {setup sizes limits_path} {
     variable analog
     set all [concat [dict get $setup corners] [dict get $setup crossings]]
-    set bare [evaluate $setup $sizes 0 $all]
-    set wired [evaluate $setup $sizes 1 $all]
+    set bare [assess $setup $sizes 0 $all]
+    set wired [assess $setup $sizes 1 $all]
     set lines [list "# written by zantrim size from the [dict get $setup kit name] tables and $limits_path" \
         "corner,figure,value,unit"]
     set units {gain_db dB ugf_mhz MHz noise_nv nV/rtHz idd_ma mA temp_c C}
@@ -1245,11 +1265,98 @@ proc zantrim::sizer::predicted_text {setup sizes limits_path} {
     return "[join $lines \n]\n"
 }
 
-# zantrim size: the sizes file and the predicted figures. Nothing is
-# written unless the whole sizing succeeds.
-proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}}} {
-    set setup [setup $kit_name $tables]
-    set design [design $setup]
+# Block drawn by the kit's layout generator from candidate sizes: width,
+# height and area in um, or an empty list for a kit that has none yet
+proc zantrim::sizer::drawn {setup sizes folder} {
+    set kit [dict get $setup kit]
+    if {![dict exists $kit layout]} {
+        return {}
+    }
+    file mkdir $folder
+    set path [file join $folder ota.sizes.tcl]
+    zantrim::writer::write_file $path [sizes_text $sizes "the specification (candidate)"]
+    set pdk [zantrim::kit::pdk_path $kit]
+    set arguments [string map [list pdk/ $pdk/] [dict get $kit layout arguments]]
+    set saved [array get ::env ZANTRIM_*]
+    set ::env(ZANTRIM_SIZES) $path
+    set ::env(ZANTRIM_OUT) $folder
+    set here [pwd]
+    cd $zantrim::root
+    set failed [catch {exec [dict get $kit layout tool] {*}$arguments 2>@1} output]
+    cd $here
+    unset ::env(ZANTRIM_SIZES) ::env(ZANTRIM_OUT)
+    array set ::env $saved
+    zantrim::writer::write_file [file join $folder layout.txt] "$output\n"
+    if {$failed} {
+        error "the layout generator failed on candidate sizes ([file join $folder layout.txt]): [lindex [split $output \n] end]"
+    }
+    if {![regexp -line {^ota: ([0-9.]+) x ([0-9.]+) um, ([0-9]+) um2} $output -> width height area]} {
+        error "the layout generator printed no area line ([file join $folder layout.txt])"
+    }
+    return [dict create width $width height $height area $area]
+}
+
+# Next try after a drawn block over the area budget: sources one length
+# shorter, then the largest Miller capacitor whose plate fits the height
+# that the budget leaves
+proc zantrim::sizer::shrink {setup design block budget options} {
+    set kit [dict get $setup kit]
+    set sizes [dict get $design sizes]
+    set source [dict get $sizes devices M5 L]
+    set shorter ""
+    foreach length [dict get $kit lengths] {
+        if {$length < $source - 1e-9 && $length >= [nearest $kit 0.5]} {
+            set shorter $length
+        }
+    }
+    if {$shorter ne ""} {
+        dict set options longest_source $shorter
+        return $options
+    }
+    set mim [dict get $kit passives mim]
+    set side [zantrim::kit::mim_side $kit [dict get $sizes cc]]
+    set side [expr {$side - ([dict get $block area] - $budget) / [dict get $block width]}]
+    if {$side <= [dict get $mim min_side]} {
+        return {}
+    }
+    set cc [expr {floor([dict get $mim ca] * ($side + [dict get $mim dw]) ** 2 * 1e14) / 1e14}]
+    if {[dict exists $options cc_most] && $cc >= [dict get $options cc_most]} {
+        set cc [expr {[dict get $options cc_most] - 0.05e-12}]
+    }
+    dict set options cc_most $cc
+    return $options
+}
+
+# zantrim size: the sizes file and the predicted figures. Candidates are
+# drawn until one fits the area row with its margin; nothing is written
+# unless the whole sizing succeeds.
+proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {}}} {
+    variable area_margin
+    variable attempts
+    set setup [setup $kit_name $tables $root]
+    set budget [expr {$area_margin * [dict get $setup limits area]}]
+    set folder [file join [file dirname $predicted_path] sizer]
+    set options {}
+    set drawn_notes {}
+    for {set attempt 1} {1} {incr attempt} {
+        set design [design $setup $options]
+        set block [drawn $setup [dict get $design sizes] [file join $folder attempt$attempt]]
+        if {![llength $block]} {
+            lappend drawn_notes "area not checked: kit $kit_name has no layout generator yet"
+            break
+        }
+        lappend drawn_notes [format "drawn %d: %.2f x %.2f um, %d um2 against a budget of %.0f um2 (source length %s um, Cc %.2f pF)" \
+            $attempt [dict get $block width] [dict get $block height] [dict get $block area] $budget \
+            [dict get $design sizes devices M5 L] [expr {[dict get $design sizes cc] * 1e12}]]
+        if {[dict get $block area] <= $budget} break
+        set options [shrink $setup $design $block $budget $options]
+        if {![llength $options] || $attempt >= $attempts} {
+            error "no sizes fit the area row: [join $drawn_notes {; }]"
+        }
+    }
+    dict set design notes [concat [dict get $design notes] $drawn_notes]
+    dict set design block $block
+
     set limits_path signoff/ota_$kit_name.limits.toml
     set sizes [dict get $design sizes]
     dict set setup polarity [dict get $design polarity]
