@@ -109,5 +109,5 @@ dict set kit sizer {
     drain_cap {nfet 0.57e-15 pfet 0.34e-15}
     wiring {n1 0.12e-12 out 0.14e-12}
     mismatch {nfet 3.356e-3 pfet 5.856e-3}
-    longest {source 1 unit 4}
+    longest {source 1 unit 4 second 4}
 }

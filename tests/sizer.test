@@ -154,22 +154,23 @@ test sizer-4.1 {a block over the budget with 1 um sources tries 0.5 um sources n
         {width 163.81 height 106.64 area 17469} 9700 {}
 } -result {longest_source 0.5}
 
-# Cc 1.6 pF has a 28.135 um plate; 500 um2 over on a 100 um wide block
-# takes 5 um off it: 2 fF/um2 x (23.135 + 0.15) um ^ 2 = 1.084 pF
-test sizer-4.2 {with 0.5 um sources the Miller plate loses the height that the excess takes} -body {
+# Cc 1.6 pF has a 28.135 um plate. A 100 x 102 um block against 9700
+# um2: (100 - 2 d) (102 - d) = 9700 gives d = 1.663 um, so the plate is
+# 26.472 um and 2 fF/um2 x (26.472 + 0.15) um ^ 2 = 1.417 pF
+test sizer-4.2 {with 0.5 um sources the Miller plate loses what the excess takes from width and height} -body {
     zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
-        {width 100.0 height 100.0 area 10200} 9700 {longest_source 0.5}
-} -result {longest_source 0.5 cc_most 1.08e-12}
+        {width 100.0 height 102.0 area 10200} 9700 {longest_source 0.5}
+} -result {longest_source 0.5 cc_most 1.41e-12}
 
 test sizer-4.3 {a block 1 um2 over the budget still shrinks; one at the budget is not tried again} -body {
     set over [zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
-        {width 100.0 height 100.0 area 9701} 9700 {longest_source 0.5}]
+        {width 97.01 height 100.0 area 9701} 9700 {longest_source 0.5}]
     expr {[dict get $over cc_most] < 1.6e-12}
 } -result 1
 
 test sizer-4.4 {a plate that would fall below the kit's least side gives up} -body {
-    zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
-        {width 10.0 height 100.0 area 10000} 9700 {longest_source 0.5}
+    zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 0.02e-12]] \
+        {width 100.0 height 100.0 area 10000} 9000 {longest_source 0.5}
 } -result {}
 
 # A stand-in layout generator: a Tcl script run by tclsh

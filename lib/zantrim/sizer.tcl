@@ -486,8 +486,7 @@ namespace eval zantrim::sizer {
     variable offset_sigmas 4
     variable vocm_sigmas 3
     variable area_margin 0.97
-    variable replica_band {4 24}
-    variable attempts 5
+    variable attempts 8
 
     # inversion levels by role (gm/ID in S/A)
     variable levels {source 12 second 12 error 16 bias 17}
@@ -723,8 +722,9 @@ proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
             dict set cache $key $name [operate $context $sizes [dict get $setup polarity]]
         }
         set op [dict get $cache $key $name]
-        set figures [figures $context $sizes [dict get $setup polarity] $op]
-        set figures [dict merge $figures [mismatch $context $sizes [dict get $setup polarity] $op $figures]]
+        set scaled [at_corner $context $sizes]
+        set figures [figures $context $scaled [dict get $setup polarity] $op]
+        set figures [dict merge $figures [mismatch $context $scaled [dict get $setup polarity] $op $figures]]
         dict set results $name [dict create op $op figures $figures]
     }
     return $results
@@ -962,26 +962,23 @@ proc zantrim::sizer::common_mode {setup choices} {
 
 # Replica fingers that give the error amplifier's sensed side exactly
 # the diode's current, so that Rdeg carries none at the typical corner.
-# A replica outside its band moves the error tail by a finger instead,
-# which keeps the long replica devices few.
+# The replica is kept between one finger and one finger more than an
+# error-tail finger's worth, by moving the tail; that band always has a
+# landing place, so the balance cannot swing between two tails.
 proc zantrim::sizer::balance {setup choices} {
-    variable replica_band
-    lassign $replica_band fewest most
     set kit [dict get $setup kit]
-    set moved 0
     for {set step 0} {$step < 8} {incr step} {
         set op [dict get [assess $setup [compose $kit $choices]] [dict get $setup typical] op]
         set unit [dict get $op points MU0 id]
+        set tail [dict get $choices error_tail_fingers]
+        set per_finger [expr {[dict get $op points MET1 id] / $tail / $unit}]
+        set most [expr {int(ceil($per_finger)) + 1}]
         set change [expr {round(-[dict get $op through] / $unit)}]
         set replica [expr {[dict get $choices replica_fingers] + $change}]
-        set tail [dict get $choices error_tail_fingers]
-        # the tail moves one way only, so it cannot swing round
-        if {$replica > $most && $moved >= 0} {
+        if {$replica > $most} {
             dict set choices error_tail_fingers [expr {$tail + 1}]
-            set moved 1
-        } elseif {$replica < $fewest && $tail > 1 && $moved <= 0} {
+        } elseif {$replica < 1 && $tail > 1} {
             dict set choices error_tail_fingers [expr {$tail - 1}]
-            set moved -1
         } elseif {$change == 0} {
             break
         } else {
@@ -1005,13 +1002,8 @@ proc zantrim::sizer::nearest {kit wanted} {
 # The whole sizing, forward from the specification. Returns the sizes and
 # a log of the choices.
 proc zantrim::sizer::design {setup {options {}}} {
-    variable levels
-    variable ibias
-    variable dac_units
-    variable vds_margin
     variable gain_margin
     set kit [dict get $setup kit]
-    set finger [dict get $kit finger_w]
     set typical [dict get $setup contexts [dict get $setup typical]]
     set vdd [dict get $typical vdd]
     set notes {}
@@ -1031,143 +1023,281 @@ proc zantrim::sizer::design {setup {options {}}} {
     if {![dict size $pairs]} {
         error "neither pair polarity meets the specification: [join $notes {; }]"
     }
-    set polarity [lindex [lsort -real -index 1 [lmap {name found} $pairs {list $name [dict get $found current]}]] 0 0]
-    lappend notes "$polarity pair chosen, the least current"
-    dict set setup polarity $polarity
-    lassign [kinds $polarity] pk nk
-    set vcm [expr {$polarity eq "pfet" ? 0.25 * $vdd : 0.75 * $vdd}]
-    set n1 [expr {$polarity eq "pfet" ? 0.75 : $vdd - 0.75}]
+    set order [lmap entry [lsort -real -index 1 [lmap {name found} $pairs {list $name [dict get $found current]}]] {lindex $entry 0}]
 
-    set minimum [lindex [dict get $kit lengths] 0]
-    set swing [expr {[dict get $setup limits swing] / 4.0}]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set pair [pair $setup $polarity $vcm]
-        set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
-        set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
-        set dac [dac $setup $polarity $pair $offset]
-        set unit [dict get $dac unit]
-        lassign [unit_length $setup $polarity $pair $unit 1] unit_length carry
-        set load_current [expr {[dict get $pair current] + $dac_units / 2.0 * $unit}]
-        set loads [loads $setup $polarity $pair $load_current $n1 $vcm [nearest $kit 0.5]]
-
-        set choices [dict create vcm $vcm ibias $ibias \
-            reference [dict get $dac reference] tap [dict get $dac tap] dac_diode [dict get $dac diode] \
-            unit_length $unit_length unit_fingers 1 replica_fingers 16 \
-            pair_fingers [dict get $pair fingers] pair_length [dict get $pair length] \
-            load_fingers [dict get $loads fingers] load_length [dict get $loads length] \
-            second_length [nearest $kit 0.5] error_length [nearest $kit 0.5] \
-            cc 1.5e-12 rz 3e3 rcm 500e3 ccm 0.2e-12 rdeg 50e3 source_current $ibias]
-        if {[dict exists $options cc_most]} {
-            dict set choices cc_most [dict get $options cc_most]
-        }
-
-        # current sources, error amplifier and diodes at a ratio. The
-        # sources take the lowest gm/ID that keeps the tails saturated,
-        # which matches them best for their area.
-        set outcome {}
-        set tried_options {}
-        set second_current [expr {3 * [dict get $pair current]}]
-        set longest [dict get $kit sizer longest source]
-        if {[dict exists $options longest_source]} {
-            set longest [dict get $options longest_source]
-        }
-        foreach source_length [dict get $kit lengths] {
-            if {$source_length < [nearest $kit 0.5] || $source_length > $longest} continue
-            foreach level {6 8 10 12} {
-                foreach ratio {1} {
-                    set diode_current [expr {$ratio * $load_current}]
-                    if {[catch {density $typical $pk $source_length 0.8 $level} per_um]} continue
-                    set source_diode [fingers $ibias $per_um $finger]
-                    dict set choices source_length $source_length
-                    dict set choices source_diode $source_diode
-                    dict set choices tail_fingers [expr {max(1, round(2 * [dict get $pair current] / $ibias * $source_diode))}]
-                    dict set choices diode_fingers [expr {$ratio * [dict get $loads fingers]}]
-                    dict set choices error_fingers [fingers $diode_current \
-                        [density $typical $pk [dict get $choices error_length] 0.4 [dict get $levels error]] $finger]
-                    set replica [expr {16 * $unit}]
-                    dict set choices error_tail_fingers [expr {max(1, round(($diode_current - $replica) / $ibias * $source_diode))}]
-                    dict set choices top_fingers [expr {max(1, round($second_current / $ibias * $source_diode))}]
-                    dict set choices second_fingers [fingers $second_current \
-                        [density $typical $nk [dict get $choices second_length] $vcm [dict get $levels second]] $finger]
-                    dict set choices replica_fingers 16
-                    set choices [balance $setup $choices]
-                    set results [assess $setup [compose $kit $choices]]
-                    set saturated 1
-                    foreach name [dict keys $results] {
-                        foreach device {M5 MET1 MET2} {
-                            if {[dict get $results $name op points $device margin] < $vds_margin} {
-                                set saturated 0
-                            }
-                        }
-                    }
-                    if {!$saturated} continue
-                    lassign [common_mode $setup $choices] tried met
-                    set results [assess $setup [compose $kit $tried]]
-                    set sigma [greatest $results vocm_sigma_mv]
-                    set margin [least $results cm_pm_deg]
-                    lappend tried_options [format "sources at L %g um and gm/ID %g, diode ratio %d: common-mode sigma %.1f mV, margin %.1f deg, Rdeg %.0f kohm" \
-                        $source_length $level $ratio $sigma $margin [expr {[dict get $tried rdeg] / 1e3}]]
-                    if {$outcome eq "" || ($met && ![lindex $outcome 1]) || (!$met && ![lindex $outcome 1] && $sigma < [lindex $outcome 4])} {
-                        set outcome [list $tried $met $source_length $ratio $sigma $level]
-                    }
-                }
+    # the pair of least current first; a longer second stage where the
+    # gain falls short, the other polarity where a design cannot be made
+    set failures {}
+    set best {}
+    foreach polarity $order {
+        dict set setup polarity $polarity
+        foreach second_length [dict get $kit lengths] {
+            if {$second_length < [nearest $kit 0.5] || $second_length > [dict get $kit sizer longest second]} continue
+            if {[catch {design_polarity $setup $polarity $options $second_length} result]} {
+                lappend failures "$polarity pair with the second stage at L $second_length um: $result"
+                break
             }
-            if {[llength $outcome] && [lindex $outcome 1]} break
+            set gain [least [dict get $result results] gain_db]
+            dict set result notes [linsert [dict get $result notes] 0 \
+                "$polarity pair chosen[expr {$polarity eq [lindex $order 0] ? ", the least current" : ""}]"]
+            if {$gain >= [dict get $setup limits gain] + $gain_margin} {
+                dict set result notes [concat $notes $failures [dict get $result notes]]
+                return $result
+            }
+            lappend failures [format "%s pair with the second stage at L %g um: gain %.1f dB under its target" \
+                $polarity $second_length $gain]
+            if {![llength $best] || $gain > [least [dict get $best results] gain_db]} {
+                set best $result
+            }
         }
-        if {![llength $outcome]} {
-            error "no current-source length and gm/ID keeps the tails saturated"
+        if {[llength $best]} {
+            dict set best notes [concat $notes $failures [dict get $best notes] \
+                [list [format "gain %.1f dB misses its target" [least [dict get $best results] gain_db]]]]
+            return $best
         }
-        lassign $outcome choices met source_length ratio
-        if {!$met} {
-            lappend notes "no source length and diode ratio keeps the common-mode error sigma within its target with the margin"
-        }
+    }
+    error "no design: [join [concat $notes $failures] {; }]"
+}
 
-        # second stage, then the loop again with it
-        set choices [balance $setup [second_stage $setup $choices]]
-        lassign [common_mode $setup $choices] choices met
+# One pass of the sizing at a common mode: the pair, the DAC, the loads,
+# the sources and the error amplifier, the second stage and the loops.
+# Returns the choices and the common mode that the second stage needs.
+proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length} {
+    variable levels
+    variable ibias
+    variable dac_units
+    variable vds_margin
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set vdd [dict get $typical vdd]
+    lassign [kinds $polarity] pk nk
+    set swing [expr {[dict get $setup limits swing] / 4.0}]
+    set second_vds [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
+    set notes {}
 
-        # sense network: about 1 dB of gain, zero below the crossover
-        set results [assess $setup [compose $kit $choices]]
-        set points [dict get $results [dict get $setup typical] op points]
-        set output [expr {[dict get $points M6 gds] + [dict get $points M7 gds]}]
-        dict set choices rcm [expr {ceil(1.0 / (0.135 * $output) / 50e3) * 50e3}]
-        set crossover [expr {[least $results cm_crossover_mhz] * 1e6}]
-        dict set choices ccm [expr {max(0.1e-12, ceil(1e14 / (2 * $zantrim::sizer::pi * [dict get $choices rcm] * $crossover)) / 1e14)}]
-        set choices [balance $setup [second_stage $setup $choices]]
-        lassign [common_mode $setup $choices] choices met
+    set pair [pair $setup $polarity $vcm]
+    set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
+    set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
+    set dac [dac $setup $polarity $pair $offset]
+    set unit [dict get $dac unit]
+    lassign [unit_length $setup $polarity $pair $unit 1] unit_length carry
+    set load_current [expr {[dict get $pair current] + $dac_units / 2.0 * $unit}]
+    set loads [loads $setup $polarity $pair $load_current $n1 $vcm [nearest $kit 0.5]]
 
-        # common mode from the second stage's saturation at the lowest swing
-        set results [assess $setup [compose $kit $choices]]
-        set needed 0.0
-        foreach name [dict keys $results] {
-            set needed [expr {max($needed, [dict get $results $name op points M6 vdsat] + $swing + $vds_margin)}]
-        }
-        set needed [expr {ceil($needed * 100 - 1e-6) / 100.0}]
-        if {$polarity eq "nfet"} {
-            set needed [expr {$vdd - $needed}]
-        }
-        set n1 [dict get $results [dict get $setup typical] op n1]
-        if {abs($needed - $vcm) < 0.005} break
-        set vcm $needed
+    set choices [dict create vcm $vcm ibias $ibias \
+        reference [dict get $dac reference] tap [dict get $dac tap] dac_diode [dict get $dac diode] \
+        unit_length $unit_length unit_fingers 1 replica_fingers 16 \
+        pair_fingers [dict get $pair fingers] pair_length [dict get $pair length] \
+        load_fingers [dict get $loads fingers] load_length [dict get $loads length] \
+        second_length $second_length error_length [nearest $kit 0.5] \
+        cc 1.5e-12 rz 3e3 rcm 500e3 ccm 0.2e-12 rdeg 50e3 source_current $ibias]
+    if {[dict exists $options cc_most]} {
+        dict set choices cc_most [dict get $options cc_most]
     }
 
+    # current sources, error amplifier and diodes at a ratio. The
+    # sources take the lowest gm/ID that keeps the tails saturated,
+    # which matches them best for their area.
+    set outcome {}
+    set tried_options {}
+    set second_current [expr {3 * [dict get $pair current]}]
+    set longest [dict get $kit sizer longest source]
+    if {[dict exists $options longest_source]} {
+        set longest [dict get $options longest_source]
+    }
+    foreach source_length [dict get $kit lengths] {
+        if {$source_length < [nearest $kit 0.5] || $source_length > $longest} continue
+        foreach level {6 8 10 12} {
+            foreach ratio {1} {
+                set diode_current [expr {$ratio * $load_current}]
+                if {[catch {density $typical $pk $source_length 0.8 $level} per_um]} continue
+                set source_diode [fingers $ibias $per_um $finger]
+                dict set choices source_length $source_length
+                dict set choices source_diode $source_diode
+                dict set choices tail_fingers [expr {max(1, round(2 * [dict get $pair current] / $ibias * $source_diode))}]
+                dict set choices diode_fingers [expr {$ratio * [dict get $loads fingers]}]
+                dict set choices error_fingers [fingers $diode_current \
+                    [density $typical $pk [dict get $choices error_length] 0.4 [dict get $levels error]] $finger]
+                set replica [expr {16 * $unit}]
+                dict set choices error_tail_fingers [expr {max(1, round(($diode_current - $replica) / $ibias * $source_diode))}]
+                dict set choices top_fingers [expr {max(1, round($second_current / $ibias * $source_diode))}]
+                dict set choices second_fingers [fingers $second_current \
+                    [density $typical $nk [dict get $choices second_length] $second_vds [dict get $levels second]] $finger]
+                dict set choices replica_fingers 16
+                set choices [balance $setup $choices]
+                set results [assess $setup [compose $kit $choices]]
+                set saturated 1
+                foreach name [dict keys $results] {
+                    foreach device {M5 MET1 MET2} {
+                        if {[dict get $results $name op points $device margin] < $vds_margin} {
+                            set saturated 0
+                        }
+                    }
+                }
+                if {!$saturated} continue
+                lassign [common_mode $setup $choices] tried met
+                set results [assess $setup [compose $kit $tried]]
+                set sigma [greatest $results vocm_sigma_mv]
+                set margin [least $results cm_pm_deg]
+                lappend tried_options [format "sources at L %g um and gm/ID %g, diode ratio %d: common-mode sigma %.1f mV, margin %.1f deg, Rdeg %.0f kohm" \
+                    $source_length $level $ratio $sigma $margin [expr {[dict get $tried rdeg] / 1e3}]]
+                if {$outcome eq "" || ($met && ![lindex $outcome 1]) || (!$met && ![lindex $outcome 1] && $sigma < [lindex $outcome 4])} {
+                    set outcome [list $tried $met $source_length $ratio $sigma $level]
+                }
+            }
+        }
+        if {[llength $outcome] && [lindex $outcome 1]} break
+    }
+    if {![llength $outcome]} {
+        error "no current-source length and gm/ID keeps the tails saturated"
+    }
+    lassign $outcome choices met source_length ratio
+    if {!$met} {
+        lappend notes "no source length and diode ratio keeps the common-mode error sigma within its target with the margin"
+    }
+
+    # second stage, then the loop again with it
+    set choices [balance $setup [second_stage $setup $choices]]
+    lassign [common_mode $setup $choices] choices met
+
+    # sense network: about 1 dB of gain, zero below the crossover
+    set results [assess $setup [compose $kit $choices]]
+    set points [dict get $results [dict get $setup typical] op points]
+    set output [expr {[dict get $points M6 gds] + [dict get $points M7 gds]}]
+    dict set choices rcm [expr {ceil(1.0 / (0.135 * $output) / 50e3) * 50e3}]
+    set crossover [expr {[least $results cm_crossover_mhz] * 1e6}]
+    dict set choices ccm [expr {max(0.1e-12, ceil(1e14 / (2 * $zantrim::sizer::pi * [dict get $choices rcm] * $crossover)) / 1e14)}]
+    set choices [balance $setup [second_stage $setup $choices]]
+    lassign [common_mode $setup $choices] choices met
+
+    # common mode from the second stage's saturation at the lowest swing
+    set results [assess $setup [compose $kit $choices]]
+    set needed 0.0
+    foreach name [dict keys $results] {
+        set needed [expr {max($needed, [dict get $results $name op points M6 vdsat] + $swing + $vds_margin)}]
+    }
+    set needed [expr {ceil($needed * 100 - 1e-6) / 100.0}]
+    if {$polarity eq "nfet"} {
+        set needed [expr {$vdd - $needed}]
+    }
+    set n1 [dict get $results [dict get $setup typical] op n1]
+    return [dict create choices $choices needed $needed n1 $n1 notes [concat $notes $tried_options] \
+        unit_length $unit_length carry $carry source_length $source_length ratio $ratio met $met]
+}
+
+# The whole design at one pair polarity and second-stage length. The
+# common mode follows what the second stage needs until it settles; a
+# common mode that the input side cannot take keeps the last one.
+proc zantrim::sizer::design_polarity {setup polarity options second_length} {
+    variable levels
+    set kit [dict get $setup kit]
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set vdd [dict get $typical vdd]
+    lassign [kinds $polarity] pk nk
+    set vcm [expr {$polarity eq "pfet" ? 0.25 * $vdd : 0.75 * $vdd}]
+    set rail [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
+
+    # first guess of n1: the second stage's gate at its level
+    set per_um [density $typical $nk $second_length $rail [dict get $levels second]]
+    set n1 [dict get [zantrim::lookup::point [table $typical $nk] $second_length $rail id_w $per_um] vgs]
+
+    set notes {}
+    set last {}
+    for {set pass 0} {$pass < 3} {incr pass} {
+        if {[catch {one_pass $setup $polarity $options $vcm $n1 $second_length} found]} {
+            if {![llength $last]} {
+                error $found
+            }
+            lappend notes [format "common mode held at %.2f V: at %.2f V, %s" [dict get $last vcm] $vcm $found]
+            break
+        }
+        set last $found
+        dict set last vcm $vcm
+        set n1 [dict get $found n1]
+        if {abs([dict get $found needed] - $vcm) < 0.005} break
+        set vcm [dict get $found needed]
+    }
+    set vcm [dict get $last vcm]
+    set choices [dict get $last choices]
+
     set unique {}
-    foreach note [concat $notes $tried_options] {
+    foreach note [concat [dict get $last notes] $notes] {
         if {$note ni $unique} {
             lappend unique $note
         }
     }
-    set notes $unique
     set sizes [compose $kit $choices]
     set results [assess $setup $sizes]
-    set gain [least $results gain_db]
-    if {$gain < [dict get $setup limits gain] + $gain_margin} {
-        lappend notes [format "gain %.1f dB misses its target" $gain]
+    set carry [dict get $last carry]
+    lappend unique [format "common mode %.2f V, unit %.1f nA at L %g um (major carry 3 sigma %.3f mV), source length %g um, second stage at L %g um, diode ratio %d" \
+        $vcm [expr {[dict get $sizes iu] * 1e9}] [dict get $last unit_length] [expr {$carry * 1e3}] \
+        [dict get $last source_length] $second_length [dict get $last ratio]]
+    return [dict create sizes $sizes results $results notes $unique polarity $polarity \
+        carry_met [expr {$carry <= $zantrim::sizer::dac_error}] vocm_met [dict get $last met]]
+}
+
+# Passive values at a corner: each resistor and capacitor scaled by its
+# kind's factor from the passives runs
+proc zantrim::sizer::at_corner {context sizes} {
+    if {![dict exists $context passives]} {
+        return $sizes
     }
-    lappend notes [format "common mode %.2f V, unit %.1f nA at L %g um (major carry 3 sigma %.3f mV), source length %g um, diode ratio %d" \
-        $vcm [expr {[dict get $sizes iu] * 1e9}] $unit_length [expr {$carry * 1e3}] $source_length $ratio]
-    return [dict create sizes $sizes results $results notes $notes polarity $polarity \
-        carry_met [expr {$carry <= $zantrim::sizer::dac_error}] vocm_met $met]
+    set factors [dict get $context passives]
+    set done {}
+    foreach instance [zantrim::topology::ota] {
+        set kind [dict get $instance kind]
+        set key [dict get $instance size]
+        if {![dict exists $factors $kind] || $key in $done} continue
+        lappend done $key
+        dict set sizes $key [expr {[dict get $sizes $key] * [dict get $factors $kind]}]
+    }
+    return $sizes
+}
+
+# Factors of the passive kinds at every corner against tt, 27 C, from
+# designs/KIT/sizing/passives.sp; the poly resistors follow the MOS
+# process corner as well as their own, so each corner gets its own run
+proc zantrim::sizer::passive_factors {kit corners root runs} {
+    set deck [file join $root designs [dict get $kit name] sizing passives.sp]
+    if {![file exists $deck]} {
+        return {}
+    }
+    set kinds {}
+    foreach instance [zantrim::topology::ota] {
+        set kind [dict get $instance kind]
+        if {$kind ni {nfet pfet} && $kind ni $kinds} {
+            lappend kinds $kind
+        }
+    }
+    set typical [lindex $corners 0]
+    set runs_corners [dict create reference [list process tt res nom cap nom temp 27 vdd [dict get $typical vdd]]]
+    foreach corner $corners {
+        set entry [dict create process [dict get $corner process] res nom cap nom \
+            temp [dict get $corner temp] vdd [dict get $corner vdd]]
+        foreach key {res cap} {
+            if {[dict exists $corner $key]} {
+                dict set entry $key [dict get $corner $key]
+            }
+        }
+        dict set runs_corners [dict get $corner name] $entry
+    }
+    dict set kit sim_corners $runs_corners
+    file mkdir $runs
+    set netlist [file join $runs empty.spice]
+    zantrim::writer::write_file $netlist "* no circuit: the passives deck holds its own devices\n"
+    set values {}
+    dict for {name entry} $runs_corners {
+        dict set values $name [zantrim::sim::run $kit $deck $netlist $name passives_$name $kinds $runs]
+    }
+    set factors {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach kind $kinds {
+            dict set factors $name $kind [expr {[dict get $values $name $kind] / [dict get $values reference $kind]}]
+        }
+    }
+    return $factors
 }
 
 # Setup of a kit: specification, corners with their tables, crossings
@@ -1195,9 +1325,15 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
     }
     set corners [dict get $spec corner]
     set crossings [zantrim::spec::crossings $kit_name $root]
+    set factors [passive_factors $kit [concat $corners $crossings] $zantrim::root \
+        [file join $zantrim::root build $kit_name runs sizer]]
     set contexts {}
     foreach corner [concat $corners $crossings] {
-        dict set contexts [dict get $corner name] [context $kit $corner $tables $cload]
+        set name [dict get $corner name]
+        dict set contexts $name [context $kit $corner $tables $cload]
+        if {[dict exists $factors $name]} {
+            dict set contexts $name passives [dict get $factors $name]
+        }
     }
     set typical ""
     foreach corner $corners {
@@ -1210,7 +1346,7 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
         error "the specification has no typical corner"
     }
     return [dict create kit $kit limits $limits corners $corners crossings $crossings \
-        contexts $contexts typical $typical cload $cload polarity pfet]
+        contexts $contexts typical $typical cload $cload polarity pfet passives [dict size $factors]]
 }
 
 # The sizes file, in the form that zantrim::sizes::read takes
@@ -1297,8 +1433,10 @@ proc zantrim::sizer::drawn {setup sizes folder} {
 }
 
 # Next try after a drawn block over the area budget: sources one length
-# shorter, then the largest Miller capacitor whose plate fits the height
-# that the budget leaves
+# shorter, then a smaller Miller capacitor. The two plates sit side by
+# side in one row, so a side shorter by d takes 2 d off the width and d
+# off the height at most; d is solved for the budget from that, which
+# never cuts more than needed.
 proc zantrim::sizer::shrink {setup design block budget options} {
     set kit [dict get $setup kit]
     set sizes [dict get $design sizes]
@@ -1314,8 +1452,11 @@ proc zantrim::sizer::shrink {setup design block budget options} {
         return $options
     }
     set mim [dict get $kit passives mim]
-    set side [zantrim::kit::mim_side $kit [dict get $sizes cc]]
-    set side [expr {$side - ([dict get $block area] - $budget) / [dict get $block width]}]
+    set width [dict get $block width]
+    set height [dict get $block height]
+    set sum [expr {$width + 2 * $height}]
+    set cut [expr {($sum - sqrt($sum ** 2 - 8 * ($width * $height - $budget))) / 4}]
+    set side [expr {[zantrim::kit::mim_side $kit [dict get $sizes cc]] - $cut}]
     if {$side <= [dict get $mim min_side]} {
         return {}
     }
@@ -1353,6 +1494,9 @@ proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {
         if {![llength $options] || $attempt >= $attempts} {
             error "no sizes fit the area row: [join $drawn_notes {; }]"
         }
+    }
+    if {![dict get $setup passives]} {
+        lappend drawn_notes "passives at their nominal values at every corner: kit $kit_name has no designs/$kit_name/sizing/passives.sp"
     }
     dict set design notes [concat [dict get $design notes] $drawn_notes]
     dict set design block $block
