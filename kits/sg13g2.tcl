@@ -49,3 +49,19 @@ dict set kit tables {
     vds {0.1 0.125 0.15 0.175 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.7 0.8 0.96}
     vgs_step 0.01
 }
+
+# Sizer constants. Drain capacitance per um of width is the drain against
+# every other terminal at 1 MHz, from designs/sg13g2/sizing/drain_cap.sp
+# (10 x 2 um at L 0.5, tt, 27 C, gm/ID 12, VDS 0.4 V):
+#   nfet VGS 0.411 V, 119 uA, 12.6 fF; pfet VSG 0.492 V, 33.9 uA, 11.6 fF
+# Threshold mismatch per device is the delvto constant of
+# sg13g2_moslv_mismatch.lib, which the model divides by the square root
+# of the total gate area in um2 (w there is all fingers together), as the
+# sizer does. There is no SG13G2 layout yet, so the wiring allowance is
+# the SKY130 one and the longest lengths are those of its rows.
+dict set kit sizer {
+    drain_cap {nfet 0.631e-15 pfet 0.578e-15}
+    wiring {n1 0.12e-12 out 0.14e-12}
+    mismatch {nfet 3.9e-3 pfet 2.2e-3}
+    longest {source 1 unit 4}
+}
