@@ -63,5 +63,5 @@ dict set kit sizer {
     drain_cap {nfet 0.631e-15 pfet 0.578e-15}
     wiring {n1 0.12e-12 out 0.14e-12}
     mismatch {nfet 3.9e-3 pfet 2.2e-3}
-    longest {source 1 unit 4}
+    longest {source 1 unit 4 second 4}
 }

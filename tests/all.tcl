@@ -34,8 +34,8 @@ set channel [open [file join $root signoff pending]]
 set pending [read $channel]
 close $channel
 foreach name $listed {
-    if {![regexp -line "^zantrim:test:[string map {. \\.} $name]\\s" $pending]} {
-        puts "listed miss $name has no row zantrim:test:$name in signoff/pending"
+    if {![regexp -line "^zantrim:\\S+:[string map {. \\.} $name]\\s" $pending]} {
+        puts "listed miss $name has no row zantrim:AREA:$name in signoff/pending"
         incr failed
     }
 }

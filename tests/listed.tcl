@@ -1,6 +1,7 @@
 # Listed misses: a case that fails on the present design is printed and
 # recorded instead of failing the suite, and signoff/pending holds its
-# row. A listed case that passes fails, so that its row is removed.
+# row (zantrim:AREA:NAME). A listed case that passes fails, so that its
+# row is removed.
 
 proc listed {name} {
     tcltest::customMatch listed:$name [list listed_match $name]

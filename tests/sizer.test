@@ -143,6 +143,31 @@ test sizer-3.4 {the sizes' least UGF is the same with the corners in both orders
     list [expr {$forward eq $backward}] [lindex $forward 1]
 } -result {1 ss_hot}
 
+# trim rules: step plus 0.1 mV within the 0.5 mV offset row, range over
+# four offset sigmas
+set limits_only [dict create limits [dict create offset 0.5]]
+proc trim_case {step range sigma} {
+    return [dict create figures [dict create trim_step_mv $step trim_range_mv $range offset_sigma_mv $sigma]]
+}
+
+test sizer-6.1 {a step of 0.399 mV keeps the rule, 0.401 mV misses, at either corner in either order} -body {
+    set good [trim_case 0.30 5.0 0.8]
+    list [zantrim::sizer::trim_rules $limits_only [dict create tt $good ss_hot [trim_case 0.399 5.0 0.8]]] \
+        [zantrim::sizer::trim_rules $limits_only [dict create tt $good ss_hot [trim_case 0.401 5.0 0.8]]] \
+        [zantrim::sizer::trim_rules $limits_only [dict create ss_hot [trim_case 0.401 5.0 0.8] tt $good]]
+} -result {1 0 0}
+
+test sizer-6.2 {a range of 3.5 mV covers four sigmas of 0.874 mV, 3.49 mV does not, in either order} -body {
+    set good [trim_case 0.30 5.0 0.8]
+    list [zantrim::sizer::trim_rules $limits_only [dict create tt $good ff_cold [trim_case 0.30 3.5 0.874]]] \
+        [zantrim::sizer::trim_rules $limits_only [dict create tt $good ff_cold [trim_case 0.30 3.49 0.874]]] \
+        [zantrim::sizer::trim_rules $limits_only [dict create ff_cold [trim_case 0.30 3.49 0.874] tt $good]]
+} -result {1 0 0}
+
+test sizer-6.3 {a missing trim figure fails} -body {
+    zantrim::sizer::trim_rules $limits_only {tt {figures {trim_step_mv 0.3 offset_sigma_mv 0.8}}}
+} -returnCodes error -match glob -result {*trim_range_mv*}
+
 # area step
 set kit [zantrim::kit::load sky130]
 proc candidate {source cc} {
@@ -151,7 +176,7 @@ proc candidate {source cc} {
 
 test sizer-4.1 {a block over the budget with 1 um sources tries 0.5 um sources next} -body {
     zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 1 2.14e-12]] \
-        {width 163.81 height 106.64 area 17469} 9700 {}
+        {width 163.81 height 106.64 area 17469 rows {pmos_stage 163.81 passives 94.19}} 9700 {}
 } -result {longest_source 0.5}
 
 # Cc 1.6 pF has a 28.135 um plate. A 100 x 102 um block against 9700
@@ -159,19 +184,24 @@ test sizer-4.1 {a block over the budget with 1 um sources tries 0.5 um sources n
 # 26.472 um and 2 fF/um2 x (26.472 + 0.15) um ^ 2 = 1.417 pF
 test sizer-4.2 {with 0.5 um sources the Miller plate loses what the excess takes from width and height} -body {
     zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
-        {width 100.0 height 102.0 area 10200} 9700 {longest_source 0.5}
+        {width 100.0 height 102.0 area 10200 rows {pair_a 80.0 passives 100.0}} 9700 {longest_source 0.5}
 } -result {longest_source 0.5 cc_most 1.41e-12}
 
 test sizer-4.3 {a block 1 um2 over the budget still shrinks; one at the budget is not tried again} -body {
     set over [zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
-        {width 97.01 height 100.0 area 9701} 9700 {longest_source 0.5}]
+        {width 97.01 height 100.0 area 9701 rows {passives 97.01}} 9700 {longest_source 0.5}]
     expr {[dict get $over cc_most] < 1.6e-12}
 } -result 1
 
 test sizer-4.4 {a plate that would fall below the kit's least side gives up} -body {
     zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 0.02e-12]] \
-        {width 100.0 height 100.0 area 10000} 9000 {longest_source 0.5}
+        {width 100.0 height 100.0 area 10000 rows {passives 100.0}} 9000 {longest_source 0.5}
 } -result {}
+
+test sizer-4.5 {a block set by a transistor row is not cut through Cc} -body {
+    zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
+        {width 148.95 height 110.14 area 16405 rows {pmos_long_d 148.95 passives 101.0}} 9700 {longest_source 0.5}
+} -returnCodes error -result {the block is 148.95 um wide in row pmos_long_d, which a smaller Cc does not change}
 
 # A stand-in layout generator: a Tcl script run by tclsh
 proc generator {script} {
@@ -183,9 +213,13 @@ proc generator {script} {
 }
 
 test sizer-5.1 {the area line of the generator is read} -body {
-    set setup [generator {puts "ota: 92.02 x 102.93 um, 9472 um2, tracks per channel 4, 40 trunks"}]
+    set setup [generator {
+        puts "pair_a       y  42.905  width  82.060  height  4.040 um  dummy M1 M2"
+        puts "passives     y  69.710  width  92.970  height 30.840 um  CCM1 CC1"
+        puts "ota: 92.02 x 102.93 um, 9472 um2, tracks per channel 4, 40 trunks"
+    }]
     zantrim::sizer::drawn $setup [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]] [scratch]
-} -result {width 92.02 height 102.93 area 9472}
+} -result {width 92.02 height 102.93 area 9472 rows {pair_a 82.060 passives 92.970}}
 
 test sizer-5.2 {a generator that prints no area line fails} -body {
     set setup [generator {puts "ota: 92.02 x 102.93 um"}]

@@ -2,23 +2,23 @@
 # W and L in um, W = ng x finger_w; passives in F, ohm and A.
 kit sky130
 finger_w 2
-vcm 0.48
+vcm 0.49
 ibias 1e-05
 devices {
     MB1  {W 20   L 2    ng 10}
     MB2  {W 20   L 2    ng 10}
     MB3  {W 8    L 0.5  ng 4}
     MB4  {W 2    L 2    ng 1}
-    MDR  {W 28   L 4    ng 14}
+    MDR  {W 30   L 4    ng 15}
     M1   {W 184  L 0.5  ng 92}
     M2   {W 184  L 0.5  ng 92}
     M5   {W 42   L 0.5  ng 21}
     M3   {W 8    L 8    ng 4}
     M4   {W 8    L 8    ng 4}
-    M6   {W 10   L 0.5  ng 5}
-    M6B  {W 10   L 0.5  ng 5}
-    M7   {W 38   L 0.5  ng 19}
-    M7B  {W 38   L 0.5  ng 19}
+    M6   {W 6    L 0.5  ng 3}
+    M6B  {W 6    L 0.5  ng 3}
+    M7   {W 28   L 0.5  ng 14}
+    M7B  {W 28   L 0.5  ng 14}
     ME1  {W 84   L 0.5  ng 42}
     ME2  {W 84   L 0.5  ng 42}
     MET1 {W 22   L 0.5  ng 11}
@@ -36,9 +36,9 @@ devices {
     MINV {W 2    L 0.15 ng 1}
     MCAL {W 2    L 0.15 ng 1}
 }
-cc 1.61e-12
-rz 4140
-rcm 650000
+cc 1.95e-12
+rz 5480
+rcm 850000
 ccm 1e-13
-rdeg 47800
-iu 7.14286e-08
+rdeg 53500
+iu 6.66667e-08

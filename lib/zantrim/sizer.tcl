@@ -606,7 +606,7 @@ proc zantrim::sizer::pair_noise {setup polarity pair corner_name} {
 
 # Trim DAC: the unit current from the range and step rules, the bias
 # fingers that give it, and the unit length from the major-carry error
-proc zantrim::sizer::dac {setup polarity pair offset} {
+proc zantrim::sizer::dac {setup polarity pair offset {gm1s {}}} {
     variable dac_units
     variable dac_error
     variable offset_sigmas
@@ -618,16 +618,22 @@ proc zantrim::sizer::dac {setup polarity pair offset} {
     set finger [dict get $kit finger_w]
     set limit [expr {[dict get $setup limits offset] * 1e-3}]
 
-    # gm1 over the corners
+    # gm1 over the corners, from the amplifier's operating point once a
+    # pass has given one
     set gms {}
     foreach corner [dict get $setup corners] {
-        lappend gms [pair_gm $setup $polarity $pair [dict get $corner name] 0.5]
+        set name [dict get $corner name]
+        if {[dict exists $gm1s $name]} {
+            lappend gms [dict get $gm1s $name]
+        } else {
+            lappend gms [pair_gm $setup $polarity $pair $name 0.5]
+        }
     }
     set least [tcl::mathfunc::min {*}$gms]
     set most [tcl::mathfunc::max {*}$gms]
     set lowest_unit [expr {$offset_sigmas * $offset * $most / $dac_units}]
     set highest_unit [expr {($limit - $dac_error) * $least / 2}]
-    if {$lowest_unit > $highest_unit} {
+    if {$lowest_unit > $highest_unit * (1 - 1e-9)} {
         error "no trim unit covers $offset_sigmas offset sigmas ([format %.3g [expr {$offset * 1e3}]] mV) at the highest gm1 with a step under [format %.3g [expr {($limit - $dac_error) * 1e3}]] mV at the lowest"
     }
 
@@ -635,19 +641,24 @@ proc zantrim::sizer::dac {setup polarity pair offset} {
     # the DAC diode that divide ibias down to the unit
     set typical [dict get $setup contexts [dict get $setup typical]]
     set reference [fingers $ibias [density $typical $nk $bias_length 0.6 [dict get $levels bias]] $finger 2]
+    # the fewest bias fingers for a unit in the window, the unit nearest
+    # the window's middle between equals
     set best {}
+    set middle [expr {0.5 * ($lowest_unit + $highest_unit)}]
     for {set tap 1} {$tap <= $reference} {incr tap} {
-        for {set diode 2} {$diode <= 64} {incr diode 2} {
+        for {set diode 2} {$diode <= 64} {incr diode} {
             set unit [expr {$ibias * $tap / double($reference) / $diode}]
-            if {$unit < 1.1 * $lowest_unit || $unit > $highest_unit} continue
-            if {![llength $best] || $unit < [dict get $best unit] - 1e-15
-                    || (abs($unit - [dict get $best unit]) <= 1e-15 && $tap + $diode < [dict get $best tap] + [dict get $best diode])} {
+            if {$unit < $lowest_unit || $unit > $highest_unit} continue
+            set count [expr {$tap + $diode}]
+            set previous [expr {[llength $best] ? [dict get $best tap] + [dict get $best diode] : 0}]
+            if {![llength $best] || $count < $previous
+                    || ($count == $previous && abs($unit - $middle) < abs([dict get $best unit] - $middle))} {
                 set best [dict create unit $unit tap $tap diode $diode]
             }
         }
     }
     if {![llength $best]} {
-        error "no whole fingers of the bias give a trim unit between [format %.3g [expr {1.1 * $lowest_unit}]] and [format %.3g $highest_unit] A"
+        error "no whole fingers of the bias give a trim unit between [format %.3g $lowest_unit] and [format %.3g $highest_unit] A"
     }
     dict set best reference $reference
     dict set best least_gm1 $least
@@ -824,20 +835,35 @@ proc zantrim::sizer::loads {setup polarity pair current n1 vcm error_length} {
 # Second stage: Cc from the UGF, then the least M6 current, with its Rz,
 # that gives the phase margin at every corner
 proc zantrim::sizer::second_stage {setup choices} {
-    variable ugf_margin
     variable pm_margin
+    set failures {}
+    foreach margin [list $pm_margin [expr {$pm_margin / 2.0}] [expr {$pm_margin / 4.0}]] {
+        if {![catch {second_stage_at $setup $choices [expr {[dict get $setup limits pm] + $margin}]} found]} {
+            dict set found pm_margin $margin
+            return $found
+        }
+        lappend failures $found
+    }
+    error [join $failures {; }]
+}
+
+# Second stage for a phase-margin target: the least mirror fingers that
+# reach it, the best Rz with them, and Cc for the UGF target
+proc zantrim::sizer::second_stage_at {setup choices pm_target} {
+    variable ugf_margin
     variable levels
     set kit [dict get $setup kit]
     set finger [dict get $kit finger_w]
     lassign [kinds [dict get $setup polarity]] pk nk
     set typical [dict get $setup contexts [dict get $setup typical]]
     set ugf_target [expr {$ugf_margin * [dict get $setup limits ugf] * 1e6}]
-    set pm_target [expr {[dict get $setup limits pm] + $pm_margin}]
     set vcm [dict get $choices vcm]
     set vds [expr {[dict get $setup polarity] eq "pfet" ? $vcm : [dict get $typical vdd] - $vcm}]
     set per_um [density $typical $nk [dict get $choices second_length] $vds [dict get $levels second]]
     set diode [dict get $choices source_diode]
-    set most [expr {40 * $diode}]
+
+    # at most 0.8 of the supply limit in the two second-stage branches
+    set most [expr {max(2, int(0.4 * [dict get $setup limits idd] * 1e-3 / [dict get $choices source_current] * $diode))}]
 
     for {set pass 0} {$pass < 4} {incr pass} {
         # least mirror fingers that reach the margin: doubling, then halving
@@ -846,11 +872,11 @@ proc zantrim::sizer::second_stage {setup choices} {
         while {1} {
             set tried [phase_margin $setup $choices $high $per_um]
             if {[lindex $tried 1] >= $pm_target} break
-            set low $high
-            set high [expr {2 * $high}]
-            if {$high > $most} {
+            if {$high >= $most} {
                 error "no second-stage current up to $most mirror fingers gives [format %.0f $pm_target] deg of phase margin"
             }
+            set low $high
+            set high [expr {min(2 * $high, $most)}]
         }
         set found $tried
         while {$high - $low > 1} {
@@ -1062,7 +1088,7 @@ proc zantrim::sizer::design {setup {options {}}} {
 # One pass of the sizing at a common mode: the pair, the DAC, the loads,
 # the sources and the error amplifier, the second stage and the loops.
 # Returns the choices and the common mode that the second stage needs.
-proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length} {
+proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s {}}} {
     variable levels
     variable ibias
     variable dac_units
@@ -1076,10 +1102,19 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length} {
     set second_vds [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
     set notes {}
 
+    # four more pair fingers at a time where no trim unit fits the rules
     set pair [pair $setup $polarity $vcm]
-    set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
-    set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
-    set dac [dac $setup $polarity $pair $offset]
+    for {set more 0} {1} {incr more} {
+        set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
+        set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
+        if {![catch {dac $setup $polarity $pair $offset $gm1s} dac]} break
+        if {$more >= 4} {
+            error $dac
+        }
+        set per_finger [expr {[dict get $pair current] / [dict get $pair fingers]}]
+        dict incr pair fingers 4
+        dict set pair current [expr {$per_finger * [dict get $pair fingers]}]
+    }
     set unit [dict get $dac unit]
     lassign [unit_length $setup $polarity $pair $unit 1] unit_length carry
     set load_current [expr {[dict get $pair current] + $dac_units / 2.0 * $unit}]
@@ -1182,8 +1217,30 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length} {
         set needed [expr {$vdd - $needed}]
     }
     set n1 [dict get $results [dict get $setup typical] op n1]
-    return [dict create choices $choices needed $needed n1 $n1 notes [concat $notes $tried_options] \
+    set gm1s {}
+    foreach name [dict keys $results] {
+        dict set gm1s $name [dict get $results $name op points M1 gm]
+    }
+    return [dict create choices $choices needed $needed n1 $n1 gm1s $gm1s notes [concat $notes $tried_options] \
         unit_length $unit_length carry $carry source_length $source_length ratio $ratio met $met]
+}
+
+# The trim rules at every corner: step plus the DAC's error within the
+# offset limit, range over the offset sigmas
+proc zantrim::sizer::trim_rules {setup results} {
+    variable dac_error
+    variable offset_sigmas
+    set limit [dict get $setup limits offset]
+    dict for {name result} $results {
+        set figures [dict get $result figures]
+        if {[dict get $figures trim_step_mv] + $dac_error * 1e3 > $limit + 1e-9} {
+            return 0
+        }
+        if {[dict get $figures trim_range_mv] < $offset_sigmas * [dict get $figures offset_sigma_mv]} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The whole design at one pair polarity and second-stage length. The
@@ -1204,21 +1261,53 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
 
     set notes {}
     set last {}
+    set refused ""
+    set gm1s {}
     for {set pass 0} {$pass < 3} {incr pass} {
-        if {[catch {one_pass $setup $polarity $options $vcm $n1 $second_length} found]} {
+        if {[catch {one_pass $setup $polarity $options $vcm $n1 $second_length $gm1s} found]} {
             if {![llength $last]} {
                 error $found
             }
-            lappend notes [format "common mode held at %.2f V: at %.2f V, %s" [dict get $last vcm] $vcm $found]
+            set refused [list $vcm $found]
             break
         }
         set last $found
         dict set last vcm $vcm
         set n1 [dict get $found n1]
+        set gm1s [dict get $found gm1s]
         if {abs([dict get $found needed] - $vcm) < 0.005} break
         set vcm [dict get $found needed]
     }
+
+    # the highest common mode that the input side takes, by halving
+    if {[llength $refused]} {
+        set high [lindex $refused 0]
+        for {set step 0} {$step < 4 && $high - [dict get $last vcm] > 0.015} {incr step} {
+            set middle [expr {round(([dict get $last vcm] + $high) * 50) / 100.0}]
+            if {[catch {one_pass $setup $polarity $options $middle [dict get $last n1] $second_length [dict get $last gm1s]} found]} {
+                set high $middle
+                set refused [list $middle $found]
+                continue
+            }
+            set last $found
+            dict set last vcm $middle
+        }
+        lappend notes [format "common mode held at %.2f V under the %.2f V that the swing wants: at %.2f V, %s" \
+            [dict get $last vcm] [dict get $last needed] {*}$refused]
+    }
     set vcm [dict get $last vcm]
+
+    # the trim rules on the amplifier's own gm1: the DAC once more where
+    # the pair's table point was off
+    if {![trim_rules $setup [assess $setup [compose $kit [dict get $last choices]]]]} {
+        set found [one_pass $setup $polarity $options $vcm [dict get $last n1] $second_length [dict get $last gm1s]]
+        foreach key [dict keys $found] {
+            dict set last $key [dict get $found $key]
+        }
+        if {![trim_rules $setup [assess $setup [compose $kit [dict get $last choices]]]]} {
+            lappend notes "the trim step or range misses its rule at some corner"
+        }
+    }
     set choices [dict get $last choices]
 
     set unique {}
@@ -1230,6 +1319,10 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
     set sizes [compose $kit $choices]
     set results [assess $setup $sizes]
     set carry [dict get $last carry]
+    if {[dict get $choices pm_margin] < $zantrim::sizer::pm_margin} {
+        lappend unique [format "phase margin target cut to %.0f deg over the limit: no second-stage current within the supply limit reaches %.0f deg" \
+            [dict get $choices pm_margin] $zantrim::sizer::pm_margin]
+    }
     lappend unique [format "common mode %.2f V, unit %.1f nA at L %g um (major carry 3 sigma %.3f mV), source length %g um, second stage at L %g um, diode ratio %d" \
         $vcm [expr {[dict get $sizes iu] * 1e9}] [dict get $last unit_length] [expr {$carry * 1e3}] \
         [dict get $last source_length] $second_length [dict get $last ratio]]
@@ -1429,7 +1522,11 @@ proc zantrim::sizer::drawn {setup sizes folder} {
     if {![regexp -line {^ota: ([0-9.]+) x ([0-9.]+) um, ([0-9]+) um2} $output -> width height area]} {
         error "the layout generator printed no area line ([file join $folder layout.txt])"
     }
-    return [dict create width $width height $height area $area]
+    set rows {}
+    foreach {-> name row_width} [regexp -all -inline -line {^(\S+)\s+y\s+\S+\s+width\s+([0-9.]+)\s} $output] {
+        dict set rows $name $row_width
+    }
+    return [dict create width $width height $height area $area rows $rows]
 }
 
 # Next try after a drawn block over the area budget: sources one length
@@ -1454,6 +1551,10 @@ proc zantrim::sizer::shrink {setup design block budget options} {
     set mim [dict get $kit passives mim]
     set width [dict get $block width]
     set height [dict get $block height]
+    set widest [lindex [lsort -real -decreasing -stride 2 -index 1 [dict get $block rows]] 0]
+    if {$widest ne "passives"} {
+        error [format "the block is %.2f um wide in row %s, which a smaller Cc does not change" $width $widest]
+    }
     set sum [expr {$width + 2 * $height}]
     set cut [expr {($sum - sqrt($sum ** 2 - 8 * ($width * $height - $budget))) / 4}]
     set side [expr {[zantrim::kit::mim_side $kit [dict get $sizes cc]] - $cut}]
@@ -1477,6 +1578,7 @@ proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {
     set setup [setup $kit_name $tables $root]
     set budget [expr {$area_margin * [dict get $setup limits area]}]
     set folder [file join [file dirname $predicted_path] sizer]
+    file delete -force $folder
     set options {}
     set drawn_notes {}
     for {set attempt 1} {1} {incr attempt} {
@@ -1490,7 +1592,10 @@ proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {
             $attempt [dict get $block width] [dict get $block height] [dict get $block area] $budget \
             [dict get $design sizes devices M5 L] [expr {[dict get $design sizes cc] * 1e12}]]
         if {[dict get $block area] <= $budget} break
-        set options [shrink $setup $design $block $budget $options]
+        if {[catch {shrink $setup $design $block $budget $options} options]} {
+            lappend drawn_notes $options
+            set options {}
+        }
         if {![llength $options] || $attempt >= $attempts} {
             error "no sizes fit the area row: [join $drawn_notes {; }]"
         }

@@ -24,10 +24,16 @@ first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit 
 (`doc/checks.md`). `make layout-commit` copies the row and pin table of the layout just drawn over
 `designs/sky130/ota.floorplan.md`. `make predict` compares the sizer's gain, UGF and noise in
 `build/KIT/predicted.csv` with ngspice on the schematic netlist at tt, ss_hot and ff_cold, beside a
-square-law estimate of the same sizes, and prints each miss as a pending row. `bin/zantrim size --kit
-sky130` sizes the block from the tables and the locked specification and writes
-`build/sky130/ota.sizes.tcl` and `build/sky130/predicted.csv` (about two minutes of CPU). Its sizes
-are not the signed-off ones yet, because their layout is wider than the area row allows.
+square-law estimate of the same sizes, and prints each miss as a pending row.
+
+The sizes come from the sizer. `make` runs `bin/zantrim size --kit sky130`, which reads the tables
+and the locked specification, draws its candidates with the layout generator until one fits the
+area row, and writes `build/sky130/ota.sizes.tcl` and `build/sky130/predicted.csv`. The committed
+`designs/sky130/ota.sizes.tcl` must equal that file (a `[[rebuilt]]` entry of the sign-off holds
+it), so after a change to the sizer `cp build/sky130/ota.sizes.tcl designs/sky130/` and
+`make views-commit layout-commit` bring the views along. `make bench-size` prints the CPU time of
+the sizer for each kit beside one ngspice run of the ac bench. The method and the last figures are
+in `doc/sizer.md`.
 
 ## Tables
 

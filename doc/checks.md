@@ -34,7 +34,7 @@ vocm = (v(outp) + v(outn)) / 2 at the step, at 2 us and at 3 us, and its peak af
 | overshoot_pct | 100 (peak - vocm(3 us)) / step |
 | drift_pct | 100 (vocm(3 us) - vocm(2 us)) / step, which shows whether the step has settled |
 
-The overshoot at tt is about 0.5 %, so the deck runs with `reltol=1e-5` and a maximum time step of
+The overshoot at tt is well under 1 %, so the deck runs with `reltol=1e-5` and a maximum time step of
 0.5 ns. With `reltol=1e-6` the overshoot moves by about 0.001 %.
 
 The overshoot OS (as a fraction) is converted with the second-order relations
@@ -48,22 +48,28 @@ check fails. An overshoot of 100 % or more is no second-order response and fails
 does a step figure that the deck does not print.
 
 The check passes when the step has settled (|drift_pct| at most 0.1 %) and the margin from the step
-is within 5 deg of `cm_pm_deg`. The loop is not exactly second order, and at tt the step reads
-3.5 deg below the probe. A probe error shows up larger. The stb bench's common-mode loop gain
-falls to 1/2 at 3.1 MHz, where the margin would be 65.2 deg, and to 2 at 0.85 MHz, where it would
-be 82.0 deg, so a probe that saw twice or half the loop gain would read 7 to 10 deg away from the
-step (72.1 deg). A reversed probe sense shifts the phase by 180 deg. We read the two scaled margins
+is within 5 deg of `cm_pm_deg`. The loop is not exactly second order. On the first sizes the step
+read 3.5 deg below the probe at tt, and a probe error showed up larger: the stb bench's
+common-mode loop gain fell to 1/2 at 3.1 MHz, where the margin would be 65.2 deg, and to 2 at
+0.85 MHz, where it would be 82.0 deg, so a probe that saw twice or half the loop gain would have
+read 7 to 10 deg away from the step (72.1 deg). A reversed probe sense shifts the phase by 180 deg. We read the two scaled margins
 at tt from a copy of the stb deck with `meas` lines on its loop-gain vector at -6.02 dB and at
 6.02 dB, run through `zantrim::sim::run` on `designs/sky130/ota.spice`, and that copy is not kept.
 
 | corner | step (mV) | overshoot (%) | zeta | margin from step (deg) | cm_pm_deg (deg) | difference (deg) |
 |---|---|---|---|---|---|---|
-| tt | 9.881 | 0.511 | 0.859 | 72.14 | 75.62 | -3.49 |
-| ss_hot | 9.842 | 0.591 | 0.853 | 71.91 | 75.73 | -3.82 |
-| ff_cold | 9.940 | 0.654 | 0.848 | 71.74 | 74.79 | -3.05 |
+| tt | 9.647 | 0.144 | 0.901 | 73.56 | 81.52 | -7.96 |
+| ss_hot | 9.421 | 0.299 | 0.880 | 72.85 | 80.57 | -7.72 |
+| ff_cold | 9.814 | 0.153 | 0.900 | 73.51 | 81.16 | -7.65 |
 
 The rows come from `bin/zantrim check cm-step --kit sky130` with `--corner tt`, `ss_hot` and
-`ff_cold`. Each run takes about 4.5 s.
+`ff_cold` on the sizer's sizes (Rdeg 53.5 kohm, Rcm 850 kohm, Ccm 0.1 pF). Each run takes about
+4.5 s. The check fails at all three corners, by 7.7 to 8.0 deg, and the test cases compare-1.1 and
+compare-1.2 stand as listed misses. With 0.14 to 0.3 % of overshoot the damping is close to 0.9,
+where the second-order relation is steep and a small departure from second order moves the margin
+by several degrees, so we read the difference as the check running out of resolution rather than a
+probe error. That has not been shown yet. The first sizes (Rdeg 50 kohm, Rcm 500 kohm, Ccm 0.2 pF)
+gave 0.51 to 0.65 % and differences of 3.0 to 3.8 deg.
 
 ## Noise from the operating point
 

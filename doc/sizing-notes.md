@@ -1,7 +1,8 @@
 # First SKY130 sizes
 
-These are the sizes in `designs/sky130/ota.sizes.tcl`. They were worked out from the budget of the
-architecture with one ngspice operating point per device and stand until the sizer replaces them.
+These were the sizes in `designs/sky130/ota.sizes.tcl` before `zantrim size` wrote that file
+(`doc/sizer.md`). They were worked out from the budget of the architecture with one ngspice
+operating point per device, and the rules at the end of this note are the ones the sizer keeps.
 Every transistor uses 2 um fingers, so W = 2 um x ng.
 
 ## Operating points
@@ -101,8 +102,8 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 
 `signoff run signoff/ota_sky130.toml` simulates every bench on the netlist that Magic extracts from
 the layout with wire resistance and capacitance (`parasitics = "rc"`: 1839 fF of wiring capacitance
-and 46519 wiring resistors). These figures come from that run, with the sizes in
-`designs/sky130/ota.sizes.tcl` (Rz 3.3 kohm, Rdeg 50 kohm). It took 201 s of wall time and 964 s of
+and 46519 wiring resistors). These figures come from that run on the first sizes (Rz 3.3 kohm,
+Rdeg 50 kohm); the figures of the sizer's sizes are in `doc/sizer.md`. It took 201 s of wall time and 964 s of
 CPU on 8 cores. The transient and AC benches solve with KLU (`.option klu`), which is about five
 times faster on this netlist. A run of the same configuration with the default sparse solver gave
 the same gain, UGF, phase margins, supply current and common-mode error to four digits. Its start

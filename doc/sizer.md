@@ -1,0 +1,198 @@
+# The sizer
+
+`bin/zantrim size --kit KIT` sizes the whole block from the kit's gm/ID tables and the locked
+specification (`signoff/ota_KIT.limits.toml`), so every limit is read in one place. It writes the
+sizes file and `build/KIT/predicted.csv`, which holds the predicted gain, UGF, phase margins,
+noise, supply current, common-mode crossover, diode pole, trim step and range, mismatch sigmas and
+every device's current, gm and VDS margin at each corner and crossing. Nothing is written unless
+the whole sizing succeeds. The SKY130 sizes in `designs/sky130/ota.sizes.tcl` are the sizer's
+output, and the sign-off holds the committed file equal to a fresh run.
+
+The figures come from a small-signal model of the block on operating points read from the tables:
+every device at its own current and drain voltage at each corner, the Miller stage as three nodes
+with Rz and Cc, and the common-mode loop through the sense network, the degenerated error amplifier,
+the diode and the load mirror. Mismatch uses the kit's threshold constants per device (SKY130
+`models_global.spice`: 5.856 mV um for pfet_01v8, 3.356 mV um for nfet_01v8).
+
+## How the sizes follow from the specification
+
+1. **Input pair.** For each polarity, every length and gm/ID from 8 to 26 S/A is tried. The pair
+   takes 0.6 of a noise budget of 0.8 times the noise row at every corner, keeps its fT above five
+   times the UGF row and its tail out of the triode region, has enough gate area for the trim range
+   below, and draws less than the supply row. The least current wins, in a multiple of four fingers
+   for the common centroid.
+2. **Trim DAC.** The unit current covers four offset sigmas with 31 units at the highest gm1, and
+   its step 2 Iu / gm1 plus the DAC's allowed error of 0.1 mV stays within the offset row at the
+   lowest gm1. Once a pass has run, gm1 is the amplifier's own at each corner. The bias taps give
+   the unit with the fewest fingers, and the unit length is the shortest that keeps three sigmas
+   of the major-carry error within 0.1 mV, else the kit's longest.
+3. **Loads.** The loads carry the pair current and half the DAC's mid-scale current. Their length
+   and gm/ID keep the noise within what the pair leaves, with the diode's gate low enough for the
+   error amplifier's input to stay saturated. Of those, the highest fT and then the least area win.
+4. **Sources and error amplifier.** Every source length up to the kit's longest and every gm/ID
+   from 6 to 12 is tried where the tails keep 50 mV of VDS margin. The replica MCR1/MCR2 is set so
+   that Rdeg carries no current at tt. Rdeg is chosen for the common-mode sigma target (three sigmas
+   within the vocm_error_mc row), or the least Rdeg that keeps cm_pm 5 degrees over its row.
+5. **Second stage.** The least mirror current that gives the pm row plus 20 degrees, with the best
+   Rz on a grid of multiples of 1/gm6, within 0.8 of the supply row. Where none does, the margin
+   falls to 10 and then 5 degrees, and the run says so. Cc is set for 1.3 times the UGF row at the
+   slowest corner, with the wiring allowance of the kit on n1 and on each output.
+6. **Sense network.** Rcm costs about 1 dB of gain, and Ccm puts its zero below the common-mode
+   crossover.
+7. **Common mode.** vcm is raised until M6 stays saturated at the lowest output of the swing row,
+   pass after pass. Where the input side cannot take the common mode that the swing wants, the
+   highest one it can take is found by halving, and the run says so.
+8. **Gain.** Where the gain falls short of its row plus 2 dB, the second stage is made longer, one
+   length of the kit at a time up to the kit's longest. The other pair polarity is tried where a
+   design cannot be made at all.
+9. **Passives at each corner.** The poly resistors and the MIM capacitor move with the corner, and
+   the poly resistors follow the transistors' process corner as well as their own. Before sizing,
+   the sizer runs `designs/KIT/sizing/passives.sp` with ngspice at every corner and crossing and
+   scales Rz, Rdeg, Rcm, Cc and Ccm by the factors against tt, 27 C. On SKY130 they are:
+
+   | corner | rhigh (Rz, Rdeg) | rxhigh (Rcm) | MIM |
+   |---|---|---|---|
+   | tt | 1.000 | 1.000 | 1.000 |
+   | ss_hot | 1.164 | 1.150 | 1.122 |
+   | ff_cold | 0.859 | 0.850 | 0.884 |
+   | ss_cold_low | 1.072 | 1.150 | 1.122 |
+
+10. **Area.** Each candidate is drawn with the kit's layout generator (Magic on SKY130, about a
+    second) and its bounding box is read. Above 0.97 of the area row, the sources are made one length
+    shorter, and then Cc is cut by the side that takes the excess off a row of two plates (2 d off
+    the width, d off the height), after which the second stage is sized again for the phase margin.
+
+The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
+
+| margin | value |
+|---|---|
+| noise budget | 0.8 of the row, 0.6 of it for the pair |
+| UGF | 1.3 times the row at the slowest corner |
+| pm | row + 20 deg (then + 10, + 5) |
+| cm_pm | row + 5 deg |
+| gain | row + 2 dB |
+| VDS margin | 50 mV over VDSAT |
+| area | 0.97 of the row |
+
+## SKY130
+
+`bin/zantrim size --kit sky130` chose the PMOS pair (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a
+side) over an NMOS pair that would need 57 uA a side. It drew four candidates:
+
+| candidate | sources | Cc | block | area |
+|---|---|---|---|---|
+| 1 | L 1 um | 2.34 pF | 208.19 x 108.76 um | 22643 um2 |
+| 2 | L 0.5 um | 2.64 pF | 101.43 x 109.50 um | 11107 um2 |
+| 3 | L 0.5 um | 2.02 pF | 93.23 x 105.71 um | 9855 um2 |
+| 4 | L 0.5 um | 1.95 pF | 92.11 x 105.15 um | 9685 um2 |
+
+The first is wide because the tail sources at L 1 um fill one row, and the second because Cc, set
+for the UGF at the slowest corner, is large. The fourth is within 0.97 of the area row and is the
+committed one:
+
+| device | fingers | L (um) | device | fingers | L (um) |
+|---|---|---|---|---|---|
+| M1, M2 | 92 | 0.5 | M5 | 21 | 0.5 |
+| M3, M4 | 4 | 8 | MD1, MD2 | 4 | 8 |
+| M6, M6B | 3 | 0.5 | M7, M7B | 14 | 0.5 |
+| ME1, ME2 | 42 | 0.5 | MET1, MET2 | 11 | 0.5 |
+| MCR1, MCR2 | 3 | 4 | MU0 to MU4 | 1, 2, 4, 8, 16 | 4 |
+| MDR | 15 | 4 | MB3 | 4 | 0.5 |
+
+The common mode is 0.49 V, Cc 1.95 pF, Rz 5.48 kohm, Rdeg 53.5 kohm, Rcm 850 kohm, Ccm 0.1 pF and
+the trim unit 66.7 nA. The sizer predicts a trim step of 0.32, 0.39 and 0.26 mV at tt, ss_hot and
+ff_cold, a range of 5.0, 6.0 and 4.0 mV against four offset sigmas of 3.5 mV, and three sigmas of
+the major-carry error of 0.18 mV, over the DAC's 0.1 mV (a pending row). The common-mode sigma it
+predicts, 38 to 40 mV, is far from the 6.7 mV that the vocm_error_mc row would need. Rdeg is as low
+as cm_pm with its 5 degrees allows, and lower common-mode sigma needs larger tail and load devices
+than the area row leaves room for.
+
+### After extraction
+
+`signoff run signoff/ota_sky130.toml` on these sizes, beside the same run on the first sizes
+(worst corner of tt, ss_hot and ff_cold):
+
+| row | limit | first sizes | sizer's sizes |
+|---|---|---|---|
+| gain (dB) | >= 60 | 69.5 | 69.9 |
+| ugf (MHz) | >= 20 | 26.2 | 26.6 |
+| pm (deg) | >= 60 | 71.9 | 68.3 |
+| cm_pm (deg) | >= 60 | 72.4 | 74.9 |
+| noise (nV/rtHz) | <= 20 | 15.80 | 15.86 |
+| idd (mA) | <= 1 | 0.242 | 0.196 |
+| start (us) | <= 20 | 1.53 | 1.51 |
+| vocm_error (mV), stretch | <= 20 | 18.4 | 5.0 |
+| vocm_error_mc (mV), stretch, worst of 40 | <= 20 | 84.3 (25 over) | 88.9 (22 over) |
+| swing (Vpp), stretch | >= 1 | 1.18 | 1.36 |
+| area (um2), stretch | <= 10000 | 9641 | 9685 |
+
+Every row met on the first sizes is met on the sizer's. The phase margin is 3.6 degrees lower at
+ff_cold. The sizer's wired model predicts 80.3 degrees there and the schematic gives 83.9, while the
+extracted netlist gives 68.3, and 69.3 with its wire resistors shorted. So the loss comes from
+parasitic capacitance that the wiring allowance of 0.12 pF on each first-stage node and 0.14 pF on
+each output does not place, although those totals match the extraction. This stays a pending row
+until the model holds it.
+
+## Prediction against ngspice
+
+`bin/zantrim predict --kit sky130` runs the ac and noise benches on the schematic netlist at the
+three corners and compares gain, UGF and noise with `build/sky130/predicted.csv`. Beside the sizer,
+it gives the square-law estimate of the same sizes, gm = sqrt(2 k' (W/L) ID) and gds = lambda ID,
+with k' and lambda fitted once on the tt_027 tables at L 0.5 um, VDS 0.6 V and gm/ID 10 (nfet k'
+206.2 uA/V2, lambda 0.1241 1/V; pfet k' 52.1 uA/V2, lambda 0.1131 1/V). A gain more than 3 dB off,
+or a UGF or noise more than 20 % off, is a miss. This table is from the run of `make bench-size` on
+the committed sizes:
+
+| corner | figure | sizer | square law | ngspice | sizer off | square law off |
+|---|---|---|---|---|---|---|
+| tt | gain (dB) | 73.61 | 76.98 | 73.61 | +0.00 dB | +3.37 dB |
+| tt | UGF (MHz) | 45.54 | 79.32 | 44.59 | +2.1 % | +77.9 % |
+| tt | noise (nV/rtHz) | 13.47 | 5.02 | 13.52 | -0.4 % | -62.9 % |
+| ss_hot | gain (dB) | 69.97 | 76.93 | 69.84 | +0.14 dB | +7.09 dB |
+| ss_hot | UGF (MHz) | 34.01 | 79.94 | 33.00 | +3.1 % | +142.3 % |
+| ss_hot | noise (nV/rtHz) | 15.69 | 5.75 | 15.73 | -0.2 % | -63.4 % |
+| ff_cold | gain (dB) | 75.35 | 76.92 | 75.39 | -0.03 dB | +1.54 dB |
+| ff_cold | UGF (MHz) | 62.58 | 79.34 | 62.40 | +0.3 % | +27.2 % |
+| ff_cold | noise (nV/rtHz) | 11.32 | 4.42 | 11.40 | -0.7 % | -61.2 % |
+
+The sizer has no miss. The square law misses the gain at ss_hot and the UGF and noise everywhere,
+because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
+passives were scaled by corner, the sizer read the UGF at ff_cold 30 % high (89.2 against 68.7 MHz
+on earlier sizes), because Rz falls by 14 % there and its zero moves up.
+
+## SG13G2
+
+`bin/zantrim size --kit sg13g2` runs and writes its predictions, but its sizes miss the gain row,
+and there is no SG13G2 schematic yet to hold them against. The NMOS pair would draw less current,
+but no PMOS load keeps the noise beside it with the error amplifier's headroom, so the PMOS pair
+(L 0.5 um, gm/ID 26, 176 fingers, 40.3 uA a side) is taken. With the second stage at L 0.5 and
+1 um the gain stays under 60 dB at ss_hot, and at L 2 um no second-stage current within 0.8 mA
+reaches 65 degrees of phase margin. The common mode stops at 0.38 V, under the 0.53 V that the
+swing row wants, because at 0.39 V the tails leave saturation at 1.08 V of supply. No passives
+deck and no layout generator exist for the kit yet, so the passives stay nominal and the area is
+not checked. From `make bench-size`:
+
+| corner | gain (dB) | UGF wired (MHz) | pm (deg) | cm_pm (deg) | noise (nV/rtHz) | idd (mA) | least VDS margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 61.1 | 48.9 | 96.5 | 83.7 | 11.4 | 0.460 | 161 (MB1) |
+| ss_hot | 58.4 | 26.1 | 80.3 | 81.3 | 14.5 | 0.429 | 57 (MET1) |
+| ff_cold | 62.3 | 115.3 | 85.7 | 85.3 | 9.2 | 0.506 | 179 (MB1) |
+
+The sizer also reports that the trim step or range misses its rule at one corner. The kit notes
+record a hand design of the same topology that met every binding row with the pair at L 1 um, the
+loads at L 8 um and M6 at L 2 um. The sizer picks the pair for the least current and lengthens only
+the second stage for gain, so the pair's and the loads' lengths are the next thing to give it.
+
+## CPU time
+
+`make bench-size` on this machine, with other runs going on beside it:
+
+| run | CPU |
+|---|---|
+| `zantrim size --kit sky130` (four candidates drawn) | 307.3 s |
+| `zantrim size --kit sg13g2` | 336.2 s |
+| one ngspice run of the ac bench at tt (SKY130 schematic) | 0.3 s |
+
+Most of the time goes into the DC operating points of the whole block, which the sizer solves from
+the tables at every corner for every candidate, and the area loop sizes the block four times. A
+sizing costs about a thousand ac runs of ngspice.
