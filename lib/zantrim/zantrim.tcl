@@ -7,7 +7,7 @@ namespace eval zantrim {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach part {kit topology sizes spice writer benches sim compare tables lookup spec sizer predict} {
+foreach part {kit topology sizes spice writer benches sim compare tables lookup spec sizer predict rtl} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 unset part

@@ -55,6 +55,7 @@ sweeps at tt_027 of both kits and exits with 1 while any value is more than 5 % 
 | tclsh 8.6 with tcllib | the tool and its tests |
 | xschem | the netlist of the written schematic |
 | ngspice | benches |
+| Icarus Verilog (iverilog, vvp) | the trim controller's unit tests |
 | Magic | the SKY130 layout |
 | `signoff` | sign-off: DRC, LVS, extraction and the specification over corners |
 | the SKY130 PDK under `$PDK_ROOT` | models, symbols, device generators, rule decks |
@@ -68,6 +69,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | path | contents |
 |---|---|
 | bin/zantrim, lib/zantrim/ | the tool |
+| rtl/ | the offset trim controller (`doc/controller.md`) |
 | kits/ | kit descriptions |
 | templates/ | bench templates |
 | layout/sky130/ | Magic layout generator |
