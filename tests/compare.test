@@ -6,8 +6,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require zantrim
 
-source [file join $root tests listed.tcl]
-
 set kit [zantrim::kit::load sky130]
 set scratch_folders {}
 
@@ -93,13 +91,13 @@ try {
 test compare-1.1 {the step and the stb bench agree on the common-mode margin at tt} -body {
     list [dict get $cm_result failures] \
         [expr {abs([dict get $cm_result difference_deg]) <= $zantrim::compare::pm_limit_deg}]
-} -match [listed compare-1.1] -result {{} 1}
+} -result {{} 1}
 
 test compare-1.2 {the step overshoots by about 1 % and has settled} -body {
     list [expr {[dict get $cm_result overshoot_pct] > 0.5 && [dict get $cm_result overshoot_pct] < 2}] \
         [expr {abs([dict get $cm_result drift_pct]) < 0.01}] \
         [expr {abs([dict get $cm_result step_mv] - 10) < 0.5}]
-} -match [listed compare-1.2] -result {1 1 1}
+} -result {1 1 1}
 
 test compare-1.3 {the hand estimate and the noise bench agree at tt} -body {
     set ratio [dict get $noise_result ratio]

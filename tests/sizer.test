@@ -112,7 +112,7 @@ test sizer-2.2 {Cc from gm1 and the model's UGF agrees with the stage's Cc withi
     list [within $hand [dict get $far_pole cc] 0.01] [within [expr {2 * $hand}] [dict get $far_pole cc] 0.01]
 } -result {1 0}
 
-test sizer-2.3 {the model's UGF of that stage is 39.8 MHz by hand} -body {
+test sizer-2.3 {the model's UGF of that stage is gm1 / (2 pi Cc) = 39.8 MHz} -body {
     lassign [zantrim::sizer::crossing [list zantrim::sizer::differential_loop $far_pole]] ugf
     within $ugf 39.79e6 0.01
 } -result 1

@@ -2,7 +2,7 @@
 # W and L in um, W = ng x finger_w; passives in F, ohm and A.
 kit sky130
 finger_w 2
-vcm 0.49
+vcm 0.4
 ibias 1e-05
 devices {
     MB1  {W 20   L 2    ng 10}
@@ -13,20 +13,20 @@ devices {
     M1   {W 184  L 0.5  ng 92}
     M2   {W 184  L 0.5  ng 92}
     M5   {W 42   L 0.5  ng 21}
-    M3   {W 8    L 8    ng 4}
-    M4   {W 8    L 8    ng 4}
-    M6   {W 6    L 0.5  ng 3}
-    M6B  {W 6    L 0.5  ng 3}
-    M7   {W 28   L 0.5  ng 14}
-    M7B  {W 28   L 0.5  ng 14}
+    M3   {W 12   L 10   ng 6}
+    M4   {W 12   L 10   ng 6}
+    M6   {W 8    L 0.5  ng 4}
+    M6B  {W 8    L 0.5  ng 4}
+    M7   {W 32   L 0.5  ng 16}
+    M7B  {W 32   L 0.5  ng 16}
     ME1  {W 84   L 0.5  ng 42}
     ME2  {W 84   L 0.5  ng 42}
     MET1 {W 22   L 0.5  ng 11}
     MET2 {W 22   L 0.5  ng 11}
-    MD1  {W 8    L 8    ng 4}
-    MD2  {W 8    L 8    ng 4}
-    MCR1 {W 6    L 4    ng 3}
-    MCR2 {W 6    L 4    ng 3}
+    MD1  {W 12   L 10   ng 6}
+    MD2  {W 12   L 10   ng 6}
+    MCR1 {W 4    L 4    ng 2}
+    MCR2 {W 4    L 4    ng 2}
     MU0  {W 2    L 4    ng 1}
     MU1  {W 4    L 4    ng 2}
     MU2  {W 8    L 4    ng 4}
@@ -36,9 +36,9 @@ devices {
     MINV {W 2    L 0.15 ng 1}
     MCAL {W 2    L 0.15 ng 1}
 }
-cc 1.95e-12
-rz 5480
-rcm 850000
-ccm 1e-13
-rdeg 53500
+cc 1.82e-12
+rz 5010
+rcm 700000
+ccm 1.4e-13
+rdeg 48400
 iu 6.66667e-08

@@ -18,42 +18,42 @@ XM1 n1p inp tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=184 nf=92 ad='int((nf+1)/2
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM2 n1n inn tail tail sky130_fd_pr__pfet_01v8 L=0.5 W=184 nf=92 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM3 n1p cmc vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM3 n1p cmc vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM4 n1n cmc vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM4 n1n cmc vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM6 outp n1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM6 outp n1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM6B outn n1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM6B outn n1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM7 outp pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM7 outp pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM7B outn pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=28 nf=14 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM7B outn pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=32 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 W=31.075 L=31.075 MF=1 m=1
-XCC2 zn outn sky130_fd_pr__cap_mim_m3_1 W=31.075 L=31.075 MF=1 m=1
-XRZ1 zp n1p vss sky130_fd_pr__res_high_po_0p35 L=4.54 mult=1 m=1
-XRZ2 zn n1n vss sky130_fd_pr__res_high_po_0p35 L=4.54 mult=1 m=1
-XRCM1 senp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=115.27 mult=1 m=1
-XRCM2 senn cms vss sky130_fd_pr__res_xhigh_po_0p35 L=115.27 mult=1 m=1
-XCCM1 cms senp sky130_fd_pr__cap_mim_m3_1 W=6.925 L=6.925 MF=1 m=1
-XCCM2 cms senn sky130_fd_pr__cap_mim_m3_1 W=6.925 L=6.925 MF=1 m=1
+XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 W=30.02 L=30.02 MF=1 m=1
+XCC2 zn outn sky130_fd_pr__cap_mim_m3_1 W=30.02 L=30.02 MF=1 m=1
+XRZ1 zp n1p vss sky130_fd_pr__res_high_po_0p35 L=4.07 mult=1 m=1
+XRZ2 zn n1n vss sky130_fd_pr__res_high_po_0p35 L=4.07 mult=1 m=1
+XRCM1 senp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=94.935 mult=1 m=1
+XRCM2 senn cms vss sky130_fd_pr__res_xhigh_po_0p35 L=94.935 mult=1 m=1
+XCCM1 cms senp sky130_fd_pr__cap_mim_m3_1 W=8.22 L=8.22 MF=1 m=1
+XCCM2 cms senn sky130_fd_pr__cap_mim_m3_1 W=8.22 L=8.22 MF=1 m=1
 XMET1 et1 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=22 nf=11 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMET2 et2 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=22 nf=11 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDEG et1 et2 vss sky130_fd_pr__res_high_po_0p35 L=52.805 mult=1 m=1
-XMCR1 et1 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=6 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XRDEG et1 et2 vss sky130_fd_pr__res_high_po_0p35 L=47.68 mult=1 m=1
+XMCR1 et1 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMCR2 et2 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=6 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XMCR2 et2 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XME1 cmc cms et1 et1 sky130_fd_pr__pfet_01v8 L=0.5 W=84 nf=42 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XME2 cmr vcm et2 et2 sky130_fd_pr__pfet_01v8 L=0.5 W=84 nf=42 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMD1 cmc cmc vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XMD1 cmc cmc vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMD2 cmr cmr vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XMD2 cmr cmr vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCN inp cal inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

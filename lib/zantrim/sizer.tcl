@@ -479,6 +479,7 @@ namespace eval zantrim::sizer {
     variable ugf_margin 1.3
     variable pm_margin 20
     variable cm_pm_margin 5
+    variable crossing_pm_margin 5
     variable gain_margin 2
     variable vds_margin 0.05
     variable pair_ft_ratio 5
@@ -870,7 +871,7 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
         set low [expr {max(1, [dict get $choices tail_fingers] / 2)}]
         set high $low
         while {1} {
-            set tried [phase_margin $setup $choices $high $per_um]
+            set tried [phase_margin $setup $choices $high $per_um $pm_target]
             if {[lindex $tried 1] >= $pm_target} break
             if {$high >= $most} {
                 error "no second-stage current up to $most mirror fingers gives [format %.0f $pm_target] deg of phase margin"
@@ -881,7 +882,7 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
         set found $tried
         while {$high - $low > 1} {
             set middle [expr {($low + $high) / 2}]
-            set tried [phase_margin $setup $choices $middle $per_um]
+            set tried [phase_margin $setup $choices $middle $per_um $pm_target]
             if {[lindex $tried 1] >= $pm_target} {
                 set high $middle
                 set found $tried
@@ -908,9 +909,12 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
 }
 
 # Best Rz for a second stage of the given mirror fingers, and the least
-# phase margin over the corners with it
-proc zantrim::sizer::phase_margin {setup choices top per_um} {
+# phase margin over the corners with it. The crossings need less margin
+# than the corners; their shortfall is counted against the corners'.
+proc zantrim::sizer::phase_margin {setup choices top per_um pm_target} {
+    variable crossing_pm_margin
     set kit [dict get $setup kit]
+    set crossing_target [expr {min($pm_target, [dict get $setup limits pm] + $crossing_pm_margin)}]
     set current [expr {$top / double([dict get $choices source_diode]) * [dict get $choices source_current]}]
     dict set choices top_fingers $top
     dict set choices second_fingers [fingers $current $per_um [dict get $kit finger_w]]
@@ -920,6 +924,10 @@ proc zantrim::sizer::phase_margin {setup choices top per_um} {
     foreach factor {0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.5 4 5} {
         dict set sizes rz [expr {round($factor / $gm6 / 10.0) * 10.0}]
         set margin [least [assess $setup $sizes] pm_deg]
+        if {[llength [dict get $setup crossings]]} {
+            set crossing [least [assess $setup $sizes 1 [dict get $setup crossings]] pm_deg]
+            set margin [expr {min($margin, $crossing + $pm_target - $crossing_target)}]
+        }
         if {![llength $best] || $margin > [lindex $best 1]} {
             set best [list [dict get $sizes rz] $margin]
         }
@@ -1160,12 +1168,16 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
                 dict set choices second_fingers [fingers $second_current \
                     [density $typical $nk [dict get $choices second_length] $second_vds [dict get $levels second]] $finger]
                 dict set choices replica_fingers 16
+                # tails saturated at the corners with the margin, and at
+                # the crossings, where the supply is low, at least just so
                 set choices [balance $setup $choices]
-                set results [assess $setup [compose $kit $choices]]
+                set results [assess $setup [compose $kit $choices] 1 \
+                    [concat [dict get $setup corners] [dict get $setup crossings]]]
                 set saturated 1
                 foreach name [dict keys $results] {
+                    set least [expr {[dict exists $setup contexts $name crossing] ? 0.0 : $vds_margin}]
                     foreach device {M5 MET1 MET2} {
-                        if {[dict get $results $name op points $device margin] < $vds_margin} {
+                        if {[dict get $results $name op points $device margin] < $least} {
                             set saturated 0
                         }
                     }
@@ -1263,13 +1275,22 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
     set last {}
     set refused ""
     set gm1s {}
+    set lowered 0
     for {set pass 0} {$pass < 3} {incr pass} {
         if {[catch {one_pass $setup $polarity $options $vcm $n1 $second_length $gm1s} found]} {
-            if {![llength $last]} {
+            if {[llength $last]} {
+                set refused [list $vcm $found]
+                break
+            }
+
+            # first pass: 30 mV more headroom for the input side, a few times
+            if {$lowered >= 4} {
                 error $found
             }
-            set refused [list $vcm $found]
-            break
+            incr lowered
+            set vcm [expr {$vcm + ($polarity eq "pfet" ? -0.03 : 0.03)}]
+            incr pass -1
+            continue
         }
         set last $found
         dict set last vcm $vcm
@@ -1424,6 +1445,9 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
     foreach corner [concat $corners $crossings] {
         set name [dict get $corner name]
         dict set contexts $name [context $kit $corner $tables $cload]
+        if {$corner in $crossings} {
+            dict set contexts $name crossing 1
+        }
         if {[dict exists $factors $name]} {
             dict set contexts $name passives [dict get $factors $name]
         }

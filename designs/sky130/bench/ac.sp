@@ -1,7 +1,7 @@
 * ac bench of ota on sky130, written by zantrim write from templates/ac.sp and designs/sky130/ota.sizes.tcl
 .param vdd=1.8
 .param cload=1p
-.param vcmref=0.49
+.param vcmref=0.4
 
 * supply, reference current and common-mode reference
 vdd vdd 0 {vdd}

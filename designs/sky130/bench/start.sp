@@ -1,7 +1,7 @@
 * start bench of ota on sky130, written by zantrim write from templates/start.sp and designs/sky130/ota.sizes.tcl
 .param vdd=1.8
 .param cload=1p
-.param vcmref=0.49
+.param vcmref=0.4
 
 * run 1 ramps the supply with nothing forced; runs 2 and 3 ramp it with
 * the outputs held at vdd (high=1) or at ground (low=1) until trelease

@@ -1,7 +1,7 @@
 * stb bench of ota on sky130, written by zantrim write from templates/stb.sp and designs/sky130/ota.sizes.tcl
 .param vdd=1.8
 .param cload=1p
-.param vcmref=0.49
+.param vcmref=0.4
 
 * probe drive: vm for the voltage injection, im for the current
 * injection, mode -1 differential and +1 common mode

@@ -1,7 +1,7 @@
 * swing bench of ota on sky130, written by zantrim write from templates/swing.sp and designs/sky130/ota.sizes.tcl
 .param vdd=1.8
 .param cload=1p
-.param vcmref=0.49
+.param vcmref=0.4
 .param rfb=1meg cfb=1p
 .param vstop=0.8 tramp=40u
 

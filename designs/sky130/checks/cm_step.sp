@@ -1,7 +1,7 @@
 * cm_step check of ota on sky130, written by zantrim write from templates/checks/cm_step.sp and designs/sky130/ota.sizes.tcl
 .param vdd=1.8
 .param cload=1p
-.param vcmref=0.49
+.param vcmref=0.4
 
 * supply, reference current, and the common-mode reference stepping by
 * 10 mV at 200 ns with a 1 ns edge

@@ -22,8 +22,48 @@ crossing. Its output lands in `build/sky130/crossings/`. Each bench has its own 
 
 ## Results
 
-From `make -j6 crossings` on the sizes of `designs/sky130/ota.sizes.tcl` (Rz 3.3 kohm, Rdeg
-50 kohm), extracted with wire resistance and capacitance.
+From `make -j6 crossings` on the sizer's sizes in `designs/sky130/ota.sizes.tcl` (vcm 0.40 V,
+Cc 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm), extracted with wire resistance and capacitance. The run
+took 945 s of wall time and 5780 s of CPU on 8 cores, with other jobs beside it. In that run the stb
+bench at ss_cold_low found no common-mode crossing, and the row was left unmeasured; run again
+alone (`signoff sim signoff/crossings/ota_sky130.toml stb --corner ss_cold_low`) it gave the
+figures in the table, marked with a star. The first run's log was overwritten before we read it.
+
+| row | limit | ss_cold_low | ff_hot_low | ff_cold_slow_rc | ss_hot_fast_rc |
+|---|---|---|---|---|---|
+| gain (dB) | >= 60 | 62.9 | 67.1 | 74.3 | 68.2 |
+| ugf (MHz) | >= 20 | 56.6 | 27.9 | 78.9 | 25.5 |
+| pm (deg) | >= 60 | 81.5* | 69.0 | **58.6** | 64.3 |
+| cm_pm (deg) | >= 60 | 70.1* | 65.2 | 77.9 | 63.5 |
+| noise (nV/rtHz) | <= 20 | 13.7 | 15.2 | 10.6 | 15.3 |
+| idd (mA) | <= 1 | 0.188 | 0.210 | 0.208 | 0.208 |
+| start (us) | <= 20 | 2.14 | 1.54 | 1.56 | 1.65 |
+| vocm_error (mV), stretch | <= 20 | **29.1** | 3.8 | 1.3 | 2.8 |
+| vocm_error_mc (mV), stretch, worst of 40 | <= 20 | **258.3** (29 over) | **76.9** (20 over) | **113.5** (22 over) | **70.6** (20 over) |
+| swing (Vpp), stretch | >= 1 | 1.02 | 1.03 | 1.26 | 1.03 |
+
+The phase margin misses its row at ff_cold_slow_rc by 1.4 degrees. The sizer holds the phase margin
+at the crossings with 5 degrees to spare in its own model (and 20 at the three corners), but after
+extraction the block loses 12 to 15 degrees against that model (`doc/sizer.md`, After extraction),
+and at this crossing the loss is larger than the spare. It stays listed until the sizer's model
+holds the loss. The start figure is the worst of three runs: the supply ramp from 0 V, and the same
+ramp with the outputs held at vdd or at ground until 10 us and then released. All three settled at
+every crossing. With `--corner`, the op bench also runs its 40 mismatch samples at the crossing,
+which gives the vocm_error_mc line.
+
+The stretch row vocm_error still misses at ss_cold_low (29.1 mV, 49.1 mV on the first sizes). There
+the pair and the error amplifier need most of the 1.62 V supply, so their tails keep little VDS. The
+sizer now keeps those tails saturated at every crossing, which brought the common mode down from
+0.49 to 0.40 V and the swing at ss_hot to 1.03 Vpp, close to its row. Running the error amplifier
+at the pair's current density, at the price of twice its gate capacitance on the sense node, is the
+next change to try. On 40 mismatch samples at ss_cold_low (`signoff sim
+signoff/crossings/ota_sky130.toml start --corner ss_cold_low --samples 40`), 31 samples settle in
+all three start runs, one in two of them and 8 in none, so the start row stays listed there with
+the common-mode error.
+
+## First sizes
+
+On the first sizes (vcm 0.45 V, Cc 1.6 pF, Rz 3.3 kohm, Rdeg 50 kohm), the same runs gave:
 
 | row | limit | ss_cold_low | ff_hot_low | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|---|
@@ -38,27 +78,12 @@ From `make -j6 crossings` on the sizes of `designs/sky130/ota.sizes.tcl` (Rz 3.3
 | vocm_error_mc (mV), stretch, worst of 40 | <= 20 | **101.0** (39 over) | **76.6** (24 over) | **106.3** (29 over) | **70.0** (23 over) |
 | swing (Vpp), stretch | >= 1 | 1.16 | 1.19 | 1.40 | 1.20 |
 
-Every binding row holds at every crossing. The start figure is the worst of three runs: the
-supply ramp from 0 V, and the same ramp with the outputs held at vdd or at ground until 10 us and
-then released. All three settled at every crossing. With `--corner`, the op bench also runs its 40
-mismatch samples at the crossing, which gives the vocm_error_mc line.
+There the start row at ss_cold_low had almost no margin. Its band is 50 mV, and the outputs came to
+rest 49.1 mV from vcm, so two runs of the same nominal deck gave 2.90 and 6.00 us, and in 21 of 40
+mismatch samples (`signoff sim signoff/crossings/ota_sky130.toml start --corner ss_cold_low
+--samples 40`) the outputs never settled inside the band.
 
-The stretch row vocm_error misses at ss_cold_low, and stays listed as a miss. There the pair and
-the error amplifier need about 1.05 to 1.1 V of source-gate voltage, so their tails keep only about
-0.1 V. We read the error as the error amplifier's tails leaving saturation first, because its input
-devices run at twice the pair's current density. Running the error amplifier at the pair's density
-is the fix we would try first, at the price of twice its gate capacitance on the sense node.
-
-The same error leaves the start row at ss_cold_low with almost no margin. Its band is 50 mV, and the
-outputs come to rest 49.1 mV from vcm (45.0 mV with capacitance alone), so the figure is the time at
-which a slow final approach creeps into the band. Two runs of the same nominal deck gave 2.90 us
-(`make crossings`) and 6.00 us (`signoff sim signoff/crossings/ota_sky130.toml start --corner
-ss_cold_low --samples 40`, where the release from ground took 6.0 us). The same command's 40
-mismatch samples show the miss plainly. In 21 of them none of the three runs ends inside the band,
-in one sample the release from vdd settles and the others do not, and the 18 others settle in 1.81
-to 4.46 us. This stays listed with the common-mode error, whose fix it shares.
-
-## Earlier sizes
+## Earlier first sizes
 
 Before Rz went from 2.2 to 3.3 kohm and Rdeg from 40 to 50 kohm, the same runs on the netlist
 with capacitance alone gave pm = 60.2 deg and cm_pm = 61.6 deg at ss_hot_fast_rc and

@@ -77,35 +77,38 @@ The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
 ## SKY130
 
 `bin/zantrim size --kit sky130` chose the PMOS pair (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a
-side) over an NMOS pair that would need 57 uA a side. It drew four candidates:
+side) over an NMOS pair that would need 57 uA a side. The tails stay saturated at the crossings only
+up to a common mode of 0.40 V, under the 0.48 V that the swing row wants at the lowest output, so the
+common mode is 0.40 V. The sources at L 1 um do not keep the tails saturated there, and every
+candidate has them at L 0.5 um. It drew four candidates:
 
-| candidate | sources | Cc | block | area |
-|---|---|---|---|---|
-| 1 | L 1 um | 2.34 pF | 208.19 x 108.76 um | 22643 um2 |
-| 2 | L 0.5 um | 2.64 pF | 101.43 x 109.50 um | 11107 um2 |
-| 3 | L 0.5 um | 2.02 pF | 93.23 x 105.71 um | 9855 um2 |
-| 4 | L 0.5 um | 1.95 pF | 92.11 x 105.15 um | 9685 um2 |
+| candidate | Cc | block | area |
+|---|---|---|---|
+| 1 | 2.60 pF | 101.77 x 109.98 um | 11193 um2 |
+| 2 | 1.95 pF | 94.09 x 105.78 um | 9953 um2 |
+| 3 | 1.84 pF | 92.91 x 104.89 um | 9745 um2 |
+| 4 | 1.82 pF | 92.57 x 104.72 um | 9694 um2 |
 
-The first is wide because the tail sources at L 1 um fill one row, and the second because Cc, set
-for the UGF at the slowest corner, is large. The fourth is within 0.97 of the area row and is the
-committed one:
+Cc is first set for 1.3 times the UGF row at the slowest corner, which makes the block too wide and
+too high, and each cut then takes the excess off the plates. The fourth is within 0.97 of the area
+row and is the committed one:
 
 | device | fingers | L (um) | device | fingers | L (um) |
 |---|---|---|---|---|---|
 | M1, M2 | 92 | 0.5 | M5 | 21 | 0.5 |
-| M3, M4 | 4 | 8 | MD1, MD2 | 4 | 8 |
-| M6, M6B | 3 | 0.5 | M7, M7B | 14 | 0.5 |
+| M3, M4 | 6 | 10 | MD1, MD2 | 6 | 10 |
+| M6, M6B | 4 | 0.5 | M7, M7B | 16 | 0.5 |
 | ME1, ME2 | 42 | 0.5 | MET1, MET2 | 11 | 0.5 |
-| MCR1, MCR2 | 3 | 4 | MU0 to MU4 | 1, 2, 4, 8, 16 | 4 |
+| MCR1, MCR2 | 2 | 4 | MU0 to MU4 | 1, 2, 4, 8, 16 | 4 |
 | MDR | 15 | 4 | MB3 | 4 | 0.5 |
 
-The common mode is 0.49 V, Cc 1.95 pF, Rz 5.48 kohm, Rdeg 53.5 kohm, Rcm 850 kohm, Ccm 0.1 pF and
-the trim unit 66.7 nA. The sizer predicts a trim step of 0.32, 0.39 and 0.26 mV at tt, ss_hot and
-ff_cold, a range of 5.0, 6.0 and 4.0 mV against four offset sigmas of 3.5 mV, and three sigmas of
-the major-carry error of 0.18 mV, over the DAC's 0.1 mV (a pending row). The common-mode sigma it
-predicts, 38 to 40 mV, is far from the 6.7 mV that the vocm_error_mc row would need. Rdeg is as low
-as cm_pm with its 5 degrees allows, and lower common-mode sigma needs larger tail and load devices
-than the area row leaves room for.
+Cc is 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm, Rcm 700 kohm, Ccm 0.14 pF and the trim unit 66.7 nA.
+The sizer predicts a trim step of 0.32, 0.38 and 0.25 mV at tt, ss_hot and ff_cold, a range of
+4.9, 6.0 and 3.9 mV against four offset sigmas of 3.5 mV, and three sigmas of the major-carry
+error of 0.18 mV, over the DAC's 0.1 mV (a pending row). The common-mode sigma it predicts, 35 to
+37 mV, is far from the 6.7 mV that the vocm_error_mc row would need. Rdeg is as low as cm_pm with
+its 5 degrees allows, and a lower sigma needs larger tail and load devices than the area row leaves
+room for.
 
 ### After extraction
 
@@ -114,24 +117,28 @@ than the area row leaves room for.
 
 | row | limit | first sizes | sizer's sizes |
 |---|---|---|---|
-| gain (dB) | >= 60 | 69.5 | 69.9 |
-| ugf (MHz) | >= 20 | 26.2 | 26.6 |
-| pm (deg) | >= 60 | 71.9 | 68.3 |
-| cm_pm (deg) | >= 60 | 72.4 | 74.9 |
-| noise (nV/rtHz) | <= 20 | 15.80 | 15.86 |
-| idd (mA) | <= 1 | 0.242 | 0.196 |
-| start (us) | <= 20 | 1.53 | 1.51 |
-| vocm_error (mV), stretch | <= 20 | 18.4 | 5.0 |
-| vocm_error_mc (mV), stretch, worst of 40 | <= 20 | 84.3 (25 over) | 88.9 (22 over) |
-| swing (Vpp), stretch | >= 1 | 1.18 | 1.36 |
-| area (um2), stretch | <= 10000 | 9641 | 9685 |
+| gain (dB) | >= 60 | 69.5 | 68.5 |
+| ugf (MHz) | >= 20 | 26.2 | 30.2 |
+| pm (deg) | >= 60 | 71.9 | 68.2 |
+| cm_pm (deg) | >= 60 | 72.4 | 71.3 |
+| noise (nV/rtHz) | <= 20 | 15.80 | 15.29 |
+| idd (mA) | <= 1 | 0.242 | 0.208 |
+| start (us) | <= 20 | 1.53 | 1.49 |
+| vocm_error (mV), stretch | <= 20 | 18.4 | 3.7 |
+| vocm_error_mc (mV), stretch, worst of 40 | <= 20 | 84.3 (25 over) | 83.9 (21 over) |
+| swing (Vpp), stretch | >= 1 | 1.18 | 1.03 |
+| area (um2), stretch | <= 10000 | 9641 | 9694 |
 
-Every row met on the first sizes is met on the sizer's. The phase margin is 3.6 degrees lower at
-ff_cold. The sizer's wired model predicts 80.3 degrees there and the schematic gives 83.9, while the
-extracted netlist gives 68.3, and 69.3 with its wire resistors shorted. So the loss comes from
-parasitic capacitance that the wiring allowance of 0.12 pF on each first-stage node and 0.14 pF on
-each output does not place, although those totals match the extraction. This stays a pending row
-until the model holds it.
+Every row met on the first sizes is met on the sizer's, and the block is signed off as before with
+the offset and TIA rows open. It is not better everywhere. The gain is 1 dB lower, the phase
+margin 3.7 degrees lower at ff_cold, cm_pm 1.1 degrees lower, and the swing is 0.15 Vpp lower
+because the common mode fell to 0.40 V to keep the tails saturated at the crossings
+(`doc/crossings-sky130.md`). The sizer's wired model predicts a phase margin of 81.0 degrees at
+ff_cold and the schematic gives about 84, while the extracted netlist gives 68.2. On earlier sizes
+of the same kind the extracted netlist with its wire resistors shorted gave 69.3 against 68.3 with
+them, so the loss comes from parasitic capacitance that the wiring allowance of 0.12 pF on each
+first-stage node and 0.14 pF on each output does not place, although those totals match the
+extraction. This stays a pending row until the model holds it.
 
 ## Prediction against ngspice
 
