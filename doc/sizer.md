@@ -152,18 +152,18 @@ the committed sizes:
 
 | corner | figure | sizer | square law | ngspice | sizer off | square law off |
 |---|---|---|---|---|---|---|
-| tt | gain (dB) | 73.61 | 76.98 | 73.61 | +0.00 dB | +3.37 dB |
-| tt | UGF (MHz) | 45.54 | 79.32 | 44.59 | +2.1 % | +77.9 % |
-| tt | noise (nV/rtHz) | 13.47 | 5.02 | 13.52 | -0.4 % | -62.9 % |
-| ss_hot | gain (dB) | 69.97 | 76.93 | 69.84 | +0.14 dB | +7.09 dB |
-| ss_hot | UGF (MHz) | 34.01 | 79.94 | 33.00 | +3.1 % | +142.3 % |
-| ss_hot | noise (nV/rtHz) | 15.69 | 5.75 | 15.73 | -0.2 % | -63.4 % |
-| ff_cold | gain (dB) | 75.35 | 76.92 | 75.39 | -0.03 dB | +1.54 dB |
-| ff_cold | UGF (MHz) | 62.58 | 79.34 | 62.40 | +0.3 % | +27.2 % |
-| ff_cold | noise (nV/rtHz) | 11.32 | 4.42 | 11.40 | -0.7 % | -61.2 % |
+| tt | gain (dB) | 72.61 | 77.51 | 72.60 | +0.01 dB | +4.91 dB |
+| tt | UGF (MHz) | 52.42 | 85.52 | 51.40 | +2.0 % | +66.4 % |
+| tt | noise (nV/rtHz) | 12.70 | 5.02 | 12.74 | -0.3 % | -60.6 % |
+| ss_hot | gain (dB) | 68.67 | 77.46 | 68.54 | +0.13 dB | +8.92 dB |
+| ss_hot | UGF (MHz) | 38.93 | 86.16 | 37.71 | +3.2 % | +128.5 % |
+| ss_hot | noise (nV/rtHz) | 15.12 | 5.76 | 15.15 | -0.2 % | -62.0 % |
+| ff_cold | gain (dB) | 74.51 | 77.47 | 74.56 | -0.05 dB | +2.92 dB |
+| ff_cold | UGF (MHz) | 71.60 | 85.56 | 71.90 | -0.4 % | +19.0 % |
+| ff_cold | noise (nV/rtHz) | 10.51 | 4.43 | 10.57 | -0.6 % | -58.2 % |
 
-The sizer has no miss. The square law misses the gain at ss_hot and the UGF and noise everywhere,
-because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
+The sizer has no miss. The square law misses the gain at tt and ss_hot, the UGF at tt and ss_hot
+and the noise everywhere, because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
 passives were scaled by corner, the sizer read the UGF at ff_cold 30 % high (89.2 against 68.7 MHz
 on earlier sizes), because Rz falls by 14 % there and its zero moves up.
 
@@ -196,8 +196,8 @@ the second stage for gain, so the pair's and the loads' lengths are the next thi
 
 | run | CPU |
 |---|---|
-| `zantrim size --kit sky130` (four candidates drawn) | 307.3 s |
-| `zantrim size --kit sg13g2` | 336.2 s |
+| `zantrim size --kit sky130` (four candidates drawn) | 362.2 s |
+| `zantrim size --kit sg13g2` | 244.9 s |
 | one ngspice run of the ac bench at tt (SKY130 schematic) | 0.3 s |
 
 Most of the time goes into the DC operating points of the whole block, which the sizer solves from
