@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all tables sizes bench-size bench-tables midpoints views layout views-commit layout-commit points predict crossings test signoff clean
+.PHONY: all tables sizes bench-size bench-tables midpoints views layout views-commit layout-commit controller points predict crossings test signoff clean
 
 all: tables sizes views layout
 
@@ -68,6 +68,29 @@ layout: $(BUILD)/ota.gds
 $(BUILD)/ota.gds: $(SIZES) $(wildcard layout/$(KIT)/*.tcl) lib/zantrim/topology.tcl lib/zantrim/sizes.tcl lib/zantrim/kit.tcl
 	mkdir -p $(BUILD)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$(KIT)/ota.tcl
+
+# SAR controller as the shared object that d_cosim loads in the trim bench
+CONTROLLER_RTL ?= rtl/ota_trim_sar.v
+CONTROLLER_DIR := build/controller
+CONTROLLER := $(CONTROLLER_DIR)/$(basename $(notdir $(CONTROLLER_RTL))).so
+CONTROLLER_PORTS := clk[0:0] rst_n[0:0] start[0:0] comp[0:0] trim[4:0] cal[0:0] done[0:0]
+
+controller: $(CONTROLLER)
+
+# vlnggen exits with 0 even when Verilator or g++ fails, so the folder is
+# emptied first and a missing object is the failure. The trim bench wires
+# d_cosim by position (inputs, then outputs, in Verilator's order), so a
+# port list other than CONTROLLER_PORTS fails the build too.
+$(CONTROLLER): $(CONTROLLER_RTL)
+	rm -rf $(CONTROLLER_DIR)
+	mkdir -p $(CONTROLLER_DIR)
+	cd $(CONTROLLER_DIR) && ngspice vlnggen $(abspath $<) > vlnggen.log 2>&1 || true
+	@test -f $@ || { tail -20 $(CONTROLLER_DIR)/vlnggen.log; echo "controller: vlnggen wrote no $@"; exit 1; }
+	@ports="$$(cat $(basename $@)_obj_dir/inputs.h $(basename $@)_obj_dir/outputs.h $(basename $@)_obj_dir/inouts.h \
+	    | sed -n 's/^VL_DATA([0-9]*,\([A-Za-z0-9_]*\),\([0-9]*\),\([0-9]*\))$$/\1[\2:\3]/p' | tr '\n' ' ')"; \
+	if [ "$$ports" != "$(CONTROLLER_PORTS) " ]; then \
+	    echo "controller: ports $${ports% }, the trim bench wires $(CONTROLLER_PORTS)"; rm -f $@; exit 1; \
+	fi
 
 # copy the views just built over the committed ones
 views-commit: views

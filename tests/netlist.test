@@ -267,7 +267,7 @@ test netlist-3.2 {no instance in a bench carries a multiplier} -body {
         lappend faults $name [zantrim::spice::multiplier_faults $records $kit_models]
     }
     set faults
-} -result {ac.sp {} noise.sp {} op.sp {} start.sp {} stb.sp {} swing.sp {}}
+} -result {ac.sp {} noise.sp {} op.sp {} start.sp {} stb.sp {} swing.sp {} trim.sp {}}
 
 test netlist-3.3 {the checker flags m on own subcircuits and m or mult other than 1 on kit devices} -body {
     lassign [zantrim::spice::parse [read_text [file join $cases multiplier.spice]]] -> records
@@ -275,9 +275,9 @@ test netlist-3.3 {the checker flags m on own subcircuits and m or mult other tha
 } -result {{XM2 (sky130_fd_pr__nfet_01v8) carries m=2} {XR2 (sky130_fd_pr__res_high_po_0p35) carries mult=2} {xown1 (cell) carries m=1} {xown2 (cell) carries mult=1}}
 
 # benches
-# The stb bench puts the probe between the outputs and the sense pins, and
-# the swing bench closes its loop through resistors, so neither has the
-# direct unity-gain wiring of the others.
+# The stb bench puts the probe between the outputs and the sense pins, the
+# swing bench closes its loop through resistors and the trim bench through
+# switches, so none of them has the direct unity-gain wiring of the others.
 test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins on the outputs} -body {
     set report {}
     dict for {name records} $benches {
@@ -303,7 +303,7 @@ test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins 
             [lmap pin {trim[4] trim[3] trim[2] trim[1] trim[0] cal vss} {dict get $net $pin}]
     }
     set report
-} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} noise.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0} start.sp 1 16 1 1 {trim4 0 0 0 0 0 0} stb.sp 1 16 0 0 {vdd 0 0 0 0 0 0} swing.sp 1 16 1 0 {vdd 0 0 0 0 0 0}}
+} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} noise.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0} start.sp 1 16 1 1 {trim4 0 0 0 0 0 0} stb.sp 1 16 0 0 {vdd 0 0 0 0 0 0} swing.sp 1 16 1 0 {vdd 0 0 0 0 0 0} trim.sp 1 16 1 0 {trim4 trim3 trim2 trim1 trim0 cal 0}}
 
 test netlist-4.3 {the stb probe sits between the outputs and the sense pins, feedback and loads} -body {
     set records [dict get $benches stb.sp]
@@ -330,6 +330,54 @@ test netlist-4.3 {the stb probe sits between the outputs and the sense pins, fee
         [expr {[list [dict get $net inn] $far_p] in $sources && [list [dict get $net inp] $far_n] in $sources}] \
         [expr {$far_p in $loads && $far_n in $loads}]
 } -result {1 1 1}
+
+# Port groups of a code-model instance, brackets dropped: [a b] c -> {a b} c
+proc port_groups {nodes} {
+    lmap group [regexp -all -inline {\[[^\]]*\]|[^\s\[\]]+} [join $nodes]] {
+        string trim $group {[]}
+    }
+}
+
+test netlist-4.4 {the trim bench wires the controller, its comparator and its loop switches} -body {
+    set net {}
+    set coded {}
+    set switches {}
+    set models {}
+    foreach record [dict get $benches trim.sp] {
+        set card [dict get $record card]
+        if {$card eq ".model"} {
+            dict set models [lindex [dict get $record words] 1] [lindex [dict get $record words] 2]
+            continue
+        }
+        if {$card ne "instance"} continue
+        set name [string tolower [dict get $record name]]
+        set nodes [dict get $record nodes]
+        if {[dict get $record model] eq "ota"} {
+            foreach pin $pins node $nodes {
+                dict set net $pin $node
+            }
+        } elseif {[string match s* $name]} {
+            dict set switches [lrange $nodes 0 1] [lindex $nodes 2]
+        } elseif {[string match a* $name]} {
+            lassign [port_groups $nodes] inputs outputs model
+            dict set coded $model [list $inputs $outputs]
+        }
+    }
+    lassign [dict get $coded sar] sar_in sar_out
+    lassign [dict get $coded sign] sign_in sign_out
+    lassign [dict get $coded logic_out] bridge_in bridge_out
+    lassign [dict get $coded both] hold_in hold_out
+    lassign [dict get $coded flip] loop_in loop_out
+    set pin_nodes [lmap pin {trim[4] trim[3] trim[2] trim[1] trim[0] cal} {dict get $net $pin}]
+    set loop [lindex $bridge_out [lsearch -exact $bridge_in $loop_out]]
+    list \
+        [dict get $models sar] \
+        [list $sign_in $sign_out [lindex $sar_in 3]] \
+        [expr {[lrange $bridge_in 0 5] eq [lrange $sar_out 0 5] && [lrange $bridge_out 0 5] eq $pin_nodes}] \
+        [list $hold_in $loop_in] \
+        [expr {[dict get $switches [list [dict get $net inn] [dict get $net outp]]] eq $loop
+            && [dict get $switches [list [dict get $net inp] [dict get $net outn]]] eq $loop}]
+} -result {{d_cosim(simulation="$ROOT/build/controller/ota_trim_sar.so")} {{%vd(outp outn)} comp comp} 1 {{cal_d ~done_d} hold_d} 1}
 
 test netlist-4.2 {no bench holds models or a netlist} -body {
     set found {}

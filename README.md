@@ -56,6 +56,7 @@ sweeps at tt_027 of both kits and exits with 1 while any value is more than 5 % 
 | xschem | the netlist of the written schematic |
 | ngspice | benches |
 | Icarus Verilog (iverilog, vvp) | the trim controller's unit tests |
+| Verilator and g++, under ngspice's `vlnggen` | the trim controller for the trim bench (`make controller`) |
 | Magic | the SKY130 layout |
 | `signoff` | sign-off: DRC, LVS, extraction and the specification over corners |
 | the SKY130 PDK under `$PDK_ROOT` | models, symbols, device generators, rule decks |

@@ -38,13 +38,47 @@ The edge that takes `start` sets mid-scale and raises `cal`. Every bit period en
 edge also clears or keeps the bit and sets the next one. A search takes 5 x `SETTLE_CYCLES` clocks
 from the edge that takes `start` to the one that raises `done`.
 
-The dominant time constant of the open-loop amplifier is about 8.5 us at tt, and each bit period
-must be at least five of them at the slowest corner (design review R4). We propose a 100 kHz clock
-with the default `SETTLE_CYCLES` of 5. That gives 50 us per bit and 250 us for the search. The
-trim bench prints the output difference at each decision, which shows whether this is enough.
+Each bit period must be at least five dominant time constants of the open-loop amplifier at the
+slowest corner (design review R4). The time constant that matters is the one near balance, where
+the output sits in its linear range and the gain is highest. Fitted to the output's approach in the
+trim bench, it is 24 to 25 us at tt on the extracted netlist, not the 8.5 us that a gain of 1600
+would give. The ac bench's gain over its UGF gives 21 us at tt, 19 us at ss_hot and 18 us at
+ff_cold after extraction, so tt is the slowest. The trim bench therefore runs the controller at
+33.3 kHz (30 us) with the default `SETTLE_CYCLES` of 5, which gives 150 us per bit and 750 us for
+the search. At the 100 kHz first proposed (50 us per bit), two of three extracted mismatch samples
+took their smallest decision on an output that was still on its way from the previous code, for
+example +59.7 mV and falling towards about -27 mV.
 
 A reset during a search ends it, and `cal` and `done` go low. The code returns to mid-scale, so a
 reset after `done` also drops the code found.
+
+## Trim bench
+
+`make controller` builds the controller with ngspice's `vlnggen`, which runs Verilator and g++,
+into `build/controller/`. The trim bench loads `build/controller/ota_trim_sar.so` through
+`d_cosim` from `$ROOT`. Beside it the folder holds `vlnggen.log` and Verilator's work folder
+`ota_trim_sar_obj_dir/` (the C++ model, its objects and the port lists `inputs.h` and
+`outputs.h`). `vlnggen` exits with 0 even when Verilator fails, so the target checks that the object
+is there. It also fails when the ports are not `clk rst_n start comp` in and `trim[4:0] cal done`
+out, in that order, because `d_cosim` connects them by position.
+
+The bench (`templates/trim.sp`, written to `designs/sky130/bench/trim.sp`) drives `trim` and `cal`
+through digital-to-analog bridges from 0 to vdd. The comparator is an `adc_bridge` on
+v(outp) - v(outn) with its threshold at zero. The unity-gain loop (outp to inn, outn to inp) is
+closed by bench switches whenever `cal` is low, so the operating point is the closed-loop one and
+the residual is read in closed loop after `done`. While `cal` is high the bench holds inp at
+vcm, and inn follows through the block's own cal switch.
+
+| figure | meaning |
+|---|---|
+| offset_mv | magnitude of v(outp) - v(outn) 10 us after `done`, closed loop, so the input-referred residual offset |
+| code | final trim code |
+| decision_4 ... decision_0 | v(outp) - v(outn) in mV at the edge that samples each bit |
+| settle_us | bit period, from `cal` rising to trim[3] rising |
+
+One sample takes 24 to 30 s of CPU on the extracted netlist at tt (0.6 s on the schematic), with
+steps of at most 2 us over the 815 us run. With the comparator's sense reversed the search runs to
+code 31 and leaves 4.2 to 5.8 mV on the schematic.
 
 ## Unit tests
 
