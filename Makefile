@@ -10,7 +10,7 @@ TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp temp
 
 .PHONY: all tables sizes bench-size bench-tables midpoints views layout views-commit layout-commit controller points predict crossings test signoff clean
 
-all: tables sizes views layout
+all: tables sizes views layout controller
 
 # gm/ID tables of both kits; JOBS=n sets the runs at a time
 TABLES_TOOL := bin/zantrim lib/zantrim/zantrim.tcl lib/zantrim/kit.tcl lib/zantrim/writer.tcl lib/zantrim/sim.tcl lib/zantrim/tables.tcl

@@ -48,8 +48,11 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
      - Every decision is settled before it is sampled (a bit period of five dominant time
        constants at the slowest corner, or an equalising phase). The bench prints the output at
        each decision, and the CPU time of one sample is measured before the 40-sample run.
-     - Offset row over 40 samples and the controller's unit tests, with the controller part.
-       Not built yet.
+     - The trim bench (``designs/sky130/bench/trim.sp``, ``doc/controller.md``) prints the
+       output at every decision; with 150 us per bit (about six time constants of the 24 to 25 us
+       near balance at tt) the smallest decisions of three extracted samples sat within 2 mV of
+       their end values. One extracted sample takes 24 to 30 s of CPU. The controller's unit
+       tests (``tests/controller.test``) show where it samples.
    * - R5
      - With the outputs at a rail the common-mode loop is off. In the NMOS-input version the
        trim DAC pushed the first-stage nodes the wrong way and a supply ramp ended latched.
@@ -100,7 +103,8 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
        higher and the range in volts smaller.
      - low
      - Trim step checked at the lowest gm1 of any corner and the range at the highest (S3).
-     - Offset row over 40 samples, with the trim part. Not built yet.
+     - Offset row over 40 extracted samples at tt in ``signoff run``: worst residual 0.332 mV
+       (sample 24), codes found on every sample.
    * - S1
      - At ss, -40 C and 1.62 V the pair barely fits under the supply, and a degenerated error
        amplifier can leave the outputs resting about 0.25 V above vcm.
@@ -124,11 +128,11 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
    * - S3
      - Sizing the trim step at tt where gm1 is highest lets the step exceed 0.5 mV at 125 C.
      - medium
-     - Iu of 62.5 nA gives a step of 0.38 mV at the lowest gm1 (ss_hot) and a range of
-       +-4.0 mV at the highest (ff_cold). Four offset sigmas must fit in that range. A
-       40-sample mismatch run of an early hand netlist at tt gave a sigma near 0.95 mV; the
-       trim bench has to measure it on the block.
-     - Offset row with mismatch samples, once also at ss_hot (trim part). Not built yet.
+     - The sizer sets Iu (66.7 nA) for a step of 0.38 mV at the lowest gm1 (ss_hot) and a
+       range of 3.9 mV at the highest (ff_cold), over four offset sigmas (``doc/sizer.md``).
+     - Offset row over 40 extracted samples at tt in ``signoff run`` (worst 0.332 mV), and once
+       at ss_hot outside CI (``signoff sim signoff/ota_sky130.toml trim --corner ss_hot
+       --samples 40``): worst 0.410 mV (sample 17), codes 9 to 19, every sample met.
    * - C1
      - The block was signed off on a netlist with extracted capacitance only, while the
        specification re-simulates extracted R and C.

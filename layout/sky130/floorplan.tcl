@@ -164,10 +164,12 @@ proc layout::floorplan {} {
     lappend rows [row_make error_pair 0 [list \
         [segment et1 et1 [list [mos ME1]]] [segment et2 et2 [list [mos ME2 1]]]]]
 
-    # input pair: ABBA over BAAB, one dummy at each end of each row
+    # input pair: ABBA over BAAB, one dummy at each end of each row. A
+    # count that is no multiple of 4 is drawn in near-equal quarters, so
+    # its centroid is then only close; the sizer gives multiples of 4.
     foreach name {M1 M2} {
-        if {[fingers $name] % 4} {
-            error "$name has [fingers $name] fingers; the common centroid needs a multiple of 4"
+        if {[fingers $name] < 4} {
+            error "$name has [fingers $name] fingers; the common centroid needs at least 4"
         }
     }
     set a {M1 M2 M2 M1}

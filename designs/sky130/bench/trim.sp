@@ -1,7 +1,7 @@
 * trim bench of ota on sky130, written by zantrim write from templates/trim.sp and designs/sky130/ota.sizes.tcl
 .param vdd=1.8
 .param cload=1p
-.param vcmref=0.49
+.param vcmref=0.4
 .param tclk=30u
 
 * supply, reference current and common-mode reference

@@ -80,6 +80,23 @@ One sample takes 24 to 30 s of CPU on the extracted netlist at tt (0.6 s on the 
 steps of at most 2 us over the 815 us run. With the comparator's sense reversed the search runs to
 code 31 and leaves 4.2 to 5.8 mV on the schematic.
 
+## Offset after trim
+
+The offset row runs the trim bench on 40 fixed-seed mismatch samples at tt on the extracted
+netlist, in every `signoff run`:
+
+| run | samples | worst residual | codes |
+|---|---|---|---|
+| `signoff run signoff/ota_sky130.toml`, tt | 40 | 0.332 mV (sample 24) | |
+| `signoff sim signoff/ota_sky130.toml trim --corner ss_hot --samples 40` | 40 | 0.410 mV (sample 17) | 9 to 19 |
+
+Every sample meets the 0.5 mV row at both corners. The search stops on the sign alone, so the
+residual can reach one step (0.38 mV at ss_hot on the sizer's prediction, plus the DAC's error at
+the code found), and at ss_hot the worst sample keeps 0.09 mV. A last decision between the two final
+codes, which would halve that, is not built yet and stays on the pending list. The ss_hot run took
+4 min 41 s of wall time and 23 min of CPU on 8 cores; the whole `signoff run` with the offset row
+took 5 min 12 s of wall time and 32.5 min of CPU, beside other jobs.
+
 ## Unit tests
 
 `tests/controller.test` compiles the controller with Icarus Verilog and runs the testbench
