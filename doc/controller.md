@@ -97,6 +97,14 @@ codes, which would halve that, is not built yet and stays on the pending list. T
 4 min 41 s of wall time and 23 min of CPU on 8 cores; the whole `signoff run` with the offset row
 took 5 min 12 s of wall time and 32.5 min of CPU, beside other jobs.
 
+## Trim step
+
+`tests/trimstep.test` runs the op_show check (`designs/sky130/checks/op_show.sp`, unity-gain
+feedback) at codes 15 and 16 at tt on the schematic netlist. The output offset moves by 0.3189 mV
+from code 15 to code 16, and 2 Iu / gm1 from the operating point at code 16 (the current of MU0
+and the gm of M1) gives 0.3190 mV. The test holds the two within 5 %, and a hand step twice or
+half as large fails the comparison.
+
 ## Unit tests
 
 `tests/controller.test` compiles the controller with Icarus Verilog and runs the testbench
