@@ -113,9 +113,9 @@ predict:
 	$(TCLSH) bin/zantrim predict --kit $(KIT)
 
 # every bench at the crossings, on the extracted netlist; outside CI.
-# Each bench has its own run folder, so `make -j6 crossings` runs them side by side.
+# Each bench has its own run folder, so `make -j7 crossings` runs them side by side.
 CROSSINGS := ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc
-BENCHES := op ac stb noise start swing
+BENCHES := op ac stb noise start swing tia
 crossings: $(addprefix crossings-,$(BENCHES))
 
 crossings-%: all

@@ -21,8 +21,16 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
        calibration the electrode reads 5.4 % low and the 200 ohm step reads 142 ohm.
      - high
      - ``inp`` is tied straight to ``vcm`` and Rf is halved to 13.5 kohm, so Zf = 2 Rf = 27 kohm.
-     - The TIA bench (tia rows on both kits) and a unit test of the I/Q arithmetic against an
-       ideal RC network come with the TIA part. Not built yet.
+     - The TIA bench (``designs/sky130/bench/tia.sp`` from ``templates/tia.sp``, ``doc/tia.md``)
+       holds the five tia rows in ``signoff run`` at tt, ss_hot and ff_cold after extraction:
+       worst 0.101 % and 0.057 deg at 200 mV, 0.091 % and 0.055 deg at 10 mV (ss_hot), and the
+       200 ohm step read as 199.1 to 199.4 ohm (``signoff sim signoff/ota_sky130.toml tia
+       --corner C``). ``tests/tia.test`` holds the I/Q arithmetic on an ideal amplifier against
+       a hand calculation of the RC network (tia-1.2, tia-1.3), with sine and cosine swapped and
+       with the amplitude doubled as patched copies that must fail (tia-1.4, tia-1.5), and VI
+       and VQ against ngspice's ``fourier`` (tia-2.1). ``tests/netlist.test`` (netlist-4.5)
+       holds ``inp`` on ``vcm`` and the feedback on the side of each input. The SG13G2 tia rows
+       wait for the SG13G2 block.
    * - R2
      - An NMOS input pair on SG13G2 at ss, 125 C and 1.08 V keeps 0.2 V or less across M1, so
        gm/gds falls by about 40 % and the gain lands near 57 to 59 dB, while tables taken at

@@ -267,7 +267,7 @@ test netlist-3.2 {no instance in a bench carries a multiplier} -body {
         lappend faults $name [zantrim::spice::multiplier_faults $records $kit_models]
     }
     set faults
-} -result {ac.sp {} noise.sp {} op.sp {} start.sp {} stb.sp {} swing.sp {} trim.sp {}}
+} -result {ac.sp {} noise.sp {} op.sp {} start.sp {} stb.sp {} swing.sp {} tia.sp {} trim.sp {}}
 
 test netlist-3.3 {the checker flags m on own subcircuits and m or mult other than 1 on kit devices} -body {
     lassign [zantrim::spice::parse [read_text [file join $cases multiplier.spice]]] -> records
@@ -276,8 +276,9 @@ test netlist-3.3 {the checker flags m on own subcircuits and m or mult other tha
 
 # benches
 # The stb bench puts the probe between the outputs and the sense pins, the
-# swing bench closes its loop through resistors and the trim bench through
-# switches, so none of them has the direct unity-gain wiring of the others.
+# swing and tia benches close their loops through resistors and the trim
+# bench through switches, so none of them has the direct unity-gain wiring
+# of the others.
 test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins on the outputs} -body {
     set report {}
     dict for {name records} $benches {
@@ -303,7 +304,7 @@ test netlist-4.1 {each bench calls ota once, in unity-gain feedback, sense pins 
             [lmap pin {trim[4] trim[3] trim[2] trim[1] trim[0] cal vss} {dict get $net $pin}]
     }
     set report
-} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} noise.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0} start.sp 1 16 1 1 {trim4 0 0 0 0 0 0} stb.sp 1 16 0 0 {vdd 0 0 0 0 0 0} swing.sp 1 16 1 0 {vdd 0 0 0 0 0 0} trim.sp 1 16 1 0 {trim4 trim3 trim2 trim1 trim0 cal 0}}
+} -result {ac.sp 1 16 1 1 {vdd 0 0 0 0 0 0} noise.sp 1 16 1 1 {vdd 0 0 0 0 0 0} op.sp 1 16 1 1 {vdd 0 0 0 0 0 0} start.sp 1 16 1 1 {trim4 0 0 0 0 0 0} stb.sp 1 16 0 0 {vdd 0 0 0 0 0 0} swing.sp 1 16 1 0 {vdd 0 0 0 0 0 0} tia.sp 1 16 1 0 {vdd 0 0 0 0 0 0} trim.sp 1 16 1 0 {trim4 trim3 trim2 trim1 trim0 cal 0}}
 
 test netlist-4.3 {the stb probe sits between the outputs and the sense pins, feedback and loads} -body {
     set records [dict get $benches stb.sp]
@@ -378,6 +379,39 @@ test netlist-4.4 {the trim bench wires the controller, its comparator and its lo
         [expr {[dict get $switches [list [dict get $net inn] [dict get $net outp]]] eq $loop
             && [dict get $switches [list [dict get $net inp] [dict get $net outn]]] eq $loop}]
 } -result {{d_cosim(simulation="$ROOT/build/controller/ota_trim_sar.so")} {{%vd(outp outn)} comp comp} 1 {{cal_d ~done_d} hold_d} 1}
+
+# The TIA as design review R1 has it: inp on vcm, Rf and Cf from each
+# output to the input on its side, and the sample from the stimulus to inn
+# (rser to el, then cpar and rpar from el to inn)
+test netlist-4.5 {the tia bench ties inp to vcm and puts the feedback and the sample where R1 wants them} -body {
+    set net {}
+    set parts {}
+    foreach record [dict get $benches tia.sp] {
+        if {[dict get $record card] ne "instance"} continue
+        set name [string tolower [dict get $record name]]
+        set nodes [dict get $record nodes]
+        if {[dict get $record model] eq "ota"} {
+            foreach pin $pins node $nodes {
+                dict set net $pin $node
+            }
+        } elseif {[string index $name 0] in {r c v}} {
+            lappend parts [list [string index $name 0] [lrange $nodes 0 1] [lrange [dict get $record words] 3 end]]
+        }
+    }
+    set wanted [list \
+        [list v [list [dict get $net inp] [dict get $net vcm]] {dc 0}] \
+        [list r [list [dict get $net outp] [dict get $net inn]] {{{rf}}}] \
+        [list c [list [dict get $net outp] [dict get $net inn]] {{{cf}}}] \
+        [list r [list [dict get $net outn] [dict get $net inp]] {{{rf}}}] \
+        [list c [list [dict get $net outn] [dict get $net inp]] {{{cf}}}] \
+        [list r {stim el} {{{rser}}}] \
+        [list c [list el [dict get $net inn]] {{{cpar}}}] \
+        [list r [list el [dict get $net inn]] {{{rpar}}}] \
+        {v {stim 0} {{sin({vcmref} {vstim} {freq})}}}]
+    set found [lmap part $wanted {expr {$part in $parts}}]
+    set params [regexp -all -inline -line {^\.param (?:rf|freq|rser)=.*$} [read_text [file join $out bench tia.sp]]]
+    list $found [list [dict get $net senp] [dict get $net senn]] $params
+} -result {{1 1 1 1 1 1 1 1 1} {outp outn} {{.param rf=13.5k cf=1p} {.param freq=100k vstim=0.2} {.param rser=27k cpar=1n rpar=1Meg}}}
 
 test netlist-4.2 {no bench holds models or a netlist} -body {
     set found {}

@@ -61,15 +61,20 @@ proc zantrim::benches::fill {path values kit} {
     return $deck
 }
 
-# Every bench into folder/bench and every check deck into folder/checks
-proc zantrim::benches::write {kit sizes source folder} {
-    set values [dict create \
+# Fields of the templates for a kit and its sizes (source names the sizes file)
+proc zantrim::benches::values {kit sizes source} {
+    return [dict create \
         KIT [dict get $kit name] \
         SIZES $source \
         VDD [format %g [dict get $kit vdd]] \
         VCM [format %g [dict get $sizes vcm]] \
         IBIAS_UA [format %g [expr {[dict get $sizes ibias] * 1e6}]] \
         {*}[zantrim::compare::fields $kit]]
+}
+
+# Every bench into folder/bench and every check deck into folder/checks
+proc zantrim::benches::write {kit sizes source folder} {
+    set values [values $kit $sizes $source]
     foreach group {bench checks} {
         file mkdir [file join $folder $group]
         foreach path [templates $group] {

@@ -17,7 +17,7 @@ On a fresh machine of the `chip` kind, from the repository root:
 `make KIT=sky130` names the kit explicitly. `make views-commit` copies the views just written over
 the committed ones in `designs/KIT/`.
 
-Outside CI, `make -j6 crossings` runs every bench at the corner crossings on the extracted netlist
+Outside CI, `make -j7 crossings` runs every bench at the corner crossings on the extracted netlist
 (`doc/crossings-sky130.md`), `make points` prints the single-device operating points behind the
 first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit sky130 [--corner C]
 [--runs FOLDER]` repeats the two second-opinion checks that the test suite also runs
@@ -34,6 +34,11 @@ it), so after a change to the sizer `cp build/sky130/ota.sizes.tcl designs/sky13
 `make views-commit layout-commit` bring the views along. `make bench-size` prints the CPU time of
 the sizer for each kit beside one ngspice run of the ac bench. The method and the last figures are
 in `doc/sizer.md`.
+
+The benches (`templates/`, written to `designs/KIT/bench/`) measure the rows of the
+specification. The TIA bench closes the OTA into the front end's transimpedance amplifier and reads
+an electrode model by I/Q demodulation after a calibration against a standard resistor
+(`doc/tia.md`); one run of it at one corner on the extracted netlist takes about 2 minutes of CPU.
 
 ## Tables
 

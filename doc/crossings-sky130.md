@@ -17,8 +17,8 @@ capacitors and the reverse. The crossings are defined in `signoff/crossings/ota_
 includes the project's configuration, and `make crossings` runs
 `signoff sim signoff/crossings/ota_sky130.toml BENCH --corner CROSSING` for every bench and
 crossing. Its output lands in `build/sky130/crossings/`. Each bench has its own run folder, so
-`make -j6 crossings` runs the six benches side by side (483 s of wall time and 3150 s of CPU on
-8 cores).
+`make -j7 crossings` runs the seven benches side by side. The six before the TIA bench took 483 s
+of wall time and 3150 s of CPU on 8 cores.
 
 ## Results
 
@@ -41,8 +41,14 @@ figures in the table, marked with a star. The first run's log was overwritten be
 | vocm_error (mV), stretch | <= 20 | **29.1** | 3.8 | 1.3 | 2.8 |
 | vocm_error_mc (mV), stretch, worst of 40 | <= 20 | **258.3** (29 over) | **76.9** (20 over) | **113.5** (22 over) | **70.6** (20 over) |
 | swing (Vpp), stretch | >= 1 | 1.02 | 1.03 | 1.26 | 1.03 |
+| tia_mag (%) | <= 0.25 | **0.338** | 0.100 | 0.052 | 0.095 |
+| tia_phase (deg) | <= 0.25 | 0.030 | 0.042 | 0.035 | 0.044 |
+| tia_mag_small (%) | <= 0.25 | 0.183 | 0.089 | 0.049 | 0.085 |
+| tia_phase_small (deg) | <= 0.25 | 0.028 | 0.040 | 0.035 | 0.042 |
+| tia_step (ohm) | 180 to 220 | 198.1 | 199.0 | 199.4 | 199.0 |
 
-The phase margin misses its row at ff_cold_slow_rc by 1.4 degrees. The sizer holds the phase margin
+The tia rows come from a later `make crossings-tia` on the same sizes (402.6 s of user CPU for the
+four crossings, 6 min 43 s of wall time). The phase margin misses its row at ff_cold_slow_rc by 1.4 degrees. The sizer holds the phase margin
 at the crossings with 5 degrees to spare in its own model (and 20 at the three corners), but after
 extraction the block loses 12 to 15 degrees against that model (`doc/sizer.md`, After extraction),
 and at this crossing the loss is larger than the spare. It stays listed until the sizer's model
@@ -60,6 +66,13 @@ next change to try. On 40 mismatch samples at ss_cold_low (`signoff sim
 signoff/crossings/ota_sky130.toml start --corner ss_cold_low --samples 40`), 31 samples settle in
 all three start runs, one in two of them and 8 in none, so the start row stays listed there with
 the common-mode error.
+
+The TIA reading misses its magnitude row at ss_cold_low by 0.09 %, for the same reason. A copy of
+the bench that demodulates each output on its own (schematic, standard at 200 mV) shows the output
+common mode moving at the stimulus by 1.40 mV in phase against 60.6 mV on outp, where tt moves it
+by 0.016 mV, and resting 13 to 20 mV under vcm. outp is the output that the feedback holds, so what
+the weak common-mode loop lets through adds to the differential output, and more at 200 mV
+(0.338 %) than at 10 mV (0.183 %). It stays listed with the common-mode work.
 
 ## First sizes
 
