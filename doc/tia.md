@@ -47,13 +47,14 @@ each in its own plot: the standard and the sample at 200 mV, the standard and th
 over the three that follow, in steps of at most 50 ns.
 
 A sine that starts from the DC point leaves Cdl away from its steady state, and that error decays
-with Cdl (Rs || Rct), about 26 us. After ten periods it still left 0.007 % in the reading on the
-ideal amplifier of the tests. The bench therefore starts Cdl at its steady-state voltage for a sine
-from zero phase (an `.ic` on the node between Rs and Cdl, from the network's values). With that,
-the ideal amplifier reads the network within 0.0002 % and 0.0004 deg, and the step as 199.655 ohm
-(`tests/tia.test` prints them before tia-1.3).
-Copies of the bench with longer runs (ten periods settled, five averaged) and 20 ns steps moved no
-error figure by more than 0.002 % or 0.001 deg on the schematic at tt, ss_hot and ff_cold.
+with Cdl (Rs || Rct), about 26 us. In a first version of the bench, which started from the DC point,
+ten periods of settling still left 0.007 % in the reading of the ideal amplifier of the tests. The
+bench therefore starts Cdl at its steady-state voltage for a sine from zero phase (an `.ic` on the
+node between Rs and Cdl, from the network's values). With that, the ideal amplifier reads the
+network within 0.0002 % and 0.0004 deg, and the step as 199.655 ohm (`tests/tia.test` prints them
+before tia-1.3). Copies of the bench with longer runs (ten periods settled, five averaged) and
+20 ns steps moved no error figure by more than 0.002 % or 0.001 deg on the schematic at tt, ss_hot
+and ff_cold.
 
 | figure | meaning |
 |---|---|
@@ -84,12 +85,13 @@ the two runs carry slightly different gain errors and the factor of the standard
 all of the sample's. A standard closer to the sample shrinks the error. On the schematic at tt,
 with a copy of the bench whose standard was changed, a 27 kohm standard gave 0.020 % and
 0.005 deg, the 22 kohm standard 0.061 % and 0.037 deg, and a 16 kohm standard 0.149 % and
-0.124 deg. The error is largest at ss_hot, where the loop gain is lowest.
+0.124 deg. The error is largest at ss_hot, the slowest of the three corners.
 
 One run at one corner on the extracted netlist takes about 2 minutes of CPU (119.4 s user and
 0.9 s system for `signoff sim signoff/ota_sky130.toml tia --corner tt` under `/usr/bin/time`,
-extraction included), against 10 s on the schematic. A first version with ten periods of settling
-and five of averaging in 20 ns steps took 730 s.
+extraction included), against 2.6 s on the schematic (a `zantrim::sim::run` of the same deck at tt
+under `/usr/bin/time`). A first version with ten periods of settling and five of averaging in
+20 ns steps took 730 s.
 
 ## Tests
 
