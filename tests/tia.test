@@ -22,25 +22,12 @@ foreach run $runs {
     lappend names vi_$run vq_$run
 }
 
-# complex numbers as {re im}
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
-}
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
-}
-proc cmag {a} {
-    lassign $a re im
-    expr {hypot($re, $im)}
+# complex numbers as {re im}, with the sizer's helpers
+foreach name {cmul cdiv cabs} {
+    interp alias {} $name {} zantrim::sizer::$name
 }
 proc cdeg {a} {
-    lassign $a re im
-    expr {atan2($im, $re) * 180 / acos(-1)}
+    expr {[zantrim::sizer::carg $a] * 180 / acos(-1)}
 }
 
 # Hand calculation. The network is rser + rpar / (1 + j w rpar cpar), and
@@ -109,7 +96,7 @@ puts [format "ideal amplifier: %.3g %% and %.3g deg at 200 mV, %.3g %% and %.3g 
 
 test tia-1.1 {hand calculation: the electrode model is 27.05 kohm at -3.37 deg at 100 kHz} -body {
     set z [dict get $networks large]
-    format "%.1f %.3f" [cmag [lindex $z 1]] [cdeg [lindex $z 1]]
+    format "%.1f %.3f" [cabs [lindex $z 1]] [cdeg [lindex $z 1]]
 } -result {27049.4 -3.373}
 
 test tia-1.2 {on the ideal amplifier, VI and VQ of all five runs are within 0.1 % of the hand values} -body {
@@ -118,9 +105,9 @@ test tia-1.2 {on the ideal amplifier, VI and VQ of all five runs are within 0.1 
 
 test tia-1.3 {on the ideal amplifier the calibrated readings hold the network within 0.01 % and 0.001 deg} -body {
     set z [lindex [dict get $networks large] 1]
-    set step [expr {[cmag [lindex [dict get $networks step] 1]] - [cmag $z]}]
+    set step [expr {[cabs [lindex [dict get $networks step] 1]] - [cabs $z]}]
     list \
-        [expr {abs([dict get $ideal mag_ohm] / [cmag $z] - 1) < 1e-4}] \
+        [expr {abs([dict get $ideal mag_ohm] / [cabs $z] - 1) < 1e-4}] \
         [expr {abs([dict get $ideal phase_deg] - [cdeg $z]) < 1e-3}] \
         [expr {[dict get $ideal mag_err_pct] < 0.01 && [dict get $ideal mag_err_small_pct] < 0.01}] \
         [expr {[dict get $ideal phase_err_deg] < 1e-3 && [dict get $ideal phase_err_small_deg] < 1e-3}] \
