@@ -169,6 +169,70 @@ test write-2.5 {an unknown option fails with one line} -body {
     list $code $errors
 } -result {1 {zantrim: unknown option '--corner'}}
 
+# bad outputs: each fails with exit 1 before anything is written
+
+# every path below folder, relative to it, with a / after each folder
+proc tree {folder} {
+    set paths {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        set name [file tail $path]
+        if {$name in {. ..}} continue
+        if {[file isdirectory $path]} {
+            lappend paths $name/
+            foreach below [tree $path] {
+                lappend paths $name/$below
+            }
+        } else {
+            lappend paths $name
+        }
+    }
+    return [lsort $paths]
+}
+
+test write-3.1 {a folder in place of ota.spice fails and writes nothing} -body {
+    set out [scratch]
+    file mkdir [file join $out ota.spice]
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 --out $out] code output errors
+    list $code [string map [list $out OUT] $errors] [tree $out]
+} -result {1 {zantrim: OUT/ota.spice is a folder, so ota.spice cannot be written there} ota.spice/}
+
+test write-3.2 {a file in place of the checks folder fails and leaves no bench folder} -body {
+    set out [scratch]
+    close [open [file join $out checks] w]
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 --out $out] code output errors
+    list $code [string map [list $out OUT] $errors] [tree $out] [file size [file join $out checks]]
+} -result {1 {zantrim: OUT/checks is a file, not a folder} checks 0}
+
+test write-3.3 {a file in place of the output folder, or of a folder above it, fails} -body {
+    set results {}
+    set folder [scratch]
+    set file [file join $folder taken]
+    close [open $file w]
+    foreach out [list $file [file join $file sky130]] {
+        lassign [zantrim [list HOME [scratch]] write --kit sky130 --out $out] code output errors
+        lappend results $code [string map [list $file FILE] $errors]
+    }
+    lappend results [tree $folder]
+} -result {1 {zantrim: FILE is a file, not a folder} 1 {zantrim: FILE is a file, not a folder} taken}
+
+test write-3.4 {a view that would land on the sizes file it is written from fails} -body {
+    set out [scratch]
+    set sizes [file join $out ota.sch]
+    file copy [file join $root designs sky130 ota.sizes.tcl] $sizes
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 --sizes $sizes --out $out] code output errors
+    list $code [string map [list $out OUT] $errors] [tree $out] \
+        [expr {[read_text $sizes] eq [read_text [file join $root designs sky130 ota.sizes.tcl]]}]
+} -result {1 {zantrim: OUT/ota.sch is a file that the views are written from, so ota.sch cannot be written there} ota.sch 1}
+
+test write-3.8 {a second write into the folder of earlier views succeeds} -body {
+    set out [file join [scratch] sky130]
+    set codes {}
+    foreach run {1 2} {
+        lappend codes [lindex [zantrim [list HOME [scratch]] write --kit sky130 --out $out] 0]
+    }
+    list $codes [expr {[tree $out] eq [tree $first]}]
+} -result {{0 0} 1}
+
 file delete -force {*}$scratch_folders
 remove_variants
 cleanupTests

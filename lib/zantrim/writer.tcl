@@ -434,8 +434,69 @@ proc zantrim::writer::scratch_folder {} {
     return $path
 }
 
+# The views relative to the output folder, each with what it is written
+# from: the sizes file, or its template for a bench
+proc zantrim::writer::outputs {sizes_path} {
+    set views {}
+    foreach file {ota.sch ota.sym ota.spice} {
+        dict set views $file $sizes_path
+    }
+    foreach group {bench checks} {
+        foreach template [zantrim::benches::templates $group] {
+            dict set views [file join $group [file tail $template]] $template
+        }
+    }
+    return $views
+}
+
+# A folder that is there or can be made: the path, or the nearest folder
+# above it that exists, is a folder and not a file
+proc zantrim::writer::check_folder {path} {
+    set part $path
+    while {[catch {file lstat $part stat}]} {
+        set above [file dirname $part]
+        if {$above eq $part} {
+            return
+        }
+        set part $above
+    }
+    if {[file isfile $part]} {
+        error "$part is a file, not a folder"
+    }
+    if {![file isdirectory $part]} {
+        error "$part is not a folder"
+    }
+}
+
+# Can every view go into out? out and its groups must be folders or be
+# free to make, no view's path may be taken by anything but a file, and
+# no view may land on a file that it is written from.
+proc zantrim::writer::check_out {out views} {
+    check_folder $out
+    foreach group {bench checks} {
+        check_folder [file join $out $group]
+    }
+    set inputs {}
+    dict for {file from} $views {
+        dict set inputs [file normalize $from] 1
+    }
+    dict for {file from} $views {
+        set path [file join $out $file]
+        if {[file isdirectory $path]} {
+            error "$path is a folder, so $file cannot be written there"
+        }
+        if {[file exists $path] && ![file isfile $path]} {
+            error "$path is not a plain file, so $file cannot be written there"
+        }
+        if {[dict exists $inputs [file normalize $path]]} {
+            error "$path is a file that the views are written from, so $file cannot be written there"
+        }
+    }
+}
+
 # Write every view of the kit's OTA into out. Everything is built and
-# checked in a scratch folder first, so a failure leaves out untouched.
+# checked in a scratch folder first, and out is checked before any folder
+# is made in it, so a failure leaves out untouched.
 proc zantrim::writer::run {kit_name sizes_path out} {
     set kit [zantrim::kit::load $kit_name]
     set sizes [zantrim::sizes::read $sizes_path]
@@ -443,6 +504,8 @@ proc zantrim::writer::run {kit_name sizes_path out} {
         error "sizes file $sizes_path is for kit '[dict get $sizes kit]', not '$kit_name'"
     }
     set source [display_path $sizes_path]
+    set views [outputs $sizes_path]
+    check_out $out $views
 
     set scratch [scratch_folder]
     try {
@@ -451,11 +514,15 @@ proc zantrim::writer::run {kit_name sizes_path out} {
         views $kit $sizes $source $stage $scratch
         zantrim::benches::write $kit $sizes $source $stage
 
-        set files {ota.sch ota.sym ota.spice}
-        foreach group {bench checks} {
-            foreach path [lsort [glob -directory [file join $stage $group] *.sp]] {
-                lappend files [file join $group [file tail $path]]
+        set files [dict keys $views]
+        foreach file $files {
+            if {![file isfile [file join $stage $file]]} {
+                error "$file was not written"
             }
+        }
+        # again, just before the first folder is made: the views took a while
+        check_out $out $views
+        foreach group {bench checks} {
             file mkdir [file join $out $group]
         }
         foreach file $files {
