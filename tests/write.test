@@ -224,6 +224,33 @@ test write-3.4 {a view that would land on the sizes file it is written from fail
         [expr {[read_text $sizes] eq [read_text [file join $root designs sky130 ota.sizes.tcl]]}]
 } -result {1 {zantrim: OUT/ota.sch is a file that the views are written from, so ota.sch cannot be written there} ota.sch 1}
 
+# two templates of one name, or of names that differ only in case, in
+# place of the bench templates
+test write-3.5 {two views on one path fail before anything is written} -setup {
+    set copies [scratch]
+    rename zantrim::benches::templates real_templates
+    proc zantrim::benches::templates {group} {
+        set paths [real_templates $group]
+        if {$group eq "bench"} {
+            lappend paths [file join $::copies $::copy]
+        }
+        return $paths
+    }
+} -body {
+    set results {}
+    foreach copy {ac.sp AC.sp} {
+        file copy [file join $root templates ac.sp] [file join $copies $copy]
+        set out [file join [scratch] sky130]
+        lappend results [catch {
+            zantrim::writer::run sky130 [file join $root designs sky130 ota.sizes.tcl] $out
+        } message] $message [file exists $out]
+    }
+    set results
+} -cleanup {
+    rename zantrim::benches::templates {}
+    rename real_templates zantrim::benches::templates
+} -result {1 {templates/ac.sp and ac.sp would both be written to bench/ac.sp} 0 1 {templates/ac.sp and AC.sp would both be written to bench/AC.sp} 0}
+
 test write-3.8 {a second write into the folder of earlier views succeeds} -body {
     set out [file join [scratch] sky130]
     set codes {}

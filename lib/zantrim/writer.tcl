@@ -435,7 +435,9 @@ proc zantrim::writer::scratch_folder {} {
 }
 
 # The views relative to the output folder, each with what it is written
-# from: the sizes file, or its template for a bench
+# from: the sizes file, or its template for a bench. Two views on one
+# path fail, with names compared regardless of case, since a clone on a
+# file system that ignores case would keep only one of them.
 proc zantrim::writer::outputs {sizes_path} {
     set views {}
     foreach file {ota.sch ota.sym ota.spice} {
@@ -443,7 +445,13 @@ proc zantrim::writer::outputs {sizes_path} {
     }
     foreach group {bench checks} {
         foreach template [zantrim::benches::templates $group] {
-            dict set views [file join $group [file tail $template]] $template
+            set file [file join $group [file tail $template]]
+            dict for {other from} $views {
+                if {[string equal -nocase $other $file]} {
+                    error "[display_path $from] and [display_path $template] would both be written to $file"
+                }
+            }
+            dict set views $file $template
         }
     }
     return $views
