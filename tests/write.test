@@ -251,6 +251,17 @@ test write-3.5 {two views on one path fail before anything is written} -setup {
     rename real_templates zantrim::benches::templates
 } -result {1 {templates/ac.sp and ac.sp would both be written to bench/ac.sp} 0 1 {templates/ac.sp and AC.sp would both be written to bench/AC.sp} 0}
 
+test write-3.6 {a kit without schematic symbols says that its views are not written yet} -body {
+    set results {}
+    set sizes [sizes_variant sizes_sg13g2.tcl "\nkit sky130\n" "\nkit sg13g2\n"]
+    foreach arguments [list {} [list --sizes $sizes]] {
+        set out [file join [scratch] sg13g2]
+        lassign [zantrim [list HOME [scratch]] write --kit sg13g2 {*}$arguments --out $out] code output errors
+        lappend results $code $errors [file exists $out]
+    }
+    set results
+} -result [lrepeat 2 1 {zantrim: the sg13g2 views are not written yet: kits/sg13g2.tcl gives no xschemrc, sim_transistor, symbols, devices or passives} 0]
+
 test write-3.8 {a second write into the folder of earlier views succeeds} -body {
     set out [file join [scratch] sky130]
     set codes {}

@@ -434,6 +434,26 @@ proc zantrim::writer::scratch_folder {} {
     return $path
 }
 
+# Kit keys that the views and benches need but the kit file does not
+# give, by their first word: a kit without schematic symbols has no views
+proc zantrim::writer::missing_keys {kit} {
+    set keys {xschemrc sim_transistor}
+    foreach instance [zantrim::topology::ota] {
+        set kind [dict get $instance kind]
+        lappend keys [list symbols $kind] [list devices $kind]
+        if {$kind ni {nfet pfet}} {
+            lappend keys [list passives $kind]
+        }
+    }
+    set missing {}
+    foreach key $keys {
+        if {![dict exists $kit {*}$key] && [lindex $key 0] ni $missing} {
+            lappend missing [lindex $key 0]
+        }
+    }
+    return $missing
+}
+
 # The views relative to the output folder, each with what it is written
 # from: the sizes file, or its template for a bench. Two views on one
 # path fail, with names compared regardless of case, since a clone on a
@@ -507,6 +527,14 @@ proc zantrim::writer::check_out {out views} {
 # is made in it, so a failure leaves out untouched.
 proc zantrim::writer::run {kit_name sizes_path out} {
     set kit [zantrim::kit::load $kit_name]
+    set missing [missing_keys $kit]
+    if {[llength $missing]} {
+        set name [dict get $kit name]
+        set last [lindex $missing end]
+        set listed [expr {[llength $missing] > 1
+            ? "[join [lrange $missing 0 end-1] {, }] or $last" : $last}]
+        error "the $name views are not written yet: kits/$kit_name.tcl gives no $listed"
+    }
     set sizes [zantrim::sizes::read $sizes_path]
     if {[dict get $sizes kit] ne $kit_name} {
         error "sizes file $sizes_path is for kit '[dict get $sizes kit]', not '$kit_name'"
