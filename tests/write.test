@@ -1,4 +1,5 @@
-# zantrim write: the five views, repeatable output, and failures that write nothing
+# zantrim write: the five views, repeatable output, and failures that write nothing;
+# also the run folders of check and predict
 
 package require tcltest
 namespace import tcltest::*
@@ -261,6 +262,21 @@ test write-3.6 {a kit without schematic symbols says that its views are not writ
     }
     set results
 } -result [lrepeat 2 1 {zantrim: the sg13g2 views are not written yet: kits/sg13g2.tcl gives no xschemrc, sim_transistor, symbols, devices or passives} 0]
+
+test write-3.7 {a run folder that is a file fails with one line and makes nothing} -body {
+    set folder [scratch]
+    set file [file join $folder runs]
+    close [open $file w]
+    set results {}
+    foreach arguments {{check noise} {check cm-step} predict} {
+        foreach runs [list $file [file join $file tt]] {
+            lassign [zantrim [list HOME [scratch]] {*}$arguments --kit sky130 --runs $runs] code output errors
+            lappend results $code [string map [list $file FILE] $errors]
+        }
+    }
+    lappend results [tree $folder] [file size $file]
+} -result [list {*}[lrepeat 3 1 {zantrim: --runs FILE is a file, not a folder} \
+    1 {zantrim: --runs FILE/tt: FILE is a file, not a folder}] runs 0]
 
 test write-3.8 {a second write into the folder of earlier views succeeds} -body {
     set out [file join [scratch] sky130]
