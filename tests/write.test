@@ -1,4 +1,5 @@
-# zantrim write: the five views, repeatable output, and failures that write nothing
+# zantrim write: the five views, repeatable output, and failures that write nothing;
+# also the run folders of check and predict
 
 package require tcltest
 namespace import tcltest::*
@@ -168,6 +169,123 @@ test write-2.5 {an unknown option fails with one line} -body {
     lassign [zantrim {} write --kit sky130 --corner tt] code output errors
     list $code $errors
 } -result {1 {zantrim: unknown option '--corner'}}
+
+# bad outputs: each fails with exit 1 before anything is written
+
+# every path below folder, relative to it, with a / after each folder
+proc tree {folder} {
+    set paths {}
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        set name [file tail $path]
+        if {$name in {. ..}} continue
+        if {[file isdirectory $path]} {
+            lappend paths $name/
+            foreach below [tree $path] {
+                lappend paths $name/$below
+            }
+        } else {
+            lappend paths $name
+        }
+    }
+    return [lsort $paths]
+}
+
+test write-3.1 {a folder in place of ota.spice fails and writes nothing} -body {
+    set out [scratch]
+    file mkdir [file join $out ota.spice]
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 --out $out] code output errors
+    list $code [string map [list $out OUT] $errors] [tree $out]
+} -result {1 {zantrim: OUT/ota.spice is a folder, so ota.spice cannot be written there} ota.spice/}
+
+test write-3.2 {a file in place of the checks folder fails and leaves no bench folder} -body {
+    set out [scratch]
+    close [open [file join $out checks] w]
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 --out $out] code output errors
+    list $code [string map [list $out OUT] $errors] [tree $out] [file size [file join $out checks]]
+} -result {1 {zantrim: OUT/checks is a file, not a folder} checks 0}
+
+test write-3.3 {a file in place of the output folder, or of a folder above it, fails} -body {
+    set results {}
+    set folder [scratch]
+    set file [file join $folder taken]
+    close [open $file w]
+    foreach out [list $file [file join $file sky130]] {
+        lassign [zantrim [list HOME [scratch]] write --kit sky130 --out $out] code output errors
+        lappend results $code [string map [list $file FILE] $errors]
+    }
+    lappend results [tree $folder]
+} -result {1 {zantrim: FILE is a file, not a folder} 1 {zantrim: FILE is a file, not a folder} taken}
+
+test write-3.4 {a view that would land on the sizes file it is written from fails} -body {
+    set out [scratch]
+    set sizes [file join $out ota.sch]
+    file copy [file join $root designs sky130 ota.sizes.tcl] $sizes
+    lassign [zantrim [list HOME [scratch]] write --kit sky130 --sizes $sizes --out $out] code output errors
+    list $code [string map [list $out OUT] $errors] [tree $out] \
+        [expr {[read_text $sizes] eq [read_text [file join $root designs sky130 ota.sizes.tcl]]}]
+} -result {1 {zantrim: OUT/ota.sch is a file that the views are written from, so ota.sch cannot be written there} ota.sch 1}
+
+# two templates of one name, or of names that differ only in case, in
+# place of the bench templates
+test write-3.5 {two views on one path fail before anything is written} -setup {
+    set copies [scratch]
+    rename zantrim::benches::templates real_templates
+    proc zantrim::benches::templates {group} {
+        set paths [real_templates $group]
+        if {$group eq "bench"} {
+            lappend paths [file join $::copies $::copy]
+        }
+        return $paths
+    }
+} -body {
+    set results {}
+    foreach copy {ac.sp AC.sp} {
+        file copy [file join $root templates ac.sp] [file join $copies $copy]
+        set out [file join [scratch] sky130]
+        lappend results [catch {
+            zantrim::writer::run sky130 [file join $root designs sky130 ota.sizes.tcl] $out
+        } message] $message [file exists $out]
+    }
+    set results
+} -cleanup {
+    rename zantrim::benches::templates {}
+    rename real_templates zantrim::benches::templates
+} -result {1 {templates/ac.sp and ac.sp would both be written to bench/ac.sp} 0 1 {templates/ac.sp and AC.sp would both be written to bench/AC.sp} 0}
+
+test write-3.6 {a kit without schematic symbols says that its views are not written yet} -body {
+    set results {}
+    set sizes [sizes_variant sizes_sg13g2.tcl "\nkit sky130\n" "\nkit sg13g2\n"]
+    foreach arguments [list {} [list --sizes $sizes]] {
+        set out [file join [scratch] sg13g2]
+        lassign [zantrim [list HOME [scratch]] write --kit sg13g2 {*}$arguments --out $out] code output errors
+        lappend results $code $errors [file exists $out]
+    }
+    set results
+} -result [lrepeat 2 1 {zantrim: the sg13g2 views are not written yet: kits/sg13g2.tcl gives no xschemrc, sim_transistor, symbols, devices or passives} 0]
+
+test write-3.7 {a run folder that is a file fails with one line and makes nothing} -body {
+    set folder [scratch]
+    set file [file join $folder runs]
+    close [open $file w]
+    set results {}
+    foreach arguments {{check noise} {check cm-step} predict} {
+        foreach runs [list $file [file join $file tt]] {
+            lassign [zantrim [list HOME [scratch]] {*}$arguments --kit sky130 --runs $runs] code output errors
+            lappend results $code [string map [list $file FILE] $errors]
+        }
+    }
+    lappend results [tree $folder] [file size $file]
+} -result [list {*}[lrepeat 3 1 {zantrim: --runs FILE is a file, not a folder} \
+    1 {zantrim: --runs FILE/tt: FILE is a file, not a folder}] runs 0]
+
+test write-3.8 {a second write into the folder of earlier views succeeds} -body {
+    set out [file join [scratch] sky130]
+    set codes {}
+    foreach run {1 2} {
+        lappend codes [lindex [zantrim [list HOME [scratch]] write --kit sky130 --out $out] 0]
+    }
+    list $codes [expr {[tree $out] eq [tree $first]}]
+} -result {{0 0} 1}
 
 file delete -force {*}$scratch_folders
 remove_variants
