@@ -278,6 +278,23 @@ test write-3.7 {a run folder that is a file fails with one line and makes nothin
 } -result [list {*}[lrepeat 3 1 {zantrim: --runs FILE is a file, not a folder} \
     1 {zantrim: --runs FILE/tt: FILE is a file, not a folder}] runs 0]
 
+test write-3.9 {size and tables with an output below a file fail with one line and make nothing} -body {
+    set folder [scratch]
+    set file [file join $folder taken]
+    close [open $file w]
+    set results {}
+    foreach arguments [list \
+            [list size --out [file join $file ota.sizes.tcl]] \
+            [list size --predicted [file join $file sub predicted.csv]] \
+            [list tables --out $file]] {
+        lassign [zantrim [list HOME [scratch]] {*}$arguments --kit sky130] code output errors
+        lappend results $code [string map [list $file FILE] $errors]
+    }
+    lappend results [tree $folder] [file size $file]
+} -result [list 1 {zantrim: --out FILE/ota.sizes.tcl: FILE is a file, not a folder} \
+    1 {zantrim: --predicted FILE/sub/predicted.csv: FILE is a file, not a folder} \
+    1 {zantrim: --out FILE is a file, not a folder} taken 0]
+
 test write-3.8 {a second write into the folder of earlier views succeeds} -body {
     set out [file join [scratch] sky130]
     set codes {}

@@ -18,8 +18,10 @@ IHP SG13G2 (`ihp-sg13g2`), under `$PDK_ROOT`, from the repository root:
 
 On a clean clone most of the time of `make` goes into the gm/ID tables of both kits and into the
 sizer, which draws each of its candidates with Magic; `make -j2` builds the two kits' tables side
-by side. `make KIT=sky130` names the kit explicitly. `make views-commit` copies the views just
-written over the committed ones in `designs/KIT/`.
+by side. `/usr/bin/time -v make -j2` on a clean clone at f271dfa took 8 min 16 s of wall time and
+973 s of CPU (874 s user, 98 s system) on an 8-core machine, with two test runs alongside, and its
+largest process used 749 MB. `make KIT=sky130` names the kit explicitly. `make views-commit`
+copies the views just written over the committed ones in `designs/KIT/`.
 
 Outside CI, `make -j7 crossings` runs every bench at the corner crossings on the extracted netlist
 (`doc/crossings-sky130.md`), `make points` prints the single-device operating points behind the
