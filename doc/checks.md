@@ -34,8 +34,8 @@ vocm = (v(outp) + v(outn)) / 2 at the step, at 2 us and at 3 us, and its peak af
 | overshoot_pct | 100 (peak - vocm(3 us)) / step |
 | drift_pct | 100 (vocm(3 us) - vocm(2 us)) / step, which shows whether the step has settled |
 
-The overshoot at tt is well under 1 %, so the deck runs with `reltol=1e-5` and a maximum time step of
-0.5 ns. With `reltol=1e-6` the overshoot moves by about 0.001 %.
+The overshoot is under 1 % at every corner (table below), so the deck runs with `reltol=1e-5` and
+a maximum time step of 0.5 ns.
 
 The overshoot OS (as a fraction) is converted with the second-order relations
 
@@ -48,13 +48,9 @@ check fails. An overshoot of 100 % or more is no second-order response and fails
 does a step figure that the deck does not print.
 
 The check passes when the step has settled (|drift_pct| at most 0.1 %) and the margin from the step
-is within 5 deg of `cm_pm_deg`. The loop is not exactly second order. On the first sizes the step
-read 3.5 deg below the probe at tt, and a probe error showed up larger: the stb bench's
-common-mode loop gain fell to 1/2 at 3.1 MHz, where the margin would be 65.2 deg, and to 2 at
-0.85 MHz, where it would be 82.0 deg, so a probe that saw twice or half the loop gain would have
-read 7 to 10 deg away from the step (72.1 deg). A reversed probe sense shifts the phase by 180 deg. We read the two scaled margins
-at tt from a copy of the stb deck with `meas` lines on its loop-gain vector at -6.02 dB and at
-6.02 dB, run through `zantrim::sim::run` on `designs/sky130/ota.spice`, and that copy is not kept.
+is within 5 deg of `cm_pm_deg`. The loop is not exactly second order, so the step reads a few
+degrees below the probe even when both benches are right. A reversed probe sense shifts the phase
+by 180 deg and fails the check by far.
 
 | corner | step (mV) | overshoot (%) | zeta | margin from step (deg) | cm_pm_deg (deg) | difference (deg) |
 |---|---|---|---|---|---|---|
@@ -64,11 +60,13 @@ at tt from a copy of the stb deck with `meas` lines on its loop-gain vector at -
 
 The rows come from `bin/zantrim check cm-step --kit sky130` with `--corner tt`, `ss_hot` and
 `ff_cold` on the sizer's sizes (Rdeg 48.4 kohm, Rcm 700 kohm, Ccm 0.14 pF). Each run takes about
-4.5 s. The check passes at tt and ff_cold and fails at ss_hot, by 0.35 deg past its 5 deg, which
-stays on the pending list. The test suite runs the check at tt only. The first sizes (Rdeg
-50 kohm, Rcm 500 kohm, Ccm 0.2 pF) gave differences of 3.0 to 3.8 deg, and earlier sizes of the
-sizer with less overshoot (0.14 to 0.3 %) gave 7.7 to 8.0 deg, where the second-order relation is
-too steep near a damping of 0.9 to tell the two margins apart.
+3 s. The check fails at ss_hot, by 0.35 deg past its 5 deg, which stays on the pending list. It
+passes at ff_cold, and at tt by only 0.03 deg (-4.97 against 5). The test suite runs the check at
+tt only, so compare-1.1 sits at the edge of its limit, and a small change of the sizes can make it
+fail with both benches right. The same command gave differences of 3.0 to 3.8 deg on the first
+sizes (Rdeg 50 kohm, Rcm 500 kohm, Ccm 0.2 pF, commit 46f49ce) and 7.7 to 8.0 deg on earlier sizes
+of the sizer with 0.14 to 0.3 % of overshoot (commit 0984546). Near a damping of 0.9 the
+second-order relation is too steep to tell the two margins apart.
 
 ## Noise from the operating point
 
@@ -94,27 +92,27 @@ estimate is 9 % low. A factor of sqrt 2 in vn, which is a noise power doubled or
 two devices of a pair are counted as one), moves the ratio to 1.28 or 0.64, outside the band.
 
 The gamma of 2/3 is a long-channel value, and it is the rough part of the estimate. The check also
-prints the gamma of the model, which is the model's thermal drain noise divided by 4 k T gm. It is
-about 0.62 for the 0.5 um pair and 2.0 for the 10 um loads, so the model gives the loads three
+prints the gamma of the model, which is the model's thermal drain noise divided by 4 k T gm. At tt
+it is 0.64 for the 0.5 um pair and 1.99 for the 10 um loads, so the model gives the loads three
 times the thermal noise that gamma 2/3 assumes. With the model's gamma in both devices the
-estimate at tt would be 13.1 nV/rtHz, within 1 % of the bench.
+estimate at tt would be 12.61 nV/rtHz, 1 % under the bench.
 
 | part (tt) | value |
 |---|---|
-| M1: gm, id, VGS, VDS | 388.0 uS, 22.71 uA, 0.906 V, 0.578 V |
-| M3: gm, id, VGS, VDS | 105.9 uS, 23.73 uA, 0.961 V, 0.767 V |
-| M1 thermal, flicker (gate-referred) | 5.34, 3.93 nV/rtHz |
-| M3 thermal, flicker (gate-referred) | 10.22, 16.45 nV/rtHz |
-| gm3/gm1 | 0.273 |
-| pair, both devices (input-referred) | 9.37 nV/rtHz |
-| loads, both devices (input-referred) | 7.47 nV/rtHz |
-| estimate | 11.99 nV/rtHz |
-| vn_nv of the noise bench | 13.20 nV/rtHz |
-| estimate / bench | 0.908 |
+| M1: gm, id, VGS, VDS | 423.9 uS, 24.90 uA, 0.914 V, 0.547 V |
+| M3: gm, id, VGS, VDS | 110.4 uS, 25.99 uA, 0.981 V, 0.768 V |
+| M1 thermal, flicker (gate-referred) | 5.11, 3.94 nV/rtHz |
+| M3 thermal, flicker (gate-referred) | 10.00, 16.59 nV/rtHz |
+| gm3/gm1 | 0.260 |
+| pair, both devices (input-referred) | 9.12 nV/rtHz |
+| loads, both devices (input-referred) | 7.14 nV/rtHz |
+| estimate | 11.58 nV/rtHz |
+| vn_nv of the noise bench | 12.74 nV/rtHz |
+| estimate / bench | 0.909 |
 
-The table comes from `bin/zantrim check noise --kit sky130`, which takes about 1.5 s. With
-`--corner ss_hot` the ratio is 0.887 (13.91 against 15.68 nV/rtHz), and with `--corner ff_cold` it
-is 0.917 (10.01 against 10.93 nV/rtHz).
+The table comes from `bin/zantrim check noise --kit sky130` on the sizer's sizes, which takes about
+1 s. With `--corner ss_hot` the ratio is 0.888 (13.46 against 15.15 nV/rtHz), and with
+`--corner ff_cold` it is 0.916 (9.69 against 10.57 nV/rtHz).
 
 ## Offset at mid code
 
@@ -130,9 +128,9 @@ run of each corner (`op_show_C/run.log` in the runs folder) gives:
 
 | corner | vod_mv (mV) | gm1 (uS) | step 2 Iu / gm1 (mV) |
 |---|---|---|---|
-| tt | -0.163 | 388.0 | 0.322 |
-| ss_hot | -0.198 | 324.7 | 0.385 |
-| ff_cold | -0.127 | 487.1 | 0.257 |
+| tt | -0.159 | 423.9 | 0.315 |
+| ss_hot | -0.195 | 352.5 | 0.378 |
+| ff_cold | -0.124 | 532.4 | 0.250 |
 
 ## Simulation runs
 
