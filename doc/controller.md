@@ -26,7 +26,9 @@ it is low (MSNk). More current into n1p raises that node, M6 then pulls `outp` d
 `outn` move the other way. A higher code therefore lowers outp - outn. With the inputs shorted,
 `comp` = 1 means that the code is still too low, so the bit under test is kept. The op_show check
 agrees in sign: at code 16 (one unit more into n1p than into n1n) it reads a differential output of
--0.163 mV at tt (`doc/checks.md`, Offset at mid code). The trim bench should still confirm it.
+-0.159 mV at tt (Second opinions on the common-mode margin and the noise, Offset at mid code). The
+trim bench confirms it. In the sign-off run of CI at f271dfa every one of the 40 extracted samples
+at tt ends on a code from 8 to 19 with at most 0.332 mV left.
 
 A sign-only search ends on the highest code at which outp - outn is still positive, so the residual
 lies between zero and one step.
@@ -40,14 +42,15 @@ from the edge that takes `start` to the one that raises `done`.
 
 Each bit period must be at least five dominant time constants of the open-loop amplifier at the
 slowest corner (design review R4). The time constant that matters is the one near balance, where
-the output sits in its linear range and the gain is highest. Fitted to the output's approach in the
-trim bench, it is 24 to 25 us at tt on the extracted netlist, not the 8.5 us that a gain of 1600
-would give. The ac bench's gain over its UGF gives 21 us at tt, 19 us at ss_hot and 18 us at
-ff_cold after extraction, so tt is the slowest. The trim bench therefore runs the controller at
-33.3 kHz (30 us) with the default `SETTLE_CYCLES` of 5, which gives 150 us per bit and 750 us for
-the search. At the 100 kHz first proposed (50 us per bit), two of three extracted mismatch samples
-took their smallest decision on an output that was still on its way from the previous code, for
-example +59.7 mV and falling towards about -27 mV.
+the output sits in its linear range and the gain is highest. We fitted it to the output's approach
+in the trim bench on the sizes of commit 0984546 (vcm 0.49 V, Cc 1.95 pF), where it was 24 to 25 us
+at tt on the extracted netlist, and the ac bench's gain over 2 pi UGF gave 21 us at tt, 19 us at
+ss_hot and 18 us at ff_cold. On the present sizes the ac figures of the sign-off run of CI at
+f271dfa give 16 us at tt, 14 us at ss_hot and 15 us at ff_cold, so tt is still the slowest. The
+trim bench runs the controller at 33.3 kHz (30 us) with the default `SETTLE_CYCLES` of 5, which
+gives 150 us per bit and 750 us for the search. At the 100 kHz first proposed (50 us per bit), two
+of three extracted mismatch samples on the earlier sizes took their smallest decision on an output
+that was still on its way from the previous code.
 
 A reset during a search ends it, and `cal` and `done` go low. The code returns to mid-scale, so a
 reset after `done` also drops the code found.
@@ -76,9 +79,11 @@ vcm, and inn follows through the block's own cal switch.
 | decision_4 ... decision_0 | v(outp) - v(outn) in mV at the edge that samples each bit |
 | settle_us | bit period, from `cal` rising to trim[3] rising |
 
-One sample takes 24 to 30 s of CPU on the extracted netlist at tt (0.6 s on the schematic), with
-steps of at most 2 us over the 815 us run. With the comparator's sense reversed the search runs to
-code 31 and leaves 4.2 to 5.8 mV on the schematic.
+The run is 815 us long, in steps of at most 2 us. One sample takes about 35 s of CPU on the
+extracted netlist at tt and about 1 s on the schematic:
+`signoff sim signoff/ota_sky130.toml trim --corner tt --samples 2 -j 1` took 79 s of user CPU,
+extraction included, and 3 s with `--schematic`. With the comparator's sense reversed the search
+runs to code 31 (controller-1.2 shows the same on the model comparator).
 
 ## Offset after trim
 
@@ -87,23 +92,23 @@ netlist, in every `signoff run`:
 
 | run | samples | worst residual | codes |
 |---|---|---|---|
-| `signoff run signoff/ota_sky130.toml`, tt | 40 | 0.332 mV (sample 24) | |
+| sign-off run of CI at f271dfa, tt | 40 | 0.332 mV (sample 24) | 8 to 19 |
 | `signoff sim signoff/ota_sky130.toml trim --corner ss_hot --samples 40` | 40 | 0.410 mV (sample 17) | 9 to 19 |
 
 Every sample meets the 0.5 mV row at both corners. The search stops on the sign alone, so the
 residual can reach one step (0.38 mV at ss_hot on the sizer's prediction, plus the DAC's error at
 the code found), and at ss_hot the worst sample keeps 0.09 mV. A last decision between the two final
 codes, which would halve that, is not built yet and stays on the pending list. The ss_hot run took
-4 min 41 s of wall time and 23 min of CPU on 8 cores; the whole `signoff run` with the offset row
-took 5 min 12 s of wall time and 32.5 min of CPU, beside other jobs.
+4 min 41 s of wall time and 23 min of CPU on 8 cores. In the sign-off run of CI at f271dfa the spec
+check, offset row included, took 310 s of wall time.
 
 ## Trim step
 
 `tests/trimstep.test` runs the op_show check (`designs/sky130/checks/op_show.sp`, unity-gain
 feedback) at codes 15 and 16 at tt on the schematic netlist. The output offset moves by 0.3189 mV
 from code 15 to code 16, and 2 Iu / gm1 from the operating point at code 16 (the current of MU0
-and the gm of M1) gives 0.3190 mV. The test holds the two within 5 %, and a hand step twice or
-half as large fails the comparison.
+and the gm of M1) gives 0.3190 mV (`tclsh tests/all.tcl -file trimstep.test` prints both). The
+test holds the two within 5 %, and a hand step twice or half as large fails the comparison.
 
 ## Unit tests
 
