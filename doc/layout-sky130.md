@@ -8,7 +8,7 @@ with the top cell `ota`:
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/ota.tcl
 
-The run takes under 2 s. It prints one line per row of devices and a summary, and it exits with 1
+The run takes about 1 s. It prints one line per row of devices and a summary, and it exits with 1
 on any error, for example when a device's finger count in the sizes does not match the fingers
 drawn, or when the router finds no room for a wire. Nothing is committed from the build.
 
@@ -102,18 +102,19 @@ sense pins, vcm and vdd are on the top edge, and vss, ibias, trim[4:0] and cal o
 
 ## Results
 
-These figures are for the present sizes. They were produced after removing `build/sky130` and
-`build/extracted`, against the `designs/sky130/ota.spice` that `zantrim write` produced.
+These figures come from the sign-off run of CI at f271dfa (`signoff run signoff/ota_sky130.toml` on
+a clean clone), on the sizer's sizes:
 
-| check | command | result |
-|---|---|---|
-| DRC, KLayout deck and Magic full rules | `signoff run signoff/ota_sky130.toml --only drc,lvs -v` | no violation |
-| LVS against `designs/sky130/ota.spice` | same run | 60 devices and 16 ports match, port order as configured |
-| area | same run, figure `ota.area_um2` | 9641 um2 (93.18 um x 103.47 um) |
-| wiring, R and C | `signoff run signoff/ota_sky130.toml -v` (pex) | 1839 fF (`ota.wiring_fF`) and 46519 wiring resistors |
-| extraction | `signoff extract signoff/ota_sky130.toml` | writes `build/extracted/ota.spice` |
+| check | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS against `designs/sky130/ota.spice` | 60 devices and 16 ports match, port order as configured |
+| area (`ota.area_um2`) | 9693.9 um2 |
+| wiring, R and C (pex) | 1633 fF (`ota.wiring_fF`) and 26126 wiring resistors |
 
-The area meets the stretch row ota.area_um2 of at most 10000 um2. Most of the height goes to the
-passive row (30.8 um, set by the 28.1 um Miller capacitors) and to the two channels under and over
-the bias and DAC row (10 and 8 track levels), where the DAC bits, the inverters and the bias mirror
-bring many short nets together.
+`signoff extract signoff/ota_sky130.toml` writes the extracted netlist to
+`build/extracted/ota.spice`. The area meets the stretch row ota.area_um2 of at most 10000 um2. The
+generator's summary line gives the same box (`ota: 92.57 x 104.72 um, 9694 um2`) and the track
+levels of every channel. Most of the height goes to the passive row (32.7 um, set by the 30.0 um
+Miller capacitors) and to the two channels under and over the bias and DAC row (10 and 8 track
+levels), where the DAC bits, the inverters and the bias mirror bring many short nets together.
