@@ -105,15 +105,17 @@ row and is the committed one:
 Cc is 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm, Rcm 700 kohm, Ccm 0.14 pF and the trim unit 66.7 nA.
 The sizer predicts a trim step of 0.32, 0.38 and 0.25 mV at tt, ss_hot and ff_cold, a range of
 4.9, 6.0 and 3.9 mV against four offset sigmas of 3.5 mV, and three sigmas of the major-carry
-error of 0.18 mV, over the DAC's 0.1 mV (a pending row). The common-mode sigma it predicts, 35 to
-37 mV, is far from the 6.7 mV that the vocm_error_mc row would need. Rdeg is as low as cm_pm with
-its 5 degrees allows, and a lower sigma needs larger tail and load devices than the area row leaves
-room for.
+error of 0.17 mV, over the DAC's 0.1 mV (a pending row). That is the figure of the line it prints
+when it picks the unit length. From the final operating points, `build/sky130/predicted.csv` gives
+0.18 mV at each of the three corners. The common-mode sigma it predicts there, 35 to 37 mV, is far
+from the 6.7 mV that the vocm_error_mc row would need, and the 40 samples of that row in the
+sign-off run of CI at f271dfa have an RMS of 35.0 mV. Rdeg is as low as cm_pm with its 5 degrees
+allows, and a lower sigma needs larger tail and load devices than the area row leaves room for.
 
 ### After extraction
 
-`signoff run signoff/ota_sky130.toml` on these sizes, beside the same run on the first sizes
-(worst corner of tt, ss_hot and ff_cold):
+The sign-off run of CI at f271dfa on these sizes, beside `signoff run signoff/ota_sky130.toml` on
+the first sizes at commit e6331c9 (worst corner of tt, ss_hot and ff_cold):
 
 | row | limit | first sizes | sizer's sizes |
 |---|---|---|---|
@@ -129,16 +131,18 @@ room for.
 | swing (Vpp), stretch | >= 1 | 1.18 | 1.03 |
 | area (um2), stretch | <= 10000 | 9641 | 9694 |
 
-Every row met on the first sizes is met on the sizer's, and the block is signed off as before with
-the offset and TIA rows open. It is not better everywhere. The gain is 1 dB lower, the phase
+Every row met on the first sizes is met on the sizer's. In the sign-off run of CI at f271dfa every
+binding row is met, the offset and TIA rows included, and only the stretch row vocm_error_mc
+misses. The block is not better everywhere. The gain is 1 dB lower, the phase
 margin 3.7 degrees lower at ff_cold, cm_pm 1.1 degrees lower, and the swing is 0.15 Vpp lower
 because the common mode fell to 0.40 V to keep the tails saturated at the crossings
-(`doc/crossings-sky130.md`). The sizer's wired model predicts a phase margin of 81.0 degrees at
-ff_cold and the schematic gives about 84, while the extracted netlist gives 68.2. On earlier sizes
-of the same kind the extracted netlist with its wire resistors shorted gave 69.3 against 68.3 with
-them, so the loss comes from parasitic capacitance that the wiring allowance of 0.12 pF on each
-first-stage node and 0.14 pF on each output does not place, although those totals match the
-extraction. This stays a pending row until the model holds it.
+(SKY130 corner crossings). The sizer's wired model predicts a phase margin of 81.0 degrees at
+ff_cold, and the schematic gives 83.9 (`signoff sim signoff/ota_sky130.toml stb --corner ff_cold
+--schematic`), while the extracted netlist gives 68.2. On the sizes of commit 0984546, a copy of the
+extracted netlist with its wire resistors shorted lost nearly as much (that copy was not kept), so
+the loss comes from parasitic capacitance that the wiring allowance of 0.12 pF on each first-stage
+node and 0.14 pF on each output does not place, although those totals match the extraction. This
+stays a pending row until the model holds it.
 
 ## Prediction against ngspice
 
@@ -164,8 +168,8 @@ the committed sizes:
 
 The sizer has no miss. The square law misses the gain at tt and ss_hot, the UGF at tt and ss_hot
 and the noise everywhere, because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
-passives were scaled by corner, the sizer read the UGF at ff_cold 30 % high (89.2 against 68.7 MHz
-on earlier sizes), because Rz falls by 14 % there and its zero moves up.
+passives were scaled by corner, the sizer read the UGF at ff_cold much too high, because Rz falls by
+14 % there and its zero moves up.
 
 ## SG13G2
 
@@ -185,10 +189,12 @@ not checked. From `make bench-size`:
 | ss_hot | 58.4 | 26.1 | 80.3 | 81.3 | 14.5 | 0.429 | 57 (MET1) |
 | ff_cold | 62.3 | 115.3 | 85.7 | 85.3 | 9.2 | 0.506 | 179 (MB1) |
 
-The sizer also reports that the trim step or range misses its rule at one corner. The kit notes
-record a hand design of the same topology that met every binding row with the pair at L 1 um, the
-loads at L 8 um and M6 at L 2 um. The sizer picks the pair for the least current and lengthens only
-the second stage for gain, so the pair's and the loads' lengths are the next thing to give it.
+The sizer also reports that the trim step or range misses its rule at one corner. The project's
+Kit and tool notes (SG13G2 feasibility of the plan's topology) describe a schematic of the same
+topology with the pair at L 1 um, the loads at L 8 um and M6 at L 2 um that met every binding row,
+and call it a starting point to confirm, not a result of the project. The sizer picks the pair for
+the least current and lengthens only the second stage for gain, so the pair's and the loads'
+lengths are the next thing to try.
 
 ## CPU time
 
