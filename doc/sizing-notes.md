@@ -1,9 +1,9 @@
 # First SKY130 sizes
 
-These were the sizes in `designs/sky130/ota.sizes.tcl` before `zantrim size` wrote that file
-(`doc/sizer.md`). They were worked out from the budget of the architecture with one ngspice
-operating point per device, and the rules at the end of this note are the ones the sizer keeps.
-Every transistor uses 2 um fingers, so W = 2 um x ng.
+These were the sizes in `designs/sky130/ota.sizes.tcl` before `zantrim size` wrote that file (The
+sizer), up to commit 46f49ce. They were worked out from the budget of the architecture with one
+ngspice operating point per device, and the rules at the end of this note are the ones the sizer
+keeps. Every transistor uses 2 um fingers, so W = 2 um x ng.
 
 ## Operating points
 
@@ -60,25 +60,26 @@ which is quiet for differential signals.
 
 **Common-mode loop.** The error amplifier's tails are split in two 24 uA sources with Rdeg = 50 kohm
 between them, so its transconductance is about 1 / (Rdeg + 2 / gm) = 18 uS and no DC current flows
-in Rdeg. With the diode matching M3 one to one, the common-mode crossover is near
-18 uS / (2 pi Cc) = 1.8 MHz and the diode pole near 108 uS / (2 pi x 2.1 pF) = 8 MHz. Rdeg started
-at 40 kohm, which left 61.6 degrees of common-mode margin at the crossing ss, 125 C, 1.62 V with
-low R and C. 50 kohm raises the lowest margin of the same run to 65.1 degrees. The price is a larger
-output common-mode error (16.8 mV at ss_hot against the 20 mV stretch row), since a lower
-transconductance needs a larger input difference to make up the small current mismatches around
-the loop. From the operating points we estimate that most of that mismatch comes from the tails,
-M5 (gm/gds 96) against MET1 and MET2, which sit at slightly different drain voltages. The input
-devices ME1, ME2 run at twice the pair's current density. Each tail also takes a 16-unit replica of
-the DAC's common-mode current (MCR1, MCR2), so the diode carries what the loads need without an
-offset in the error amplifier. The replica feeds the tails and not the diode, so
+in Rdeg. With the diode matching M3 one to one, the common-mode crossover is near 18 uS / (2 pi Cc)
+= 1.8 MHz and the diode pole near 108 uS / (2 pi x 2.1 pF) = 8 MHz. Rdeg started at 40 kohm, which
+left 61.6 degrees of common-mode margin at the crossing ss, 125 C, 1.62 V with low R and C. 50 kohm
+raises the lowest margin of the same run to 65.1 degrees (`signoff sim
+signoff/crossings/ota_sky130.toml stb`, capacitance extracted alone). The price is a larger output
+common-mode error (18.4 mV at ss_hot after extraction, table below, against the 20 mV stretch row),
+since a lower transconductance needs a larger input difference to make up the small current
+mismatches around the loop. From the operating points we estimate that most of that mismatch comes
+from the tails, M5 (gm/gds 96) against MET1 and MET2, which sit at slightly different drain
+voltages. The input devices ME1, ME2 run at twice the pair's current density. Each tail also takes a
+16-unit replica of the DAC's common-mode current (MCR1, MCR2), so the diode carries what the loads
+need without an offset in the error amplifier. The replica feeds the tails and not the diode, so
 with the outputs high the loads still sink nothing and the DAC pulls the first-stage nodes up.
 
 **Trim DAC.** Iu = ibias x (MB4 / MB1) / MDR = 10 uA x 1/10 / 16 = 62.5 nA. The step 2 Iu / gm1 is
 0.32 mV at tt and 0.38 mV at the lowest gm1 (ss, 125 C, 325 uS), so step plus 0.1 mV of DAC error
 stays under 0.5 mV at every corner. The range 31 Iu / gm1 is +-4.0 mV at the highest gm1 (ff, -40 C,
 487 uS). The gm1 values are those that `bin/zantrim check noise --kit sky130 --corner C` prints for
-XM1 on the schematic (388, 325 and 487 uS at tt, ss_hot and ff_cold). The DAC switches are NMOS, which stay on with their sources at the first-stage nodes near
-0.77 V.
+XM1 on the schematic at commit 46f49ce (388, 325 and 487 uS at tt, ss_hot and ff_cold). The DAC
+switches are NMOS, which stay on with their sources at the first-stage nodes near 0.77 V.
 
 **Common-mode reference.** vcm = 0.45 V. At ss, -40 C and 1.62 V the pair needs about 1.05 V of
 source-gate voltage, so the tail keeps about 0.1 V. M6 keeps 0.45 V across it, which leaves room for
@@ -103,12 +104,12 @@ replicas), 10 uA reference, 10 uA bias mirror, 1 uA DAC reference and 2 uA DAC: 
 `signoff run signoff/ota_sky130.toml` simulates every bench on the netlist that Magic extracts from
 the layout with wire resistance and capacitance (`parasitics = "rc"`: 1839 fF of wiring capacitance
 and 46519 wiring resistors). These figures come from that run on the first sizes (Rz 3.3 kohm,
-Rdeg 50 kohm); the figures of the sizer's sizes are in `doc/sizer.md`. It took 201 s of wall time and 964 s of
-CPU on 8 cores. The transient and AC benches solve with KLU (`.option klu`), which is about five
-times faster on this netlist. A run of the same configuration with the default sparse solver gave
-the same gain, UGF, phase margins, supply current and common-mode error to four digits. Its start
-and swing runs had not finished after ten minutes and were stopped, so those two were compared on
-the schematic netlist instead, where KLU and the default solver agree within 0.006 us and 0.0001 Vpp.
+Rdeg 50 kohm) at commit e6331c9, and the figures of the sizer's sizes are in The sizer (After
+extraction). It took 201 s of wall time and 964 s of CPU on 8 cores. The transient and AC benches
+solve with KLU (`.option klu`), which is much faster on this netlist. A copy of the configuration
+with the default sparse solver, which was not kept, gave the same gain, UGF, phase margins, supply
+current and common-mode error. Its start and swing runs had not finished after ten minutes and were
+stopped, so those two were compared on the schematic netlist instead, where the two solvers agreed.
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -123,11 +124,11 @@ the schematic netlist instead, where KLU and the default solver agree within 0.0
 | swing (Vpp), stretch | >= 1 | 1.33 | 1.18 | 1.42 |
 | area (um2), stretch | <= 10000 | 9641 | | |
 
-The wire resistance costs little. Against the earlier extraction of capacitance alone, the phase
-margin at ff_cold falls from 73.4 to 71.9 degrees, the UGF at ss_hot from 26.5 to 26.2 MHz and the
-swing at ss_hot from 1.22 to 1.18 Vpp. The other figures move by less than 0.4 dB, 0.2 degrees or
-2 %. The Miller fault (Cc halved) gives 43.7 to 53.7 degrees of phase margin over the three corners
-in the same run, so it is still caught.
+The wire resistance costs little. Against the earlier extraction of capacitance alone (the same
+command at commit 632d55b), the phase margin at ff_cold falls from 73.4 to 71.9 degrees, the UGF at
+ss_hot from 26.5 to 26.2 MHz and the swing at ss_hot from 1.22 to 1.18 Vpp. The other figures move
+by less than 0.4 dB, 0.2 degrees or 2 %. The Miller fault (Cc halved) gives 43.7 to 53.7 degrees of
+phase margin over the three corners in the same run, so it is still caught.
 
 The stretch row vocm_error_mc runs the op bench on 40 mismatch samples at tt. The common-mode error
 has a sigma of 23.5 mV there, 25 of the 40 samples exceed 20 mV and the worst (sample 27) reaches
@@ -135,7 +136,8 @@ has a sigma of 23.5 mV there, 25 of the 40 samples exceed 20 mV and the worst (s
 common-mode loop needs a large input difference to be made up. We expect the tails (M5 against MET1
 and MET2) and the loads against the diode to carry most of that mismatch, but the error has not been
 split by device yet. The sizer has to trade the error amplifier's gm against the common-mode margin
-(design review R9) and give these devices more area. The row gates nothing and stays listed until then.
+(design review R9) and give these devices more area. The row gates nothing and stays listed until
+then. On the sizer's sizes it still misses (The sizer, After extraction).
 
 One change was tried on a copy of the project and not kept, because it doubles the error
 amplifier's row and belongs with the sizer and the layout of matched groups. With ME1 and ME2 at the
