@@ -3,7 +3,7 @@
 The specification holds every row at three corners (tt, ss_hot, ff_cold), but its ranges allow
 combinations that none of them covers. We run every bench once at four such crossings on the
 netlist that Magic extracts from the layout, with wire resistance and capacitance. They stay
-outside CI because the whole set takes about 50 CPU minutes.
+outside CI because the whole set takes about 100 CPU minutes (Results).
 
 | crossing | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -17,17 +17,18 @@ capacitors and the reverse. The crossings are defined in `signoff/crossings/ota_
 includes the project's configuration, and `make crossings` runs
 `signoff sim signoff/crossings/ota_sky130.toml BENCH --corner CROSSING` for every bench and
 crossing. Its output lands in `build/sky130/crossings/`. Each bench has its own run folder, so
-`make -j7 crossings` runs the seven benches side by side. The six before the TIA bench took 483 s
-of wall time and 3150 s of CPU on 8 cores.
+`make -j7 crossings` runs the seven benches side by side.
 
 ## Results
 
-From `make -j6 crossings` on the sizer's sizes in `designs/sky130/ota.sizes.tcl` (vcm 0.40 V,
-Cc 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm), extracted with wire resistance and capacitance. The run
-took 945 s of wall time and 5780 s of CPU on 8 cores, with other jobs beside it. In that run the stb
-bench at ss_cold_low found no common-mode crossing, and the row was left unmeasured; run again
-alone (`signoff sim signoff/crossings/ota_sky130.toml stb --corner ss_cold_low`) it gave the
-figures in the table, marked with a star. The first run's log was overwritten before we read it.
+From `make -j6 crossings` at commit ca4cb60, before the TIA bench was added, on the sizer's sizes
+(vcm 0.40 V, Cc 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm), which are still the committed ones,
+extracted with wire resistance and capacitance. The six benches took 945 s of wall time and 5780 s
+of CPU on 8 cores, with other jobs beside it. `make crossings-BENCH` makes the figures of one bench
+again. In that run the stb bench at ss_cold_low found no common-mode crossing and left its rows
+unmeasured, and its log was overwritten before we read it, so the cause is not known. Run alone,
+`signoff sim signoff/crossings/ota_sky130.toml stb --corner ss_cold_low` gives the figures marked
+with a star, and a run at f271dfa gave them again.
 
 | row | limit | ss_cold_low | ff_hot_low | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|---|
@@ -48,14 +49,15 @@ figures in the table, marked with a star. The first run's log was overwritten be
 | tia_step (ohm) | 180 to 220 | 198.1 | 199.0 | 199.4 | 199.0 |
 
 The tia rows come from a later `make crossings-tia` on the same sizes (402.6 s of user CPU for the
-four crossings, 6 min 43 s of wall time). The phase margin misses its row at ff_cold_slow_rc by 1.4 degrees. The sizer holds the phase margin
-at the crossings with 5 degrees to spare in its own model (and 20 at the three corners), but after
-extraction the block loses 12 to 15 degrees against that model (`doc/sizer.md`, After extraction),
-and at this crossing the loss is larger than the spare. It stays listed until the sizer's model
-holds the loss. The start figure is the worst of three runs: the supply ramp from 0 V, and the same
-ramp with the outputs held at vdd or at ground until 10 us and then released. All three settled at
-every crossing. With `--corner`, the op bench also runs its 40 mismatch samples at the crossing,
-which gives the vocm_error_mc line.
+four crossings, 6 min 43 s of wall time). The phase margin misses its row at ff_cold_slow_rc by 1.4
+degrees. The sizer holds the phase margin at the crossings with 5 degrees to spare in its own model
+(and 20 at the three corners), but after extraction the block loses 12 to 13 degrees against that
+model at the three corners (`build/sky130/predicted.csv` against the sign-off run of CI at f271dfa,
+The sizer, After extraction) and 13 degrees at this crossing, more than the spare. It stays listed
+until the sizer's model holds the loss. The start figure is the worst of three runs: the supply ramp
+from 0 V, and the same ramp with the outputs held at vdd or at ground until 10 us and then released.
+All three settled at every crossing. With `--corner`, the op bench also runs its 40 mismatch samples
+at the crossing, which gives the vocm_error_mc line.
 
 The stretch row vocm_error still misses at ss_cold_low (29.1 mV, 49.1 mV on the first sizes). There
 the pair and the error amplifier need most of the 1.62 V supply, so their tails keep little VDS. The
@@ -68,15 +70,16 @@ all three start runs, one in two of them and 8 in none, so the start row stays l
 the common-mode error.
 
 The TIA reading misses its magnitude row at ss_cold_low by 0.09 %, for the same reason. A copy of
-the bench that demodulates each output on its own (schematic, standard at 200 mV) shows the output
-common mode moving at the stimulus by 1.40 mV in phase against 60.6 mV on outp, where tt moves it
-by 0.016 mV, and resting 13 to 20 mV under vcm. outp is the output that the feedback holds, so what
-the weak common-mode loop lets through adds to the differential output, and more at 200 mV
-(0.338 %) than at 10 mV (0.183 %). It stays listed with the common-mode work.
+the bench that demodulated each output on its own (schematic, standard at 200 mV, not kept) showed
+the output common mode moving in phase with the stimulus, much more than at tt, and resting under
+vcm. outp is the output that the feedback holds, so what the weak common-mode loop lets through
+adds to the differential output, and more at 200 mV (0.338 %) than at 10 mV (0.183 %). It stays
+listed with the common-mode work.
 
 ## First sizes
 
-On the first sizes (vcm 0.45 V, Cc 1.6 pF, Rz 3.3 kohm, Rdeg 50 kohm), the same runs gave:
+On the first sizes (vcm 0.45 V, Cc 1.6 pF, Rz 3.3 kohm, Rdeg 50 kohm), the same runs at commit
+e6331c9 gave:
 
 | row | limit | ss_cold_low | ff_hot_low | ff_cold_slow_rc | ss_hot_fast_rc |
 |---|---|---|---|---|---|
