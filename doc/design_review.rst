@@ -56,11 +56,12 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
      - Every decision is settled before it is sampled (a bit period of five dominant time
        constants at the slowest corner, or an equalising phase). The bench prints the output at
        each decision, and the CPU time of one sample is measured before the 40-sample run.
-     - The trim bench (``designs/sky130/bench/trim.sp``, ``doc/controller.md``) prints the
-       output at every decision; with 150 us per bit (about six time constants of the 24 to 25 us
-       near balance at tt) the smallest decisions of three extracted samples sat within 2 mV of
-       their end values. One extracted sample takes 24 to 30 s of CPU. The controller's unit
-       tests (``tests/controller.test``) show where it samples.
+     - The trim bench (``designs/sky130/bench/trim.sp``, Offset trim controller) prints the
+       output at every decision. On the sizes of commit 0984546, with 150 us per bit (about six
+       time constants of the 24 to 25 us near balance at tt), the smallest decisions of three
+       extracted samples sat within 2 mV of their end values. One extracted sample takes about
+       35 s of CPU (``signoff sim signoff/ota_sky130.toml trim --corner tt --samples 2 -j 1``).
+       The controller's unit tests (``tests/controller.test``) show where it samples.
    * - R5
      - With the outputs at a rail the common-mode loop is off. In the NMOS-input version the
        trim DAC pushed the first-stage nodes the wrong way and a supply ramp ended latched.
@@ -96,43 +97,51 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
        budgeted through gm3/gm1.
      - Noise and pm rows at every corner on the extracted netlist (``templates/noise.sp``,
        ``templates/stb.sp``). The noise is compared with a hand calculation from the operating
-       point in ``tests/compare.test``. The pair's gate capacitance is in
-       ``doc/sizing-notes.md``. The prediction check comes with the sizer.
+       point in ``tests/compare.test``. The gate capacitance of the first sizes' pair is in
+       First SKY130 sizes (Operating points). ``bin/zantrim predict --kit sky130`` compares the
+       sizer's noise with ngspice on the schematic at the three corners, and they agree within
+       0.6 % (The sizer, Prediction against ngspice).
    * - R9
      - The diode node of the common-mode loop puts a pole near 8 MHz under a 13 MHz common-mode
        crossover.
      - medium
      - The error amplifier is degenerated (split tails with a resistor between the sources),
        which keeps its transconductance low, and the diode matches the loads one to one.
-     - cm_pm row at every corner and at the four crossings (lowest 65.1 degrees). The sizer's
-       report of the crossover and the diode pole comes with the sizer.
+     - cm_pm row at every corner and at the four crossings (lowest 63.5 degrees, at
+       ss_hot_fast_rc, ``make -j6 crossings``, SKY130 corner crossings). ``zantrim size`` writes
+       the common-mode crossover and the diode pole of every corner and crossing to
+       ``build/sky130/predicted.csv``, which gives 0.95 to 1.55 MHz and 6.4 to 10.2 MHz at the
+       three corners.
    * - R10
      - The trim range was set at the slow corner while the samples run at tt, where gm1 is
        higher and the range in volts smaller.
      - low
      - Trim step checked at the lowest gm1 of any corner and the range at the highest (S3).
      - Offset row over 40 extracted samples at tt in ``signoff run``: worst residual 0.332 mV
-       (sample 24), codes found on every sample.
+       (sample 24) and codes 8 to 19 in the sign-off run of CI at f271dfa.
    * - S1
      - At ss, -40 C and 1.62 V the pair barely fits under the supply, and a degenerated error
        amplifier can leave the outputs resting about 0.25 V above vcm.
      - high
      - Rule for the sizer: the pair and DAC current must exceed the load current at every
-       output common mode above vcm, at every crossing. In the first sizes the error
-       amplifier's input devices run at twice the pair's current density and lose headroom
-       first. vcm is 0.45 V.
-     - Start bench at the crossing ss_cold_low with R and C extracted, rail releases included:
-       the nominal block settles (2.90 us) and rests 49.1 mV below vcm, not above it,
-       but 21 of 40 mismatch samples end outside the 50 mV band, which stays listed with C5
-       (``make crossings``, ``doc/crossings-sky130.md``).
+       output common mode above vcm, at every crossing. The sizer also keeps the tails of the
+       pair and of the error amplifier saturated at every crossing, which sets vcm to 0.40 V
+       (The sizer, SKY130).
+     - Start bench at the crossing ss_cold_low with R and C extracted, rail releases included
+       (``make -j6 crossings``, SKY130 corner crossings): the nominal block settles in 2.14 us.
+       Of 40 mismatch samples (``signoff sim signoff/crossings/ota_sky130.toml start --corner
+       ss_cold_low --samples 40``), 8 never settle within the 50 mV band and one settles in two
+       of its three runs, which stays listed with C5. On the first sizes 21 of 40 never
+       settled.
    * - S2
      - Crossings run only with the shortest bench show idd and vocm_err, which stay good while
        gm1, UGF, noise and start-up miss.
      - medium
      - Every binding bench runs once at each crossing on the extracted netlist.
      - ``make crossings`` runs every bench at four crossings on the extracted netlist
-       (``doc/crossings-sky130.md``). Every binding row holds; the stretch row vocm_error misses
-       at ss_cold_low and is listed.
+       (SKY130 corner crossings). Two binding rows miss and are listed: pm at ff_cold_slow_rc
+       (58.6 degrees) and tia_mag at ss_cold_low (0.338 %, ``make crossings-tia``). The stretch
+       row vocm_error misses at ss_cold_low (29.1 mV) and is listed too.
    * - S3
      - Sizing the trim step at tt where gm1 is highest lets the step exceed 0.5 mV at 125 C.
      - medium
@@ -147,10 +156,10 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
      - medium
      - ``parasitics = "rc"`` on the cell. The transient and AC benches solve with KLU and the
        transient steps may grow to 100 ns, so the run stays within the CI budget.
-     - ``signoff run signoff/ota_sky130.toml`` (201 s on 8 cores): every binding row holds, the
-       lowest phase margin is 71.9 degrees at ff_cold (73.4 with C only) and the UGF 26.2 MHz at
-       ss_hot (``doc/sizing-notes.md``). The crossings with RC are in
-       ``doc/crossings-sky130.md``.
+     - ``signoff run signoff/ota_sky130.toml``: in the sign-off run of CI at f271dfa every
+       binding row holds, the lowest phase margin is 68.2 degrees at ff_cold and the UGF
+       30.2 MHz at ss_hot (The sizer, After extraction). The crossings with RC are in SKY130
+       corner crossings.
    * - C2
      - The fT column used the model's operating-point Cgg, which leaves out the overlap
        capacitance, so fT was 73 % high for a short SKY130 nfet and five times high for a short
@@ -179,14 +188,19 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
        topology table, and a bound on the nominal offset at trim code 16.
      - ``tests/netlist.test`` compares the written and the committed netlist with
        ``tests/cases/ota_connectivity.spice`` terminal by terminal and holds the differential
-       output at code 16 under one trim step (-0.163 mV against 0.322 mV at tt).
+       output at code 16 under one trim step (-0.159 mV against 0.315 mV at tt,
+       ``bin/zantrim check noise --kit sky130``).
    * - C5
-     - Under mismatch the output common-mode error has a sigma of 23.5 mV and reaches 84 mV at
-       tt, so the 20 mV of the stretch row holds only for the nominal block. At the crossing
-       ss_cold_low the start bench then ends outside its 50 mV band on 21 of 40 samples.
+     - Under mismatch the output common-mode error of the first sizes had a sigma of 23.5 mV
+       and reached 84 mV at tt, so the 20 mV of the stretch row held only for the nominal block.
+       At the crossing ss_cold_low the start bench then ended outside its 50 mV band on 21 of
+       40 samples.
      - medium
-     - None yet. The error amplifier's gm, its current density and the areas of the tails and
-       loads are the sizer's to set. ME1 and ME2 at the pair's density cut the nominal error at
-       ss_cold_low from 45 to 8 mV on the schematic but leave a sigma of 16 mV.
-     - Stretch row vocm_error_mc (op bench, 40 samples) in every ``signoff run``, listed in
-       ``signoff/pending`` with the start samples at ss_cold_low.
+     - None yet. The sizer sets Rdeg for the common-mode sigma or for cm_pm 5 degrees over its
+       row, and on its sizes it predicts a sigma of 35 to 37 mV at the three corners
+       (``zantrim size --kit sky130``), against the 6.7 mV that the row needs. A lower sigma
+       needs larger tails and loads than the area row leaves room for. On the first sizes, ME1 and ME2 at the pair's density cut the
+       nominal error at ss_cold_low from 45 to 8 mV on the schematic but left a sigma of 16 mV.
+     - Stretch row vocm_error_mc (op bench, 40 samples) in every ``signoff run``: worst 83.9 mV
+       (tt sample 6), 21 of 40 samples over 20 mV, in the sign-off run of CI at f271dfa. Listed
+       in ``signoff/pending`` with the start samples at ss_cold_low.
