@@ -1,5 +1,6 @@
 # zantrim size: failures that write nothing, hand calculations at one
-# point, worst-corner picks in both orders, the area step
+# point, worst-corner picks in both orders, the pair's noise share, the
+# trim unit, the crossings, the area step and the progress lines
 
 package require tcltest
 namespace import tcltest::*
@@ -24,6 +25,9 @@ proc write_text {path text} {
 
 set tables [file join $root build sky130 tables]
 testConstraint tables [file exists [file join $tables index.csv]]
+
+# no progress lines but where a test reads them
+set zantrim::sizer::report {}
 set limits [zantrim::writer::read_file [file join $root signoff ota_sky130.limits.toml]]
 
 # A project root whose specification is the locked one with some text
@@ -62,6 +66,19 @@ proc tables_without {corner kind} {
     return $folder
 }
 
+# A tables folder with every corner of the built one, and the kind's
+# table at one corner copied with the last field of its line `line`
+# (counted from 1, comments included) left out
+proc tables_garbled {corner kind line} {
+    global tables
+    set folder [tables_without $corner $kind]
+    set lines [split [zantrim::writer::read_file [file join $tables $corner $kind.csv]] \n]
+    set index [expr {$line - 1}]
+    lset lines $index [join [lrange [split [lindex $lines $index] ,] 0 end-1] ,]
+    write_text [file join $folder $corner $kind.csv] [join $lines \n]
+    return $folder
+}
+
 # Message of a sizer run that must fail, and the files it left
 proc failed_run {kit {tables {}} {root {}}} {
     set out [scratch]
@@ -93,29 +110,123 @@ test sizer-1.4 {a noise limit of 1 nV/rtHz fails and writes nothing} -constraint
     failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = 1\nunit = \"nV/rtHz\""]
 } -match glob -result {{neither pair polarity meets the specification*0.8 nV/rtHz*} {}}
 
+test sizer-1.5 {a missing tables folder fails with "no tables in" the folder and the make target, and writes nothing} -body {
+    set missing [file join [scratch] missing]
+    lassign [failed_run sky130 $missing] message left
+    list [string first "no tables in $missing: `make tables` builds them in build/sky130/tables" $message] $left
+} -result {0 {}}
+
+test sizer-1.6 {an empty tables folder fails the same way} -body {
+    set empty [scratch]
+    file mkdir [file join $empty tt_027]
+    lassign [failed_run sky130 $empty] message left
+    list [string first "no tables in $empty:" $message] $left
+} -result {0 {}}
+
+test sizer-1.7 {zantrim size --tables on a missing folder exits 1 with "no tables in" it and make tables, and writes nothing} -body {
+    set out [scratch]
+    set missing [file join $out missing]
+    set code [catch {exec [info nameofexecutable] [file join $root bin zantrim] size --kit sky130 --tables $missing \
+        --out [file join $out ota.sizes.tcl] --predicted [file join $out predicted.csv]} message]
+    list $code [string match "zantrim: no tables in $missing: `make tables` *" $message] \
+        [string match "*tried 0 lengths*" $message] [glob -nocomplain -directory $out *]
+} -result {1 1 0 {}}
+
+test sizer-1.8 {a table line with a field missing fails with the table and its line, and writes nothing} -constraints tables -body {
+    failed_run sky130 [tables_garbled tt_027 nfet 14]
+} -match glob -result {{table *nfet.csv, line 14: 9 fields, not 10} {}}
+
+test sizer-1.9 {a garbled line of the limits file fails with the file and line, and writes nothing} -constraints tables -body {
+    failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = 20 nV\nunit = \"nV/rtHz\""]
+} -match glob -result {{*ota_sky130.limits.toml, line *: cannot read the value '20 nV'} {}}
+
+test sizer-1.10 {a limit that is not a number fails naming the row, and writes nothing} -constraints tables -body {
+    failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = \"twenty\"\nunit = \"nV/rtHz\""]
+} -result {{signoff/ota_sky130.limits.toml: row noise has max 'twenty', not a number} {}}
+
 # hand calculations at one point
-test sizer-2.1 {gm1 of the chosen pair is its gm/ID times its current within 1 %; twice that is not} -constraints tables -body {
+test sizer-2.1 {gm1 of the chosen pair is its gm/ID times its current within 0.1 %} -constraints tables -body {
     set setup [zantrim::sizer::setup sky130 $tables]
     set pair [zantrim::sizer::pair $setup pfet 0.45]
     set hand [expr {[dict get $pair level] * [dict get $pair current]}]
     set sizer [zantrim::sizer::pair_gm $setup pfet $pair tt 0.5]
-    list [within $sizer $hand 0.01] [within $sizer [expr {2 * $hand}] 0.01]
-} -result {1 0}
+    within $sizer $hand 0.001
+} -result 1
 
-# Miller stage with the zero at infinity and a far output pole: the
-# UGF is gm1 / (2 pi Cc)
+# Miller stage with the zero at infinity (Rz = 1/gm6) and a far output
+# pole. With Rz = 1/gm6 the transfer is gm1 gm6 / D(s), and to second
+# order D = s Cc G + s^2 B, G = gm6 + g1 + g2 = 4.021 mS,
+# B = c1 c2 + Cc (c1 + c2) = 0.2e-24 + 1.92e-24 = 2.12e-24 F^2.
+# |D| = gm1 gm6 = 1.6e-6 gives w^2 = (sqrt((Cc G)^4 + 4 B^2 (gm1 gm6)^2)
+# - (Cc G)^2) / (2 B^2) with Cc G = 6.4336e-15: w = 2.4787e8 rad/s,
+# 39.45 MHz, against gm1 / (2 pi Cc) = 39.79 MHz without G and B.
 set far_pole {gm1 400e-6 gm6 4e-3 g1 1e-6 g2 20e-6 c1 0.2e-12 c2 1e-12 cc 1.6e-12 rz 250.0}
 
-test sizer-2.2 {Cc from gm1 and the model's UGF agrees with the stage's Cc within 1 %; twice that does not} -body {
+test sizer-2.2 {the model's UGF of that stage is the two-pole hand value 39.45 MHz within 0.1 %} -body {
     lassign [zantrim::sizer::crossing [list zantrim::sizer::differential_loop $far_pole]] ugf
-    set hand [expr {[dict get $far_pole gm1] / (2 * acos(-1) * $ugf)}]
-    list [within $hand [dict get $far_pole cc] 0.01] [within [expr {2 * $hand}] [dict get $far_pole cc] 0.01]
-} -result {1 0}
+    within $ugf 39.4496e6 0.001
+} -result 1
 
-test sizer-2.3 {the model's UGF of that stage is gm1 / (2 pi Cc) = 39.8 MHz} -body {
+test sizer-2.3 {the model's UGF of that stage is gm1 / (2 pi Cc) = 39.8 MHz within 1 %} -body {
     lassign [zantrim::sizer::crossing [list zantrim::sizer::differential_loop $far_pole]] ugf
     within $ugf 39.79e6 0.01
 } -result 1
+
+# The figures of a made-up operating point, tests/cases/operating_point.tcl
+# (finger 1 um, drain capacitance 1 fF/um, pfet pair):
+#
+# gain: g1 = gds1 + gds3 + (gds of MU0..MU4) / 2 = 1.5 + 0.69 + 0.62 / 2
+#   = 2.5 uS, g2 = gds6 + gds7 + 1/rcm = 4 + 4 + 2 = 10 uS;
+#   gm1 / g1 x gm6 / g2 = 400 / 2.5 x 2000 / 10 = 160 x 200 = 32000,
+#   90.103 dB (with gm3 for gm6, 160 x 10 = 1600, 64.08 dB).
+#
+# UGF: c1 = cgg6 + drains of M1 (100 fF) and M3 (16 fF) + 5 switches
+#   (5 fF) + wiring 50 fF = 329 + 171 = 500 fF; c2 = cload 1 pF + cgg1
+#   400 fF + drains of M6 (20 fF) and M7 (40 fF) + ccm 200 fF + wiring
+#   140 fF = 1.8 pF. Rz = 1/gm6 = 500 ohm, so the transfer is
+#   gm1 gm6 / D(s) with D = (a0 + a1 s + a2 s^2)(1 + s Rz Cc)
+#   + s Cc (G + s (c1 + c2)), a0 = g1 g2 = 2.5e-11, a1 = g1 c2 + g2 c1
+#   = 9.5e-18, a2 = c1 c2 = 0.9e-24, G = gm6 + g1 + g2 = 2.0125 mS:
+#   D = a0 + b1 s + b2 s^2 + b3 s^3, b1 = a1 + Rz Cc a0 + Cc G
+#   = 4.034525e-15, b2 = a2 + Rz Cc a1 + Cc (c1 + c2) = 5.5095e-24,
+#   b3 = Rz Cc a2 = 9e-34. |D(jw)| = gm1 gm6 = 8e-7 is
+#   w = gm1 gm6 / sqrt((b1 - w^2 b3)^2 + (w b2 - a0 / w)^2): from
+#   w = gm1 gm6 / b1 = 1.9829e8, then 1.9297e8, 1.9324e8, 1.9323e8 rad/s,
+#   30.754 MHz (gm1 / (2 pi Cc) alone is 31.83 MHz).
+#
+# noise: each device hypot(thermal, flicker) / sqrt(fingers): M1
+#   100 nV / 10 = 10 nV, the pair 2 x 10^2 = 200 nV^2; M3 80 nV / 4
+#   = 20 nV, times gm3 / gm1 = 0.25 is 5 nV, both 2 x 25 = 50 nV^2;
+#   MUk 200 nV / sqrt(2^k) times 2^k x 2 uS / 400 uS gives 2^k nV^2,
+#   31 nV^2 for the five. sqrt(200 + 50 + 31) = 16.763 nV/rtHz (the
+#   pair once: sqrt(181) = 13.454).
+#
+# trim: unit 2.48 uA / 31 = 80 nA; step 2 Iu / gm1 = 160 nA / 400 uS
+#   = 0.4 mV (Iu / gm1 would be 0.2 mV); range 31 Iu / gm1 = 6.2 mV.
+proc made_up {} {
+    global root
+    set text [zantrim::writer::read_file [file join $root tests cases operating_point.tcl]]
+    set case [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    return [zantrim::sizer::figures [dict get $case context] [dict get $case sizes] \
+        [dict get $case polarity] [dict get $case op]]
+}
+
+test sizer-2.4 {the gain of the made-up point is gm1 / g1 x gm6 / g2 = 90.103 dB within 0.01 dB} -body {
+    expr {abs([dict get [made_up] gain_db] - 90.103) <= 0.01}
+} -result 1
+
+test sizer-2.5 {the UGF of the made-up point is the hand value 30.754 MHz within 0.1 %} -body {
+    within [dict get [made_up] ugf_mhz] 30.754 0.001
+} -result 1
+
+test sizer-2.6 {the input noise of the made-up point is sqrt(200 + 50 + 31) = 16.763 nV/rtHz within 0.1 %} -body {
+    within [dict get [made_up] noise_nv] 16.763 0.001
+} -result 1
+
+test sizer-2.7 {the trim step of the made-up point is 2 Iu / gm1 = 0.4 mV and its range 31 Iu / gm1 = 6.2 mV, within 0.1 %} -body {
+    set figures [made_up]
+    list [within [dict get $figures trim_step_mv] 0.4 0.001] [within [dict get $figures trim_range_mv] 6.2 0.001]
+} -result {1 1}
 
 # worst corner
 set two {ss_hot {figures {ugf_mhz 30.0 noise_nv 15.7}} ff_cold {figures {ugf_mhz 64.0 noise_nv 11.0}}}
@@ -142,6 +253,79 @@ test sizer-3.4 {the sizes' least UGF is the same with the corners in both orders
     set backward [zantrim::sizer::extreme [zantrim::sizer::assess $setup $sizes] ugf_mhz least]
     list [expr {$forward eq $backward}] [lindex $forward 1]
 } -result {1 ss_hot}
+
+test sizer-3.5 {least and greatest themselves pick 30.0 and 64.0 MHz, 11.0 and 15.7 nV/rtHz, in both orders} -body {
+    list [zantrim::sizer::least $two ugf_mhz] [zantrim::sizer::least $swapped ugf_mhz] \
+        [zantrim::sizer::greatest $two ugf_mhz] [zantrim::sizer::greatest $swapped ugf_mhz] \
+        [zantrim::sizer::least $two noise_nv] [zantrim::sizer::least $swapped noise_nv] \
+        [zantrim::sizer::greatest $two noise_nv] [zantrim::sizer::greatest $swapped noise_nv]
+} -result {30.0 30.0 64.0 64.0 11.0 11.0 15.7 15.7}
+
+# the pair's share of the noise: both pair devices within 0.6 of the
+# design's noise budget, 0.8 x the 20 nV/rtHz row, in power:
+# 2 vn^2 <= 0.6 x (16 nV)^2 = 153.6 nV^2 at every corner
+proc pair_share {setup pair} {
+    set worst 0.0
+    foreach corner [dict get $setup corners] {
+        set vn [zantrim::sizer::pair_noise $setup pfet $pair [dict get $corner name]]
+        set worst [expr {max($worst, 2 * $vn ** 2 / (0.6 * (0.8 * 20e-9) ** 2))}]
+    }
+    return $worst
+}
+
+proc fewer_fingers {pair} {
+    set fingers [dict get $pair fingers]
+    dict set pair current [expr {[dict get $pair current] * ($fingers - 4) / double($fingers)}]
+    dict set pair fingers [expr {$fingers - 4}]
+    return $pair
+}
+
+test sizer-3.6 {the chosen pair keeps within its 0.6 share of the noise budget at every corner} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    expr {[pair_share $setup [zantrim::sizer::pair $setup pfet 0.4]] <= 1}
+} -result 1
+
+# With the offset row at 2 mV the pair's area is set by the noise alone
+test sizer-3.7 {with the noise binding, the chosen pair keeps its noise share and four fingers fewer do not} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    dict set setup limits offset 2.0
+    set pair [zantrim::sizer::pair $setup pfet 0.4]
+    list [expr {[pair_share $setup $pair] <= 1}] [expr {[pair_share $setup [fewer_fingers $pair]] <= 1}]
+} -result {1 0}
+
+# The trim unit. gm1 is 400 uS at ss_hot, 500 uS at ff_cold and 450 uS
+# at the other corners. The step at the lowest gm1 must stay within the
+# 0.5 mV offset row less the DAC's 0.1 mV: 2 Iu / 400 uS <= 0.4 mV, Iu at
+# most 80 nA. The range must cover four offset sigmas at the highest:
+# 31 Iu / 500 uS >= 4 sigma, Iu at least 4 sigma x 500 uS / 31. The
+# two meet at sigma = 80 nA x 31 / (4 x 500 uS) = 1.24 mV.
+proc trim_gm1s {setup} {
+    set gm1s {}
+    foreach corner [dict get $setup corners] {
+        set name [dict get $corner name]
+        dict set gm1s $name [expr {$name eq "ss_hot" ? 400e-6 : $name eq "ff_cold" ? 500e-6 : 450e-6}]
+    }
+    return $gm1s
+}
+
+test sizer-7.1 {at an offset sigma of 1.178 mV the unit's step at the lowest gm1 is within 0.4 mV and its range covers four sigmas} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    set dac [zantrim::sizer::dac $setup pfet {} 1.178e-3 [trim_gm1s $setup]]
+    set unit [dict get $dac unit]
+    list [expr {2 * $unit / 400e-6 <= 0.4e-3}] [expr {31 * $unit / 500e-6 >= 4 * 1.178e-3}] \
+        [dict get $dac least_gm1] [dict get $dac most_gm1]
+} -result {1 1 0.0004 0.0005}
+
+test sizer-7.2 {at 1.253 mV, just past 1.24 mV, no unit keeps the step within 0.4 mV} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    zantrim::sizer::dac $setup pfet {} 1.253e-3 [trim_gm1s $setup]
+} -returnCodes error -result {no trim unit covers 4 offset sigmas (1.25 mV) at the highest gm1 with a step under 0.4 mV at the lowest}
+
+test sizer-8.1 {the sky130 setup has the four crossings of signoff/crossings/ota_sky130.toml, marked as crossings} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    set names [lmap corner [dict get $setup crossings] {dict get $corner name}]
+    list $names [lmap name $names {dict exists $setup contexts $name crossing}]
+} -result {{ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc} {1 1 1 1}}
 
 # trim rules: step plus 0.1 mV within the 0.5 mV offset row, range over
 # four offset sigmas
@@ -186,12 +370,6 @@ test sizer-4.2 {with 0.5 um sources the Miller plate loses what the excess takes
     zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
         {width 100.0 height 102.0 area 10200 rows {pair_a 80.0 passives 100.0}} 9700 {longest_source 0.5}
 } -result {longest_source 0.5 cc_most 1.41e-12}
-
-test sizer-4.3 {a block 1 um2 over the budget still shrinks; one at the budget is not tried again} -body {
-    set over [zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
-        {width 97.01 height 100.0 area 9701 rows {passives 97.01}} 9700 {longest_source 0.5}]
-    expr {[dict get $over cc_most] < 1.6e-12}
-} -result 1
 
 test sizer-4.4 {a plate that would fall below the kit's least side gives up} -body {
     zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 0.02e-12]] \
@@ -242,6 +420,57 @@ test sizer-5.5 {the generator is handed the candidate's sizes file and folder} -
     set log [zantrim::writer::read_file [file join $folder layout.txt]]
     list [expr {[string first "[file join $folder ota.sizes.tcl] $folder" $log] == 0}] [info exists ::env(ZANTRIM_SIZES)]
 } -result {1 0}
+
+# A stand-in designer: the committed sizes with Cc 1.6 pF, or the most
+# that the options allow; each call's options are kept in designer_calls
+set committed [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+proc designer {setup options} {
+    global committed designer_calls
+    lappend designer_calls $options
+    set sizes $committed
+    dict set sizes cc [expr {[dict exists $options cc_most] ? [dict get $options cc_most] : 1.6e-12}]
+    return [dict create sizes $sizes notes {} polarity pfet]
+}
+
+# A stand-in generator that draws 97.01 x 100 um, 9701 um2, with Cc of
+# 1.6 pF or more and 90 x 100 um, 9000 um2, with less; the widest row
+# is the passives
+set shrinking {
+    set channel [open $env(ZANTRIM_SIZES)]
+    regexp -line {^cc (\S+)} [read $channel] -> cc
+    close $channel
+    set width [expr {$cc >= 1.6e-12 ? "97.01" : "90.00"}]
+    puts "passives     y  69.710  width  $width  height 30.840 um  CCM1 CC1"
+    puts "ota: $width x 100.00 um, [expr {round($width * 100)}] um2, tracks per channel 4, 40 trunks"
+}
+
+# The candidates drawn against a budget, and the progress lines
+proc fitted {budget} {
+    global shrinking designer_calls progress_lines
+    set designer_calls {}
+    set progress_lines {}
+    set zantrim::sizer::report {lappend ::progress_lines}
+    try {
+        set design [zantrim::sizer::fit [generator $shrinking] $budget [scratch] designer]
+    } finally {
+        set zantrim::sizer::report {}
+    }
+    return [list $designer_calls [dict get $design block area] $progress_lines]
+}
+
+test sizer-4.3 {a block 1 um2 over the budget still shrinks; one at the budget is not tried again} -body {
+    set over [zantrim::sizer::shrink [dict create kit $kit] [dict create sizes [candidate 0.5 1.6e-12]] \
+        {width 97.01 height 100.0 area 9701 rows {passives 97.01}} 9700 {longest_source 0.5}]
+    lassign [fitted 9701] at_calls at_area
+    lassign [fitted 9700] over_calls over_area
+    list [expr {[dict get $over cc_most] < 1.6e-12}] \
+        [zantrim::sizer::fits {area 9700} 9700] [zantrim::sizer::fits {area 9701} 9700] \
+        $at_calls $at_area $over_calls $over_area
+} -result {1 1 0 {{}} 9701 {{} {cc_most 1.59e-12}} 9000}
+
+test sizer-5.6 {the sizing prints a line for each candidate and each one drawn, with its area} -body {
+    lindex [fitted 9700] 2
+} -result {{candidate 1: sizing} {drawn 1: 97.01 x 100.00 um, 9701 um2 against a budget of 9700 um2 (source length 0.5 um, Cc 1.60 pF): over} {candidate 2: sizing with Cc at most 1.59 pF} {drawn 2: 90.00 x 100.00 um, 9000 um2 against a budget of 9700 um2 (source length 0.5 um, Cc 1.59 pF): fits}}
 
 foreach folder $scratch_folders {
     file delete -force $folder

@@ -14,6 +14,23 @@ namespace eval zantrim::sizer {
         MB1 MB2 MB3 MB4 MDR M5 M1 M2 M3 M4 M6 M6B M7 M7B
         MET1 MET2 MCR1 MCR2 ME1 ME2 MD1 MD2 MU0 MU1 MU2 MU3 MU4
     }
+
+    # command that takes one line of progress, none for silence
+    variable report zantrim::sizer::say
+}
+
+# A line on stdout at once, also when stdout is a pipe or a file
+proc zantrim::sizer::say {text} {
+    puts stdout $text
+    flush stdout
+}
+
+# One line of progress: a step of the sizing and what it gave
+proc zantrim::sizer::progress {text} {
+    variable report
+    if {[llength $report]} {
+        {*}$report $text
+    }
 }
 
 # Small complex arithmetic on {re im}
@@ -1048,10 +1065,12 @@ proc zantrim::sizer::design {setup {options {}}} {
         set vcm [expr {$polarity eq "pfet" ? 0.25 * $vdd : 0.75 * $vdd}]
         if {[catch {pair $setup $polarity $vcm} found]} {
             lappend notes "$polarity pair: $found"
+            progress "$polarity pair: none meets the noise, fT, headroom and supply rules"
             continue
         }
         lappend notes [format "%s pair: L %g um, gm/ID %g S/A, %d fingers, %.1f uA each" $polarity \
             [dict get $found length] [dict get $found level] [dict get $found fingers] [expr {[dict get $found current] * 1e6}]]
+        progress [lindex $notes end]
         dict set pairs $polarity $found
     }
     if {![dict size $pairs]} {
@@ -1069,9 +1088,12 @@ proc zantrim::sizer::design {setup {options {}}} {
             if {$second_length < [nearest $kit 0.5] || $second_length > [dict get $kit sizer longest second]} continue
             if {[catch {design_polarity $setup $polarity $options $second_length} result]} {
                 lappend failures "$polarity pair with the second stage at L $second_length um: $result"
+                progress "$polarity pair, second stage at L $second_length um: no design"
                 break
             }
             set gain [least [dict get $result results] gain_db]
+            progress [format "%s pair, second stage at L %g um: least gain %.1f dB against a target of %.1f dB" \
+                $polarity $second_length $gain [expr {[dict get $setup limits gain] + $gain_margin}]]
             dict set result notes [linsert [dict get $result notes] 0 \
                 "$polarity pair chosen[expr {$polarity eq [lindex $order 0] ? ", the least current" : ""}]"]
             if {$gain >= [dict get $setup limits gain] + $gain_margin} {
@@ -1276,8 +1298,12 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
     set refused ""
     set gm1s {}
     set lowered 0
+    set count 0
+    set label [format "%s pair, second stage at L %g um" $polarity $second_length]
     for {set pass 0} {$pass < 3} {incr pass} {
+        incr count
         if {[catch {one_pass $setup $polarity $options $vcm $n1 $second_length $gm1s} found]} {
+            progress [format "pass %d: %s, common mode %.2f V: no design" $count $label $vcm]
             if {[llength $last]} {
                 set refused [list $vcm $found]
                 break
@@ -1292,6 +1318,8 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
             incr pass -1
             continue
         }
+        progress [format "pass %d: %s, common mode %.2f V: the second stage wants %.2f V" \
+            $count $label $vcm [dict get $found needed]]
         set last $found
         dict set last vcm $vcm
         set n1 [dict get $found n1]
@@ -1305,11 +1333,14 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
         set high [lindex $refused 0]
         for {set step 0} {$step < 4 && $high - [dict get $last vcm] > 0.015} {incr step} {
             set middle [expr {round(([dict get $last vcm] + $high) * 50) / 100.0}]
+            incr count
             if {[catch {one_pass $setup $polarity $options $middle [dict get $last n1] $second_length [dict get $last gm1s]} found]} {
+                progress [format "pass %d: %s, common mode %.2f V: no design" $count $label $middle]
                 set high $middle
                 set refused [list $middle $found]
                 continue
             }
+            progress [format "pass %d: %s, common mode %.2f V: held" $count $label $middle]
             set last $found
             dict set last vcm $middle
         }
@@ -1321,11 +1352,15 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
     # the trim rules on the amplifier's own gm1: the DAC once more where
     # the pair's table point was off
     if {![trim_rules $setup [assess $setup [compose $kit [dict get $last choices]]]]} {
+        incr count
         set found [one_pass $setup $polarity $options $vcm [dict get $last n1] $second_length [dict get $last gm1s]]
         foreach key [dict keys $found] {
             dict set last $key [dict get $found $key]
         }
-        if {![trim_rules $setup [assess $setup [compose $kit [dict get $last choices]]]]} {
+        set kept [trim_rules $setup [assess $setup [compose $kit [dict get $last choices]]]]
+        progress [format "pass %d: %s, common mode %.2f V, the DAC on the amplifier's gm1: trim rules %s" \
+            $count $label $vcm [expr {$kept ? "kept" : "missed"}]]
+        if {!$kept} {
             lappend notes "the trim step or range misses its rule at some corner"
         }
     }
@@ -1420,13 +1455,23 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
     if {![dict exists $kit sizer]} {
         error "kit $kit_name has no sizer constants"
     }
+    set built [file join build $kit_name tables]
+    set shown $tables
     if {$tables eq ""} {
-        set tables [file join $zantrim::root build $kit_name tables]
+        set tables [file join $zantrim::root $built]
+        set shown $built
+    }
+    if {![llength [glob -nocomplain -types f -directory $tables */*.csv]]} {
+        error "no tables in $shown: `make tables` builds them in $built, or `bin/zantrim tables --kit $kit_name --out $shown`"
     }
     set spec [zantrim::spec::limits $kit_name $root]
     set limits {}
     foreach {row bound} {gain min ugf min pm min cm_pm min noise max offset max vocm_error max swing min idd max area max} {
-        dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] [zantrim::spec::limit $spec $row $bound]
+        set value [zantrim::spec::limit $spec $row $bound]
+        if {![string is double -strict $value]} {
+            error "signoff/ota_$kit_name.limits.toml: row $row has $bound '$value', not a number"
+        }
+        dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] $value
     }
     set cload ""
     foreach entry [dict get $spec spec] {
@@ -1439,6 +1484,14 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
     }
     set corners [dict get $spec corner]
     set crossings [zantrim::spec::crossings $kit_name $root]
+
+    # every table that the corners read, so that a missing or garbled
+    # one fails here with its file and line
+    foreach corner [concat $corners $crossings] {
+        foreach kind {nfet pfet} {
+            zantrim::lookup::table $kit_name [table_corner $kit $corner] $kind $tables
+        }
+    }
     set factors [passive_factors $kit [concat $corners $crossings] $zantrim::root \
         [file join $zantrim::root build $kit_name runs sizer]]
     set contexts {}
@@ -1593,29 +1646,37 @@ proc zantrim::sizer::shrink {setup design block budget options} {
     return $options
 }
 
-# zantrim size: the sizes file and the predicted figures. Candidates are
-# drawn until one fits the area row with its margin; nothing is written
-# unless the whole sizing succeeds.
-proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {}}} {
-    variable area_margin
+# A drawn block within the area budget
+proc zantrim::sizer::fits {block budget} {
+    return [expr {[dict get $block area] <= $budget}]
+}
+
+# Candidates from the designer (zantrim::sizer::design, called with the
+# setup and the options) drawn until one fits the area budget, each
+# smaller than the last. Returns the design with the block drawn and
+# the notes of the drawing.
+proc zantrim::sizer::fit {setup budget folder {designer zantrim::sizer::design}} {
     variable attempts
-    set setup [setup $kit_name $tables $root]
-    set budget [expr {$area_margin * [dict get $setup limits area]}]
-    set folder [file join [file dirname $predicted_path] sizer]
-    file delete -force $folder
+    set kit_name [dict get $setup kit name]
     set options {}
     set drawn_notes {}
     for {set attempt 1} {1} {incr attempt} {
-        set design [design $setup $options]
+        set shown [lmap {key value} $options {
+            expr {$key eq "cc_most" ? [format "Cc at most %.2f pF" [expr {$value * 1e12}]] : "sources at most L $value um"}
+        }]
+        progress [format "candidate %d: sizing%s" $attempt [expr {[llength $shown] ? " with [join $shown {, }]" : ""}]]
+        set design [{*}$designer $setup $options]
         set block [drawn $setup [dict get $design sizes] [file join $folder attempt$attempt]]
         if {![llength $block]} {
             lappend drawn_notes "area not checked: kit $kit_name has no layout generator yet"
+            progress "candidate $attempt: not drawn, kit $kit_name has no layout generator yet"
             break
         }
         lappend drawn_notes [format "drawn %d: %.2f x %.2f um, %d um2 against a budget of %.0f um2 (source length %s um, Cc %.2f pF)" \
             $attempt [dict get $block width] [dict get $block height] [dict get $block area] $budget \
             [dict get $design sizes devices M5 L] [expr {[dict get $design sizes cc] * 1e12}]]
-        if {[dict get $block area] <= $budget} break
+        progress "[lindex $drawn_notes end]: [expr {[fits $block $budget] ? "fits" : "over"}]"
+        if {[fits $block $budget]} break
         if {[catch {shrink $setup $design $block $budget $options} options]} {
             lappend drawn_notes $options
             set options {}
@@ -1624,11 +1685,29 @@ proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {
             error "no sizes fit the area row: [join $drawn_notes {; }]"
         }
     }
+    dict set design block $block
+    dict set design drawn_notes $drawn_notes
+    return $design
+}
+
+# zantrim size: the sizes file and the predicted figures. Candidates are
+# drawn until one fits the area row with its margin; nothing is written
+# unless the whole sizing succeeds.
+proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {}}} {
+    variable area_margin
+    set setup [setup $kit_name $tables $root]
+    progress [format "size %s: %d corners and %d crossings" $kit_name \
+        [llength [dict get $setup corners]] [llength [dict get $setup crossings]]]
+    set budget [expr {$area_margin * [dict get $setup limits area]}]
+    set folder [file join [file dirname $predicted_path] sizer]
+    file delete -force $folder
+    set design [fit $setup $budget $folder]
+    set drawn_notes [dict get $design drawn_notes]
+    dict unset design drawn_notes
     if {![dict get $setup passives]} {
         lappend drawn_notes "passives at their nominal values at every corner: kit $kit_name has no designs/$kit_name/sizing/passives.sp"
     }
     dict set design notes [concat [dict get $design notes] $drawn_notes]
-    dict set design block $block
 
     set limits_path signoff/ota_$kit_name.limits.toml
     set sizes [dict get $design sizes]
