@@ -1,5 +1,6 @@
 # The trim step: 2 Iu / gm1 from the operating point against the change
-# of the output offset from code 15 to code 16 in unity-gain feedback
+# of the output offset from code 15 to code 16 in unity-gain feedback,
+# and the sizer's predicted step for the committed sizes at tt
 
 package require tcltest
 namespace import tcltest::*
@@ -11,6 +12,8 @@ set kit [zantrim::kit::load sky130]
 set runs [zantrim::writer::scratch_folder]
 set deck [zantrim::writer::read_file [file join $root designs sky130 checks op_show.sp]]
 set netlist [file join $root designs sky130 ota.spice]
+set tables [file join $root build sky130 tables]
+testConstraint tables [file exists [file join $tables index.csv]]
 
 # The op_show check at a trim code, with the DAC unit's current printed
 proc at_code {code} {
@@ -36,15 +39,32 @@ set code15 [at_code 15]
 set code16 [at_code 16]
 set bench [expr {[dict get $code15 vod_mv] - [dict get $code16 vod_mv]}]
 set hand [expr {2 * [dict get $code16 unit_id] / [dict get $code16 pair_gm] * 1e3}]
-puts [format "trim step at tt: bench %.4f mV (code 15 to 16), hand 2 Iu / gm1 = %.4f mV" $bench $hand]
 
-test trimstep-1.1 {the step from code 15 to 16 is 2 Iu / gm1 within 5 %} -body {
-    within $bench $hand 0.05
+# the sizer's figures at tt for the committed sizes
+if {[testConstraint tables]} {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    set sizes [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+    set at_tt [dict get [zantrim::sizer::assess $setup $sizes] tt]
+    set predicted [dict get $at_tt figures trim_step_mv]
+    puts [format "trim step at tt: bench %.4f mV (code 15 to 16), hand 2 Iu / gm1 = %.4f mV, sizer %.4f mV" \
+        $bench $hand $predicted]
+} else {
+    puts [format "trim step at tt: bench %.4f mV (code 15 to 16), hand 2 Iu / gm1 = %.4f mV" $bench $hand]
+}
+
+test trimstep-1.1 {the step from code 15 to 16 is 2 Iu / gm1 within 5 %; 5.1 % over or under is not} -body {
+    list [within $bench $hand 0.05] [within [expr {1.051 * $hand}] $hand 0.05] [within [expr {0.949 * $hand}] $hand 0.05]
+} -result {1 0 0}
+
+# Iu is the DAC's common-mode current over its 31 units, gm1 the pair's
+test trimstep-1.2 {the sizer's step at tt is 2 Iu / gm1 of its own operating point within 0.1 %} -constraints tables -body {
+    set op [dict get $at_tt op]
+    within $predicted [expr {2 * [dict get $op dac] / 31 / [dict get $op points M1 gm] * 1e3}] 0.001
 } -result 1
 
-test trimstep-1.2 {twice the hand step fails the comparison, half of it too} -body {
-    list [within $bench [expr {2 * $hand}] 0.05] [within $bench [expr {$hand / 2}] 0.05]
-} -result {0 0}
+test trimstep-1.4 {the step from code 15 to 16 is the sizer's predicted step at tt within 5 %} -constraints tables -body {
+    within $bench $predicted 0.05
+} -result 1
 
 test trimstep-1.3 {a higher code lowers outp - outn} -body {
     expr {$bench > 0}
