@@ -107,8 +107,9 @@ check, offset row included, took 310 s of wall time.
 `tests/trimstep.test` runs the op_show check (`designs/sky130/checks/op_show.sp`, unity-gain
 feedback) at codes 15 and 16 at tt on the schematic netlist. The output offset moves by 0.3189 mV
 from code 15 to code 16, and 2 Iu / gm1 from the operating point at code 16 (the current of MU0
-and the gm of M1) gives 0.3190 mV (`tclsh tests/all.tcl -file trimstep.test` prints both). The
-test holds the two within 5 %, and a hand step twice or half as large fails the comparison.
+and the gm of M1) gives 0.3190 mV. The sizer predicts 0.3187 mV for the same sizes at tt
+(`tclsh tests/all.tcl -file trimstep.test` prints all three). The test holds the bench's step
+within 5 % of both, and a step 5.1 % over or under fails the comparison.
 
 ## Unit tests
 
