@@ -208,4 +208,5 @@ lengths are the next thing to try.
 
 Most of the time goes into the DC operating points of the whole block, which the sizer solves from
 the tables at every corner for every candidate, and the area loop sizes the block four times. A
-sizing costs about a thousand ac runs of ngspice.
+sizing costs about a thousand ac runs of ngspice. While it runs, `zantrim size` prints a line for
+each pass, each second-stage length it tries and each candidate drawn with its area.
