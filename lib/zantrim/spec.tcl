@@ -2,6 +2,9 @@
 
 namespace eval zantrim::spec {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    # keys that take a bare number, by array of tables
+    variable numeric {corner {vdd temp} spec {min max samples}}
 }
 
 # One value: a string, a number, a boolean, an inline table or an array
@@ -81,6 +84,7 @@ proc zantrim::spec::uncomment {text} {
 # Read a file into a dict: top-level keys, and each [[name]] array of
 # tables as a list of dicts under that name
 proc zantrim::spec::read {path} {
+    variable numeric
     if {![file isfile $path]} {
         error "specification $path does not exist"
     }
@@ -118,6 +122,14 @@ proc zantrim::spec::read {path} {
         }
         set rest [uncomment $rest]
         set parsed [value $rest $where]
+        if {[dict exists $numeric $section] && $key in [dict get $numeric $section]
+                && ![regexp "^$zantrim::spec::number\$" [string trim $rest]]} {
+            set owner ""
+            if {[dict exists $table name]} {
+                set owner "[expr {$section eq "spec" ? "row" : $section}] [dict get $table name]: "
+            }
+            error "$where: $owner'$key' must be a number, not [string trim $rest]"
+        }
         if {$section ne ""} {
             if {[dict exists $table $key]} {
                 error "$where: '$key' is given twice"
