@@ -1,4 +1,4 @@
-# Specification reader: limits files and capacitance suffixes
+# Specification reader: limits and crossings files, capacitance suffixes
 
 package require tcltest
 namespace import tcltest::*
@@ -94,6 +94,23 @@ test spec-2.4 {a bound before the row's name still names its line} -body {
     set moved [string map {"name = \"noise\"\n" "" "max = 20\n" "max = \"20\"\nname = \"noise\"\n"} $noise]
     zantrim::spec::limits sky130 [project $noise $moved]
 } -returnCodes error -result {ota_sky130.limits.toml, line 61: 'max' must be a number, not "20"}
+
+# crossings
+test spec-3.1 {the SKY130 crossings are the four corners of the crossings file, by name} -body {
+    lmap corner [zantrim::spec::crossings sky130] {
+        list [dict get $corner name] [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]
+    }
+} -result {{ss_cold_low ss 1.62 -40} {ff_hot_low ff 1.62 125} {ff_cold_slow_rc ff 1.98 -40} {ss_hot_fast_rc ss 1.62 125}}
+
+test spec-3.2 {a crossings file without corners fails, and a kit without one has none} -body {
+    set folder [zantrim::writer::scratch_folder]
+    lappend scratch_folders $folder
+    file mkdir [file join $folder signoff crossings]
+    zantrim::writer::write_file [file join $folder signoff crossings ota_sky130.toml] \
+        "include = \"signoff/ota_sky130.toml\"\n\n\[\[crossing\]\]\nname = \"ss_cold_low\"\n"
+    list [catch {zantrim::spec::crossings sky130 $folder} message] $message \
+        [zantrim::spec::crossings nokit $folder]
+} -result {1 {crossings file ota_sky130.toml has no [[corner]]} {}}
 
 file delete -force {*}$scratch_folders
 cleanupTests

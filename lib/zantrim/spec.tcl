@@ -186,7 +186,7 @@ proc zantrim::spec::limit {spec row bound} {
 }
 
 # Corners of a crossings file (signoff/crossings/ota_KIT.toml), none if
-# the kit has no such file
+# the kit has no such file; a file without corners fails
 proc zantrim::spec::crossings {kit_name {root {}}} {
     if {$root eq ""} {
         set root $zantrim::root
@@ -197,7 +197,7 @@ proc zantrim::spec::crossings {kit_name {root {}}} {
     }
     set crossings [read $path]
     if {![dict exists $crossings corner]} {
-        return {}
+        error "crossings file [zantrim::writer::display_path $path] has no \[\[corner\]\]"
     }
     return [dict get $crossings corner]
 }
