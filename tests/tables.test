@@ -535,6 +535,20 @@ test tables-5.11 {the monotone cubic is exact on a straight line, with two to fo
         [zantrim::lookup::monotone {0 1 2 4} {1 3 5 9} 1.5]
 } -result {1.5 5.0 4.0}
 
+# Points (0, 0), (1, 1), (3, 2): widths h0 = 1 and h1 = 2, secants 1 and
+# 1/2. The slope at the middle point weighs the secant before it by
+# 2 h1 + h0 = 5 and the one after by h1 + 2 h0 = 4, so it is
+# (5 + 4) / (5 / 1 + 4 / (1/2)) = 9/13; the end slopes are 1 and 1/2.
+# At t = 1/2 the Hermite weights are 1/2 on each value, 1/8 on h d of the
+# left end and -1/8 on h d of the right end:
+#   x = 0.5: 1/2 + 1/8 - (1/8)(9/13) = 7/13 = 0.538462
+#   x = 2:   1/2 + 1 + (1/8)(2)(9/13) - (1/8)(2)(1/2) = 161/104 = 1.54808
+# With the two weights swapped the middle slope is 9/14, which gives
+# 0.544643 and 1.53571.
+test tables-5.13 {the monotone cubic on uneven points follows the hand calculation} -body {
+    lmap x {0.5 2} {format %.6g [zantrim::lookup::monotone {0 1 3} {0 1 2} $x]}
+} -result {0.538462 1.54808}
+
 test tables-5.12 {L and VDS on each edge of the table read} -body {
     list [looked_up $linear 0.5 0.2 15] [looked_up $reversed 2.0 1.0 15]
 } -result {{41 4.1e-06 0.5} {284 9.5e-06 0.5}}
