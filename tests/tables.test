@@ -85,14 +85,22 @@ proc fake_build {out output messages code} {
     return [list [expr {$failed ? $message : ""}] $::progress $left]
 }
 
-# linear.csv with one text replaced, as name in a scratch folder
+# A corner folder tt_027 in a scratch folder, where the tables of a
+# case go
+proc corner_folder {} {
+    set folder [file join [scratch] tt_027]
+    file mkdir $folder
+    return $folder
+}
+
+# linear.csv with one text replaced, as name in a scratch corner folder
 proc table_variant {name from to} {
     global cases
     set text [read_text [file join $cases linear.csv]]
     if {[string first $from $text] < 0} {
         error "linear.csv holds no '$from'"
     }
-    return [write_text [file join [scratch] $name] [string map [list $from $to] $text]]
+    return [write_text [file join [corner_folder] $name] [string map [list $from $to] $text]]
 }
 
 # A table point and the single-device op at it, printed
@@ -611,11 +619,11 @@ test tables-6.2 {a missing PDK_ROOT fails and leaves no table} -body {
 
 test tables-6.3 {a garbled table fails and names the line} -body {
     zantrim::lookup::read [table_variant garbled.csv "\n1,0.2,0.3,6e-06,24,60," "\n1,0.2,0.3,6e-06,24,6O,"]
-} -returnCodes error -result {table garbled.csv, line 27: '6O' is not a number}
+} -returnCodes error -result {table tt_027/garbled.csv, line 27: '6O' is not a number}
 
 test tables-6.4 {a table with a missing column fails} -body {
     zantrim::lookup::read [table_variant no_column.csv ,vn_thermal,vn_flicker ,vn_thermal]
-} -returnCodes error -result {table no_column.csv has no column vn_flicker}
+} -returnCodes error -result {table tt_027/no_column.csv has no column vn_flicker}
 
 test tables-6.5 {a failing ngspice run fails, names its log and removes the corner's old tables} -body {
     set out [scratch]
@@ -691,25 +699,34 @@ test tables-6.14 {a missing table fails} -body {
 test tables-6.15 {a table without its corner line or its line of column names fails} -body {
     list [catch {zantrim::lookup::read [table_variant no_corner.csv "# corner: tt_027\n" ""]} first] $first \
         [catch {zantrim::lookup::read [table_variant no_names.csv "l,vds,vgs,id_w,gm_id,gm_gds,ft,vdsat,vn_thermal,vn_flicker\n" ""]} second] $second
-} -result {1 {table no_corner.csv has no 'corner' line} 1 {table no_names.csv, line 7: numbers before the line of column names}}
+} -result {1 {table tt_027/no_corner.csv has no 'corner' line} 1 {table tt_027/no_names.csv, line 7: numbers before the line of column names}}
 
 test tables-6.16 {a row with a field too many or too few fails} -body {
     list [catch {zantrim::lookup::read [table_variant long.csv "\n0.5,0.6,0.4," "\n0.5,0.6,0.4,0,"]} first] $first \
         [catch {zantrim::lookup::read [table_variant short.csv "\n0.5,0.6,0.4," "\n0.5,0.6,"]} second] $second
-} -result {1 {table long.csv, line 16: 11 fields, not 10} 1 {table short.csv, line 16: 9 fields, not 10}}
+} -result {1 {table tt_027/long.csv, line 16: 11 fields, not 10} 1 {table tt_027/short.csv, line 16: 9 fields, not 10}}
+
+test tables-6.21 {a row with a field too many, read as the sizer reads a corner, names the table with its corner folder and the line first} -body {
+    set folder [scratch]
+    file mkdir [file join $folder tt_027]
+    set text [read_text [file join $cases linear.csv]]
+    write_text [file join $folder tt_027 pfet.csv] [string map [list "\n0.5,0.6,0.4," "\n0.5,0.6,0.4,0,"] $text]
+    list [catch {zantrim::lookup::table sky130 tt_027 pfet $folder} message] $message \
+        [zantrim::lookup::shown [file join $root build sky130 tables tt_027 pfet.csv]]
+} -result {1 {table tt_027/pfet.csv, line 16: 11 fields, not 10} build/sky130/tables/tt_027/pfet.csv}
 
 test tables-6.17 {a table without the sweep at one length and VDS fails} -body {
     set text [read_text [file join $cases linear.csv]]
     set kept [lsearch -all -inline -not -glob [split $text \n] {1,0.6,*}]
-    zantrim::lookup::read [write_text [file join [scratch] incomplete.csv] [join $kept \n]]
-} -returnCodes error -result {table incomplete.csv has no sweep at L = 1.0 um, VDS = 0.6 V}
+    zantrim::lookup::read [write_text [file join [corner_folder] incomplete.csv] [join $kept \n]]
+} -returnCodes error -result {table tt_027/incomplete.csv has no sweep at L = 1.0 um, VDS = 0.6 V}
 
 test tables-6.18 {a table with no rows, and an empty file, fail} -body {
     set text [read_text [file join $cases linear.csv]]
     set header [lsearch -all -inline -not -regexp [split $text \n] {^[0-9]}]
-    list [catch {zantrim::lookup::read [write_text [file join [scratch] no_rows.csv] [join $header \n]]} first] $first \
-        [catch {zantrim::lookup::read [write_text [file join [scratch] empty.csv] ""]} second] $second
-} -result {1 {table no_rows.csv holds no rows} 1 {table empty.csv is empty}}
+    list [catch {zantrim::lookup::read [write_text [file join [corner_folder] no_rows.csv] [join $header \n]]} first] $first \
+        [catch {zantrim::lookup::read [write_text [file join [corner_folder] empty.csv] ""]} second] $second
+} -result {1 {table tt_027/no_rows.csv holds no rows} 1 {table tt_027/empty.csv is empty}}
 
 file delete -force {*}$scratch_folders
 cleanupTests

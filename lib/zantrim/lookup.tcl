@@ -13,7 +13,7 @@ proc zantrim::lookup::read {path} {
     if {![file isfile $path]} {
         error "table $path does not exist"
     }
-    set shown [zantrim::writer::display_path $path]
+    set shown [shown $path]
     set meta {}
     set columns {}
     set sweeps {}
@@ -78,6 +78,16 @@ proc zantrim::lookup::read {path} {
     set curves [dict map {key rows} $sweeps {curve $rows}]
     return [dict create path $shown meta $meta columns $columns sweeps $sweeps \
         curves $curves lengths $lengths drains $drains]
+}
+
+# A table's name in messages. One outside the project keeps its corner
+# folder, because every corner holds the same file names.
+proc zantrim::lookup::shown {path} {
+    set shown [zantrim::writer::display_path $path]
+    if {$shown eq [file tail $path]} {
+        set shown [file join [file tail [file dirname [file normalize $path]]] $shown]
+    }
+    return $shown
 }
 
 # Table of a device at a corner, read once; folder holds the corner
