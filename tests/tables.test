@@ -321,7 +321,15 @@ test tables-2.7 {the 5 % compare of gm/gds fails just past 5 % on either side an
     set result
 } -result {1 0 1 0 1 0 1 0}
 
-# SG13G2 fingers (design review R3)
+# SG13G2 fingers (design review R3): an 8-finger current more than 5 %
+# off the table's
+proc finger_miss {kind ratio} {
+    if {abs($ratio - 1) > 0.05} {
+        return "$kind: ratio $ratio"
+    }
+    return ""
+}
+
 test tables-3.1 {SG13G2: 8 fingers carry 8 times the table's ID/W x finger width within 5 %} -body {
     set kit [zantrim::kit::load sg13g2]
     set table_path [tables_of sg13g2]
@@ -334,12 +342,17 @@ test tables-3.1 {SG13G2: 8 fingers carry 8 times the table's ID/W x finger width
         set ratio [expr {[dict get $op id] / $predicted}]
         puts [format "sg13g2 %s, 8 fingers of 2 um, L = 0.5 um at VGS %.4f V: %.4g A against %.4g A from the table (ratio %.4f)" \
             $kind $vgs [dict get $op id] $predicted $ratio]
-        if {abs($ratio - 1) > 0.05} {
-            lappend found "$kind: ratio $ratio"
+        set miss [finger_miss $kind $ratio]
+        if {$miss ne ""} {
+            lappend found $miss
         }
     }
     set found
 } -result {}
+
+test tables-3.3 {the finger comparison fails just past 5 % on either side and passes just inside} -body {
+    lmap ratio {1.0499 1.0501 0.9501 0.9499} {expr {[finger_miss pfet $ratio] ne ""}}
+} -result {0 1 0 1}
 
 test tables-3.2 {SG13G2: one 40 um PMOS finger carries far less than 20 fingers of 2 um} -body {
     set kit [zantrim::kit::load sg13g2]
