@@ -206,4 +206,11 @@ test controller-6.6 {vvp that stops with an error fails the run} -body {
     }
 } -returnCodes error -match glob -result {vvp stopped on ota_trim_sar_tb with exit code 1:*}
 
+test controller-6.7 {vvp that prints two result lines for one search fails the run} -body {
+    set line "result stage=search offset=8 code=0 done=1 cal=0 cycles=25\n"
+    with_path [fake_vvp fake_twice "$line$line" 0] {
+        testbench twice {8}
+    }
+} -returnCodes error -result {vvp printed 2 result lines for ota_trim_sar_tb, expected 1}
+
 cleanupTests
