@@ -380,6 +380,37 @@ test netlist-4.4 {the trim bench wires the controller, its comparator and its lo
             && [dict get $switches [list [dict get $net inp] [dict get $net outn]]] eq $loop}]
 } -result {{d_cosim(simulation="$ROOT/build/controller/ota_trim_sar.so")} {{%vd(outp outn)} comp comp} 1 {{cal_d ~done_d} hold_d} 1}
 
+# The code that a trim bench reads back from its trim pins, run in ngspice
+# with the pins held at the bits of code (trim[k] at vdd for bit k)
+proc read_back {bench code name} {
+    global scratch
+    set text [read_text $bench]
+    set lines {}
+    foreach vector {half last code} {
+        if {![regexp -line "^let $vector = .*\$" $text line]} {
+            error "[file tail $bench] has no 'let $vector' line"
+        }
+        lappend lines $line
+    }
+    set deck [list "* code read back by $name" "vdd vdd 0 1.8"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend deck "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? 1.8 : 0}]"
+    }
+    lappend deck .control "tran 1n 10n" {*}$lines {echo "code = $&code"} .endc .end
+    set folder [file join $scratch read_back $name]
+    file mkdir $folder
+    set path [file join $folder code$code.sp]
+    zantrim::writer::write_file $path "[join $deck \n]\n"
+    set log [exec ngspice -b $path 2>@1]
+    return [expr {int([dict get [zantrim::sim::figures $log code] code])}]
+}
+
+test netlist-4.6 {the written and the committed trim bench weigh trim bit k by 2^k when they read the code back} -body {
+    set codes {1 2 4 8 16 21 10 31 0}
+    list [lmap code $codes {read_back [file join $out bench trim.sp] $code written}] \
+        [lmap code $codes {read_back [file join $root designs sky130 bench trim.sp] $code committed}]
+} -result {{1 2 4 8 16 21 10 31 0} {1 2 4 8 16 21 10 31 0}}
+
 # The TIA as design review R1 has it: inp on vcm, Rf and Cf from each
 # output to the input on its side, and the sample from the stimulus to inn
 # (rser to el, then cpar and rpar from el to inn)
