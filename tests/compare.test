@@ -93,10 +93,16 @@ test compare-1.1 {the step and the stb bench agree on the common-mode margin at 
         [expr {abs([dict get $cm_result difference_deg]) <= $zantrim::compare::pm_limit_deg}]
 } -result {{} 1}
 
-test compare-1.2 {the step overshoots by about 1 % and has settled} -body {
-    list [expr {[dict get $cm_result overshoot_pct] > 0.5 && [dict get $cm_result overshoot_pct] < 2}] \
-        [expr {abs([dict get $cm_result drift_pct]) < 0.01}] \
-        [expr {abs([dict get $cm_result step_mv] - 10) < 0.5}]
+# With the committed sizes `zantrim check cm-step --kit sky130` reads an
+# overshoot of 0.503 % and a step of 9.80 mV at the outputs for the 10 mV
+# at vcm. The overshoot is held within a fifth of 0.5 %, so one read at
+# half or twice its size fails, the drift over the last microsecond within
+# a tenth of the check's limit, and the step within 5 % of 10 mV.
+test compare-1.2 {the 10 mV step overshoots by about 0.5 % and has settled} -body {
+    set overshoot [dict get $cm_result overshoot_pct]
+    list [expr {abs($overshoot / 0.5 - 1) <= 0.2}] \
+        [expr {abs([dict get $cm_result drift_pct]) < 0.1 * $zantrim::compare::drift_limit_pct}] \
+        [expr {abs([dict get $cm_result step_mv] / 10 - 1) <= 0.05}]
 } -result {1 1 1}
 
 test compare-1.3 {the hand estimate and the noise bench agree at tt} -body {
@@ -105,12 +111,24 @@ test compare-1.3 {the hand estimate and the noise bench agree at tt} -body {
         [expr {$ratio <= $zantrim::compare::noise_factor && $ratio >= 1.0 / $zantrim::compare::noise_factor}]
 } -result {{} 1}
 
-test compare-1.4 {the single-device runs carry the amplifier's currents} -body {
+# the drain current of each single-device run and of its device in the op
+# run, read from the logs
+proc run_currents {} {
+    global runs
+    set op [zantrim::sim::figures [read_text [file join $runs op_show_tt run.log]] {pair_id load_id}]
+    set currents {}
+    foreach {role instance} $zantrim::compare::devices {
+        set log [read_text [file join $runs device_[string tolower $instance]_tt run.log]]
+        lappend currents $role [dict get [zantrim::sim::figures $log id] id] [dict get $op ${role}_id]
+    }
+    return $currents
+}
+
+test compare-1.4 {the single-device runs carry the amplifier's currents within 1 %} -body {
     set off {}
-    foreach role {pair load} {
-        set device [dict get $noise_result $role]
-        if {[dict get $device id] < 10e-6 || [dict get $device gm] < 50e-6} {
-            lappend off $role
+    foreach {role alone amplifier} [run_currents] {
+        if {$amplifier < 1e-6 || abs($alone / $amplifier - 1) > 0.01} {
+            lappend off [format "%s: %.4g A alone, %.4g A in the amplifier" $role $alone $amplifier]
         }
     }
     set off
@@ -123,13 +141,21 @@ test compare-1.5 {check noise passes, exits 0 and runs in the folder given} -bod
         [lsort [glob -nocomplain -tails -directory $folder *]]
 } -result {0 PASS {} {device_decks_tt device_m1_tt device_m3_tt noise_tt op_show_tt}}
 
+proc under_one_step {vod step} {
+    expr {abs($vod) < $step ? "under one step" : "vod_mv $vod against a step of [format %.3f $step] mV"}
+}
+
 test compare-1.6 {at trim code 16 the differential output in unity-gain feedback at tt is under one step} -body {
     set figures [zantrim::sim::figures [read_text [file join $runs op_show_tt run.log]] {vod_mv pair_gm}]
     set iu [dict get [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]] iu]
     set vod [dict get $figures vod_mv]
     set step [expr {2e3 * $iu / [dict get $figures pair_gm]}]
-    expr {abs($vod) < $step ? "under one step" : "vod_mv $vod against a step of [format %.3f $step] mV"}
+    under_one_step $vod $step
 } -result {under one step}
+
+test compare-1.7 {an output just under one step either way passes, just past it fails} -body {
+    lmap vod {0.3186 0.3188 -0.3186 -0.3188} {under_one_step $vod 0.3187}
+} -result {{under one step} {vod_mv 0.3188 against a step of 0.319 mV} {under one step} {vod_mv -0.3188 against a step of 0.319 mV}}
 
 # common-mode margin: limits on both sides
 set step {step_mv 9.9 overshoot_pct 1.2 drift_pct 0.0}
