@@ -553,13 +553,21 @@ test netlist-7.10 {a case without its subcircuit line fails} -body {
 } -returnCodes error -result {connectivity case is no subcircuit ota}
 
 # trim offset at mid code
+proc under_one_step {vod step} {
+    expr {abs($vod) < $step ? "under one step" : "vod_mv $vod against a step of [format %.3f $step] mV"}
+}
+
 test netlist-8.1 {at trim code 16 the differential output in unity-gain feedback at tt is under one step} -body {
     set figures [zantrim::sim::run $kit [file join $out checks op_show.sp] [file join $out ota.spice] tt \
         op_show_tt {vod_mv pair_gm} [file join $scratch runs]]
     set vod [dict get $figures vod_mv]
     set step [expr {2e3 * [dict get $sizes iu] / [dict get $figures pair_gm]}]
-    expr {abs($vod) < $step ? "under one step" : "vod_mv $vod against a step of [format %.3f $step] mV"}
+    under_one_step $vod $step
 } -result {under one step}
+
+test netlist-8.2 {an output just under one step either way passes, just past it fails} -body {
+    lmap vod {0.3186 0.3188 -0.3186 -0.3188} {under_one_step $vod 0.3187}
+} -result {{under one step} {vod_mv 0.3188 against a step of 0.319 mV} {under one step} {vod_mv -0.3188 against a step of 0.319 mV}}
 
 file delete -force $scratch
 cleanupTests
