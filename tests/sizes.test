@@ -72,6 +72,53 @@ test sizes-2.8 {iu 1.02 % under the bias fingers fails} -body {
     zantrim::sizes::read [sizes_variant sizes_limit.tcl {iu 62.5e-9} {iu 61.86e-9}]
 } -returnCodes error -match glob -result {*iu is 61.86e-9 but the bias fingers give 6.25e-08}
 
+# duplicates and numbers
+test sizes-3.1 {a second rz line fails} -body {
+    zantrim::sizes::read [sizes_variant sizes_twice.tcl "rz 2.2e3\n" "rz 2.2e3\nrz 2.7e3\n"]
+} -returnCodes error -match glob -result {sizes file */sizes_twice.tcl: 'rz' is given twice}
+
+test sizes-3.2 {a device given twice, and a key given twice in a device, fail} -body {
+    set line "    M3   \{W 12   L 10   ng 6\}\n"
+    list [catch {zantrim::sizes::read [sizes_variant sizes_twice.tcl $line "$line    M3   \{W 16   L 10   ng 8\}\n"]} first] \
+        [string range $first [string first : $first] end] \
+        [catch {zantrim::sizes::read [sizes_variant sizes_twice.tcl "M1   \{W 192  L 0.5  ng 96\}" "M1   \{W 192  L 0.5  ng 96  L 1\}"]} second] \
+        [string range $second [string first : $second] end]
+} -result {1 {: device 'M3' is given twice} 1 {: device 'M1': 'L' is given twice}}
+
+test sizes-3.3 {a letter in a number fails, in a passive and in a device} -body {
+    set messages {}
+    foreach {from to} {
+        {rz 2.2e3} {rz 22O0}
+        {rz 2.2e3} {rz 2.2k}
+        {rz 2.2e3} {rz 0x898}
+        {cc 1.6e-12} {cc Inf}
+        {M1   {W 192  L 0.5  ng 96}} {M1   {W 192  L O.5  ng 96}}
+        {M1   {W 192  L 0.5  ng 96}} {M1   {W 192  L 0.5  ng 0x60}}
+    } {
+        catch {zantrim::sizes::read [sizes_variant sizes_letter.tcl $from $to]} message
+        lappend messages [string range $message [string first : $message] end]
+    }
+    set messages
+} -result {{: 'rz' is not a number (22O0)} {: 'rz' is not a number (2.2k)} {: 'rz' is not a number (0x898)} {: 'cc' is not a number (Inf)} {: device 'M1' has 'L' O.5, not a number} {: device 'M1' has 'ng' 0x60, not a number}}
+
+test sizes-3.4 {the committed SKY130 sizes read} -body {
+    set sizes [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+    list [dict get $sizes devices M1 ng] [dict get $sizes devices M2 ng] [dict get $sizes rz]
+} -result {92 92 5010}
+
+test sizes-3.5 {zantrim write fails on each bad sizes file with the reader's message and writes nothing} -body {
+    set results {}
+    foreach {name from to} [list \
+        twice.tcl "rz 2.2e3\n" "rz 2.2e3\nrz 2.7e3\n" \
+        letter.tcl {rz 2.2e3} {rz 22O0}] {
+        set path [sizes_variant $name $from $to]
+        set out [file join [file dirname $path] out]
+        set code [catch {exec [info nameofexecutable] [file join $root bin zantrim] write --kit sky130 --sizes $path --out $out} message]
+        lappend results $code [string match "zantrim: sizes file *$name*" $message] [file exists $out]
+    }
+    set results
+} -result {1 1 0 1 1 0}
+
 # kit
 test kit-1.1 {an unknown kit fails} -body {
     zantrim::kit::load nokit

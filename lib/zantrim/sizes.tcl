@@ -3,6 +3,7 @@
 namespace eval zantrim::sizes {
     variable top_keys {kit finger_w vcm ibias devices cc rz rcm ccm rdeg iu}
     variable device_keys {W L ng}
+    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 # Read a sizes file: a Tcl dict, full-line comments allowed.
@@ -22,8 +23,35 @@ proc zantrim::sizes::read {path} {
     if {[catch {dict size $body}]} {
         error "sizes file $path is not a Tcl dict"
     }
+    once $body "sizes file $path:"
+    if {![catch {dict get $body devices} devices] && ![catch {dict size $devices}]} {
+        once $devices "sizes file $path: device"
+        foreach {name device} $devices {
+            if {![catch {dict size $device}]} {
+                once $device "sizes file $path: device '$name':"
+            }
+        }
+    }
     check $body $path
     return $body
+}
+
+# A dict read from text keeps the last of two equal keys, so a key given
+# twice is looked for in the list
+proc zantrim::sizes::once {pairs where} {
+    set seen {}
+    foreach {key value} $pairs {
+        if {[dict exists $seen $key]} {
+            error "$where '$key' is given twice"
+        }
+        dict set seen $key 1
+    }
+}
+
+# A number in decimal, as the sizer writes it
+proc zantrim::sizes::decimal {value} {
+    variable number
+    return [regexp $number $value]
 }
 
 proc zantrim::sizes::check {sizes path} {
@@ -41,7 +69,10 @@ proc zantrim::sizes::check {sizes path} {
     }
     foreach key {finger_w vcm ibias cc rz rcm ccm rdeg iu} {
         set value [dict get $sizes $key]
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![decimal $value]} {
+            error "sizes file $path: '$key' is not a number ($value)"
+        }
+        if {$value <= 0} {
             error "sizes file $path: '$key' is not a positive number ($value)"
         }
     }
@@ -66,8 +97,11 @@ proc zantrim::sizes::check {sizes path} {
                 error "sizes file $path: device '$name' has no '$key'"
             }
             set value [dict get $device $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "sizes file $path: device '$name' has a bad '$key' ($value)"
+            if {![decimal $value]} {
+                error "sizes file $path: device '$name' has '$key' $value, not a number"
+            }
+            if {$value <= 0} {
+                error "sizes file $path: device '$name' has '$key' $value, not a positive number"
             }
         }
         set ng [dict get $device ng]
