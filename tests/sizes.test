@@ -106,18 +106,72 @@ test sizes-3.4 {the committed SKY130 sizes read} -body {
     list [dict get $sizes devices M1 ng] [dict get $sizes devices M2 ng] [dict get $sizes rz]
 } -result {92 92 5010}
 
+# M1 and M2 of the base case
+set pair_lines "M1   \{W 192  L 0.5  ng 96\}\n    M2   \{W 192  L 0.5  ng 96\}"
+
 test sizes-3.5 {zantrim write fails on each bad sizes file with the reader's message and writes nothing} -body {
     set results {}
     foreach {name from to} [list \
         twice.tcl "rz 2.2e3\n" "rz 2.2e3\nrz 2.7e3\n" \
-        letter.tcl {rz 2.2e3} {rz 22O0}] {
+        letter.tcl {rz 2.2e3} {rz 22O0} \
+        unequal.tcl $pair_lines "M1   \{W 186  L 0.5  ng 93\}\n    M2   \{W 184  L 0.5  ng 92\}" \
+        pair.tcl $pair_lines "M1   \{W 188  L 0.5  ng 94\}\n    M2   \{W 188  L 0.5  ng 94\}"] {
         set path [sizes_variant $name $from $to]
         set out [file join [file dirname $path] out]
         set code [catch {exec [info nameofexecutable] [file join $root bin zantrim] write --kit sky130 --sizes $path --out $out} message]
         lappend results $code [string match "zantrim: sizes file *$name*" $message] [file exists $out]
     }
     set results
-} -result {1 1 0 1 1 0}
+} -result {1 1 0 1 1 0 1 1 0 1 1 0}
+
+# Each transistor and its mirror image in the circuit description, across
+# the signal path (inp, n1p, outp against inn, n1n, outn) and across the
+# common-mode error amplifier (et1, cmc against et2, cmr)
+set halves {
+    {M1 M2} {M3 M4} {M6 M6B} {M7 M7B}
+    {ME1 ME2} {MD1 MD2} {MET1 MET2} {MCR1 MCR2}
+}
+
+test sizes-4.1 {the matched devices are the two halves of each differential circuit} -body {
+    expr {[lsort [zantrim::topology::matched]] eq [lsort $halves]}
+} -result 1
+
+test sizes-4.2 {M1 of 93 fingers beside M2 of 92 fails, and the other way round} -body {
+    set messages {}
+    foreach {one two} {93 92 92 93} {
+        set to "M1   \{W [expr {2 * $one}]  L 0.5  ng $one\}\n    M2   \{W [expr {2 * $two}]  L 0.5  ng $two\}"
+        catch {zantrim::sizes::read [sizes_variant sizes_unequal.tcl $pair_lines $to]} message
+        lappend messages [string range $message [string first : $message] end]
+    }
+    set messages
+} -result {{: matched devices 'M1' and 'M2' are unequal (ng 93 and 92)} {: matched devices 'M1' and 'M2' are unequal (ng 92 and 93)}}
+
+test sizes-4.3 {the second device of each matched pair at twice the length fails} -body {
+    set base [zantrim::writer::read_file [file join $cases sizes_base.tcl]]
+    set failed {}
+    foreach pair $halves {
+        lassign $pair first second
+        regexp -line "^    $second +\\{.*\\}\$" $base line
+        regexp {L (\S+)} $line -> length
+        set longer [string map [list "L $length " "L [expr {2 * $length}] "] $line]
+        catch {zantrim::sizes::read [sizes_variant sizes_longer.tcl $line $longer]} message
+        lappend failed [string match "*: matched devices '$first' and '$second' are unequal (L $length and *)" $message]
+    }
+    set failed
+} -result {1 1 1 1 1 1 1 1}
+
+test sizes-4.4 {an input pair of 93, 94 or 95 fingers each fails, 92 reads} -body {
+    set results {}
+    foreach ng {93 94 95 92} {
+        set to "M1   \{W [expr {2 * $ng}]  L 0.5  ng $ng\}\n    M2   \{W [expr {2 * $ng}]  L 0.5  ng $ng\}"
+        if {[catch {zantrim::sizes::read [sizes_variant sizes_pair.tcl $pair_lines $to]} message]} {
+            lappend results [string range $message [string first : $message] end]
+        } else {
+            lappend results [dict get $message devices M1 ng]
+        }
+    }
+    set results
+} -result {{: the input pair M1 and M2 has 93 fingers each, not a multiple of 4} {: the input pair M1 and M2 has 94 fingers each, not a multiple of 4} {: the input pair M1 and M2 has 95 fingers each, not a multiple of 4} 92}
 
 # kit
 test kit-1.1 {an unknown kit fails} -body {

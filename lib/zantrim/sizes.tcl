@@ -4,6 +4,11 @@ namespace eval zantrim::sizes {
     variable top_keys {kit finger_w vcm ibias devices cc rz rcm ccm rdeg iu}
     variable device_keys {W L ng}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+
+    # The input pair is drawn as ABBA over BAAB, a quarter of each device
+    # in each place.
+    variable input_pair {M1 M2}
+    variable pair_step 4
 }
 
 # Read a sizes file: a Tcl dict, full-line comments allowed.
@@ -113,10 +118,33 @@ proc zantrim::sizes::check {sizes path} {
         }
     }
 
+    matching $sizes $path
+
     set realised [unit_current $sizes]
     set iu [dict get $sizes iu]
     if {abs($realised - $iu) > 0.01 * $iu} {
         error "sizes file $path: iu is $iu but the bias fingers give [format %.4g $realised]"
+    }
+}
+
+# Matched devices alike in fingers and length, and the input pair in
+# whole quarters
+proc zantrim::sizes::matching {sizes path} {
+    variable input_pair
+    variable pair_step
+    foreach pair [zantrim::topology::matched] {
+        lassign $pair first second
+        foreach key {ng L} {
+            set one [dict get $sizes devices $first $key]
+            set two [dict get $sizes devices $second $key]
+            if {$one != $two} {
+                error "sizes file $path: matched devices '$first' and '$second' are unequal ($key $one and $two)"
+            }
+        }
+    }
+    set ng [dict get $sizes devices [lindex $input_pair 0] ng]
+    if {$ng % $pair_step} {
+        error "sizes file $path: the input pair [join $input_pair { and }] has $ng fingers each, not a multiple of $pair_step"
     }
 }
 

@@ -8,6 +8,12 @@ namespace eval zantrim::topology {
         inp inn outp outn senp senn vcm ibias
         trim[4] trim[3] trim[2] trim[1] trim[0] cal vdd vss
     }
+    # the two halves of each differential circuit: the signal path, and
+    # the common-mode error amplifier that compares cms with vcm
+    variable halves {
+        {inp inn n1p n1n outp outn zp zn senp senn}
+        {et1 et2 cmc cmr cms vcm}
+    }
     variable directions {
         inp in inn in outp out outn out senp inout senn inout vcm in ibias inout
         trim[4] in trim[3] in trim[2] in trim[1] in trim[0] in cal in
@@ -85,4 +91,36 @@ proc zantrim::topology::ota {} {
         lappend instances [dict create name $name kind $kind size $size nets $nets]
     }
     return $instances
+}
+
+# Transistors that must be sized alike, in pairs of size keys: an
+# instance and the one on its nets with the halves of a differential
+# circuit swapped. Instances that share a size key need no check.
+proc zantrim::topology::matched {} {
+    variable halves
+    set transistors [lmap instance [ota] {
+        if {[dict get $instance kind] ni {nfet pfet}} continue
+        set instance
+    }]
+    set pairs {}
+    foreach half $halves {
+        set swap {}
+        foreach {one other} $half {
+            dict set swap $one $other
+            dict set swap $other $one
+        }
+        foreach instance $transistors {
+            set nets [dict get $instance nets]
+            set mirrored [lmap net $nets {expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}}]
+            if {$mirrored eq $nets} continue
+            foreach other $transistors {
+                if {[dict get $other nets] ne $mirrored || [dict get $other kind] ne [dict get $instance kind]} continue
+                set pair [lsort [list [dict get $instance size] [dict get $other size]]]
+                if {[lindex $pair 0] ne [lindex $pair 1] && $pair ni $pairs} {
+                    lappend pairs $pair
+                }
+            }
+        }
+    }
+    return $pairs
 }
