@@ -164,9 +164,10 @@ proc layout::floorplan {} {
     lappend rows [row_make error_pair 0 [list \
         [segment et1 et1 [list [mos ME1]]] [segment et2 et2 [list [mos ME2 1]]]]]
 
-    # input pair: ABBA over BAAB, one dummy at each end of each row. A
-    # count that is no multiple of 4 is drawn in near-equal quarters, so
-    # its centroid is then only close; the sizer gives multiples of 4.
+    # input pair: ABBA over BAAB, one dummy at each end of each row. The
+    # sizes reader refuses a count that is no multiple of 4. Such a count,
+    # which only a patched copy of the reader lets through, is drawn in
+    # near-equal quarters and its centroid is then only close.
     foreach name {M1 M2} {
         if {[fingers $name] < 4} {
             error "$name has [fingers $name] fingers; the common centroid needs at least 4"

@@ -21,7 +21,7 @@ cloadn outn 0 {cload}
 .nodeset v(xdut.cms)={vcmref} v(xdut.cmc)=0.94 v(xdut.cmr)=0.94 v(xdut.et1)={vcmref+1} v(xdut.et2)={vcmref+1}
 .nodeset v(xdut.calb)={vdd} v(xdut.tb4)=0 v(xdut.tb3)={vdd} v(xdut.tb2)={vdd} v(xdut.tb1)={vdd} v(xdut.tb0)={vdd}
 
-* The overshoot near 70 degrees is about 1 % of the step, so reltol is
+* The overshoot near 70 degrees is under 1 % of the step, so reltol is
 * tightened and the step capped at 0.5 ns to resolve it to 0.01 %.
 .option reltol=1e-5
 

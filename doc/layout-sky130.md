@@ -27,7 +27,8 @@ writes the position, width and height of every row for the present sizes into
 
 A device that is split over several units keeps its total finger count, and LVS merges the parallel
 units. The splits are worked out from the sizes, so a new sizing gives a new layout without edits.
-The input pair is the one exception that needs care: its finger count must be a multiple of four.
+The input pair is the one exception that needs care: its finger count must be a multiple of four,
+and the sizes reader refuses any other count, as it refuses matched devices of unequal size.
 
 The resistors use only poly, local interconnect and metal1, so we place them under the Miller
 capacitors, whose plates are on metal3 and metal4. This keeps the passive row as narrow as the
