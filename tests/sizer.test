@@ -132,9 +132,9 @@ test sizer-1.7 {zantrim size --tables on a missing folder exits 1 with "no table
         [string match "*tried 0 lengths*" $message] [glob -nocomplain -directory $out *]
 } -result {1 1 0 {}}
 
-test sizer-1.8 {a table line with a field missing fails with the table and its line, and writes nothing} -constraints tables -body {
+test sizer-1.8 {a table line with a field missing fails with the table, its corner folder and its line, and writes nothing} -constraints tables -body {
     failed_run sky130 [tables_garbled tt_027 nfet 14]
-} -match glob -result {{table *nfet.csv, line 14: 9 fields, not 10} {}}
+} -result {{table tt_027/nfet.csv, line 14: 9 fields, not 10} {}}
 
 test sizer-1.9 {a garbled line of the limits file fails with the file and line, and writes nothing} -constraints tables -body {
     failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = 20 nV\nunit = \"nV/rtHz\""]
@@ -142,7 +142,7 @@ test sizer-1.9 {a garbled line of the limits file fails with the file and line, 
 
 test sizer-1.10 {a limit that is not a number fails naming the row, and writes nothing} -constraints tables -body {
     failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = \"twenty\"\nunit = \"nV/rtHz\""]
-} -result {{signoff/ota_sky130.limits.toml: row noise has max 'twenty', not a number} {}}
+} -match glob -result {{*ota_sky130.limits.toml, line *: row noise: 'max' must be a number, not "twenty"} {}}
 
 # hand calculations at one point
 test sizer-2.1 {gm1 of the chosen pair is its gm/ID times its current within 0.1 %} -constraints tables -body {

@@ -1462,16 +1462,12 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
         set shown $built
     }
     if {![llength [glob -nocomplain -types f -directory $tables */*.csv]]} {
-        error "no tables in $shown: `make tables` builds them in $built, or `bin/zantrim tables --kit $kit_name --out $shown`"
+        error "no tables in $shown: `make tables` builds them in $built"
     }
     set spec [zantrim::spec::limits $kit_name $root]
     set limits {}
     foreach {row bound} {gain min ugf min pm min cm_pm min noise max offset max vocm_error max swing min idd max area max} {
-        set value [zantrim::spec::limit $spec $row $bound]
-        if {![string is double -strict $value]} {
-            error "signoff/ota_$kit_name.limits.toml: row $row has $bound '$value', not a number"
-        }
-        dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] $value
+        dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] [zantrim::spec::limit $spec $row $bound]
     }
     set cload ""
     foreach entry [dict get $spec spec] {
