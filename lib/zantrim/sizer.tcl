@@ -1488,8 +1488,12 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
             zantrim::lookup::table $kit_name [table_corner $kit $corner] $kind $tables
         }
     }
-    set factors [passive_factors $kit [concat $corners $crossings] $zantrim::root \
-        [file join $zantrim::root build $kit_name runs sizer]]
+
+    # A folder of this process's own, so that two sizings in one checkout
+    # never share a run; it stays behind only when a run fails.
+    set runs [file join $zantrim::root build $kit_name runs sizer-[pid]]
+    set factors [passive_factors $kit [concat $corners $crossings] $zantrim::root $runs]
+    file delete -force $runs
     set contexts {}
     foreach corner [concat $corners $crossings] {
         set name [dict get $corner name]
