@@ -140,9 +140,13 @@ test sizer-1.9 {a garbled line of the limits file fails with the file and line, 
     failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = 20 nV\nunit = \"nV/rtHz\""]
 } -match glob -result {{*ota_sky130.limits.toml, line *: cannot read the value '20 nV'} {}}
 
-test sizer-1.10 {a limit that is not a number fails naming the row, and writes nothing} -constraints tables -body {
-    failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = \"twenty\"\nunit = \"nV/rtHz\""]
-} -match glob -result {{*ota_sky130.limits.toml, line *: row noise: 'max' must be a number, not "twenty"} {}}
+test sizer-1.10 {a limit that is not a number, or a number in quotes, fails naming the row, and writes nothing} -constraints tables -body {
+    set results {}
+    foreach value {{"twenty"} {"20"}} {
+        lappend results {*}[failed_run sky130 $tables [project "max = 20\nunit = \"nV/rtHz\"" "max = $value\nunit = \"nV/rtHz\""]]
+    }
+    set results
+} -match glob -result {{*ota_sky130.limits.toml, line *: row noise: 'max' must be a number, not "twenty"} {} {*ota_sky130.limits.toml, line *: row noise: 'max' must be a number, not "20"} {}}
 
 # hand calculations at one point
 test sizer-2.1 {gm1 of the chosen pair is its gm/ID times its current within 0.1 %} -constraints tables -body {
