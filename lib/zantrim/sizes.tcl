@@ -3,7 +3,6 @@
 namespace eval zantrim::sizes {
     variable top_keys {kit finger_w vcm ibias devices cc rz rcm ccm rdeg iu}
     variable device_keys {W L ng}
-    variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
     # The input pair is drawn as ABBA over BAAB, a quarter of each device
     # in each place.
@@ -55,8 +54,7 @@ proc zantrim::sizes::once {pairs where} {
 
 # A number in decimal, as the sizer writes it
 proc zantrim::sizes::decimal {value} {
-    variable number
-    return [regexp $number $value]
+    return [regexp "^$zantrim::spec::number\$" $value]
 }
 
 proc zantrim::sizes::check {sizes path} {

@@ -556,8 +556,6 @@ proc zantrim::writer::run {kit_name sizes_path out} {
                 error "$file was not written"
             }
         }
-        # again, just before the first folder is made: the views took a while
-        check_out $out $views
         foreach group {bench checks} {
             file mkdir [file join $out $group]
         }

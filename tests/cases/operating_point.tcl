@@ -7,7 +7,7 @@
 
 context {
     kit {
-        name made_up
+        name nokit
         finger_w 1
         sizer {
             drain_cap {nfet 1e-15 pfet 1e-15}
