@@ -59,8 +59,17 @@ dict set kit tables {
 # of the total gate area in um2 (w there is all fingers together), as the
 # sizer does. There is no SG13G2 layout yet, so the wiring allowance is
 # the SKY130 one and the longest lengths are those of its rows.
+# Gate-drain transcapacitance per um of width, from
+# designs/sg13g2/sizing/gate_drain.sp (10 x 2 um at L 0.5, tt, 27 C, VDS
+# 0.4 V): nfet 184 uA, 1.51 fF/um; pfet 19.4 uA, 1.34 fF/um.
+# Body effect of the trim switches, whose sources sit on n1: threshold
+# shift gamma (sqrt(phi + VSB) - sqrt(phi)), fitted at VSB 0.6 V to
+# designs/sg13g2/sizing/body.sp (VGS at 1 uA 0.412 V at VSB 0, 0.480 V at
+# VSB 0.6 V).
 dict set kit sizer {
     drain_cap {nfet 0.631e-15 pfet 0.578e-15}
+    body {gamma 0.235 phi 0.8}
+    gate_drain {nfet 1.51e-15 pfet 1.34e-15}
     wiring {n1 0.12e-12 out 0.14e-12}
     mismatch {nfet 3.9e-3 pfet 2.2e-3}
     longest {source 1 unit 4 second 4}

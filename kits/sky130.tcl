@@ -105,8 +105,18 @@ dict set kit layout {
     arguments {-dnull -noconsole -rcfile pdk/libs.tech/magic/sky130A.magicrc layout/sky130/ota.tcl}
 }
 
+# Gate-drain transcapacitance per um of width, from
+# designs/sky130/sizing/gate_drain.sp (10 x 2 um at L 0.5, tt, 27 C, VDS
+# 0.6 V): nfet 85.6 uA at gm/ID 13.0, 1.09 fF/um; pfet 2.13 uA at gm/ID
+# 17.1, 0.62 fF/um.
+# Body effect of the trim switches, whose sources sit on n1: threshold
+# shift gamma (sqrt(phi + VSB) - sqrt(phi)), fitted at VSB 0.8 V to
+# designs/sky130/sizing/body.sp (VGS at 1 uA 0.650 V at VSB 0, 0.763 V at
+# VSB 0.8 V).
 dict set kit sizer {
     drain_cap {nfet 0.57e-15 pfet 0.34e-15}
+    body {gamma 0.305 phi 0.8}
+    gate_drain {nfet 1.09e-15 pfet 0.62e-15}
     wiring {n1 0.12e-12 out 0.14e-12}
     mismatch {nfet 3.356e-3 pfet 5.856e-3}
     longest {source 1 unit 4 second 4}

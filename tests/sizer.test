@@ -179,24 +179,27 @@ test sizer-2.3 {the model's UGF of that stage is gm1 / (2 pi Cc) = 39.8 MHz with
 # The figures of a made-up operating point, tests/cases/operating_point.tcl
 # (finger 1 um, drain capacitance 1 fF/um, pfet pair):
 #
-# gain: g1 = gds1 + gds3 + (gds of MU0..MU4) / 2 = 1.5 + 0.69 + 0.62 / 2
-#   = 2.5 uS, g2 = gds6 + gds7 + 1/rcm = 4 + 4 + 2 = 10 uS;
-#   gm1 / g1 x gm6 / g2 = 400 / 2.5 x 2000 / 10 = 160 x 200 = 32000,
-#   90.103 dB (with gm3 for gm6, 160 x 10 = 1600, 64.08 dB).
+# gain: each DAC unit reaches n1 through its closed switch (gm 2 uS,
+#   gds 100 uS), a common-gate branch of (gm + gds) gL / (gL + gds) with
+#   the unit's gds as gL: 20.3958, 40.7837, 81.5348, 162.935 and
+#   325.319 nS for MU0 to MU4, 631.0 nS in all. g1 = gds1 + gds3 + 631.0
+#   / 2 = 1.5 + 0.69 + 0.3155 = 2.5055 uS, g2 = gds6 + gds7 + 1/rcm = 4
+#   + 4 + 2 = 10 uS; gm1 / g1 x gm6 / g2 = 159.65 x 200, 90.084 dB (with
+#   gm3 for gm6, 64.06 dB).
 #
-# UGF: c1 = cgg6 + drains of M1 (100 fF) and M3 (16 fF) + 5 switches
-#   (5 fF) + wiring 50 fF = 329 + 171 = 500 fF; c2 = cload 1 pF + cgg1
-#   400 fF + drains of M6 (20 fF) and M7 (40 fF) + ccm 200 fF + wiring
-#   140 fF = 1.8 pF. Rz = 1/gm6 = 500 ohm, so the transfer is
-#   gm1 gm6 / D(s) with D = (a0 + a1 s + a2 s^2)(1 + s Rz Cc)
-#   + s Cc (G + s (c1 + c2)), a0 = g1 g2 = 2.5e-11, a1 = g1 c2 + g2 c1
-#   = 9.5e-18, a2 = c1 c2 = 0.9e-24, G = gm6 + g1 + g2 = 2.0125 mS:
-#   D = a0 + b1 s + b2 s^2 + b3 s^3, b1 = a1 + Rz Cc a0 + Cc G
-#   = 4.034525e-15, b2 = a2 + Rz Cc a1 + Cc (c1 + c2) = 5.5095e-24,
-#   b3 = Rz Cc a2 = 9e-34. |D(jw)| = gm1 gm6 = 8e-7 is
-#   w = gm1 gm6 / sqrt((b1 - w^2 b3)^2 + (w b2 - a0 / w)^2): from
-#   w = gm1 gm6 / b1 = 1.9829e8, then 1.9297e8, 1.9324e8, 1.9323e8 rad/s,
-#   30.754 MHz (gm1 / (2 pi Cc) alone is 31.83 MHz).
+# UGF and pm: c1 = cgg6 329 fF + drains of M1 (100 fF) and M3 (16 fF)
+#   + 5 switch sources (5 fF) + a quarter of the closed switches' gates
+#   (50 fF) + wiring 50 fF = 550 fF; c2 = cload 1 pF + cgg1 400 fF
+#   + drains of M6 (20 fF) and M7 (40 fF) + ccm 200 fF + wiring 140 fF
+#   = 1.8 pF; Rz = 500 ohm, Cc = 2 pF. Each DAC drain node holds the
+#   unit's drain (2^k fF), two switch drains (2 fF) and half the closed
+#   switch's gate (20 fF). The pair's gate-drain charge is 100 fingers x
+#   1 fF, so the input current into n1 is -(gm1 - jw 100 fF) vin. The
+#   half circuit (n1, the node between Rz and Cc, the output and the five
+#   drain nodes, each branch halved) was solved by nodal analysis in
+#   complex arithmetic, apart from the sizer's code, and |T| = 1 found by
+#   halving: 30.647 MHz and 71.19 deg. Without the gate-drain charge the
+#   pm is 73.96 deg; with the drain nodes' capacitance doubled, 70.60 deg.
 #
 # noise: each device hypot(thermal, flicker) / sqrt(fingers): M1
 #   100 nV / 10 = 10 nV, the pair 2 x 10^2 = 200 nV^2; M3 80 nV / 4
@@ -215,12 +218,12 @@ proc made_up {} {
         [dict get $case polarity] [dict get $case op]]
 }
 
-test sizer-2.4 {the gain of the made-up point is gm1 / g1 x gm6 / g2 = 90.103 dB within 0.01 dB} -body {
-    expr {abs([dict get [made_up] gain_db] - 90.103) <= 0.01}
+test sizer-2.4 {the gain of the made-up point is gm1 / g1 x gm6 / g2 = 90.084 dB within 0.01 dB} -body {
+    expr {abs([dict get [made_up] gain_db] - 90.084) <= 0.01}
 } -result 1
 
-test sizer-2.5 {the UGF of the made-up point is the hand value 30.754 MHz within 0.1 %} -body {
-    within [dict get [made_up] ugf_mhz] 30.754 0.001
+test sizer-2.5 {the UGF of the made-up point is the hand value 30.647 MHz within 0.1 %} -body {
+    within [dict get [made_up] ugf_mhz] 30.647 0.001
 } -result 1
 
 test sizer-2.6 {the input noise of the made-up point is sqrt(200 + 50 + 31) = 16.763 nV/rtHz within 0.1 %} -body {
@@ -231,6 +234,71 @@ test sizer-2.7 {the trim step of the made-up point is 2 Iu / gm1 = 0.4 mV and it
     set figures [made_up]
     list [within [dict get $figures trim_step_mv] 0.4 0.001] [within [dict get $figures trim_range_mv] 6.2 0.001]
 } -result {1 1}
+
+test sizer-2.8 {the pm of the made-up point is the hand value 71.19 deg within 0.05 deg} -body {
+    expr {abs([dict get [made_up] pm_deg] - 71.19) <= 0.05}
+} -result 1
+
+test sizer-2.9 {without the pair's gate-drain charge the pm of the made-up point is 73.96 deg, so the zero is in the right half-plane} -body {
+    global root
+    set text [zantrim::writer::read_file [file join $root tests cases operating_point.tcl]]
+    set case [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    dict set case context kit sizer gate_drain pfet 0.0
+    set figures [zantrim::sizer::figures [dict get $case context] [dict get $case sizes] \
+        [dict get $case polarity] [dict get $case op]]
+    expr {abs([dict get $figures pm_deg] - 73.96) <= 0.05}
+} -result 1
+
+# The made-up point's pm from a copy of the sizer with a planted bug
+proc patched_pm {patch} {
+    global root
+    set copy [scratch]
+    file copy [file join $root lib] [file join $copy lib]
+    exec patch -s -p1 -d $copy < [file join $root tests faults $patch]
+    set script [write_text [file join $copy pm.tcl] [string map [list @ROOT@ $root @COPY@ $copy] {
+        lappend auto_path [file join {@COPY@} lib]
+        package require zantrim
+        set text [zantrim::writer::read_file [file join {@ROOT@} tests cases operating_point.tcl]]
+        set case [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+        set figures [zantrim::sizer::figures [dict get $case context] [dict get $case sizes] \
+            [dict get $case polarity] [dict get $case op]]
+        puts [dict get $figures pm_deg]
+    }]]
+    return [exec [info nameofexecutable] $script]
+}
+
+test sizer-2.10 {with the DAC drain nodes' capacitance counted twice the made-up point misses the hand pm, at 70.60 deg} -body {
+    set pm [patched_pm dac_cap_doubled.patch]
+    list [expr {abs($pm - 71.19) <= 0.05}] [expr {abs($pm - 70.60) <= 0.05}]
+} -result {0 1}
+
+# The MSB trim switch at the crossing ss_cold_low, on the sizes of
+# tests/cases/sizes_weak_switch.tcl with 1, 2 and 4 switch fingers. The
+# ngspice figures are the op of the ac bench on those sizes' schematic
+# (signoff/crossings/ota_sky130.toml, ss_cold_low), read with show:
+# XMSP4 VDS 0.7445, 0.3253 and 0.0634 V, XMU4 VDS 0.0610, 0.4803 and
+# 0.7421 V.
+proc msb_switch {fingers} {
+    global root tables
+    set setup [zantrim::sizer::setup sky130 $tables]
+    set sizes [zantrim::sizes::read [file join $root tests cases sizes_weak_switch.tcl]]
+    dict set sizes devices MSW ng $fingers
+    dict set sizes devices MSW W [expr {2 * $fingers}]
+    set crossing [lsearch -inline -index 1 [dict get $setup crossings] ss_cold_low]
+    set points [dict get [zantrim::sizer::assess $setup $sizes 0 [list $crossing]] ss_cold_low op points]
+    return [list [dict get $points MSW4 vds] [dict get $points MSW4 linear] [dict get $points MU4 margin]]
+}
+
+test sizer-2.11 {at ss_cold_low one and two switch fingers drop 0.745 and 0.325 V at MU4 as in ngspice, within 6 %, out of the linear region} -constraints tables -body {
+    lassign [msb_switch 1] one one_linear
+    lassign [msb_switch 2] two two_linear
+    list [within $one 0.7445 0.06] [within $two 0.3253 0.06] $one_linear $two_linear
+} -result {1 1 0 0}
+
+test sizer-2.12 {at ss_cold_low four switch fingers are in the linear region, as the 63 mV of ngspice, and MU4 keeps the VDS margin} -constraints tables -body {
+    lassign [msb_switch 4] drop linear margin
+    list [expr {$drop < 0.1}] $linear [expr {$margin >= $zantrim::sizer::vds_margin}]
+} -result {1 1 1}
 
 # worst corner
 set two {ss_hot {figures {ugf_mhz 30.0 noise_nv 15.7}} ff_cold {figures {ugf_mhz 64.0 noise_nv 11.0}}}

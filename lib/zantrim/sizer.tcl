@@ -121,6 +121,73 @@ proc zantrim::sizer::diode {context kind length fingers current} {
     return [device $context $kind $length $fingers id $current $vgs]
 }
 
+# Closed trim switch at a drain voltage: the nk device with its gate at
+# the far rail and its source on n1. Below the table's lowest VDS the
+# switch is read as a resistor, its current in proportion to VDS.
+proc zantrim::sizer::switch_at {context kind length fingers vgs vds} {
+    set low [lindex [dict get [table $context $kind] drains] 0]
+    set point [device $context $kind $length $fingers vgs $vgs [expr {max($vds, $low)}]]
+    if {$vds < $low} {
+        set full [dict get $point id]
+        set id [expr {$full * $vds / $low}]
+        dict set point id $id
+        dict set point gm [expr {[dict get $point gm_id] * $id}]
+        dict set point gds [expr {$full / $low}]
+        dict set point vds $vds
+        dict set point linear 1
+    } else {
+        dict set point linear 0
+    }
+    return $point
+}
+
+# Threshold shift of a switch whose source sits at vsb over its bulk
+proc zantrim::sizer::body_shift {context vsb} {
+    dict with context kit sizer body {}
+    return [expr {$gamma * (sqrt($phi + $vsb) - sqrt($phi))}]
+}
+
+# A DAC unit and its closed switch: the switch's drop where the two
+# carry the same current. A switch too weak for its unit pushes the
+# unit's drain up towards the rail, so the drop is found by halving.
+proc zantrim::sizer::steer {context pk nk unit_length unit_fingers switch_length switch_fingers vsg vdd n1} {
+    set room [expr {$vdd - $n1}]
+    set gate [expr {$room - [body_shift $context $n1]}]
+    set low [lindex [dict get [table $context $nk] drains] 0]
+    set full [dict get [device $context $nk $switch_length $switch_fingers vgs $gate $low] id]
+    set drop 0.0
+    set settled 0
+    for {set step 0} {$step < 20} {incr step} {
+        set unit [device $context $pk $unit_length $unit_fingers vgs $vsg [expr {$room - $drop}]]
+        set next [expr {[dict get $unit id] / $full * $low}]
+        if {$next >= $low} break
+        if {abs($next - $drop) < 1e-7} {
+            set settled 1
+            set drop $next
+            break
+        }
+        set drop $next
+    }
+    if {!$settled} {
+        set bottom 0.0
+        set top $room
+        for {set step 0} {$step < 40} {incr step} {
+            set drop [expr {0.5 * ($bottom + $top)}]
+            set unit [device $context $pk $unit_length $unit_fingers vgs $vsg [expr {$room - $drop}]]
+            set passed [dict get [switch_at $context $nk $switch_length $switch_fingers $gate $drop] id]
+            if {$passed > [dict get $unit id]} {
+                set top $drop
+            } else {
+                set bottom $drop
+            }
+        }
+    }
+    set unit [device $context $pk $unit_length $unit_fingers vgs $vsg [expr {$room - $drop}]]
+    set switch [switch_at $context $nk $switch_length $switch_fingers $gate $drop]
+    dict set switch id [dict get $unit id]
+    return [list $unit $switch]
+}
+
 # Context of one corner: the kit, its tables and the corner's supply
 proc zantrim::sizer::context {kit corner tables cload} {
     return [dict create kit $kit corner $corner tables $tables cload $cload \
@@ -187,10 +254,11 @@ proc zantrim::sizer::operate {context sizes polarity} {
     }
     set p(M2) $p(M1)
 
-    # trim DAC, its common-mode current split evenly
+    # trim DAC, each unit through its closed switch into n1, its
+    # common-mode current split evenly
     set dac 0.0
     foreach bit {0 1 2 3 4} {
-        set p(MU$bit) [device $context $pk $L(MU$bit) $N(MU$bit) vgs $vsg_dr [expr {$vdd - $n1}]]
+        lassign [steer $context $pk $nk $L(MU$bit) $N(MU$bit) $L(MSW) $N(MSW) $vsg_dr $vdd $n1] p(MU$bit) p(MSW$bit)
         set dac [expr {$dac + [dict get $p(MU$bit) id]}]
     }
 
@@ -250,6 +318,9 @@ proc zantrim::sizer::operate {context sizes polarity} {
 # from a current at node 1 instead.
 proc zantrim::sizer::miller {stage omega {inject 0}} {
     set y1 [list [dict get $stage g1] [expr {$omega * [dict get $stage c1]}]]
+    if {[dict exists $stage branches]} {
+        set y1 [cadd $y1 [lmap part [dac_admittance [dict get $stage branches] $omega] {expr {$part / 2}}]]
+    }
     set y2 [list [dict get $stage g2] [expr {$omega * [dict get $stage c2]}]]
     set yc [list 0.0 [expr {$omega * [dict get $stage cc]}]]
     set gz [list [expr {1.0 / [dict get $stage rz]}] 0.0]
@@ -259,9 +330,25 @@ proc zantrim::sizer::miller {stage omega {inject 0}} {
     set denominator [csub [cmul [cadd $y1 $ys] [cadd $y2 $ys]] [cmul $ys [csub $ys $gm6]]]
     set transfer [cdiv $numerator $denominator]
     if {!$inject} {
-        set transfer [cmul $transfer [list [dict get $stage gm1] 0.0]]
+        # the pair's gate-drain charge feeds the input past gm1
+        set cdg [expr {[dict exists $stage cdg] ? [dict get $stage cdg] : 0.0}]
+        set transfer [cmul $transfer [list [dict get $stage gm1] [expr {-$omega * $cdg}]]]
     }
     return $transfer
+}
+
+# Admittance into the sources of closed switches, each a common-gate
+# branch {gm gds gL cd}: the switch's gm and gds, and the unit's gds and
+# the drain node's capacitance as its load. The sum over the branches.
+proc zantrim::sizer::dac_admittance {branches omega} {
+    set total {0.0 0.0}
+    foreach branch $branches {
+        lassign $branch gm gds load cd
+        set yl [list $load [expr {$omega * $cd}]]
+        set through [list [expr {$gm + $gds}] 0.0]
+        set total [cadd $total [cdiv [cmul $through $yl] [cadd $yl [list $gds 0.0]]]]
+    }
+    return $total
 }
 
 # Crossing of a loop gain with unity and the phase margin there. The
@@ -340,22 +427,36 @@ proc zantrim::sizer::figures {context sizes polarity op} {
     set gm1 [dict get $p(M1) gm]
     set gm3 [dict get $p(M3) gm]
     set gm6 [dict get $p(M6) gm]
-    set dac_gds 0.0
+    # The DAC units reach n1 through their closed switches, bit 4 on one
+    # side and bits 0 to 3 on the other at mid code; the half circuit
+    # takes half of every branch.
+    set switch [dict get $sizes devices MSW ng]
+    set branches {}
     foreach bit {0 1 2 3 4} {
-        set dac_gds [expr {$dac_gds + [dict get $p(MU$bit) gds]}]
+        set unit $p(MU$bit)
+        set closed $p(MSW$bit)
+        set node [expr {[drain_cap $context $unit $pk] + 2 * $switch * $width * [dict get $drain $nk]
+            + [dict get $closed cgg] / 2}]
+        lappend branches [list [dict get $closed gm] [dict get $closed gds] [dict get $unit gds] $node]
     }
-    set g1 [expr {[dict get $p(M1) gds] + [dict get $p(M3) gds] + $dac_gds / 2}]
+    set dac_g [expr {[lindex [dac_admittance $branches 0.0] 0] / 2}]
+    set g1 [expr {[dict get $p(M1) gds] + [dict get $p(M3) gds] + $dac_g}]
     set g2 [expr {[dict get $p(M6) gds] + [dict get $p(M7) gds] + 1.0 / [dict get $sizes rcm]}]
     set gain [expr {$gm1 / $g1 * $gm6 / $g2}]
 
-    # node capacitances
-    set switch [dict get $sizes devices MSW ng]
+    # node capacitances; the closed switches' gates at the rail take half
+    # their channel from n1
+    set closed_gates 0.0
+    foreach bit {0 1 2 3 4} {
+        set closed_gates [expr {$closed_gates + [dict get $p(MSW$bit) cgg] / 2}]
+    }
     set c1 [expr {[dict get $p(M6) cgg] + [drain_cap $context $p(M1) $pk] + [drain_cap $context $p(M3) $nk]
-        + 5 * $switch * $width * [dict get $drain $nk] + [dict get $wiring n1]}]
+        + 5 * $switch * $width * [dict get $drain $nk] + $closed_gates / 2 + [dict get $wiring n1]}]
     set c2 [expr {$cload + [dict get $p(M1) cgg] + [drain_cap $context $p(M6) $nk] + [drain_cap $context $p(M7) $pk]
         + [dict get $sizes ccm] + [dict get $wiring out]}]
-    set stage [dict create gm1 $gm1 gm6 $gm6 g1 $g1 g2 $g2 c1 $c1 c2 $c2 \
-        cc [dict get $sizes cc] rz [dict get $sizes rz]]
+    set cdg [expr {[dict get $p(M1) fingers] * $width * [dict get $sizer gate_drain $pk]}]
+    set stage [dict create gm1 $gm1 gm6 $gm6 g1 [expr {$g1 - $dac_g}] g2 $g2 c1 $c1 c2 $c2 \
+        cc [dict get $sizes cc] rz [dict get $sizes rz] cdg $cdg branches $branches]
     lassign [crossing [list zantrim::sizer::differential_loop $stage]] ugf pm
 
     # common-mode loop
@@ -363,7 +464,7 @@ proc zantrim::sizer::figures {context sizes polarity op} {
     set c_cmc [expr {[dict get $p(MD1) cgg] + 2 * [dict get $p(M3) cgg] + [drain_cap $context $p(MD1) $nk] + [drain_cap $context $p(ME1) $pk]}]
     set diode_omega [expr {[dict get $p(MD1) gm] / $c_cmc}]
     set common_stage [dict merge $stage [dict create \
-        g1 [expr {[dict get $p(M3) gds] + $dac_gds / 2}] \
+        g1 [dict get $p(M3) gds] \
         g2 [expr {[dict get $p(M6) gds] + [dict get $p(M7) gds]}] \
         c2 [expr {$c2 - [dict get $p(M1) cgg] - [dict get $sizes ccm]}]]]
     set loop [dict create stage $common_stage rcm [dict get $sizes rcm] ccm [dict get $sizes ccm] \
@@ -509,7 +610,7 @@ namespace eval zantrim::sizer {
     # inversion levels by role (gm/ID in S/A)
     variable levels {source 12 second 12 error 16 bias 17}
     variable bias_length 2
-    variable switch_fingers 1
+    variable most_switch_fingers 16
 }
 
 # Current density (A/um) of a kind at a gm/ID, length and drain voltage
@@ -719,7 +820,7 @@ proc zantrim::sizer::compose {kit choices} {
         MU2 [expr {4 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
         MU3 [expr {8 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
         MU4 [expr {16 * [dict get $choices unit_fingers]}] [dict get $choices unit_length] \
-        MSW 1 $minimum \
+        MSW [dict get $choices switch_fingers] $minimum \
         MINV 1 $minimum \
         MCAL 1 $minimum] {
         set sizes [set_device $sizes $name $fingers $length $finger]
@@ -1039,6 +1140,34 @@ proc zantrim::sizer::balance {setup choices} {
     return $choices
 }
 
+# Trim switches: the fewest fingers that pass every unit's current in
+# the linear region, with its unit saturated by the VDS margin, at every
+# corner and crossing. A switch too weak for the MSB unit pushes that
+# unit into triode at a low supply, and the unit then loads n1.
+proc zantrim::sizer::switches {setup choices} {
+    variable vds_margin
+    variable most_switch_fingers
+    set kit [dict get $setup kit]
+    set all [concat [dict get $setup corners] [dict get $setup crossings]]
+    for {set fingers 1} {$fingers <= $most_switch_fingers} {incr fingers} {
+        dict set choices switch_fingers $fingers
+        set results [assess $setup [compose $kit $choices] 1 $all]
+        set held 1
+        dict for {name result} $results {
+            foreach bit {0 1 2 3 4} {
+                if {![dict get $result op points MSW$bit linear]
+                        || [dict get $result op points MU$bit margin] < $vds_margin} {
+                    set held 0
+                }
+            }
+        }
+        if {$held} {
+            return $choices
+        }
+    }
+    error "no trim switch up to $most_switch_fingers fingers passes the MSB unit's current in its linear region at every corner and crossing"
+}
+
 # Length on the kit's list nearest a wanted one
 proc zantrim::sizer::nearest {kit wanted} {
     set best ""
@@ -1119,6 +1248,7 @@ proc zantrim::sizer::design {setup {options {}}} {
 # the sources and the error amplifier, the second stage and the loops.
 # Returns the choices and the common mode that the second stage needs.
 proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s {}}} {
+    variable most_switch_fingers
     variable levels
     variable ibias
     variable dac_units
@@ -1152,7 +1282,7 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
 
     set choices [dict create vcm $vcm ibias $ibias \
         reference [dict get $dac reference] tap [dict get $dac tap] dac_diode [dict get $dac diode] \
-        unit_length $unit_length unit_fingers 1 replica_fingers 16 \
+        unit_length $unit_length unit_fingers 1 replica_fingers 16 switch_fingers $most_switch_fingers \
         pair_fingers [dict get $pair fingers] pair_length [dict get $pair length] \
         load_fingers [dict get $loads fingers] load_length [dict get $loads length] \
         second_length $second_length error_length [nearest $kit 0.5] \
@@ -1160,6 +1290,9 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
     if {[dict exists $options cc_most]} {
         dict set choices cc_most [dict get $options cc_most]
     }
+
+    # The trim switches are at their largest until the sources are
+    # chosen, so that every unit carries its full current meanwhile.
 
     # current sources, error amplifier and diodes at a ratio. The
     # sources take the lowest gm/ID that keeps the tails saturated,
@@ -1225,6 +1358,7 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
     if {!$met} {
         lappend notes "no source length and diode ratio keeps the common-mode error sigma within its target with the margin"
     }
+    set choices [switches $setup $choices]
 
     # second stage, then the loop again with it
     set choices [balance $setup [second_stage $setup $choices]]
@@ -1548,13 +1682,14 @@ proc zantrim::sizer::predicted_text {setup sizes limits_path} {
     set wired [assess $setup $sizes 1 $all]
     set lines [list "# written by zantrim size from the [dict get $setup kit name] tables and $limits_path" \
         "corner,figure,value,unit"]
-    set units {gain_db dB ugf_mhz MHz noise_nv nV/rtHz idd_ma mA temp_c C}
+    set units {gain_db dB ugf_mhz MHz pm_deg deg noise_nv nV/rtHz idd_ma mA temp_c C}
     set wired_units {pm_deg deg cm_pm_deg deg ugf_mhz MHz cm_crossover_mhz MHz diode_pole_mhz MHz
         trim_step_mv mV trim_range_mv mV vocm_error_mv mV offset_sigma_mv mV carry_sigma_mv mV vocm_sigma_mv mV}
     foreach corner $all {
         set name [dict get $corner name]
         dict for {figure unit} $units {
-            lappend lines [format "%s,%s,%.6g,%s" $name $figure [dict get $bare $name figures $figure] $unit]
+            set label [expr {$figure eq "pm_deg" ? "pm_bare_deg" : $figure}]
+            lappend lines [format "%s,%s,%.6g,%s" $name $label [dict get $bare $name figures $figure] $unit]
         }
         dict for {figure unit} $wired_units {
             set label [expr {$figure eq "ugf_mhz" ? "ugf_wired_mhz" : $figure}]
@@ -1566,6 +1701,9 @@ proc zantrim::sizer::predicted_text {setup sizes limits_path} {
             lappend lines [format "%s,id_ua.%s,%.6g,uA" $name $device [expr {[dict get $point id] * 1e6}]]
             lappend lines [format "%s,gm_us.%s,%.6g,uS" $name $device [expr {[dict get $point gm] * 1e6}]]
             lappend lines [format "%s,vds_margin_mv.%s,%.6g,mV" $name $device [expr {[dict get $point margin] * 1e3}]]
+        }
+        foreach bit {0 1 2 3 4} {
+            lappend lines [format "%s,vds_mv.MSW%d,%.6g,mV" $name $bit [expr {[dict get $points MSW$bit vds] * 1e3}]]
         }
     }
     return "[join $lines \n]\n"

@@ -11,6 +11,8 @@ context {
         finger_w 1
         sizer {
             drain_cap {nfet 1e-15 pfet 1e-15}
+            gate_drain {nfet 1e-15 pfet 1e-15}
+            body {gamma 0.3 phi 0.8}
             wiring {n1 50e-15 out 140e-15}
             mismatch {nfet 4e-3 pfet 5e-3}
         }
@@ -42,6 +44,11 @@ op {
         MU2 {gm 8e-6   gds 80e-9   cgg 8e-15   fingers 4   vn_thermal 120e-9 vn_flicker 160e-9}
         MU3 {gm 16e-6  gds 160e-9  cgg 16e-15  fingers 8   vn_thermal 120e-9 vn_flicker 160e-9}
         MU4 {gm 32e-6  gds 320e-9  cgg 32e-15  fingers 16  vn_thermal 120e-9 vn_flicker 160e-9}
+        MSW0 {gm 2e-6  gds 100e-6  cgg 40e-15  fingers 1}
+        MSW1 {gm 2e-6  gds 100e-6  cgg 40e-15  fingers 1}
+        MSW2 {gm 2e-6  gds 100e-6  cgg 40e-15  fingers 1}
+        MSW3 {gm 2e-6  gds 100e-6  cgg 40e-15  fingers 1}
+        MSW4 {gm 2e-6  gds 100e-6  cgg 40e-15  fingers 1}
         ME1 {gm 100e-6 gds 1e-6    cgg 30e-15  fingers 10  vn_thermal 40e-9  vn_flicker 40e-9}
         ME2 {gm 100e-6 gds 1e-6    cgg 30e-15  fingers 10  vn_thermal 40e-9  vn_flicker 40e-9}
         MD1 {gm 100e-6 gds 1e-6    cgg 20e-15  fingers 16  vn_thermal 40e-9  vn_flicker 40e-9}
