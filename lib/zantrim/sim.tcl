@@ -16,6 +16,19 @@ proc zantrim::sim::corner {kit name} {
     return [dict get $corners $name]
 }
 
+# Corner of the kit's own runs from a corner of the specification or of
+# the crossings; res and cap are nom unless the corner gives them
+proc zantrim::sim::from_spec {corner} {
+    set entry [dict create process [dict get $corner process] res nom cap nom \
+        temp [dict get $corner temp] vdd [dict get $corner vdd]]
+    foreach key {res cap} {
+        if {[dict exists $corner $key]} {
+            dict set entry $key [dict get $corner $key]
+        }
+    }
+    return $entry
+}
+
 # Kind of a topology instance (nfet, pfet, mim, ...)
 proc zantrim::sim::kind {instance} {
     foreach entry [zantrim::topology::ota] {

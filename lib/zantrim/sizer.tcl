@@ -1422,14 +1422,7 @@ proc zantrim::sizer::passive_factors {kit corners root runs} {
     set typical [lindex $corners 0]
     set runs_corners [dict create reference [list process tt res nom cap nom temp 27 vdd [dict get $typical vdd]]]
     foreach corner $corners {
-        set entry [dict create process [dict get $corner process] res nom cap nom \
-            temp [dict get $corner temp] vdd [dict get $corner vdd]]
-        foreach key {res cap} {
-            if {[dict exists $corner $key]} {
-                dict set entry $key [dict get $corner $key]
-            }
-        }
-        dict set runs_corners [dict get $corner name] $entry
+        dict set runs_corners [dict get $corner name] [zantrim::sim::from_spec $corner]
     }
     dict set kit sim_corners $runs_corners
     file mkdir $runs
