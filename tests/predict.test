@@ -90,14 +90,14 @@ proc read_error {args} {
 }
 
 # reader
-test predict-1.1 {the base case reads, with every corner and the figures not used} -body {
+test predict-1.1 {the base case reads, with every corner and crossing and the figures not used} -body {
     set predictions [zantrim::predict::read [predictions]]
     list [dict keys $predictions] \
         [zantrim::predict::value $predictions tt gain_db dB] \
         [zantrim::predict::value $predictions ff_cold temp_c C] \
         [dict get $predictions ff_cold vds_margin_mv.M1] \
         [dict get $predictions ss_cold_low gain_db]
-} -result {{tt ss_hot ff_cold ss_cold_low} 71.0 -40.0 {212.0 mV} {70.4 dB}}
+} -result {{tt ss_hot ff_cold ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc} 71.0 -40.0 {212.0 mV} {70.4 dB}}
 
 test predict-1.2 {a missing file fails} -body {
     zantrim::predict::read [file join [scratch] predicted.csv]
@@ -259,33 +259,43 @@ test predict-3.7 {a missing, zero or negative current fails} -body {
     lappend messages $message
 } -result {{the current of M3 is not positive (0 A)} {the current of M6 is not positive (-60e-6 A)} {no current for M7}}
 
+# corners of the specification, then the crossings, as the files list them
+set corners {tt ss_hot ff_cold ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc}
+
+test predict-4.0 {the corners are the specification's and the crossings' in order, with their supply, temperature and passives} -body {
+    set entries [zantrim::predict::corners sky130]
+    set kit [zantrim::predict::with_corners [zantrim::kit::load sky130] $entries]
+    list [lmap corner $entries {dict get $corner name}] \
+        [dict get $kit sim_corners tt] [dict get $kit sim_corners ss_hot] [dict get $kit sim_corners ff_hot_low]
+} -result {{tt ss_hot ff_cold ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc} {process tt res nom cap nom temp 27 vdd 1.8} {process ss res high cap high temp 125 vdd 1.62} {process ff res low cap low temp 125 vdd 1.62}}
+
 # comparison and report
 set square_law [dict create gain_db 80.0 ugf_mhz 90.0 noise_nv 5.0]
 
 proc rows {predicted simulated} {
-    global square_law
+    global square_law corners
     set square {}
-    foreach corner {tt ss_hot ff_cold} {
+    foreach corner $corners {
         dict set square $corner $square_law
     }
-    zantrim::predict::compare [zantrim::predict::read $predicted] $square $simulated
+    zantrim::predict::compare [zantrim::predict::read $predicted] $square $simulated $corners
 }
 
 set simulated {}
-foreach corner {tt ss_hot ff_cold} {
+foreach corner $corners {
     dict set simulated $corner {gain 70.0 ugf 30.0 noise 13.0}
 }
 
-test predict-4.1 {every corner and figure gets a row; only those past a limit miss} -body {
+test predict-4.1 {every corner, crossing and figure gets a row; only those past a limit miss} -body {
     set rows [rows [predictions ss_hot,gain_db,69.5,dB ss_hot,gain_db,73.5,dB \
-        ff_cold,noise_nv,11.9,nV/rtHz ff_cold,noise_nv,10.3,nV/rtHz] $simulated]
+        ff_cold,noise_nv,11.9,nV/rtHz ff_cold,noise_nv,10.3,nV/rtHz \
+        ss_hot_fast_rc,ugf_mhz,26.2,MHz ss_hot_fast_rc,ugf_mhz,23.9,MHz] $simulated]
     lmap row $rows {list [dict get $row corner] [dict get $row figure] [dict get $row verdict]}
-} -result {{tt gain ok} {tt ugf ok} {tt noise ok} {ss_hot gain miss} {ss_hot ugf ok} {ss_hot noise ok} {ff_cold gain ok} {ff_cold ugf ok} {ff_cold noise miss}}
+} -result {{tt gain ok} {tt ugf ok} {tt noise ok} {ss_hot gain miss} {ss_hot ugf ok} {ss_hot noise ok} {ff_cold gain ok} {ff_cold ugf ok} {ff_cold noise miss} {ss_cold_low gain ok} {ss_cold_low ugf ok} {ss_cold_low noise ok} {ff_hot_low gain ok} {ff_hot_low ugf ok} {ff_hot_low noise ok} {ff_cold_slow_rc gain ok} {ff_cold_slow_rc ugf ok} {ff_cold_slow_rc noise ok} {ss_hot_fast_rc gain ok} {ss_hot_fast_rc ugf miss} {ss_hot_fast_rc noise ok}}
 
 test predict-4.2 {a miss gives a pending row in its exact form} -body {
-    set row [lindex $rows 3]
-    list [zantrim::predict::miss_line sky130 $row] [zantrim::predict::miss_line sky130 [lindex $rows 8]]
-} -result {{zantrim:predict:sky130:gain:ss_hot  predicted 73.5 dB, ngspice 70 dB (zantrim predict --kit sky130)} {zantrim:predict:sky130:noise:ff_cold  predicted 10.3 nV/rtHz, ngspice 13 nV/rtHz (zantrim predict --kit sky130)}}
+    lmap index {3 8 19} {zantrim::predict::miss_line sky130 [lindex $rows $index]}
+} -result {{zantrim:predict:sky130:gain:ss_hot  predicted 73.5 dB, ngspice 70 dB (zantrim predict --kit sky130)} {zantrim:predict:sky130:noise:ff_cold  predicted 10.3 nV/rtHz, ngspice 13 nV/rtHz (zantrim predict --kit sky130)} {zantrim:predict:sky130:ugf:ss_hot_fast_rc  predicted 23.9 MHz, ngspice 30 MHz (zantrim predict --kit sky130)}}
 
 test predict-4.3 {both methods get their error: dB for the gain, a ratio for UGF and noise} -body {
     set row [lindex $rows 0]
@@ -295,8 +305,9 @@ test predict-4.3 {both methods get their error: dB for the gain, a ratio for UGF
 } -result {1.0 10.0 0.0333 2.0}
 
 test predict-4.4 {a missing ngspice figure fails} -body {
-    rows [predictions] [dict remove $simulated ss_hot]
-} -returnCodes error -result {no ngspice gain at ss_hot}
+    list [catch {rows [predictions] [dict remove $simulated ss_hot]} message] $message \
+        [catch {rows [predictions] [dict remove $simulated ff_hot_low]} message] $message
+} -result {1 {no ngspice gain at ss_hot} 1 {no ngspice gain at ff_hot_low}}
 
 # whole runs in a made-up build folder: a one-line netlist and benches,
 # the linear case table as both polarities' tables, a stand-in ngspice
@@ -311,7 +322,7 @@ foreach kind {nfet pfet} {
 }
 set figures "gain_db = 70\nugf_mhz = 30\nvn_nv = 13\n"
 
-test predict-5.1 {a run compares the base case at every corner in its own run folders and finds no miss} -body {
+test predict-5.1 {a run compares the base case at every corner and crossing in its own run folders and finds no miss} -body {
     set runs [scratch]
     with_ngspice $figures 0 {
         set result [zantrim::predict::run sky130 $runs [predictions] $build]
@@ -319,7 +330,7 @@ test predict-5.1 {a run compares the base case at every corner in its own run fo
     set report [zantrim::predict::report $result]
     list [llength [dict get $result rows]] [lsort [glob -tails -directory $runs *]] \
         [dict get $result unrun] [lindex [split $report \n] end]
-} -result {9 {ac_ff_cold ac_ss_hot ac_tt noise_ff_cold noise_ss_hot noise_tt} ss_cold_low {no misses}}
+} -result {21 {ac_ff_cold ac_ff_cold_slow_rc ac_ff_hot_low ac_ss_cold_low ac_ss_hot ac_ss_hot_fast_rc ac_tt noise_ff_cold noise_ff_cold_slow_rc noise_ff_hot_low noise_ss_cold_low noise_ss_hot noise_ss_hot_fast_rc noise_tt} {} {no misses}}
 
 test predict-5.2 {the report states the fit point and both fits} -body {
     lrange [split $report \n] 1 3
@@ -371,6 +382,67 @@ test predict-5.6 {a missing bench or table fails before any run} -body {
     }
     set messages
 } -result {{noise.sp does not exist (make views KIT=sky130)} {} {table BUILD/tables/tt_027/pfet.csv does not exist} {}}
+
+# A made-up root: the specification, and the crossings with one more,
+# tt_hot_high, at the upper supply
+set made_up [scratch]
+file mkdir [file join $made_up signoff crossings]
+file copy [file join $root signoff ota_sky130.limits.toml] [file join $made_up signoff]
+set crossings_text [read_text [file join $root signoff crossings ota_sky130.toml]]
+write_text [file join $made_up signoff crossings ota_sky130.toml] \
+    "$crossings_text\n\[\[corner\]\]\nname = \"tt_hot_high\"\nprocess = \"tt\"\nvdd = 1.98\ntemp = 125\nres = \"high\"\n"
+set extra {}
+foreach line {gain_db,71.3,dB ugf_mhz,29.5,MHz noise_nv,14.2,nV/rtHz temp_c,125,C
+        id_ua.M1,24.1,uA id_ua.M3,25.2,uA id_ua.M6,60.3,uA id_ua.M7,60.5,uA} {
+    lappend extra tt_hot_high,$line
+}
+
+test predict-5.7 {one more crossing in the crossings file gets its rows and its runs at its own supply, temperature and passives} -body {
+    set runs [scratch]
+    with_ngspice $figures 0 {
+        set result [zantrim::predict::run sky130 $runs \
+            [write_text [file join [scratch] predicted.csv] "$base[join $extra \n]\n"] $build $made_up]
+    }
+    set models [split [read_text [file join $runs ac_tt_hot_high models.sp]] \n]
+    list [lmap row [lrange [dict get $result rows] end-2 end] {list [dict get $row corner] [dict get $row figure]}] \
+        [llength [dict get $result rows]] \
+        [lsearch -all -inline -regexp $models {\.temp|parameters_(fet|res|cap)}] \
+        [lsearch -inline [split [read_text [file join $runs noise_tt_hot_high deck.sp]] \n] {.param vdd=*}]
+} -result {{{tt_hot_high gain} {tt_hot_high ugf} {tt_hot_high noise}} 24 {{.include pdk/libs.tech/combined/continuous/parameters_fet_tt.spice} {.include pdk/libs.tech/combined/continuous/parameters_res_high.spice} {.include pdk/libs.tech/combined/continuous/parameters_cap_nom.spice} {.temp 125}} {.param vdd=1.98}}
+
+test predict-5.8 {a crossing missing from the predictions fails before any run} -body {
+    set runs [scratch]
+    with_ngspice $figures 0 {
+        catch {zantrim::predict::run sky130 $runs [predictions] $build $made_up} message
+    }
+    list $message [glob -nocomplain -directory $runs *]
+} -result {{the predictions have no gain_db at tt_hot_high} {}}
+
+test predict-5.9 {without a crossings file only the specification's corners run, and the crossings are listed as not run} -body {
+    set bare [scratch]
+    file mkdir [file join $bare signoff]
+    file copy [file join $root signoff ota_sky130.limits.toml] [file join $bare signoff]
+    set runs [scratch]
+    with_ngspice $figures 0 {
+        set result [zantrim::predict::run sky130 $runs [predictions] $build $bare]
+    }
+    list [lsort -unique [lmap row [dict get $result rows] {dict get $row corner}]] [dict get $result unrun] \
+        [lindex [split [zantrim::predict::report $result] \n] end-2]
+} -result {{ff_cold ss_hot tt} {ff_cold_slow_rc ff_hot_low ss_cold_low ss_hot_fast_rc} {rows of corners not run here: ff_cold_slow_rc, ff_hot_low, ss_cold_low, ss_hot_fast_rc}}
+
+test predict-5.10 {a crossing without a supply, or named as a corner of the specification, fails} -body {
+    set messages {}
+    foreach text [list "\[\[corner\]\]\nname = \"tt_low\"\nprocess = \"tt\"\ntemp = 27\n" \
+            "\[\[corner\]\]\nname = \"ss_hot\"\nprocess = \"ss\"\nvdd = 1.62\ntemp = 125\n"] {
+        set other [scratch]
+        file mkdir [file join $other signoff]
+        file copy [file join $root signoff ota_sky130.limits.toml] [file join $other signoff]
+        write_text [file join $other signoff crossings ota_sky130.toml] $text
+        catch {zantrim::predict::corners sky130 $other} message
+        lappend messages $message
+    }
+    set messages
+} -result {{a crossing of sky130 has no 'vdd'} {corner ss_hot of sky130 is given twice}}
 
 # command line
 test predict-6.1 {a missing or garbled predictions file exits 1 with one line} -body {

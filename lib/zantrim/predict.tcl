@@ -3,8 +3,7 @@
 namespace eval zantrim::predict {
     variable header corner,figure,value,unit
 
-    # corners that are simulated, and the figures compared at each
-    variable corners {tt ss_hot ff_cold}
+    # figures compared at every corner of the specification and crossing
     variable figures {
         gain  {column gain_db  unit dB      bench ac    measure gain_db}
         ugf   {column ugf_mhz  unit MHz     bench ac    measure ugf_mhz}
@@ -220,9 +219,9 @@ proc zantrim::predict::currents {predictions corner} {
 }
 
 # Rows of the comparison: corner, figure, predicted, square law, ngspice,
-# the two errors and the verdict. simulated holds corner -> figure -> value.
-proc zantrim::predict::compare {predictions square simulated} {
-    variable corners
+# the two errors and the verdict, corner by corner in the order given.
+# simulated holds corner -> figure -> value.
+proc zantrim::predict::compare {predictions square simulated corners} {
     variable figures
     set rows {}
     foreach corner $corners {
@@ -301,13 +300,98 @@ proc zantrim::predict::report {result} {
     return [join $lines \n]
 }
 
+# Corners compared: those of the specification, then the crossings.
+# root holds signoff/ (the project by default).
+proc zantrim::predict::corners {kit_name {root {}}} {
+    set crossings [zantrim::spec::crossings $kit_name $root]
+    foreach corner $crossings {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "a crossing of $kit_name has no '$key'"
+            }
+        }
+    }
+    set corners [concat [dict get [zantrim::spec::limits $kit_name $root] corner] $crossings]
+    set names {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "corner $name of $kit_name is given twice"
+        }
+        lappend names $name
+    }
+    return $corners
+}
+
+# The kit with those corners as its runs' corners, mapped as the sizer
+# maps them
+proc zantrim::predict::with_corners {kit corners} {
+    set runs_corners {}
+    foreach corner $corners {
+        dict set runs_corners [dict get $corner name] [zantrim::sim::from_spec $corner]
+    }
+    dict set kit sim_corners $runs_corners
+    return $kit
+}
+
+# Benches of the figures, in the order of the figures
+proc zantrim::predict::benches {} {
+    variable figures
+    set benches {}
+    dict for {figure spec} $figures {
+        if {[dict get $spec bench] ni $benches} {
+            lappend benches [dict get $spec bench]
+        }
+    }
+    return $benches
+}
+
+# The schematic netlist and the benches in build; a missing one fails
+proc zantrim::predict::views {kit_name build} {
+    set paths [list [file join $build ota.spice]]
+    foreach bench [benches] {
+        lappend paths [file join $build bench $bench.sp]
+    }
+    foreach path $paths {
+        if {![file isfile $path]} {
+            error "[zantrim::writer::display_path $path] does not exist (make views KIT=$kit_name)"
+        }
+    }
+    return $paths
+}
+
+# ngspice figures of the schematic in build at one corner, figure ->
+# value, from one run per bench in runs/BENCH_CORNER
+proc zantrim::predict::simulate {kit build corner runs} {
+    variable figures
+    set netlist [lindex [views [dict get $kit name] $build] 0]
+    set simulated {}
+    foreach bench [benches] {
+        set wanted [dict create]
+        dict for {figure spec} $figures {
+            if {[dict get $spec bench] eq $bench} {
+                dict set wanted $figure [dict get $spec measure]
+            }
+        }
+        set measured [zantrim::sim::run $kit [file join $build bench $bench.sp] $netlist $corner \
+            ${bench}_$corner [dict values $wanted] $runs]
+        dict for {figure name} $wanted {
+            dict set simulated $figure [dict get $measured $name]
+        }
+    }
+    return $simulated
+}
+
 # Read, fit, run the benches and compare. build holds the netlist, the
 # benches and the tables (build/KIT by default), runs the run folders
-# (build/runs/predict) and predicted the sizer's file (build/predicted.csv).
-proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
-    variable corners
+# (build/runs/predict), predicted the sizer's file (build/predicted.csv)
+# and root the specification and crossings (the project).
+proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {root {}}} {
     variable figures
     set kit [zantrim::kit::load $kit_name]
+    set entries [corners $kit_name $root]
+    set corners [lmap corner $entries {dict get $corner name}]
+    set kit [with_corners $kit $entries]
     if {$build eq ""} {
         set build [file join $zantrim::root build $kit_name]
     }
@@ -327,14 +411,7 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
         value $predictions $corner temp_c C
         currents $predictions $corner
     }
-
-    set netlist [file join $build ota.spice]
-    set benches [dict create ac [file join $build bench ac.sp] noise [file join $build bench noise.sp]]
-    foreach path [list $netlist {*}[dict values $benches]] {
-        if {![file isfile $path]} {
-            error "[zantrim::writer::display_path $path] does not exist (make views KIT=$kit_name)"
-        }
-    }
+    set netlist [lindex [views $kit_name $build] 0]
 
     # square-law figures
     set sizes_path [file join $zantrim::root designs $kit_name ota.sizes.tcl]
@@ -356,26 +433,13 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
         set corner
     }]]
 
-    # one run folder per bench and corner
     set simulated {}
     foreach corner $corners {
-        foreach bench {ac noise} {
-            set wanted [dict create]
-            dict for {figure spec} $figures {
-                if {[dict get $spec bench] eq $bench} {
-                    dict set wanted $figure [dict get $spec measure]
-                }
-            }
-            set measured [zantrim::sim::run $kit [dict get $benches $bench] $netlist $corner \
-                ${bench}_$corner [dict values $wanted] $runs]
-            dict for {figure name} $wanted {
-                dict set simulated $corner $figure [dict get $measured $name]
-            }
-        }
+        dict set simulated $corner [simulate $kit $build $corner $runs]
     }
 
     return [dict create kit $kit_name fits $fits unrun $unrun \
         predictions_path [zantrim::writer::display_path $predicted] \
         netlist_path [zantrim::writer::display_path $netlist] \
-        rows [compare $predictions $square $simulated]]
+        rows [compare $predictions $square $simulated $corners]]
 }
