@@ -125,7 +125,7 @@ test predict-1.5 {a value that is not a number fails} -body {
 test predict-1.6 {a duplicate corner and figure fails, also with another value} -body {
     list [read_error tt,temp_c,27,C "tt,temp_c,27,C\ntt,gain_db,71,dB"] \
         [read_error ff_cold,temp_c,-40,C "ff_cold,temp_c,-40,C\nff_cold,ugf_mhz,40,MHz"]
-} -result {{predicted.csv, line 12: gain_db at tt again (first at line 3)} {predicted.csv, line 28: ugf_mhz at ff_cold again (first at line 21)}}
+} -result {{predicted.csv, line 12: gain_db at tt again (first at line 3)} {predicted.csv, line 31: ugf_mhz at ff_cold again (first at line 23)}}
 
 test predict-1.7 {three or five fields, an empty line and an empty unit fail} -body {
     list [read_error tt,ugf_mhz,31,MHz tt,ugf_mhz,31] \
@@ -167,17 +167,28 @@ test predict-2.3 {a noise 20.1 % over or under ngspice misses, 19.9 % is ok} -bo
     verdicts noise 13.0 15.613 10.387 15.587 10.413
 } -result {miss miss ok ok}
 
-# 65.4 - 62.4 is 3.000000000000007 and 30.56 / 38.2 - 1 is
-# -0.20000000000000007 in binary
+# 65.4 - 62.4 is 3.000000000000007, 64.4 - 62.4 is 2.000000000000007
+# and 30.56 / 38.2 - 1 is -0.20000000000000007 in binary
+test predict-2.7 {a phase margin 2.01 deg over or under ngspice misses, 1.99 deg is ok} -body {
+    verdicts pm 70.0 72.01 67.99 71.99 68.01
+} -result {miss miss ok ok}
+
 test predict-2.4 {a figure exactly at the limit is ok, on both sides} -body {
-    list [verdicts gain 62.4 65.4 59.4] [verdicts ugf 38.2 45.84 30.56] [verdicts noise 3.0 3.6 2.4]
-} -result {{ok ok} {ok ok} {ok ok}}
+    list [verdicts gain 62.4 65.4 59.4] [verdicts ugf 38.2 45.84 30.56] [verdicts noise 3.0 3.6 2.4] \
+        [verdicts pm 62.4 64.4 60.4]
+} -result {{ok ok} {ok ok} {ok ok} {ok ok}}
 
 test predict-2.5 {the errors are in dB for the gain and a ratio for the others} -body {
     list [zantrim::predict::error_of gain 72.5 70] [zantrim::predict::error_of ugf 33 30] \
         [zantrim::predict::error_of noise 10.4 13] \
         [zantrim::predict::shown_error gain 2.5] [zantrim::predict::shown_error noise -0.2]
 } -result {2.5 0.10000000000000009 -0.19999999999999996 {+2.50 dB} {-20.0 %}}
+
+test predict-2.8 {the phase margin's error is the difference in deg, with its sign} -body {
+    list [zantrim::predict::error_of pm 78.5 76] [zantrim::predict::error_of pm 73.5 76] \
+        [zantrim::predict::shown_error pm 2.5] [zantrim::predict::shown_error pm -2.5] \
+        [zantrim::predict::shown_error pm {}]
+} -result {2.5 -2.5 {+2.50 deg} {-2.50 deg} -}
 
 test predict-2.6 {an ngspice UGF or noise of zero or less fails} -body {
     lmap {figure simulated} {ugf 0 ugf -30 noise 0 noise -13} {
@@ -283,19 +294,20 @@ proc rows {predicted simulated} {
 
 set simulated {}
 foreach corner $corners {
-    dict set simulated $corner {gain 70.0 ugf 30.0 noise 13.0}
+    dict set simulated $corner {gain 70.0 ugf 30.0 noise 13.0 pm 76.0}
 }
 
 test predict-4.1 {every corner, crossing and figure gets a row; only those past a limit miss} -body {
     set rows [rows [predictions ss_hot,gain_db,69.5,dB ss_hot,gain_db,73.5,dB \
         ff_cold,noise_nv,11.9,nV/rtHz ff_cold,noise_nv,10.3,nV/rtHz \
-        ss_hot_fast_rc,ugf_mhz,26.2,MHz ss_hot_fast_rc,ugf_mhz,23.9,MHz] $simulated]
+        ss_hot_fast_rc,ugf_mhz,26.2,MHz ss_hot_fast_rc,ugf_mhz,23.9,MHz \
+        ff_hot_low,pm_bare_deg,74.6,deg ff_hot_low,pm_bare_deg,78.3,deg] $simulated]
     lmap row $rows {list [dict get $row corner] [dict get $row figure] [dict get $row verdict]}
-} -result {{tt gain ok} {tt ugf ok} {tt noise ok} {ss_hot gain miss} {ss_hot ugf ok} {ss_hot noise ok} {ff_cold gain ok} {ff_cold ugf ok} {ff_cold noise miss} {ss_cold_low gain ok} {ss_cold_low ugf ok} {ss_cold_low noise ok} {ff_hot_low gain ok} {ff_hot_low ugf ok} {ff_hot_low noise ok} {ff_cold_slow_rc gain ok} {ff_cold_slow_rc ugf ok} {ff_cold_slow_rc noise ok} {ss_hot_fast_rc gain ok} {ss_hot_fast_rc ugf miss} {ss_hot_fast_rc noise ok}}
+} -result {{tt gain ok} {tt ugf ok} {tt noise ok} {tt pm ok} {ss_hot gain miss} {ss_hot ugf ok} {ss_hot noise ok} {ss_hot pm ok} {ff_cold gain ok} {ff_cold ugf ok} {ff_cold noise miss} {ff_cold pm ok} {ss_cold_low gain ok} {ss_cold_low ugf ok} {ss_cold_low noise ok} {ss_cold_low pm ok} {ff_hot_low gain ok} {ff_hot_low ugf ok} {ff_hot_low noise ok} {ff_hot_low pm miss} {ff_cold_slow_rc gain ok} {ff_cold_slow_rc ugf ok} {ff_cold_slow_rc noise ok} {ff_cold_slow_rc pm ok} {ss_hot_fast_rc gain ok} {ss_hot_fast_rc ugf miss} {ss_hot_fast_rc noise ok} {ss_hot_fast_rc pm ok}}
 
 test predict-4.2 {a miss gives a pending row in its exact form} -body {
-    lmap index {3 8 19} {zantrim::predict::miss_line sky130 [lindex $rows $index]}
-} -result {{zantrim:predict:sky130:gain:ss_hot  predicted 73.5 dB, ngspice 70 dB (zantrim predict --kit sky130)} {zantrim:predict:sky130:noise:ff_cold  predicted 10.3 nV/rtHz, ngspice 13 nV/rtHz (zantrim predict --kit sky130)} {zantrim:predict:sky130:ugf:ss_hot_fast_rc  predicted 23.9 MHz, ngspice 30 MHz (zantrim predict --kit sky130)}}
+    lmap index {4 10 19 25} {zantrim::predict::miss_line sky130 [lindex $rows $index]}
+} -result {{zantrim:predict:sky130:gain:ss_hot  predicted 73.5 dB, ngspice 70 dB (zantrim predict --kit sky130)} {zantrim:predict:sky130:noise:ff_cold  predicted 10.3 nV/rtHz, ngspice 13 nV/rtHz (zantrim predict --kit sky130)} {zantrim:predict:sky130:pm:ff_hot_low  predicted 78.3 deg, ngspice 76 deg (zantrim predict --kit sky130)} {zantrim:predict:sky130:ugf:ss_hot_fast_rc  predicted 23.9 MHz, ngspice 30 MHz (zantrim predict --kit sky130)}}
 
 test predict-4.3 {both methods get their error: dB for the gain, a ratio for UGF and noise} -body {
     set row [lindex $rows 0]
@@ -309,18 +321,28 @@ test predict-4.4 {a missing ngspice figure fails} -body {
         [catch {rows [predictions] [dict remove $simulated ff_hot_low]} message] $message
 } -result {1 {no ngspice gain at ss_hot} 1 {no ngspice gain at ff_hot_low}}
 
+test predict-4.5 {the phase margin's row has no square law, and its error is in deg} -body {
+    set row [lindex $rows 3]
+    list [dict get $row figure] [dict get $row unit] [dict get $row square] [dict get $row square_error] \
+        [format %.2f [dict get $row predicted_error]] [format %.2f [dict get [lindex $rows 19] predicted_error]]
+} -result {pm deg {} {} -0.60 2.30}
+
+test predict-4.6 {a missing ngspice phase margin fails} -body {
+    rows [predictions] [dict set simulated ff_cold_slow_rc {gain 70.0 ugf 30.0 noise 13.0}]
+} -returnCodes error -result {no ngspice pm at ff_cold_slow_rc}
+
 # whole runs in a made-up build folder: a one-line netlist and benches,
 # the linear case table as both polarities' tables, a stand-in ngspice
 set build [scratch]
 write_text [file join $build ota.spice] "* stand-in netlist\n"
-foreach bench {ac noise} {
+foreach bench {ac noise stb} {
     write_text [file join $build bench $bench.sp] "* stand-in $bench bench\n.param vdd=1.8\nvdd vdd 0 {vdd}\n.end\n"
 }
 foreach kind {nfet pfet} {
     file mkdir [file join $build tables tt_027]
     file copy [file join $root tests cases tables linear.csv] [file join $build tables tt_027 $kind.csv]
 }
-set figures "gain_db = 70\nugf_mhz = 30\nvn_nv = 13\n"
+set figures "gain_db = 70\nugf_mhz = 30\nvn_nv = 13\npm_deg = 76\n"
 
 test predict-5.1 {a run compares the base case at every corner and crossing in its own run folders and finds no miss} -body {
     set runs [scratch]
@@ -330,23 +352,27 @@ test predict-5.1 {a run compares the base case at every corner and crossing in i
     set report [zantrim::predict::report $result]
     list [llength [dict get $result rows]] [lsort [glob -tails -directory $runs *]] \
         [dict get $result unrun] [lindex [split $report \n] end]
-} -result {21 {ac_ff_cold ac_ff_cold_slow_rc ac_ff_hot_low ac_ss_cold_low ac_ss_hot ac_ss_hot_fast_rc ac_tt noise_ff_cold noise_ff_cold_slow_rc noise_ff_hot_low noise_ss_cold_low noise_ss_hot noise_ss_hot_fast_rc noise_tt} {} {no misses}}
+} -result {28 {ac_ff_cold ac_ff_cold_slow_rc ac_ff_hot_low ac_ss_cold_low ac_ss_hot ac_ss_hot_fast_rc ac_tt noise_ff_cold noise_ff_cold_slow_rc noise_ff_hot_low noise_ss_cold_low noise_ss_hot noise_ss_hot_fast_rc noise_tt stb_ff_cold stb_ff_cold_slow_rc stb_ff_hot_low stb_ss_cold_low stb_ss_hot stb_ss_hot_fast_rc stb_tt} {} {no misses}}
 
 test predict-5.2 {the report states the fit point and both fits} -body {
     lrange [split $report \n] 1 3
 } -result {{square law fitted on the tt_027 tables at L 0.5 um, VDS 0.6 V, gm/ID 10 S/A:} {  nfet  k' = 120.0 uA/V2, lambda = 0.1389 1/V} {  pfet  k' = 120.0 uA/V2, lambda = 0.1389 1/V}}
 
-test predict-5.3 {a run with misses ends with their pending rows} -body {
+test predict-5.3 {a run with misses ends with their pending rows; the phase margin has no square law} -body {
     with_ngspice $figures 0 {
         set result [zantrim::predict::run sky130 [scratch] \
-            [predictions tt,ugf_mhz,31,MHz tt,ugf_mhz,36.1,MHz ff_cold,gain_db,72.2,dB ff_cold,gain_db,66.9,dB] $build]
+            [predictions tt,ugf_mhz,31,MHz tt,ugf_mhz,36.1,MHz ff_cold,gain_db,72.2,dB ff_cold,gain_db,66.9,dB \
+                ss_cold_low,pm_bare_deg,76.9,deg ss_cold_low,pm_bare_deg,73.9,deg] $build]
     }
-    lrange [split [zantrim::predict::report $result] \n] end-1 end
-} -result {{zantrim:predict:sky130:ugf:tt  predicted 36.1 MHz, ngspice 30 MHz (zantrim predict --kit sky130)} {zantrim:predict:sky130:gain:ff_cold  predicted 66.9 dB, ngspice 70 dB (zantrim predict --kit sky130)}}
+    set report [zantrim::predict::report $result]
+    list {*}[lrange [split $report \n] end-2 end] \
+        [lsearch -inline -regexp [split $report \n] {^ss_cold_low +pm }] \
+        [regexp -line {^tt +gain +dB +71\.00 +[0-9]+\.[0-9]{2} +70\.00 +\+1\.00 dB +[-+][0-9]+\.[0-9]{2} dB +ok$} $report]
+} -result {{zantrim:predict:sky130:ugf:tt  predicted 36.1 MHz, ngspice 30 MHz (zantrim predict --kit sky130)} {zantrim:predict:sky130:gain:ff_cold  predicted 66.9 dB, ngspice 70 dB (zantrim predict --kit sky130)} {zantrim:predict:sky130:pm:ss_cold_low  predicted 73.9 deg, ngspice 76 deg (zantrim predict --kit sky130)} {ss_cold_low     pm     deg           73.90           -     76.00       -2.10 deg                -  miss} 1}
 
 test predict-5.4 {a missing figure, temperature or current at a corner fails before any run} -body {
     set messages {}
-    foreach line {ss_hot,noise_nv,14.8,nV/rtHz ff_cold,temp_c,-40,C tt,id_ua.M3,24.9,uA} {
+    foreach line {ss_hot,noise_nv,14.8,nV/rtHz ff_cold,temp_c,-40,C tt,id_ua.M3,24.9,uA ff_cold_slow_rc,pm_bare_deg,75.0,deg} {
         set runs [scratch]
         with_ngspice $figures 0 {
             catch {zantrim::predict::run sky130 $runs [predictions $line {}] $build} message
@@ -354,22 +380,31 @@ test predict-5.4 {a missing figure, temperature or current at a corner fails bef
         lappend messages $message [glob -nocomplain -directory $runs *]
     }
     set messages
-} -result {{the predictions have no noise_nv at ss_hot} {} {the predictions have no temp_c at ff_cold} {} {the predictions have no id_ua.M3 at tt} {}}
+} -result {{the predictions have no noise_nv at ss_hot} {} {the predictions have no temp_c at ff_cold} {} {the predictions have no id_ua.M3 at tt} {} {the predictions have no pm_bare_deg at ff_cold_slow_rc} {}}
+
+test predict-5.11 {a phase margin in another unit fails before any run} -body {
+    set runs [scratch]
+    with_ngspice $figures 0 {
+        catch {zantrim::predict::run sky130 $runs [predictions tt,pm_bare_deg,75.4,deg tt,pm_bare_deg,1.316,rad] $build} message
+    }
+    list $message [glob -nocomplain -directory $runs *]
+} -result {{the predictions give pm_bare_deg at tt in rad, not deg} {}}
 
 test predict-5.5 {a failed ngspice run or a missing ngspice figure fails} -body {
     set messages {}
-    foreach {text code} [list $figures 3 "gain_db = 70\nugf_mhz = 30\n" 0] {
+    foreach {text code} [list $figures 3 "gain_db = 70\nugf_mhz = 30\n" 0 "gain_db = 70\nugf_mhz = 30\nvn_nv = 13\n" 0 \
+            "gain_db = 70\nugf_mhz = 30\nvn_nv = 13\npm_deg = -\n" 0] {
         with_ngspice $text $code {
             catch {zantrim::predict::run sky130 [scratch] [predictions] $build} message
         }
         lappend messages $message
     }
     set messages
-} -match glob -result {{ngspice run ac_tt exited with 3 (log *run.log)} {ngspice run noise_tt: figure vn_nv is missing (log *run.log)}}
+} -match glob -result {{ngspice run ac_tt exited with 3 (log *run.log)} {ngspice run noise_tt: figure vn_nv is missing (log *run.log)} {ngspice run stb_tt: figure pm_deg is missing (log *run.log)} {ngspice run ac_tt: garbled figure line 'pm_deg = -' (log *run.log)}}
 
 test predict-5.6 {a missing bench or table fails before any run} -body {
     set messages {}
-    foreach path [list [file join bench noise.sp] [file join tables tt_027 pfet.csv]] {
+    foreach path [list [file join bench noise.sp] [file join bench stb.sp] [file join tables tt_027 pfet.csv]] {
         set copy [scratch]
         file delete $copy
         file copy $build $copy
@@ -381,7 +416,7 @@ test predict-5.6 {a missing bench or table fails before any run} -body {
         lappend messages [string map [list $copy BUILD] $message] [glob -nocomplain -directory $runs *]
     }
     set messages
-} -result {{noise.sp does not exist (make views KIT=sky130)} {} {table BUILD/tables/tt_027/pfet.csv does not exist} {}}
+} -result {{noise.sp does not exist (make views KIT=sky130)} {} {stb.sp does not exist (make views KIT=sky130)} {} {table BUILD/tables/tt_027/pfet.csv does not exist} {}}
 
 # A made-up root: the specification, and the crossings with one more,
 # tt_hot_high, at the upper supply
@@ -392,7 +427,7 @@ set crossings_text [read_text [file join $root signoff crossings ota_sky130.toml
 write_text [file join $made_up signoff crossings ota_sky130.toml] \
     "$crossings_text\n\[\[corner\]\]\nname = \"tt_hot_high\"\nprocess = \"tt\"\nvdd = 1.98\ntemp = 125\nres = \"high\"\n"
 set extra {}
-foreach line {gain_db,71.3,dB ugf_mhz,29.5,MHz noise_nv,14.2,nV/rtHz temp_c,125,C
+foreach line {gain_db,71.3,dB ugf_mhz,29.5,MHz noise_nv,14.2,nV/rtHz pm_bare_deg,76.8,deg temp_c,125,C
         id_ua.M1,24.1,uA id_ua.M3,25.2,uA id_ua.M6,60.3,uA id_ua.M7,60.5,uA} {
     lappend extra tt_hot_high,$line
 }
@@ -404,11 +439,11 @@ test predict-5.7 {one more crossing in the crossings file gets its rows and its 
             [write_text [file join [scratch] predicted.csv] "$base[join $extra \n]\n"] $build $made_up]
     }
     set models [split [read_text [file join $runs ac_tt_hot_high models.sp]] \n]
-    list [lmap row [lrange [dict get $result rows] end-2 end] {list [dict get $row corner] [dict get $row figure]}] \
+    list [lmap row [lrange [dict get $result rows] end-3 end] {list [dict get $row corner] [dict get $row figure]}] \
         [llength [dict get $result rows]] \
         [lsearch -all -inline -regexp $models {\.temp|parameters_(fet|res|cap)}] \
         [lsearch -inline [split [read_text [file join $runs noise_tt_hot_high deck.sp]] \n] {.param vdd=*}]
-} -result {{{tt_hot_high gain} {tt_hot_high ugf} {tt_hot_high noise}} 24 {{.include pdk/libs.tech/combined/continuous/parameters_fet_tt.spice} {.include pdk/libs.tech/combined/continuous/parameters_res_high.spice} {.include pdk/libs.tech/combined/continuous/parameters_cap_nom.spice} {.temp 125}} {.param vdd=1.98}}
+} -result {{{tt_hot_high gain} {tt_hot_high ugf} {tt_hot_high noise} {tt_hot_high pm}} 32 {{.include pdk/libs.tech/combined/continuous/parameters_fet_tt.spice} {.include pdk/libs.tech/combined/continuous/parameters_res_high.spice} {.include pdk/libs.tech/combined/continuous/parameters_cap_nom.spice} {.temp 125}} {.param vdd=1.98}}
 
 test predict-5.8 {a crossing missing from the predictions fails before any run} -body {
     set runs [scratch]

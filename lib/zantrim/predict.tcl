@@ -1,17 +1,23 @@
-# The sizer's gain, UGF and noise against ngspice on the schematic
+# The sizer's gain, UGF, noise and phase margin against ngspice on the
+# schematic
 
 namespace eval zantrim::predict {
     variable header corner,figure,value,unit
 
-    # figures compared at every corner of the specification and crossing
+    # Figures compared at every corner of the specification and crossing.
+    # The phase margin is the model's without the wiring allowance, as
+    # the schematic has no wiring; the square law gives none.
     variable figures {
-        gain  {column gain_db  unit dB      bench ac    measure gain_db}
-        ugf   {column ugf_mhz  unit MHz     bench ac    measure ugf_mhz}
-        noise {column noise_nv unit nV/rtHz bench noise measure vn_nv}
+        gain  {column gain_db     unit dB      bench ac    measure gain_db square 1}
+        ugf   {column ugf_mhz     unit MHz     bench ac    measure ugf_mhz square 1}
+        noise {column noise_nv    unit nV/rtHz bench noise measure vn_nv   square 1}
+        pm    {column pm_bare_deg unit deg     bench stb   measure pm_deg  square 0}
     }
 
-    # a gain more than 3 dB off, or a UGF or noise more than 20 % off, is a miss
+    # a gain more than 3 dB off, a phase margin more than 2 deg off, or a
+    # UGF or noise more than 20 % off, is a miss
     variable gain_limit_db 3.0
+    variable pm_limit_deg 2.0
     variable ratio_limit 0.20
 
     # A figure exactly at a limit in its printed digits can land one
@@ -186,10 +192,10 @@ proc zantrim::predict::square_law {fits sizes currents temp} {
         gain_db [expr {20 * log10($gain)}] ugf_mhz [expr {$ugf / 1e6}] noise_nv [expr {$noise * 1e9}]]
 }
 
-# How far a figure is off ngspice: dB for the gain, the ratio less one
-# for the others
+# How far a figure is off ngspice: dB for the gain, deg for the phase
+# margin, the ratio less one for the others
 proc zantrim::predict::error_of {figure value simulated} {
-    if {$figure eq "gain"} {
+    if {$figure in {gain pm}} {
         return [expr {$value - $simulated}]
     }
     if {$simulated <= 0} {
@@ -201,10 +207,15 @@ proc zantrim::predict::error_of {figure value simulated} {
 # ok or miss for the sizer's figure
 proc zantrim::predict::verdict {figure predicted simulated} {
     variable gain_limit_db
+    variable pm_limit_deg
     variable ratio_limit
     variable rounding
     set error [error_of $figure $predicted $simulated]
-    set limit [expr {$figure eq "gain" ? $gain_limit_db : $ratio_limit}]
+    switch -- $figure {
+        gain {set limit $gain_limit_db}
+        pm {set limit $pm_limit_deg}
+        default {set limit $ratio_limit}
+    }
     return [expr {abs($error) > $limit + $rounding ? "miss" : "ok"}]
 }
 
@@ -220,32 +231,42 @@ proc zantrim::predict::currents {predictions corner} {
 
 # Rows of the comparison: corner, figure, predicted, square law, ngspice,
 # the two errors and the verdict, corner by corner in the order given.
-# simulated holds corner -> figure -> value.
+# simulated holds corner -> figure -> value. A figure without a square
+# law has an empty square law and error.
 proc zantrim::predict::compare {predictions square simulated corners} {
     variable figures
     set rows {}
     foreach corner $corners {
         dict for {figure spec} $figures {
             set predicted [value $predictions $corner [dict get $spec column] [dict get $spec unit]]
-            set law [dict get $square $corner [dict get $spec column]]
             if {![dict exists $simulated $corner $figure]} {
                 error "no ngspice $figure at $corner"
             }
             set measured [dict get $simulated $corner $figure]
+            set law ""
+            set law_error ""
+            if {[dict get $spec square]} {
+                set law [dict get $square $corner [dict get $spec column]]
+                set law_error [error_of $figure $law $measured]
+            }
             lappend rows [dict create corner $corner figure $figure unit [dict get $spec unit] \
                 predicted $predicted square $law ngspice $measured \
                 predicted_error [error_of $figure $predicted $measured] \
-                square_error [error_of $figure $law $measured] \
-                verdict [verdict $figure $predicted $measured]]
+                square_error $law_error verdict [verdict $figure $predicted $measured]]
         }
     }
     return $rows
 }
 
-# Error as printed: dB for the gain, % for the others
+# Error as printed: dB for the gain, deg for the phase margin, % for
+# the others, and - for none
 proc zantrim::predict::shown_error {figure error} {
-    if {$figure eq "gain"} {
-        return [format "%+.2f dB" $error]
+    if {$error eq ""} {
+        return -
+    }
+    switch -- $figure {
+        gain {return [format "%+.2f dB" $error]}
+        pm {return [format "%+.2f deg" $error]}
     }
     return [format "%+.1f %%" [expr {100 * $error}]]
 }
@@ -262,6 +283,7 @@ proc zantrim::predict::miss_line {kit_name row} {
 proc zantrim::predict::report {result} {
     variable fit_point
     variable gain_limit_db
+    variable pm_limit_deg
     variable ratio_limit
     dict with result {}
     set lines [list "prediction check of ota on $kit: $predictions_path against ngspice on $netlist_path"]
@@ -272,17 +294,22 @@ proc zantrim::predict::report {result} {
             $kind [expr {[dict get $fit kprime] * 1e6}] [dict get $fit lambda]]
     }
     lappend lines ""
-    set format "%-8s %-6s %-8s %10s %11s %9s %15s %16s  %s"
+    set format "%-15s %-6s %-8s %10s %11s %9s %15s %16s  %s"
     lappend lines [format $format corner figure unit predicted square-law ngspice \
         "predicted off" "square-law off" verdict]
     foreach row $rows {
         dict with row {
+            set law -
+            if {$square ne ""} {
+                set law [format %.2f $square]
+            }
             lappend lines [format $format $corner $figure $unit \
-                [format %.2f $predicted] [format %.2f $square] [format %.2f $ngspice] \
+                [format %.2f $predicted] $law [format %.2f $ngspice] \
                 [shown_error $figure $predicted_error] [shown_error $figure $square_error] $verdict]
         }
     }
     lappend lines "a miss is a gain more than [format %g $gain_limit_db] dB off ngspice,\
+        a phase margin more than [format %g $pm_limit_deg] deg off,\
         or a UGF or noise more than [format %g [expr {100 * $ratio_limit}]] % off"
     if {[llength $unrun]} {
         lappend lines "rows of corners not run here: [join $unrun {, }]"
