@@ -479,6 +479,38 @@ test predict-5.10 {a crossing without a supply, or named as a corner of the spec
     set messages
 } -result {{a crossing of sky130 has no 'vdd'} {corner ss_hot of sky130 is given twice}}
 
+test predict-5.12 {a run of some figures runs only their benches, and an unknown figure fails} -body {
+    set runs [scratch]
+    set kit [zantrim::predict::with_corners [zantrim::kit::load sky130] [zantrim::predict::corners sky130]]
+    with_ngspice $figures 0 {
+        set measured [zantrim::predict::simulate $kit $build ss_cold_low $runs {noise pm}]
+        catch {zantrim::predict::simulate $kit $build ss_cold_low [scratch] {gain phase}} message
+    }
+    list $measured [lsort [glob -tails -directory $runs *]] $message
+} -result {{noise 13.0 pm 76.0} {noise_ss_cold_low stb_ss_cold_low} {no figure phase (known: gain, ugf, noise, pm)}}
+
+# The sizer's figures at the crossing ss_cold_low against ngspice on the
+# views that make builds in build/sky130. A missing view or predictions
+# file fails the test. The pm_bare_deg column is left out because the
+# sizer does not write it yet.
+test predict-7.1 {at ss_cold_low the sizer's gain, UGF and noise are within the miss limits of ngspice on build/sky130} -body {
+    set views [file join $root build sky130]
+    set kit [zantrim::predict::with_corners [zantrim::kit::load sky130] [zantrim::predict::corners sky130]]
+    set predictions [zantrim::predict::read [file join $views predicted.csv]]
+    set measured [zantrim::predict::simulate $kit $views ss_cold_low [scratch] {gain ugf noise}]
+    set misses {}
+    foreach figure {gain ugf noise} {
+        set spec [dict get $zantrim::predict::figures $figure]
+        set predicted [zantrim::predict::value $predictions ss_cold_low [dict get $spec column] [dict get $spec unit]]
+        set ngspice [dict get $measured $figure]
+        if {[zantrim::predict::verdict $figure $predicted $ngspice] eq "miss"} {
+            lappend misses [zantrim::predict::miss_line sky130 [dict create corner ss_cold_low \
+                figure $figure unit [dict get $spec unit] predicted $predicted ngspice $ngspice]]
+        }
+    }
+    set misses
+} -result {}
+
 # command line
 test predict-6.1 {a missing or garbled predictions file exits 1 with one line} -body {
     set missing [file join [scratch] predicted.csv]

@@ -388,18 +388,28 @@ proc zantrim::predict::views {kit_name build} {
 }
 
 # ngspice figures of the schematic in build at one corner, figure ->
-# value, from one run per bench in runs/BENCH_CORNER
-proc zantrim::predict::simulate {kit build corner runs} {
+# value, from one run per bench in runs/BENCH_CORNER. names picks some
+# of the figures (all by default), and only their benches run.
+proc zantrim::predict::simulate {kit build corner runs {names {}}} {
     variable figures
+    if {![llength $names]} {
+        set names [dict keys $figures]
+    }
+    foreach figure $names {
+        if {![dict exists $figures $figure]} {
+            error "no figure $figure (known: [join [dict keys $figures] {, }])"
+        }
+    }
     set netlist [lindex [views [dict get $kit name] $build] 0]
     set simulated {}
     foreach bench [benches] {
         set wanted [dict create]
-        dict for {figure spec} $figures {
-            if {[dict get $spec bench] eq $bench} {
-                dict set wanted $figure [dict get $spec measure]
+        foreach figure $names {
+            if {[dict get $figures $figure bench] eq $bench} {
+                dict set wanted $figure [dict get $figures $figure measure]
             }
         }
+        if {![dict size $wanted]} continue
         set measured [zantrim::sim::run $kit [file join $build bench $bench.sp] $netlist $corner \
             ${bench}_$corner [dict values $wanted] $runs]
         dict for {figure name} $wanted {
