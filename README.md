@@ -28,9 +28,10 @@ Outside CI, `make -j7 crossings` runs every bench at the corner crossings on the
 first sizes (`doc/sizing-notes.md`), and `bin/zantrim check cm-step|noise --kit sky130 [--corner C]
 [--runs FOLDER]` repeats the two second-opinion checks that the test suite also runs
 (`doc/checks.md`). `make layout-commit` copies the row and pin table of the layout just drawn over
-`designs/sky130/ota.floorplan.md`. `make predict` compares the sizer's gain, UGF and noise in
-`build/KIT/predicted.csv` with ngspice on the schematic netlist at tt, ss_hot and ff_cold, beside a
-square-law estimate of the same sizes, and prints each miss as a pending row.
+`designs/sky130/ota.floorplan.md`. `make predict` compares the sizer's gain, UGF, noise and phase
+margin in `build/KIT/predicted.csv` with ngspice on the schematic netlist at every corner of the
+specification and every crossing, beside a square-law estimate of the same sizes, and prints each
+miss as a pending row.
 
 The sizes come from the sizer. `make` runs `bin/zantrim size --kit sky130`, which reads the tables
 and the locked specification, draws its candidates with the layout generator until one fits the
@@ -57,7 +58,7 @@ is in parentheses.
 | `bin/zantrim tables --kit KIT` | the gm/ID tables of a kit from ngspice runs (`make tables`) |
 | `bin/zantrim size --kit KIT` | sizes and predicted figures from the tables and the locked specification (`make sizes`) |
 | `bin/zantrim write --kit KIT` | schematic, symbol, netlist and benches of the OTA from a sizes file (`make views`; SKY130 only so far) |
-| `bin/zantrim predict --kit KIT` | the sizer's gain, UGF and noise against ngspice on the schematic netlist (`make predict`) |
+| `bin/zantrim predict --kit KIT` | the sizer's gain, UGF, noise and phase margin against ngspice on the schematic netlist (`make predict`) |
 | `bin/zantrim check cm-step --kit KIT` | second opinion on the common-mode phase margin: a step against the stb bench |
 | `bin/zantrim check noise --kit KIT` | second opinion on the input noise: the pair and loads run alone against the noise bench |
 | `bin/zantrim help [COMMAND]` | the list of commands, or what one command does, its options and an example |

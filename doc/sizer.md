@@ -146,13 +146,32 @@ stays a pending row until the model holds it.
 
 ## Prediction against ngspice
 
-`bin/zantrim predict --kit sky130` runs the ac and noise benches on the schematic netlist at the
-three corners and compares gain, UGF and noise with `build/sky130/predicted.csv`. Beside the sizer,
-it gives the square-law estimate of the same sizes, gm = sqrt(2 k' (W/L) ID) and gds = lambda ID,
-with k' and lambda fitted once on the tt_027 tables at L 0.5 um, VDS 0.6 V and gm/ID 10 (nfet k'
-206.2 uA/V2, lambda 0.1241 1/V; pfet k' 52.1 uA/V2, lambda 0.1131 1/V). A gain more than 3 dB off,
-or a UGF or noise more than 20 % off, is a miss. This table is from the run of `make bench-size` on
-the committed sizes:
+`bin/zantrim predict --kit sky130` runs the ac, noise and stb benches on the schematic netlist and
+compares the results with `build/sky130/predicted.csv`. It does so at every corner of the
+specification and every crossing in `signoff/crossings/ota_sky130.toml`, in that order. Both files
+are read on each run, so a new crossing is compared as soon as it is added. Each corner is run at its
+own process, supply, temperature and resistor and capacitor corners (nom where the file gives none),
+mapped in the same way as for the sizer's passives runs. A corner or crossing that the predictions
+file lacks fails the check before any run.
+
+| figure | ngspice | predicted column | miss |
+|---|---|---|---|
+| gain | ac bench, `gain_db` | `gain_db` | more than 3 dB off |
+| UGF | ac bench, `ugf_mhz` | `ugf_mhz` | more than 20 % off |
+| noise | noise bench, `vn_nv` | `noise_nv` | more than 20 % off |
+| phase margin | stb bench, `pm_deg` | `pm_bare_deg` | more than 2 deg off |
+
+The phase margin is held against `pm_bare_deg`, the model's differential phase margin without the
+wiring allowance, because the schematic has no wiring. Its error is printed in degrees. Every miss
+becomes a pending row of the form `zantrim:predict:KIT:FIGURE:CORNER  predicted VALUE UNIT, ngspice
+VALUE UNIT (zantrim predict --kit KIT)`.
+
+Beside the sizer, the check gives the square-law estimate of the same sizes, gm = sqrt(2 k' (W/L)
+ID) and gds = lambda ID, with k' and lambda fitted once on the tt_027 tables at L 0.5 um, VDS 0.6 V
+and gm/ID 10 (nfet k' 206.2 uA/V2, lambda 0.1241 1/V; pfet k' 52.1 uA/V2, lambda 0.1131 1/V). The
+square law gives no phase margin, so that column shows "-" there, and it never decides a verdict.
+The table below is from the run of `make bench-size` on the committed sizes, made when the check
+covered only tt, ss_hot and ff_cold and had no phase margin:
 
 | corner | figure | sizer | square law | ngspice | sizer off | square law off |
 |---|---|---|---|---|---|---|
@@ -170,6 +189,11 @@ The sizer has no miss. The square law misses the gain at tt and ss_hot, the UGF 
 and the noise everywhere, because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
 passives were scaled by corner, the sizer read the UGF at ff_cold much too high, because Rz falls by
 14 % there and its zero moves up.
+
+The crossing ss_cold_low is not held yet. Test predict-7.1 (`tclsh tests/all.tcl -file
+predict.test`) runs the ac and noise benches there on the views in `build/sky130` and finds a gain of
+63.36 dB against the predicted 75.73 dB, so it fails until the model is corrected. Its UGF and noise
+are within their limits.
 
 ## SG13G2
 
