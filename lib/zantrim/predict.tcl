@@ -1,18 +1,23 @@
-# The sizer's gain, UGF and noise against ngspice on the schematic
+# The sizer's gain, UGF, noise and phase margin against ngspice on the
+# schematic
 
 namespace eval zantrim::predict {
     variable header corner,figure,value,unit
 
-    # corners that are simulated, and the figures compared at each
-    variable corners {tt ss_hot ff_cold}
+    # Figures compared at every corner of the specification and crossing.
+    # The phase margin is the model's without the wiring allowance, as
+    # the schematic has no wiring; the square law gives none.
     variable figures {
-        gain  {column gain_db  unit dB      bench ac    measure gain_db}
-        ugf   {column ugf_mhz  unit MHz     bench ac    measure ugf_mhz}
-        noise {column noise_nv unit nV/rtHz bench noise measure vn_nv}
+        gain  {column gain_db     unit dB      bench ac    measure gain_db square 1}
+        ugf   {column ugf_mhz     unit MHz     bench ac    measure ugf_mhz square 1}
+        noise {column noise_nv    unit nV/rtHz bench noise measure vn_nv   square 1}
+        pm    {column pm_bare_deg unit deg     bench stb   measure pm_deg  square 0}
     }
 
-    # a gain more than 3 dB off, or a UGF or noise more than 20 % off, is a miss
+    # a gain more than 3 dB off, a phase margin more than 2 deg off, or a
+    # UGF or noise more than 20 % off, is a miss
     variable gain_limit_db 3.0
+    variable pm_limit_deg 2.0
     variable ratio_limit 0.20
 
     # A figure exactly at a limit in its printed digits can land one
@@ -187,10 +192,10 @@ proc zantrim::predict::square_law {fits sizes currents temp} {
         gain_db [expr {20 * log10($gain)}] ugf_mhz [expr {$ugf / 1e6}] noise_nv [expr {$noise * 1e9}]]
 }
 
-# How far a figure is off ngspice: dB for the gain, the ratio less one
-# for the others
+# How far a figure is off ngspice: dB for the gain, deg for the phase
+# margin, the ratio less one for the others
 proc zantrim::predict::error_of {figure value simulated} {
-    if {$figure eq "gain"} {
+    if {$figure in {gain pm}} {
         return [expr {$value - $simulated}]
     }
     if {$simulated <= 0} {
@@ -202,10 +207,15 @@ proc zantrim::predict::error_of {figure value simulated} {
 # ok or miss for the sizer's figure
 proc zantrim::predict::verdict {figure predicted simulated} {
     variable gain_limit_db
+    variable pm_limit_deg
     variable ratio_limit
     variable rounding
     set error [error_of $figure $predicted $simulated]
-    set limit [expr {$figure eq "gain" ? $gain_limit_db : $ratio_limit}]
+    switch -- $figure {
+        gain {set limit $gain_limit_db}
+        pm {set limit $pm_limit_deg}
+        default {set limit $ratio_limit}
+    }
     return [expr {abs($error) > $limit + $rounding ? "miss" : "ok"}]
 }
 
@@ -220,33 +230,43 @@ proc zantrim::predict::currents {predictions corner} {
 }
 
 # Rows of the comparison: corner, figure, predicted, square law, ngspice,
-# the two errors and the verdict. simulated holds corner -> figure -> value.
-proc zantrim::predict::compare {predictions square simulated} {
-    variable corners
+# the two errors and the verdict, corner by corner in the order given.
+# simulated holds corner -> figure -> value. A figure without a square
+# law has an empty square law and error.
+proc zantrim::predict::compare {predictions square simulated corners} {
     variable figures
     set rows {}
     foreach corner $corners {
         dict for {figure spec} $figures {
             set predicted [value $predictions $corner [dict get $spec column] [dict get $spec unit]]
-            set law [dict get $square $corner [dict get $spec column]]
             if {![dict exists $simulated $corner $figure]} {
                 error "no ngspice $figure at $corner"
             }
             set measured [dict get $simulated $corner $figure]
+            set law ""
+            set law_error ""
+            if {[dict get $spec square]} {
+                set law [dict get $square $corner [dict get $spec column]]
+                set law_error [error_of $figure $law $measured]
+            }
             lappend rows [dict create corner $corner figure $figure unit [dict get $spec unit] \
                 predicted $predicted square $law ngspice $measured \
                 predicted_error [error_of $figure $predicted $measured] \
-                square_error [error_of $figure $law $measured] \
-                verdict [verdict $figure $predicted $measured]]
+                square_error $law_error verdict [verdict $figure $predicted $measured]]
         }
     }
     return $rows
 }
 
-# Error as printed: dB for the gain, % for the others
+# Error as printed: dB for the gain, deg for the phase margin, % for
+# the others, and - for none
 proc zantrim::predict::shown_error {figure error} {
-    if {$figure eq "gain"} {
-        return [format "%+.2f dB" $error]
+    if {$error eq ""} {
+        return -
+    }
+    switch -- $figure {
+        gain {return [format "%+.2f dB" $error]}
+        pm {return [format "%+.2f deg" $error]}
     }
     return [format "%+.1f %%" [expr {100 * $error}]]
 }
@@ -263,6 +283,7 @@ proc zantrim::predict::miss_line {kit_name row} {
 proc zantrim::predict::report {result} {
     variable fit_point
     variable gain_limit_db
+    variable pm_limit_deg
     variable ratio_limit
     dict with result {}
     set lines [list "prediction check of ota on $kit: $predictions_path against ngspice on $netlist_path"]
@@ -273,17 +294,22 @@ proc zantrim::predict::report {result} {
             $kind [expr {[dict get $fit kprime] * 1e6}] [dict get $fit lambda]]
     }
     lappend lines ""
-    set format "%-8s %-6s %-8s %10s %11s %9s %15s %16s  %s"
+    set format "%-15s %-6s %-8s %10s %11s %9s %15s %16s  %s"
     lappend lines [format $format corner figure unit predicted square-law ngspice \
         "predicted off" "square-law off" verdict]
     foreach row $rows {
         dict with row {
+            set law -
+            if {$square ne ""} {
+                set law [format %.2f $square]
+            }
             lappend lines [format $format $corner $figure $unit \
-                [format %.2f $predicted] [format %.2f $square] [format %.2f $ngspice] \
+                [format %.2f $predicted] $law [format %.2f $ngspice] \
                 [shown_error $figure $predicted_error] [shown_error $figure $square_error] $verdict]
         }
     }
     lappend lines "a miss is a gain more than [format %g $gain_limit_db] dB off ngspice,\
+        a phase margin more than [format %g $pm_limit_deg] deg off,\
         or a UGF or noise more than [format %g [expr {100 * $ratio_limit}]] % off"
     if {[llength $unrun]} {
         lappend lines "rows of corners not run here: [join $unrun {, }]"
@@ -301,13 +327,108 @@ proc zantrim::predict::report {result} {
     return [join $lines \n]
 }
 
+# Corners compared: those of the specification, then the crossings.
+# root holds signoff/ (the project by default).
+proc zantrim::predict::corners {kit_name {root {}}} {
+    set crossings [zantrim::spec::crossings $kit_name $root]
+    foreach corner $crossings {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "a crossing of $kit_name has no '$key'"
+            }
+        }
+    }
+    set corners [concat [dict get [zantrim::spec::limits $kit_name $root] corner] $crossings]
+    set names {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "corner $name of $kit_name is given twice"
+        }
+        lappend names $name
+    }
+    return $corners
+}
+
+# The kit with those corners as its runs' corners, mapped as the sizer
+# maps them
+proc zantrim::predict::with_corners {kit corners} {
+    set runs_corners {}
+    foreach corner $corners {
+        dict set runs_corners [dict get $corner name] [zantrim::sim::from_spec $corner]
+    }
+    dict set kit sim_corners $runs_corners
+    return $kit
+}
+
+# Benches of the figures, in the order of the figures
+proc zantrim::predict::benches {} {
+    variable figures
+    set benches {}
+    dict for {figure spec} $figures {
+        if {[dict get $spec bench] ni $benches} {
+            lappend benches [dict get $spec bench]
+        }
+    }
+    return $benches
+}
+
+# The schematic netlist and the benches in build; a missing one fails
+proc zantrim::predict::views {kit_name build} {
+    set paths [list [file join $build ota.spice]]
+    foreach bench [benches] {
+        lappend paths [file join $build bench $bench.sp]
+    }
+    foreach path $paths {
+        if {![file isfile $path]} {
+            error "[zantrim::writer::display_path $path] does not exist (make views KIT=$kit_name)"
+        }
+    }
+    return $paths
+}
+
+# ngspice figures of the schematic in build at one corner, figure ->
+# value, from one run per bench in runs/BENCH_CORNER. names picks some
+# of the figures (all by default), and only their benches run.
+proc zantrim::predict::simulate {kit build corner runs {names {}}} {
+    variable figures
+    if {![llength $names]} {
+        set names [dict keys $figures]
+    }
+    foreach figure $names {
+        if {![dict exists $figures $figure]} {
+            error "no figure $figure (known: [join [dict keys $figures] {, }])"
+        }
+    }
+    set netlist [lindex [views [dict get $kit name] $build] 0]
+    set simulated {}
+    foreach bench [benches] {
+        set wanted [dict create]
+        foreach figure $names {
+            if {[dict get $figures $figure bench] eq $bench} {
+                dict set wanted $figure [dict get $figures $figure measure]
+            }
+        }
+        if {![dict size $wanted]} continue
+        set measured [zantrim::sim::run $kit [file join $build bench $bench.sp] $netlist $corner \
+            ${bench}_$corner [dict values $wanted] $runs]
+        dict for {figure name} $wanted {
+            dict set simulated $figure [dict get $measured $name]
+        }
+    }
+    return $simulated
+}
+
 # Read, fit, run the benches and compare. build holds the netlist, the
 # benches and the tables (build/KIT by default), runs the run folders
-# (build/runs/predict) and predicted the sizer's file (build/predicted.csv).
-proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
-    variable corners
+# (build/runs/predict), predicted the sizer's file (build/predicted.csv)
+# and root the specification and crossings (the project).
+proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {root {}}} {
     variable figures
     set kit [zantrim::kit::load $kit_name]
+    set entries [corners $kit_name $root]
+    set corners [lmap corner $entries {dict get $corner name}]
+    set kit [with_corners $kit $entries]
     if {$build eq ""} {
         set build [file join $zantrim::root build $kit_name]
     }
@@ -327,14 +448,7 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
         value $predictions $corner temp_c C
         currents $predictions $corner
     }
-
-    set netlist [file join $build ota.spice]
-    set benches [dict create ac [file join $build bench ac.sp] noise [file join $build bench noise.sp]]
-    foreach path [list $netlist {*}[dict values $benches]] {
-        if {![file isfile $path]} {
-            error "[zantrim::writer::display_path $path] does not exist (make views KIT=$kit_name)"
-        }
-    }
+    set netlist [lindex [views $kit_name $build] 0]
 
     # square-law figures
     set sizes_path [file join $zantrim::root designs $kit_name ota.sizes.tcl]
@@ -356,26 +470,13 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
         set corner
     }]]
 
-    # one run folder per bench and corner
     set simulated {}
     foreach corner $corners {
-        foreach bench {ac noise} {
-            set wanted [dict create]
-            dict for {figure spec} $figures {
-                if {[dict get $spec bench] eq $bench} {
-                    dict set wanted $figure [dict get $spec measure]
-                }
-            }
-            set measured [zantrim::sim::run $kit [dict get $benches $bench] $netlist $corner \
-                ${bench}_$corner [dict values $wanted] $runs]
-            dict for {figure name} $wanted {
-                dict set simulated $corner $figure [dict get $measured $name]
-            }
-        }
+        dict set simulated $corner [simulate $kit $build $corner $runs]
     }
 
     return [dict create kit $kit_name fits $fits unrun $unrun \
         predictions_path [zantrim::writer::display_path $predicted] \
         netlist_path [zantrim::writer::display_path $netlist] \
-        rows [compare $predictions $square $simulated]]
+        rows [compare $predictions $square $simulated $corners]]
 }
