@@ -1140,10 +1140,11 @@ proc zantrim::sizer::balance {setup choices} {
     return $choices
 }
 
-# Trim switches: the fewest fingers that pass every unit's current in
-# the linear region, with its unit saturated by the VDS margin, at every
-# corner and crossing. A switch too weak for the MSB unit pushes that
-# unit into triode at a low supply, and the unit then loads n1.
+# Trim switches: the fewest fingers that leave every unit saturated by
+# the VDS margin at every corner and crossing. A switch too weak for the
+# MSB unit pushes that unit into triode at a low supply, and the unit then
+# loads n1. A switch in saturation with its unit saturated is a cascode
+# and does no harm.
 proc zantrim::sizer::switches {setup choices} {
     variable vds_margin
     variable most_switch_fingers
@@ -1155,8 +1156,7 @@ proc zantrim::sizer::switches {setup choices} {
         set held 1
         dict for {name result} $results {
             foreach bit {0 1 2 3 4} {
-                if {![dict get $result op points MSW$bit linear]
-                        || [dict get $result op points MU$bit margin] < $vds_margin} {
+                if {[dict get $result op points MU$bit margin] < $vds_margin} {
                     set held 0
                 }
             }
@@ -1165,7 +1165,7 @@ proc zantrim::sizer::switches {setup choices} {
             return $choices
         }
     }
-    error "no trim switch up to $most_switch_fingers fingers passes the MSB unit's current in its linear region at every corner and crossing"
+    error "no trim switch up to $most_switch_fingers fingers leaves the MSB unit saturated at every corner and crossing"
 }
 
 # Length on the kit's list nearest a wanted one
