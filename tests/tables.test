@@ -574,6 +574,74 @@ test tables-5.12 {L and VDS on each edge of the table read} -body {
     list [looked_up $linear 0.5 0.2 15] [looked_up $reversed 2.0 1.0 15]
 } -result {{41 4.1e-06 0.5} {284 9.5e-06 0.5}}
 
+# A sweep read by current density or VGS. In the stand-in the density
+# rises fourfold a step from 1e-9 A/um at VGS 0.1 V, so a density read
+# between two rows is linear in ln(id_w): 8e-9 is halfway from 4e-9 to
+# 16e-9 (VGS 0.25 V, gm/ID halfway from 20 to 12, 16 S/A), 2e-9 halfway
+# from 1e-9 to 4e-9 (0.15 V, 22 S/A), and 48e-9 is ln 3 / ln 4 = 0.792481
+# of the way from 16e-9 to 64e-9 (0.379248 V, 12 - 6 x 0.792481
+# = 7.24511 S/A).
+proc stand_in {densities} {
+    set rows {}
+    foreach vgs {0.1 0.2 0.3 0.4} id_w $densities gm_id {24 20 12 6} {
+        lappend rows [dict create vgs $vgs id_w $id_w gm_id $gm_id]
+    }
+    return [dict create path stand-in columns {vgs id_w gm_id} \
+        curves [dict create {1.0 0.5} [zantrim::lookup::curve $rows]]]
+}
+
+proc sampled {table key value} {
+    lmap {column number} [zantrim::lookup::sample $table 1.0 0.5 $key $value] {format %.6g $number}
+}
+
+test tables-5.14 {a current density between two rows reads log-linear, one on a row reads that row} -body {
+    set table [stand_in {1e-9 4e-9 16e-9 64e-9}]
+    lmap density {8e-9 2e-9 48e-9 1e-9 16e-9 64e-9} {sampled $table id_w $density}
+} -result {{0.25 8e-09 16} {0.15 2e-09 22} {0.379248 4.8e-08 7.24511} {0.1 1e-09 24} {0.3 1.6e-08 12} {0.4 6.4e-08 6}}
+
+# In linear.csv at L 1 um and VDS 0.6 V the density is (gm/ID + 48)
+# x 1e-7 A/um, so VGS 0.45 V, halfway from 0.4 V (gm/ID 20) to 0.5 V
+# (15), gives gm/ID 17.5 and sqrt(68 x 63) x 1e-7 = 6.54523e-6 A/um.
+test tables-5.15 {a VGS between two rows reads linear, and the two ends read their rows} -body {
+    set read {}
+    foreach vgs {0.45 0.2 0.7} {
+        set point [zantrim::lookup::sample $linear 1.0 0.6 vgs $vgs]
+        lappend read [lmap column {vgs gm_id id_w vdsat} {format %.6g [dict get $point $column]}]
+    }
+    set read
+} -result {{0.45 17.5 6.54523e-06 0.11} {0.2 22 7e-06 0.11} {0.7 6 5.4e-06 0.11}}
+
+test tables-5.16 {a current density just below or just above the sweep fails} -body {
+    set table [stand_in {1e-9 4e-9 16e-9 64e-9}]
+    list [catch {sampled $table id_w 0.99e-9} low] $low [catch {sampled $table id_w 64.1e-9} high] $high
+} -result {1 {id_w = 9.9e-10 is outside table stand-in at L = 1.0 um, VDS = 0.5 V (1e-09 to 6.4e-08)} 1 {id_w = 6.41e-08 is outside table stand-in at L = 1.0 um, VDS = 0.5 V (1e-09 to 6.4e-08)}}
+
+test tables-5.17 {a sweep whose density dips or stays flat is read by no density, even where it rises} -body {
+    set read {}
+    foreach densities {{1e-9 4e-9 3e-9 64e-9} {1e-9 4e-9 4e-9 64e-9}} {
+        foreach density {3.5e-9 2e-9 32e-9} {
+            lappend read [catch {sampled [stand_in $densities] id_w $density} message] $message
+        }
+    }
+    lsort -unique $read
+} -result {1 {id_w does not rise with VGS in table stand-in at L = 1.0 um, VDS = 0.5 V, so no point is read by it}}
+
+# the lookups by density rely on this
+test tables-5.18 {every sweep of the SKY130 tables at the sign-off corners rises strictly in VGS and in id_w} -body {
+    set falling {}
+    foreach corner {tt_027 ss_125 ff_m40} {
+        foreach kind {nfet pfet} {
+            set table [zantrim::lookup::read [file join $root build sky130 tables $corner $kind.csv]]
+            dict for {sweep curve} [dict get $table curves] {
+                if {[dict get $curve rising] ne {vgs id_w}} {
+                    lappend falling [list $corner $kind $sweep]
+                }
+            }
+        }
+    }
+    list [llength $falling] [lrange $falling 0 4]
+} -result {0 {}}
+
 # the midpoint study's own reading and report (make midpoints)
 source [file join $root tests midpoints.tcl]
 

@@ -124,12 +124,35 @@ proc zantrim::lookup::bracket {grid value label unit table} {
 }
 
 # Rows of a sweep from the highest VGS down, with the range of gm/ID a
-# lookup can read: from gm/ID at the highest VGS up to the sweep's peak
+# lookup can read: from gm/ID at the highest VGS up to the sweep's peak.
+# For sample, each column is also kept as a list in rising VGS, and
+# rising names the keys (vgs, id_w) that rise strictly along it.
 proc zantrim::lookup::curve {rows} {
     set order [lsort -real -decreasing -indices [lmap row $rows {dict get $row vgs}]]
     set sorted [lmap index $order {lindex $rows $index}]
     set values [lmap row $sorted {dict get $row gm_id}]
-    return [dict create rows $sorted low [lindex $values 0] high [tcl::mathfunc::max {*}$values]]
+    set ascending [lreverse $sorted]
+    set columns {}
+    foreach column [dict keys [lindex $ascending 0]] {
+        dict set columns $column [lmap row $ascending {dict get $row $column}]
+    }
+    set rising {}
+    foreach key {vgs id_w} {
+        if {![dict exists $columns $key]} continue
+        set keys [dict get $columns $key]
+        set strict 1
+        foreach below [lrange $keys 0 end-1] above [lrange $keys 1 end] {
+            if {!($above > $below)} {
+                set strict 0
+                break
+            }
+        }
+        if {$strict} {
+            lappend rising $key
+        }
+    }
+    return [dict create rows $sorted low [lindex $values 0] high [tcl::mathfunc::max {*}$values] \
+        columns $columns rising $rising]
 }
 
 # A column of one sweep at a gm/ID. Walking down from the highest VGS,
@@ -257,37 +280,57 @@ proc zantrim::lookup::monotone {xs ys x} {
 }
 
 # Every column of one sweep at a VGS or a current density (id_w), read
-# between the two rows around it, linear in VGS and in ln(id_w)
+# between the two rows around it, linear in VGS and in ln(id_w). The rows
+# are found by bisection, so the key must rise strictly with VGS; a sweep
+# where it does not fails rather than reads the wrong pair of rows.
 proc zantrim::lookup::sample {table length vds key value} {
-    set rows [dict get $table curves [list $length $vds] rows]
-    set rows [lreverse $rows]
-    set first [dict get [lindex $rows 0] $key]
-    set last [dict get [lindex $rows end] $key]
+    set curve [dict get $table curves [list $length $vds]]
+    set columns [dict get $curve columns]
+    set keys [dict get $columns $key]
+    set first [lindex $keys 0]
+    set last [lindex $keys end]
     if {$value < $first || $value > $last} {
         error "$key = [format %.4g $value] is outside table [dict get $table path] at L = $length um, VDS = $vds V ([format %.4g $first] to [format %.4g $last])"
     }
-    foreach lower [lrange $rows 0 end-1] upper [lrange $rows 1 end] {
-        set below [dict get $lower $key]
-        set above [dict get $upper $key]
-        if {$value > $above} continue
-        if {$key eq "id_w"} {
-            set weight [expr {$above == $below ? 0.0 : log($value / $below) / log($above / $below)}]
-        } else {
-            set weight [expr {$above == $below ? 0.0 : ($value - $below) / double($above - $below)}]
-        }
-        set point {}
-        foreach column [dict get $table columns] {
-            set low [dict get $lower $column]
-            set high [dict get $upper $column]
-            if {$column eq "id_w" && $low > 0 && $high > 0} {
-                dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
-            } else {
-                dict set point $column [expr {$low + $weight * ($high - $low)}]
-            }
-        }
-        return $point
+    if {[llength $keys] < 2} {
+        error "$key = $value is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
     }
-    error "$key = $value is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
+    if {$key ni [dict get $curve rising]} {
+        error "$key does not rise with VGS in table [dict get $table path] at L = $length um, VDS = $vds V, so no point is read by it"
+    }
+
+    # first row at or above the value
+    set lower 0
+    set upper [expr {[llength $keys] - 1}]
+    while {$upper - $lower > 1} {
+        set middle [expr {($lower + $upper) / 2}]
+        if {[lindex $keys $middle] < $value} {
+            set lower $middle
+        } else {
+            set upper $middle
+        }
+    }
+    set lower [expr {$upper - 1}]
+
+    set below [lindex $keys $lower]
+    set above [lindex $keys $upper]
+    if {$key eq "id_w"} {
+        set weight [expr {$above == $below ? 0.0 : log($value / $below) / log($above / $below)}]
+    } else {
+        set weight [expr {$above == $below ? 0.0 : ($value - $below) / double($above - $below)}]
+    }
+    set point {}
+    foreach column [dict get $table columns] {
+        set values [dict get $columns $column]
+        set low [lindex $values $lower]
+        set high [lindex $values $upper]
+        if {$column eq "id_w" && $low > 0 && $high > 0} {
+            dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
+        } else {
+            dict set point $column [expr {$low + $weight * ($high - $low)}]
+        }
+    }
+    return $point
 }
 
 # Every column at (L, VDS) for a given VGS or current density. Linear in
