@@ -3,6 +3,7 @@
 namespace eval zantrim::lookup {
     variable required {kit corner device temperature {finger width}}
     variable cache {}
+    variable paths {}
 }
 
 # Read a table into a dict: path, meta (the "# key: value" lines),
@@ -94,10 +95,20 @@ proc zantrim::lookup::shown {path} {
 # folders (build/KIT/tables by default)
 proc zantrim::lookup::table {kit_name corner device {folder {}}} {
     variable cache
-    if {$folder eq ""} {
-        set folder [file join $zantrim::root build $kit_name tables]
+    variable paths
+    set key [list $kit_name $corner $device $folder]
+    if {[file pathtype $folder] eq "relative"} {
+        lappend key [pwd]
     }
-    set path [file normalize [file join $folder $corner $device.csv]]
+
+    # file normalize looks at the disk, so each path is worked out once
+    if {![dict exists $paths $key]} {
+        if {$folder eq ""} {
+            set folder [file join $zantrim::root build $kit_name tables]
+        }
+        dict set paths $key [file normalize [file join $folder $corner $device.csv]]
+    }
+    set path [dict get $paths $key]
     if {![dict exists $cache $path]} {
         dict set cache $path [read $path]
     }
