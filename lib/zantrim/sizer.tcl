@@ -804,6 +804,21 @@ proc zantrim::sizer::loads {setup polarity pair current n1 vcm error_length} {
     set finger [dict get $kit finger_w]
     set target [expr {$noise_share * [dict get $setup limits noise] * 1e-9}]
     set typical [dict get $setup contexts [dict get $setup typical]]
+
+    # What the pair and the error amplifier set at each corner: gm1, the
+    # room that the pair leaves, and the highest gate the diode may have
+    # with the error amplifier's input saturated
+    set error_density [density $typical $pk $error_length 0.4 [dict get $levels error]]
+    foreach corner [dict get $setup corners] {
+        set name [dict get $corner name]
+        set context [dict get $setup contexts $name]
+        dict set gm1 $name [pair_gm $setup $polarity $pair $name 0.5]
+        dict set room $name [expr {(1 - $other_share) * $target ** 2 - 2 * [pair_noise $setup $polarity $pair $name] ** 2}]
+        set error_point [zantrim::lookup::point [table $context $pk] $error_length 0.4 id_w $error_density]
+        set rail [expr {$polarity eq "pfet" ? $vcm : [dict get $context vdd] - $vcm}]
+        dict set highest_gate $name [expr {$rail + [dict get $error_point vgs] - [dict get $error_point vdsat] - $vds_margin}]
+    }
+
     set best {}
     foreach length [dict get $kit lengths] {
         foreach level {3 4 5 6 8} {
@@ -814,25 +829,19 @@ proc zantrim::sizer::loads {setup polarity pair current n1 vcm error_length} {
             set fits 1
             set ft Inf
             foreach corner [dict get $setup corners] {
-                set context [dict get $setup contexts [dict get $corner name]]
+                set name [dict get $corner name]
+                set context [dict get $setup contexts $name]
                 if {[catch {zantrim::lookup::point [table $context $nk] $length $n1 id_w $per_um} point]} {
                     set fits 0
                     break
                 }
-                set gm1 [pair_gm $setup $polarity $pair [dict get $corner name] 0.5]
                 set gm3 [expr {[dict get $point gm_id] * $current}]
                 set noise [expr {hypot([dict get $point vn_thermal], [dict get $point vn_flicker]) / sqrt($count)}]
-                set room [expr {(1 - $other_share) * $target ** 2 - 2 * [pair_noise $setup $polarity $pair [dict get $corner name]] ** 2}]
-                if {2 * ($gm3 * $noise / $gm1) ** 2 > $room} {
+                if {2 * ($gm3 * $noise / [dict get $gm1 $name]) ** 2 > [dict get $room $name]} {
                     set fits 0
                 }
                 set ft [expr {min($ft, [dict get $point ft])}]
-
-                # the diode's gate must leave the error amplifier's input saturated
-                set error_point [zantrim::lookup::point [table $context $pk] $error_length 0.4 id_w \
-                    [density $typical $pk $error_length 0.4 [dict get $levels error]]]
-                set rail [expr {$polarity eq "pfet" ? $vcm : [dict get $context vdd] - $vcm}]
-                if {[dict get $point vgs] > $rail + [dict get $error_point vgs] - [dict get $error_point vdsat] - $vds_margin} {
+                if {[dict get $point vgs] > [dict get $highest_gate $name]} {
                     set fits 0
                 }
             }
