@@ -30,6 +30,9 @@ testConstraint tables [file exists [file join $tables index.csv]]
 set zantrim::sizer::report {}
 set limits [zantrim::writer::read_file [file join $root signoff ota_sky130.limits.toml]]
 
+# the specification with the noise row at 14 nV/rtHz
+set noise14 [file join $root tests cases ota_sky130_noise14.limits.toml]
+
 # A project root whose specification is the locked one with some text
 # replaced
 proc project {args} {
@@ -147,6 +150,20 @@ test sizer-1.10 {a limit that is not a number, or a number in quotes, fails nami
     }
     set results
 } -match glob -result {{*ota_sky130.limits.toml, line *: row noise: 'max' must be a number, not "twenty"} {} {*ota_sky130.limits.toml, line *: row noise: 'max' must be a number, not "20"} {}}
+
+test sizer-1.11 {zantrim size --limits on a missing or garbled file exits 1 naming it, and writes nothing} -constraints tables -body {
+    set missing [file join [scratch] ota_sky130.limits.toml]
+    set garbled [write_text [file join [scratch] ota_sky130.limits.toml] \
+        [string map [list "max = 14\n" "max = 14 nV\n"] [zantrim::writer::read_file $noise14]]]
+    set results {}
+    foreach path [list $missing $garbled] {
+        set out [scratch]
+        set code [catch {exec [info nameofexecutable] [file join $root bin zantrim] size --kit sky130 --limits $path \
+            --out [file join $out ota.sizes.tcl] --predicted [file join $out predicted.csv]} message]
+        lappend results $code [string map [list $path LIMITS] $message] [glob -nocomplain -directory $out *]
+    }
+    set results
+} -match glob -result {1 {zantrim: specification LIMITS does not exist} {} 1 {zantrim: ota_sky130.limits.toml, line *: cannot read the value '14 nV'} {}}
 
 # hand calculations at one point
 test sizer-2.1 {gm1 of the chosen pair is its gm/ID times its current within 0.1 %} -constraints tables -body {
@@ -330,6 +347,11 @@ test sizer-8.1 {the sky130 setup has the four crossings of signoff/crossings/ota
     set names [lmap corner [dict get $setup crossings] {dict get $corner name}]
     list $names [lmap name $names {dict exists $setup contexts $name crossing}]
 } -result {{ss_cold_low ff_hot_low ff_cold_slow_rc ss_hot_fast_rc} {1 1 1 1}}
+
+test sizer-8.2 {a limits file given to setup is read in place of the locked one, and the crossings stay} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables {} $noise14]
+    list [dict get $setup limits noise] [dict get $setup limits ugf] [llength [dict get $setup crossings]]
+} -result {14 20 4}
 
 # trim rules: step plus 0.1 mV within the 0.5 mV offset row, range over
 # four offset sigmas

@@ -1458,8 +1458,9 @@ proc zantrim::sizer::passive_factors {kit corners root runs} {
     return $factors
 }
 
-# Setup of a kit: specification, corners with their tables, crossings
-proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
+# Setup of a kit: specification, corners with their tables, crossings.
+# limits_file names a limits file other than the root's own.
+proc zantrim::sizer::setup {kit_name {tables {}} {root {}} {limits_file {}}} {
     set kit [zantrim::kit::load $kit_name]
     if {![dict exists $kit sizer]} {
         error "kit $kit_name has no sizer constants"
@@ -1473,7 +1474,7 @@ proc zantrim::sizer::setup {kit_name {tables {}} {root {}}} {
     if {![llength [glob -nocomplain -types f -directory $tables */*.csv]]} {
         error "no tables in $shown: `make tables` builds them in $built"
     }
-    set spec [zantrim::spec::limits $kit_name $root]
+    set spec [zantrim::spec::limits $kit_name $root $limits_file]
     set limits {}
     foreach {row bound} {gain min ugf min pm min cm_pm min noise max offset max vocm_error max swing min idd max area max} {
         dict set limits [expr {$row eq "vocm_error" ? "vocm" : $row}] [zantrim::spec::limit $spec $row $bound]
@@ -1702,10 +1703,14 @@ proc zantrim::sizer::fit {setup budget folder {designer zantrim::sizer::design}}
 # zantrim size: the sizes file and the predicted figures. Candidates are
 # drawn until one fits the area row with its margin; nothing is written
 # unless the whole sizing succeeds.
-proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {}}} {
+proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {}} {limits_file {}}} {
     variable area_margin
-    set setup [setup $kit_name $tables $root]
-    progress [format "size %s: %d corners and %d crossings" $kit_name \
+    set setup [setup $kit_name $tables $root $limits_file]
+    set limits_path signoff/ota_$kit_name.limits.toml
+    if {$limits_file ne ""} {
+        set limits_path [zantrim::writer::display_path $limits_file]
+    }
+    progress [format "size %s to %s: %d corners and %d crossings" $kit_name $limits_path \
         [llength [dict get $setup corners]] [llength [dict get $setup crossings]]]
     set budget [expr {$area_margin * [dict get $setup limits area]}]
     set folder [file join [file dirname $predicted_path] sizer]
@@ -1718,7 +1723,6 @@ proc zantrim::sizer::run {kit_name sizes_path predicted_path {tables {}} {root {
     }
     dict set design notes [concat [dict get $design notes] $drawn_notes]
 
-    set limits_path signoff/ota_$kit_name.limits.toml
     set sizes [dict get $design sizes]
     dict set setup polarity [dict get $design polarity]
     zantrim::sizes::check $sizes "the sizer's result"

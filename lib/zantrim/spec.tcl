@@ -150,12 +150,15 @@ proc zantrim::spec::read {path} {
     return $result
 }
 
-# The specification of a kit's block: corners and rows of the limits file
-proc zantrim::spec::limits {kit_name {root {}}} {
+# The specification of a kit's block: corners and rows of the limits
+# file, signoff/ota_KIT.limits.toml under the root unless a path is given
+proc zantrim::spec::limits {kit_name {root {}} {path {}}} {
     if {$root eq ""} {
         set root $zantrim::root
     }
-    set path [file join $root signoff ota_$kit_name.limits.toml]
+    if {$path eq ""} {
+        set path [file join $root signoff ota_$kit_name.limits.toml]
+    }
     set spec [read $path]
     foreach key {corner spec} {
         if {![dict exists $spec $key]} {
