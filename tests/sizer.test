@@ -1,6 +1,7 @@
 # zantrim size: failures that write nothing, hand calculations at one
-# point, worst-corner picks in both orders, the pair's noise share, the
-# trim unit, the crossings, the area step and the progress lines
+# point, worst-corner picks in both orders, the pair's noise share and
+# the split, the trim unit, the crossings, the area step and the progress
+# lines
 
 package require tcltest
 namespace import tcltest::*
@@ -168,7 +169,7 @@ test sizer-1.11 {zantrim size --limits on a missing or garbled file exits 1 nami
 # hand calculations at one point
 test sizer-2.1 {gm1 of the chosen pair is its gm/ID times its current within 0.1 %} -constraints tables -body {
     set setup [zantrim::sizer::setup sky130 $tables]
-    set pair [zantrim::sizer::pair $setup pfet 0.45]
+    set pair [zantrim::sizer::pair $setup pfet 0.45 0.6]
     set hand [expr {[dict get $pair level] * [dict get $pair current]}]
     set sizer [zantrim::sizer::pair_gm $setup pfet $pair tt 0.5]
     within $sizer $hand 0.001
@@ -303,14 +304,14 @@ proc fewer_fingers {pair} {
 
 test sizer-3.6 {the chosen pair keeps within its 0.6 share of the noise budget at every corner} -constraints tables -body {
     set setup [zantrim::sizer::setup sky130 $tables]
-    expr {[pair_share $setup [zantrim::sizer::pair $setup pfet 0.4]] <= 1}
+    expr {[pair_share $setup [zantrim::sizer::pair $setup pfet 0.4 0.6]] <= 1}
 } -result 1
 
 # With the offset row at 2 mV the pair's area is set by the noise alone
 test sizer-3.7 {with the noise binding, the chosen pair keeps its noise share and four fingers fewer do not} -constraints tables -body {
     set setup [zantrim::sizer::setup sky130 $tables]
     dict set setup limits offset 2.0
-    set pair [zantrim::sizer::pair $setup pfet 0.4]
+    set pair [zantrim::sizer::pair $setup pfet 0.4 0.6]
     list [expr {[pair_share $setup $pair] <= 1}] [expr {[pair_share $setup [fewer_fingers $pair]] <= 1}]
 } -result {1 0}
 
@@ -341,6 +342,83 @@ test sizer-7.2 {at 1.253 mV, just past 1.24 mV, no unit keeps the step within 0.
     set setup [zantrim::sizer::setup sky130 $tables]
     zantrim::sizer::dac $setup pfet {} 1.253e-3 [trim_gm1s $setup]
 } -returnCodes error -result {no trim unit covers 4 offset sigmas (1.25 mV) at the highest gm1 with a step under 0.4 mV at the lowest}
+
+# The noise split. With the noise row at 14 nV/rtHz the budget is
+# 0.8 x 14 = 11.2 nV/rtHz. The pair and the loads' noise both fall as
+# 1 / current, so the split does not move with the row: the loads fit
+# beside the pair up to 0.45 of the budget, not at 0.50 nor at the 0.6
+# that was once fixed. The pair and the loads are table reads at the
+# common mode 0.4 V with n1 at 0.77 V, near the committed design's.
+set no_room "no load keeps the noise within 11.2 nV/rtHz beside the pair with its gate below the error amplifier's headroom"
+
+proc split_setup {} {
+    global tables noise14
+    set setup [zantrim::sizer::setup sky130 $tables {} $noise14]
+    dict set setup polarity pfet
+    return $setup
+}
+
+# the loads beside the pair picked at a share, or their message
+proc loads_at {setup share} {
+    set pair [zantrim::sizer::pair $setup pfet 0.4 $share]
+    catch {zantrim::sizer::loads $setup pfet $pair [dict get $pair current] 0.77 0.4 0.5} result
+    return $result
+}
+
+test sizer-9.1 {at 14 nV/rtHz the split gives the pair 0.45 of the budget, the highest share with loads beside it} -constraints tables -body {
+    set split [zantrim::sizer::noise_split [split_setup] pfet 0.4 0.77 {}]
+    list [dict get $split share] [dict get $split notes]
+} -result [list 0.45 [list "noise split: 0.45 of the budget to the pair (at 0.50, $no_room)"]]
+
+test sizer-9.2 {at 14 nV/rtHz no loads fit beside the pair at the fixed 0.6 nor at 0.50, and they do at 0.45} -constraints tables -body {
+    set setup [split_setup]
+    list [loads_at $setup 0.6] [loads_at $setup 0.5] [dict exists [loads_at $setup 0.45] length]
+} -result [list $no_room $no_room 1]
+
+test sizer-9.3 {the pair at the chosen 0.45 keeps 2 vn^2 within 0.45 x (11.2 nV)^2 = 56.45 nV^2 at every corner, and above 0.9 of it at the worst} -constraints tables -body {
+    set setup [split_setup]
+    set pair [dict get [zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}] pair]
+    set worst 0.0
+    foreach corner [dict get $setup corners] {
+        set vn [zantrim::sizer::pair_noise $setup pfet $pair [dict get $corner name]]
+        set worst [expr {max($worst, 2 * $vn ** 2)}]
+    }
+    expr {$worst <= 56.45e-18 && $worst > 0.9 * 56.45e-18}
+} -result 1
+
+test sizer-9.4 {the shares are tried from the highest down whatever their order in the list} -constraints tables -body {
+    set setup [split_setup]
+    set saved $zantrim::sizer::pair_shares
+    set results {}
+    try {
+        foreach shares [list $saved [lreverse $saved] {0.3 0.5 0.45 0.6}] {
+            set zantrim::sizer::pair_shares $shares
+            lappend results [dict get [zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}] share]
+        }
+    } finally {
+        set zantrim::sizer::pair_shares $saved
+    }
+    set results
+} -result {0.45 0.45 0.45}
+
+test sizer-9.5 {on the locked specification the split gives the pair 0.65, the loads failing at 0.70} -constraints tables -body {
+    set setup [zantrim::sizer::setup sky130 $tables]
+    dict set setup polarity pfet
+    set split [zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}]
+    list [dict get $split share] [string match "noise split: 0.65 of the budget to the pair (at 0.70, no load keeps*" [lindex [dict get $split notes] 0]]
+} -result {0.65 1}
+
+# The pair at 0.45 draws 2 x 56.0 uA, and a supply row just under that
+# leaves no share. Above 0.45 the loads fail, below it the pair.
+test sizer-9.6 {a supply row 0.1 uA over the pair at 0.45 keeps that share, 0.1 uA under it leaves none} -constraints tables -body {
+    set setup [split_setup]
+    set tail [expr {2 * [dict get [zantrim::sizer::pair $setup pfet 0.4 0.45] current] * 1e3}]
+    dict set setup limits idd [expr {$tail + 0.1e-3}]
+    set kept [dict get [zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}] share]
+    dict set setup limits idd [expr {$tail - 0.1e-3}]
+    catch {zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}} message
+    list $kept [format %.1f [expr {$tail * 1e3}]] $message
+} -match glob -result [list 0.45 112.0 "no share of the noise budget leaves room for both the pair and the loads: at 0.80, $no_room; at 0.20, no pfet input pair keeps within 0.20 of 11.2 nV/rtHz *supply limit (tried * lengths and gm/ID)"]
 
 test sizer-8.1 {the sky130 setup has the four crossings of signoff/crossings/ota_sky130.toml, marked as crossings} -constraints tables -body {
     set setup [zantrim::sizer::setup sky130 $tables]

@@ -491,7 +491,6 @@ proc zantrim::sizer::extreme {results figure which} {
 namespace eval zantrim::sizer {
     # design margins against the specification
     variable noise_share 0.8
-    variable pair_share 0.6
     variable other_share 0.05
     variable ugf_margin 1.3
     variable pm_margin 20
@@ -505,6 +504,9 @@ namespace eval zantrim::sizer {
     variable vocm_sigmas 3
     variable area_margin 0.97
     variable attempts 8
+
+    # the pair's shares of the noise budget, highest first
+    variable pair_shares {0.8 0.75 0.7 0.65 0.6 0.55 0.5 0.45 0.4 0.35 0.3 0.25 0.2}
 
     # inversion levels by role (gm/ID in S/A)
     variable levels {source 12 second 12 error 16 bias 17}
@@ -532,32 +534,35 @@ proc zantrim::sizer::set_device {sizes name fingers length finger} {
     return $sizes
 }
 
-# The input pair: length and gm/ID that meet the pair's part of the
+# The input pair: length and gm/ID that keep within its share of the
 # noise budget at every corner with the least current, with its fT well
 # above the UGF and the tail's headroom kept
-proc zantrim::sizer::pair {setup polarity vcm} {
+proc zantrim::sizer::pair {setup polarity vcm share} {
+    return [pick_pair $setup $polarity [pair_candidates $setup $polarity $vcm] $share]
+}
+
+# Every pair length and gm/ID whose fT and tail headroom pass at every
+# corner, with its worst noise and the gate area that the trim needs.
+# None of it depends on the pair's share of the noise budget.
+proc zantrim::sizer::pair_candidates {setup polarity vcm} {
     variable dac_units
     variable dac_error
     variable offset_sigmas
-    variable noise_share
-    variable pair_share
     variable pair_ft_ratio
     variable vds_margin
     lassign [kinds $polarity] pk nk
     set kit [dict get $setup kit]
     set finger [dict get $kit finger_w]
-    set target [expr {$noise_share * [dict get $setup limits noise] * 1e-9}]
     set least_ft [expr {$pair_ft_ratio * [dict get $setup limits ugf] * 1e6}]
     set limit [expr {[dict get $setup limits offset] * 1e-3}]
-    set supply [expr {[dict get $setup limits idd] * 1e-3}]
     set typical [dict get $setup contexts [dict get $setup typical]]
-    set best {}
+    set candidates {}
     set tried 0
     foreach length [dict get $kit lengths] {
         for {set level 8} {$level <= 26} {incr level} {
             if {[catch {density $typical $pk $length 0.5 $level} per_um]} continue
             incr tried
-            set needed 0
+            set noise_power 0
             set ft Inf
             set fits 1
             set levels_seen {}
@@ -568,7 +573,7 @@ proc zantrim::sizer::pair {setup polarity vcm} {
                     break
                 }
                 set noise [expr {hypot([dict get $point vn_thermal], [dict get $point vn_flicker])}]
-                set needed [expr {max($needed, 2 * $noise ** 2 / ($pair_share * $target ** 2))}]
+                set noise_power [expr {max($noise_power, $noise ** 2)}]
                 set ft [expr {min($ft, [dict get $point ft])}]
                 lappend levels_seen [dict get $point gm_id]
                 set vdd [dict get $corner vdd]
@@ -585,20 +590,37 @@ proc zantrim::sizer::pair {setup polarity vcm} {
             set spread [expr {[tcl::mathfunc::min {*}$levels_seen] / [tcl::mathfunc::max {*}$levels_seen]}]
             set sigma [expr {($limit - $dac_error) * $dac_units / (2 * $offset_sigmas * 1.1) * $spread}]
             set matched [expr {(1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / $sigma) ** 2 / ($finger * $length)}]
-            set needed [expr {max($needed, $matched)}]
-            set count [expr {max(4, int(ceil($needed / 4.0)) * 4)}]
-            set current [expr {$count * $finger * $per_um}]
-            if {2 * $current > $supply} continue
-            set area [expr {$count * $finger * $length}]
-            if {![llength $best] || $current < [dict get $best current] - 1e-9
-                    || (abs($current - [dict get $best current]) <= 1e-9 && $area < [dict get $best area])} {
-                set best [dict create length $length level $level fingers $count current $current \
-                    area $area ft $ft polarity $polarity]
-            }
+            lappend candidates [dict create length $length level $level per_um $per_um \
+                noise_power $noise_power ft $ft matched $matched]
+        }
+    }
+    return [dict create tried $tried least_ft $least_ft candidates $candidates]
+}
+
+# The pair of least current among the candidates at a share of the noise
+# budget, the smaller area between equal currents
+proc zantrim::sizer::pick_pair {setup polarity candidates share} {
+    variable noise_share
+    lassign [kinds $polarity] pk
+    set finger [dict get $setup kit finger_w]
+    set target [expr {$noise_share * [dict get $setup limits noise] * 1e-9}]
+    set supply [expr {[dict get $setup limits idd] * 1e-3}]
+    set best {}
+    foreach candidate [dict get $candidates candidates] {
+        dict with candidate {}
+        set needed [expr {max(2 * $noise_power / ($share * $target ** 2), $matched)}]
+        set count [expr {max(4, int(ceil($needed / 4.0)) * 4)}]
+        set current [expr {$count * $finger * $per_um}]
+        if {2 * $current > $supply} continue
+        set area [expr {$count * $finger * $length}]
+        if {![llength $best] || $current < [dict get $best current] - 1e-9
+                || (abs($current - [dict get $best current]) <= 1e-9 && $area < [dict get $best area])} {
+            set best [dict create length $length level $level fingers $count current $current \
+                area $area ft $ft polarity $polarity]
         }
     }
     if {![llength $best]} {
-        error "no $pk input pair meets [format %.3g [expr {$target * 1e9}]] nV/rtHz with its fT above [format %.3g [expr {$least_ft / 1e6}]] MHz, the tail's headroom and a tail within the [format %.3g [expr {$supply * 1e3}]] mA supply limit (tried $tried lengths and gm/ID)"
+        error "no $pk input pair keeps within [format %.2f $share] of [format %.3g [expr {$target * 1e9}]] nV/rtHz with its fT above [format %.3g [expr {[dict get $candidates least_ft] / 1e6}]] MHz, the tail's headroom and a tail within the [format %.3g [expr {$supply * 1e3}]] mA supply limit (tried [dict get $candidates tried] lengths and gm/ID)"
     }
     return $best
 }
@@ -1068,17 +1090,20 @@ proc zantrim::sizer::design {setup {options {}}} {
     set vdd [dict get $typical vdd]
     set notes {}
 
-    # pair polarity from the tables
+    # Pair polarity from the tables, each pair at the top share of the
+    # noise budget. A pair that fails there fails at every lower share.
+    set share [lindex $zantrim::sizer::pair_shares 0]
     set pairs {}
     foreach polarity {pfet nfet} {
         set vcm [expr {$polarity eq "pfet" ? 0.25 * $vdd : 0.75 * $vdd}]
-        if {[catch {pair $setup $polarity $vcm} found]} {
+        if {[catch {pair $setup $polarity $vcm $share} found]} {
             lappend notes "$polarity pair: $found"
             progress "$polarity pair: none meets the noise, fT, headroom and supply rules"
             continue
         }
-        lappend notes [format "%s pair: L %g um, gm/ID %g S/A, %d fingers, %.1f uA each" $polarity \
-            [dict get $found length] [dict get $found level] [dict get $found fingers] [expr {[dict get $found current] * 1e6}]]
+        lappend notes [format "%s pair at %.2f of the noise budget: L %g um, gm/ID %g S/A, %d fingers, %.1f uA each" \
+            $polarity $share [dict get $found length] [dict get $found level] [dict get $found fingers] \
+            [expr {[dict get $found current] * 1e6}]]
         progress [lindex $notes end]
         dict set pairs $polarity $found
     }
@@ -1124,6 +1149,57 @@ proc zantrim::sizer::design {setup {options {}}} {
     error "no design: [join [concat $notes $failures] {; }]"
 }
 
+# The noise split: the pair's share of the budget from the top down,
+# and at each share the pair, its trim DAC and the loads. The first share
+# that gives all three wins. The pair's current falls as its share rises,
+# so that is also the pair of least current.
+proc zantrim::sizer::noise_split {setup polarity vcm n1 gm1s} {
+    variable pair_shares
+    variable dac_units
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    lassign [kinds $polarity] pk
+    set candidates [pair_candidates $setup $polarity $vcm]
+    set failures {}
+    foreach share [lsort -real -decreasing $pair_shares] {
+        if {[catch {
+            set pair [pick_pair $setup $polarity $candidates $share]
+
+            # four more pair fingers at a time where no trim unit fits the rules
+            for {set more 0} {1} {incr more} {
+                set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
+                set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
+                if {![catch {dac $setup $polarity $pair $offset $gm1s} dac]} break
+                if {$more >= 4} {
+                    error $dac
+                }
+                set per_finger [expr {[dict get $pair current] / [dict get $pair fingers]}]
+                dict incr pair fingers 4
+                dict set pair current [expr {$per_finger * [dict get $pair fingers]}]
+            }
+            set unit [dict get $dac unit]
+            lassign [unit_length $setup $polarity $pair $unit 1] unit_length carry
+            set load_current [expr {[dict get $pair current] + $dac_units / 2.0 * $unit}]
+            set loads [loads $setup $polarity $pair $load_current $n1 $vcm [nearest $kit 0.5]]
+        } message]} {
+            lappend failures $share $message
+            continue
+        }
+        set notes {}
+        if {[llength $failures]} {
+            lassign [lrange $failures end-1 end] above reason
+            lappend notes [format "noise split: %.2f of the budget to the pair (at %.2f, %s)" $share $above $reason]
+        }
+        return [dict create share $share pair $pair dac $dac unit_length $unit_length carry $carry \
+            load_current $load_current loads $loads notes $notes]
+    }
+    set reasons [list [format "at %.2f, %s" {*}[lrange $failures 0 1]]]
+    if {[lindex $failures end] ne [lindex $failures 1]} {
+        lappend reasons [format "at %.2f, %s" {*}[lrange $failures end-1 end]]
+    }
+    error "no share of the noise budget leaves room for both the pair and the loads: [join $reasons {; }]"
+}
+
 # One pass of the sizing at a common mode: the pair, the DAC, the loads,
 # the sources and the error amplifier, the second stage and the loops.
 # Returns the choices and the common mode that the second stage needs.
@@ -1141,23 +1217,12 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
     set second_vds [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
     set notes {}
 
-    # four more pair fingers at a time where no trim unit fits the rules
-    set pair [pair $setup $polarity $vcm]
-    for {set more 0} {1} {incr more} {
-        set area [expr {[dict get $pair fingers] * $finger * [dict get $pair length]}]
-        set offset [expr {1.05 * sqrt(2) * [dict get $kit sizer mismatch $pk] / sqrt($area)}]
-        if {![catch {dac $setup $polarity $pair $offset $gm1s} dac]} break
-        if {$more >= 4} {
-            error $dac
-        }
-        set per_finger [expr {[dict get $pair current] / [dict get $pair fingers]}]
-        dict incr pair fingers 4
-        dict set pair current [expr {$per_finger * [dict get $pair fingers]}]
+    set split [noise_split $setup $polarity $vcm $n1 $gm1s]
+    foreach key {share pair dac unit_length carry load_current loads} {
+        set $key [dict get $split $key]
     }
     set unit [dict get $dac unit]
-    lassign [unit_length $setup $polarity $pair $unit 1] unit_length carry
-    set load_current [expr {[dict get $pair current] + $dac_units / 2.0 * $unit}]
-    set loads [loads $setup $polarity $pair $load_current $n1 $vcm [nearest $kit 0.5]]
+    lappend notes {*}[dict get $split notes]
 
     set choices [dict create vcm $vcm ibias $ibias \
         reference [dict get $dac reference] tap [dict get $dac tap] dac_diode [dict get $dac diode] \
@@ -1265,7 +1330,8 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
         dict set gm1s $name [dict get $results $name op points M1 gm]
     }
     return [dict create choices $choices needed $needed n1 $n1 gm1s $gm1s notes [concat $notes $tried_options] \
-        unit_length $unit_length carry $carry source_length $source_length ratio $ratio met $met]
+        unit_length $unit_length carry $carry source_length $source_length ratio $ratio met $met \
+        share $share pair $pair loads $loads]
 }
 
 # The trim rules at every corner: step plus the DAC's error within the
@@ -1327,8 +1393,8 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
             incr pass -1
             continue
         }
-        progress [format "pass %d: %s, common mode %.2f V: the second stage wants %.2f V" \
-            $count $label $vcm [dict get $found needed]]
+        progress [format "pass %d: %s, common mode %.2f V, pair at %.2f of the noise budget: the second stage wants %.2f V" \
+            $count $label $vcm [dict get $found share] [dict get $found needed]]
         set last $found
         dict set last vcm $vcm
         set n1 [dict get $found n1]
@@ -1349,7 +1415,8 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
                 set refused [list $middle $found]
                 continue
             }
-            progress [format "pass %d: %s, common mode %.2f V: held" $count $label $middle]
+            progress [format "pass %d: %s, common mode %.2f V, pair at %.2f of the noise budget: held" \
+                $count $label $middle [dict get $found share]]
             set last $found
             dict set last vcm $middle
         }
@@ -1367,8 +1434,8 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
             dict set last $key [dict get $found $key]
         }
         set kept [trim_rules $setup [assess $setup [compose $kit [dict get $last choices]]]]
-        progress [format "pass %d: %s, common mode %.2f V, the DAC on the amplifier's gm1: trim rules %s" \
-            $count $label $vcm [expr {$kept ? "kept" : "missed"}]]
+        progress [format "pass %d: %s, common mode %.2f V, pair at %.2f of the noise budget, the DAC on the amplifier's gm1: trim rules %s" \
+            $count $label $vcm [dict get $found share] [expr {$kept ? "kept" : "missed"}]]
         if {!$kept} {
             lappend notes "the trim step or range misses its rule at some corner"
         }
@@ -1388,6 +1455,11 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
         lappend unique [format "phase margin target cut to %.0f deg over the limit: no second-stage current within the supply limit reaches %.0f deg" \
             [dict get $choices pm_margin] $zantrim::sizer::pm_margin]
     }
+    set pair [dict get $last pair]
+    set loads [dict get $last loads]
+    lappend unique [format "noise split: the pair at %.2f of the budget (L %g um, gm/ID %g S/A, %d fingers, %.1f uA each), the loads at L %g um and gm/ID %g S/A (%d fingers)" \
+        [dict get $last share] [dict get $pair length] [dict get $pair level] [dict get $pair fingers] \
+        [expr {[dict get $pair current] * 1e6}] [dict get $loads length] [dict get $loads level] [dict get $loads fingers]]
     lappend unique [format "common mode %.2f V, unit %.1f nA at L %g um (major carry 3 sigma %.3f mV), source length %g um, second stage at L %g um, diode ratio %d" \
         $vcm [expr {[dict get $sizes iu] * 1e9}] [dict get $last unit_length] [expr {$carry * 1e3}] \
         [dict get $last source_length] $second_length [dict get $last ratio]]

@@ -17,18 +17,27 @@ the diode and the load mirror. Mismatch uses the kit's threshold constants per d
 ## How the sizes follow from the specification
 
 1. **Input pair.** For each polarity, every length and gm/ID from 8 to 26 S/A is tried. The pair
-   takes 0.6 of a noise budget of 0.8 times the noise row at every corner, keeps its fT above five
-   times the UGF row and its tail out of the triode region, has enough gate area for the trim range
-   below, and draws less than the supply row. The least current wins, in a multiple of four fingers
-   for the common centroid.
+   keeps within its share of a noise budget of 0.8 times the noise row at every corner, keeps its fT
+   above five times the UGF row and its tail out of the triode region, has enough gate area for the
+   trim range below, and draws less than the supply row. The least current wins, in a multiple of
+   four fingers for the common centroid. The polarity of least current is tried first, each pair
+   taken at the top share of 0.8.
 2. **Trim DAC.** The unit current covers four offset sigmas with 31 units at the highest gm1, and
    its step 2 Iu / gm1 plus the DAC's allowed error of 0.1 mV stays within the offset row at the
    lowest gm1. Once a pass has run, gm1 is the amplifier's own at each corner. The bias taps give
    the unit with the fewest fingers, and the unit length is the shortest that keeps three sigmas
    of the major-carry error within 0.1 mV, else the kit's longest.
 3. **Loads.** The loads carry the pair current and half the DAC's mid-scale current. Their length
-   and gm/ID keep the noise within what the pair leaves, with the diode's gate low enough for the
-   error amplifier's input to stay saturated. Of those, the highest fT and then the least area win.
+   and gm/ID keep the noise within what the pair leaves of 0.95 of the budget (the rest is the
+   DAC's), with the diode's gate low enough for the error amplifier's input to stay saturated. Of
+   those, the highest fT and then the least area win.
+
+   The pair's share is searched with steps 1 to 3, from 0.8 of the budget down to 0.2 in steps of
+   0.05. The first share at which the pair, its DAC and the loads all exist is taken. Because the
+   pair's current falls as its share rises, that is the pair of least current that leaves room for
+   the loads. The loads read the noise of the pair as sized, not its share, so a pair whose trim
+   area makes it quieter than its share leaves them more. Every pass prints the share, and the
+   notes give the share just above it and why it failed. The search reads tables only.
 4. **Sources and error amplifier.** Every source length up to the kit's longest and every gm/ID
    from 6 to 12 is tried where the tails keep 50 mV of VDS margin. The replica MCR1/MCR2 is set so
    that Rdeg carries no current at tt. Rdeg is chosen for the common-mode sigma target (three sigmas
@@ -66,7 +75,7 @@ The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
 
 | margin | value |
 |---|---|
-| noise budget | 0.8 of the row, 0.6 of it for the pair |
+| noise budget | 0.8 of the row, of it 0.8 down to 0.2 for the pair (searched) and 0.05 for the DAC |
 | UGF | 1.3 times the row at the slowest corner |
 | pm | row + 20 deg (then + 10, + 5) |
 | cm_pm | row + 5 deg |
@@ -77,7 +86,11 @@ The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
 ## SKY130
 
 `bin/zantrim size --kit sky130` chose the PMOS pair (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a
-side) over an NMOS pair that would need 57 uA a side. The tails stay saturated at the crossings only
+side) over an NMOS pair that would need 42.7 uA a side at the top share. The pair takes 0.65 of the
+noise budget. From 0.8 to 0.7 the pair of least current is at L 1 um (gm/ID 15, 44 fingers,
+24.2 uA), and no load keeps the noise within what it leaves. At 0.65 the pair is the one that the
+fixed share of 0.6 used to give, because its gate area is set by the trim range, not by its noise,
+so the sizes and predictions are those of the fixed share. The tails stay saturated at the crossings only
 up to a common mode of 0.40 V, under the 0.48 V that the swing row wants at the lowest output, so the
 common mode is 0.40 V. The sources at L 1 um do not keep the tails saturated there, and every
 candidate has them at L 0.5 um. It drew four candidates:
