@@ -372,6 +372,50 @@ test predict-5.6 {a missing bench or table fails before any run} -body {
     set messages
 } -result {{noise.sp does not exist (make views KIT=sky130)} {} {table BUILD/tables/tt_027/pfet.csv does not exist} {}}
 
+# Views in a folder of their own, as for a sizer case: the netlist and
+# benches come from there, the tables from the build folder, and the
+# square law from the sizes given. Doubling Cc halves the square law's
+# UGF = gm1 / (2 pi Cc).
+set views [scratch]
+write_text [file join $views ota.spice] "* stand-in netlist of a case\n"
+foreach bench {ac noise} {
+    write_text [file join $views bench $bench.sp] "* stand-in $bench bench of a case\n.param vdd=1.8\nvdd vdd 0 {vdd}\n.end\n"
+}
+set doubled [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+dict set doubled cc [expr {2 * [dict get $doubled cc]}]
+set doubled_path [write_text [file join [scratch] ota.sizes.tcl] [zantrim::sizer::sizes_text $doubled "a test"]]
+
+proc square_ugf {result} {
+    foreach row [dict get $result rows] {
+        if {[dict get $row corner] eq "tt" && [dict get $row figure] eq "ugf"} {
+            return [dict get $row square]
+        }
+    }
+}
+
+test predict-5.7 {a run on views of their own reads their netlist and benches, and the square law the sizes given} -body {
+    set runs [scratch]
+    with_ngspice $figures 0 {
+        set own [zantrim::predict::run sky130 $runs [predictions] $build $views $doubled_path]
+        set committed [zantrim::predict::run sky130 [scratch] [predictions] $build]
+    }
+    list [string trim [read_text [file join $runs ac_tt netlist.spice]]] \
+        [lindex [split [read_text [file join $runs noise_ss_hot deck.sp]] \n] 0] \
+        [format %.6f [expr {[square_ugf $own] / [square_ugf $committed]}]]
+} -result {{* stand-in netlist of a case} {* stand-in noise bench of a case} 0.500000}
+
+test predict-5.8 {views without a netlist, or a missing sizes file, fail before any run} -body {
+    set messages {}
+    foreach {folder sizes} [list [scratch] {} $views [file join [scratch] ota.sizes.tcl]] {
+        set runs [scratch]
+        with_ngspice $figures 0 {
+            catch {zantrim::predict::run sky130 $runs [predictions] $build $folder $sizes} message
+        }
+        lappend messages [string map [list $folder VIEWS $sizes SIZES] $message] [glob -nocomplain -directory $runs *]
+    }
+    set messages
+} -match glob -result {{ota.spice does not exist (zantrim write --kit sky130 --out *)} {} {sizes file SIZES does not exist} {}}
+
 # command line
 test predict-6.1 {a missing or garbled predictions file exits 1 with one line} -body {
     set missing [file join [scratch] predicted.csv]
@@ -397,6 +441,12 @@ test predict-6.3 {the usage names predict} -body {
     lassign [zantrim] code output errors
     list $code [string match "*zantrim predict --kit <kit> \\\[--runs <folder>\\\] \\\[--predicted <file>\\\]*" $errors]
 } -result {1 1}
+
+test predict-6.4 {zantrim predict --views on a folder without the views exits 1 naming zantrim write} -body {
+    set empty [scratch]
+    lassign [zantrim predict --kit sky130 --runs [scratch] --predicted [predictions] --views $empty] code output errors
+    list $code $output [string map [list [file tail $empty] VIEWS] $errors]
+} -result {1 {} {zantrim: ota.spice does not exist (zantrim write --kit sky130 --out VIEWS)}}
 
 file delete -force {*}$scratch_folders
 cleanupTests

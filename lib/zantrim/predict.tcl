@@ -301,15 +301,26 @@ proc zantrim::predict::report {result} {
     return [join $lines \n]
 }
 
-# Read, fit, run the benches and compare. build holds the netlist, the
-# benches and the tables (build/KIT by default), runs the run folders
-# (build/runs/predict) and predicted the sizer's file (build/predicted.csv).
-proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
+# Read, fit, run the benches and compare. build holds the tables
+# (build/KIT by default), views the netlist and the benches (build),
+# runs the run folders (build/runs/predict), predicted the sizer's file
+# (build/predicted.csv) and sizes the sizes of the square law
+# (designs/KIT/ota.sizes.tcl), which must be those of the views.
+proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {views {}} {sizes_path {}}} {
     variable corners
     variable figures
     set kit [zantrim::kit::load $kit_name]
     if {$build eq ""} {
         set build [file join $zantrim::root build $kit_name]
+    }
+    set hint "make views KIT=$kit_name"
+    if {$views eq ""} {
+        set views $build
+    } else {
+        set hint "zantrim write --kit $kit_name --out [zantrim::writer::display_path $views]"
+    }
+    if {$sizes_path eq ""} {
+        set sizes_path [file join $zantrim::root designs $kit_name ota.sizes.tcl]
     }
     if {$runs eq ""} {
         set runs [file join $build runs predict]
@@ -328,16 +339,15 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}}} {
         currents $predictions $corner
     }
 
-    set netlist [file join $build ota.spice]
-    set benches [dict create ac [file join $build bench ac.sp] noise [file join $build bench noise.sp]]
+    set netlist [file join $views ota.spice]
+    set benches [dict create ac [file join $views bench ac.sp] noise [file join $views bench noise.sp]]
     foreach path [list $netlist {*}[dict values $benches]] {
         if {![file isfile $path]} {
-            error "[zantrim::writer::display_path $path] does not exist (make views KIT=$kit_name)"
+            error "[zantrim::writer::display_path $path] does not exist ($hint)"
         }
     }
 
     # square-law figures
-    set sizes_path [file join $zantrim::root designs $kit_name ota.sizes.tcl]
     set sizes [zantrim::sizes::read $sizes_path]
     if {[dict get $sizes kit] ne $kit_name} {
         error "[zantrim::writer::display_path $sizes_path] is for kit '[dict get $sizes kit]', not '$kit_name'"
