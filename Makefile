@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZES := designs/$(KIT)/ota.sizes.tcl
 TOOL := bin/zantrim $(wildcard lib/zantrim/*.tcl) $(wildcard templates/*.sp templates/checks/*.sp) kits/$(KIT).tcl
 
-.PHONY: all tables sizes bench-size bench-tables midpoints views layout views-commit layout-commit controller points predict crossings test signoff clean
+.PHONY: all tables sizes bench-size bench-tables midpoints views layout views-commit layout-commit controller points predict sizer-cases crossings test signoff clean
 
 all: tables sizes views layout controller
 
@@ -111,6 +111,28 @@ points:
 # the sizer's gain, UGF and noise against ngspice on the schematic
 predict:
 	$(TCLSH) bin/zantrim predict --kit $(KIT)
+
+# Each limits copy tests/cases/ota_KIT_NAME.limits.toml sized into
+# build/KIT/cases/NAME with its views, and the sizer's gain, UGF and noise
+# held against ngspice on that schematic. Outside CI. A failed sizing or
+# a miss fails the case, and `make -k sizer-cases` goes on past it.
+SIZER_CASES := $(patsubst tests/cases/ota_$(KIT)_%.limits.toml,%,$(wildcard tests/cases/ota_$(KIT)_*.limits.toml))
+
+sizer-cases: $(addprefix sizer-case-,$(SIZER_CASES))
+
+sizer-case-%:
+	rm -rf $(BUILD)/cases/$*
+	mkdir -p $(BUILD)/cases/$*
+	$(TCLSH) bin/zantrim size --kit $(KIT) --limits tests/cases/ota_$(KIT)_$*.limits.toml \
+	    --out $(BUILD)/cases/$*/ota.sizes.tcl --predicted $(BUILD)/cases/$*/predicted.csv \
+	    > $(BUILD)/cases/$*/size.log 2>&1 || { tail -1 $(BUILD)/cases/$*/size.log; exit 1; }
+	@grep -E '^(noise split|common mode|drawn)' $(BUILD)/cases/$*/size.log
+	$(TCLSH) bin/zantrim write --kit $(KIT) --sizes $(BUILD)/cases/$*/ota.sizes.tcl --out $(BUILD)/cases/$*
+	$(TCLSH) bin/zantrim predict --kit $(KIT) --views $(BUILD)/cases/$* --sizes $(BUILD)/cases/$*/ota.sizes.tcl \
+	    --predicted $(BUILD)/cases/$*/predicted.csv --runs $(BUILD)/cases/$*/runs > $(BUILD)/cases/$*/predict.log 2>&1; \
+	    status=$$?; cat $(BUILD)/cases/$*/predict.log; \
+	    if [ $$status -ne 0 ]; then exit 1; fi; \
+	    grep -qx 'no misses' $(BUILD)/cases/$*/predict.log || { echo "sizer-case-$*: the predictions miss ngspice"; exit 1; }
 
 # every bench at the crossings, on the extracted netlist; outside CI.
 # Each bench has its own run folder, so `make -j7 crossings` runs them side by side.

@@ -1,10 +1,11 @@
 # The sizer
 
 `bin/zantrim size --kit KIT` sizes the whole block from the kit's gm/ID tables and the locked
-specification (`signoff/ota_KIT.limits.toml`), so every limit is read in one place. It writes the
-sizes file and `build/KIT/predicted.csv`, which holds the predicted gain, UGF, phase margins,
-noise, supply current, common-mode crossover, diode pole, trim step and range, mismatch sigmas and
-every device's current, gm and VDS margin at each corner and crossing. Nothing is written unless
+specification (`signoff/ota_KIT.limits.toml`, or the file given with `--limits`), so every limit is
+read in one place. It writes the sizes file and `build/KIT/predicted.csv`, which holds the
+predicted gain, UGF, phase margins, noise, supply current, common-mode crossover, diode pole, trim
+step and range, mismatch sigmas and every device's current, gm and VDS margin at each corner and
+crossing. Nothing is written unless
 the whole sizing succeeds. The SKY130 sizes in `designs/sky130/ota.sizes.tcl` are the sizer's
 output, and the sign-off holds the committed file equal to a fresh run.
 
@@ -164,8 +165,9 @@ three corners and compares gain, UGF and noise with `build/sky130/predicted.csv`
 it gives the square-law estimate of the same sizes, gm = sqrt(2 k' (W/L) ID) and gds = lambda ID,
 with k' and lambda fitted once on the tt_027 tables at L 0.5 um, VDS 0.6 V and gm/ID 10 (nfet k'
 206.2 uA/V2, lambda 0.1241 1/V; pfet k' 52.1 uA/V2, lambda 0.1131 1/V). A gain more than 3 dB off,
-or a UGF or noise more than 20 % off, is a miss. This table is from the run of `make bench-size` on
-the committed sizes:
+or a UGF or noise more than 20 % off, is a miss. With `--views` and `--sizes` it reads views written
+into another folder and the sizes that they came from, as the sizer cases below do. This table is
+from the run of `make bench-size` on the committed sizes:
 
 | corner | figure | sizer | square law | ngspice | sizer off | square law off |
 |---|---|---|---|---|---|---|
@@ -183,6 +185,66 @@ The sizer has no miss. The square law misses the gain at tt and ss_hot, the UGF 
 and the noise everywhere, because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
 passives were scaled by corner, the sizer read the UGF at ff_cold much too high, because Rz falls by
 14 % there and its zero moves up.
+
+## Sizer cases
+
+The sizer is also run end to end on specifications other than the locked one. Each case in
+`tests/cases` is a copy of `signoff/ota_sky130.limits.toml` with one limit changed, and it says
+which in its first line:
+
+| case | file | changed limit |
+|---|---|---|
+| noise14 | `tests/cases/ota_sky130_noise14.limits.toml` | noise at most 14 nV/rtHz (not 20) |
+| ugf30 | `tests/cases/ota_sky130_ugf30.limits.toml` | UGF at least 30 MHz (not 20) |
+
+`make sizer-cases` sizes each case with `zantrim size --limits` into `build/sky130/cases/NAME`,
+writes its views there with `zantrim write` and runs `zantrim predict --views` on them. That runs
+the ac and noise benches on the case's schematic netlist at tt, ss_hot and ff_cold. A case fails
+when its sizing fails or when a prediction misses (gain more than 3 dB, UGF or noise more than
+20 % off ngspice). The crossings of `signoff/crossings/ota_sky130.toml` are sized for in every
+case. `make -k sizer-cases` goes on past a failed case.
+
+The figures below are from `make -k -j2 sizer-cases` on this machine.
+
+**ugf30** sizes and meets its predictions. The pair takes 0.8 of the noise budget. The pair of
+least current is the committed one (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a side), because the
+L 1 um pair that would draw less has its fT under five times the 30 MHz row. Its own trim area
+makes it quieter than its share, so the loads still fit beside it (L 10 um, gm/ID 4, 6 fingers).
+Cc is set for 39 MHz at the slowest corner, and the first candidate is drawn at 9519 um2, within
+the budget of 9700 um2. The sizes that differ from the committed design, which is what the search
+gives on the locked specification:
+
+| size | committed | ugf30 |
+|---|---|---|
+| pair's share of the noise budget | 0.65 | 0.80 |
+| M6, M6B fingers (L 0.5 um) | 4 | 5 |
+| M7, M7B fingers (L 0.5 um) | 16 | 20 |
+| Cc | 1.82 pF | 1.67 pF |
+| Rz | 5.01 kohm | 4.41 kohm |
+| Rcm | 700 kohm | 600 kohm |
+| Ccm | 0.14 pF | 0.16 pF |
+| Rdeg | 48.4 kohm | 42.1 kohm |
+
+| corner | figure | sizer | ngspice | sizer off |
+|---|---|---|---|---|
+| tt | gain (dB) | 72.67 | 72.66 | +0.01 dB |
+| tt | UGF (MHz) | 58.07 | 55.87 | +3.9 % |
+| tt | noise (nV/rtHz) | 12.70 | 12.73 | -0.3 % |
+| ss_hot | gain (dB) | 68.73 | 68.61 | +0.12 dB |
+| ss_hot | UGF (MHz) | 42.94 | 40.84 | +5.1 % |
+| ss_hot | noise (nV/rtHz) | 15.12 | 15.14 | -0.1 % |
+| ff_cold | gain (dB) | 74.58 | 74.63 | -0.05 dB |
+| ff_cold | UGF (MHz) | 80.04 | 78.85 | +1.5 % |
+| ff_cold | noise (nV/rtHz) | 10.51 | 10.57 | -0.6 % |
+
+**noise14** fails, and it stays in as a miss. With the fixed share of 0.6 the sizer stopped at
+the loads, because none kept the noise within what the pair left of 11.2 nV/rtHz. The search now
+gives the pair 0.45 of the budget (L 0.5 um, gm/ID 17, 200 fingers, 56.0 uA a side), with the
+loads at L 10 um and gm/ID 5 (18 fingers) and Cc at 6.43 pF. The first candidate is drawn at
+249.62 x 131.76 um (32891 um2) against the budget of 9700 um2. Its widest rows hold the loads and
+the diodes (M3, M4, MD1 and MD2 at L 10 um), and the pair's rows alone are 164.22 um wide. The
+sources are already at L 0.5 um and a smaller Cc does not narrow those rows, so `zantrim size`
+exits with "no sizes fit the area row" and no views or predictions are written for the case.
 
 ## SG13G2
 
