@@ -436,7 +436,7 @@ test predict-5.7 {one more crossing in the crossings file gets its rows and its 
     set runs [scratch]
     with_ngspice $figures 0 {
         set result [zantrim::predict::run sky130 $runs \
-            [write_text [file join [scratch] predicted.csv] "$base[join $extra \n]\n"] $build $made_up]
+            [write_text [file join [scratch] predicted.csv] "$base[join $extra \n]\n"] $build {} {} $made_up]
     }
     set models [split [read_text [file join $runs ac_tt_hot_high models.sp]] \n]
     list [lmap row [lrange [dict get $result rows] end-3 end] {list [dict get $row corner] [dict get $row figure]}] \
@@ -448,7 +448,7 @@ test predict-5.7 {one more crossing in the crossings file gets its rows and its 
 test predict-5.8 {a crossing missing from the predictions fails before any run} -body {
     set runs [scratch]
     with_ngspice $figures 0 {
-        catch {zantrim::predict::run sky130 $runs [predictions] $build $made_up} message
+        catch {zantrim::predict::run sky130 $runs [predictions] $build {} {} $made_up} message
     }
     list $message [glob -nocomplain -directory $runs *]
 } -result {{the predictions have no gain_db at tt_hot_high} {}}
@@ -459,7 +459,7 @@ test predict-5.9 {without a crossings file only the specification's corners run,
     file copy [file join $root signoff ota_sky130.limits.toml] [file join $bare signoff]
     set runs [scratch]
     with_ngspice $figures 0 {
-        set result [zantrim::predict::run sky130 $runs [predictions] $build $bare]
+        set result [zantrim::predict::run sky130 $runs [predictions] $build {} {} $bare]
     }
     list [lsort -unique [lmap row [dict get $result rows] {dict get $row corner}]] [dict get $result unrun] \
         [lindex [split [zantrim::predict::report $result] \n] end-2]
@@ -511,6 +511,50 @@ test predict-7.1 {at ss_cold_low the sizer's gain, UGF and noise are within the 
     set misses
 } -result {}
 
+# Views in a folder of their own, as for a sizer case: the netlist and
+# benches come from there, the tables from the build folder, and the
+# square law from the sizes given. Doubling Cc halves the square law's
+# UGF = gm1 / (2 pi Cc).
+set views [scratch]
+write_text [file join $views ota.spice] "* stand-in netlist of a case\n"
+foreach bench {ac noise} {
+    write_text [file join $views bench $bench.sp] "* stand-in $bench bench of a case\n.param vdd=1.8\nvdd vdd 0 {vdd}\n.end\n"
+}
+set doubled [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
+dict set doubled cc [expr {2 * [dict get $doubled cc]}]
+set doubled_path [write_text [file join [scratch] ota.sizes.tcl] [zantrim::sizer::sizes_text $doubled "a test"]]
+
+proc square_ugf {result} {
+    foreach row [dict get $result rows] {
+        if {[dict get $row corner] eq "tt" && [dict get $row figure] eq "ugf"} {
+            return [dict get $row square]
+        }
+    }
+}
+
+test predict-5.13 {a run on views of their own reads their netlist and benches, and the square law the sizes given} -body {
+    set runs [scratch]
+    with_ngspice $figures 0 {
+        set own [zantrim::predict::run sky130 $runs [predictions] $build $views $doubled_path]
+        set committed [zantrim::predict::run sky130 [scratch] [predictions] $build]
+    }
+    list [string trim [read_text [file join $runs ac_tt netlist.spice]]] \
+        [lindex [split [read_text [file join $runs noise_ss_hot deck.sp]] \n] 0] \
+        [format %.6f [expr {[square_ugf $own] / [square_ugf $committed]}]]
+} -result {{* stand-in netlist of a case} {* stand-in noise bench of a case} 0.500000}
+
+test predict-5.14 {views without a netlist, or a missing sizes file, fail before any run} -body {
+    set messages {}
+    foreach {folder sizes} [list [scratch] {} $views [file join [scratch] ota.sizes.tcl]] {
+        set runs [scratch]
+        with_ngspice $figures 0 {
+            catch {zantrim::predict::run sky130 $runs [predictions] $build $folder $sizes} message
+        }
+        lappend messages [string map [list $folder VIEWS $sizes SIZES] $message] [glob -nocomplain -directory $runs *]
+    }
+    set messages
+} -match glob -result {{ota.spice does not exist (zantrim write --kit sky130 --out *)} {} {sizes file SIZES does not exist} {}}
+
 # command line
 test predict-6.1 {a missing or garbled predictions file exits 1 with one line} -body {
     set missing [file join [scratch] predicted.csv]
@@ -536,6 +580,12 @@ test predict-6.3 {the usage names predict} -body {
     lassign [zantrim] code output errors
     list $code [string match "*zantrim predict --kit <kit> \\\[--runs <folder>\\\] \\\[--predicted <file>\\\]*" $errors]
 } -result {1 1}
+
+test predict-6.4 {zantrim predict --views on a folder without the views exits 1 naming zantrim write} -body {
+    set empty [scratch]
+    lassign [zantrim predict --kit sky130 --runs [scratch] --predicted [predictions] --views $empty] code output errors
+    list $code $output [string map [list [file tail $empty] VIEWS] $errors]
+} -result {1 {} {zantrim: ota.spice does not exist (zantrim write --kit sky130 --out VIEWS)}}
 
 file delete -force {*}$scratch_folders
 cleanupTests

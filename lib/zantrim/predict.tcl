@@ -374,14 +374,17 @@ proc zantrim::predict::benches {} {
 }
 
 # The schematic netlist and the benches in build; a missing one fails
-proc zantrim::predict::views {kit_name build} {
+proc zantrim::predict::views {kit_name build {hint {}}} {
+    if {$hint eq ""} {
+        set hint "make views KIT=$kit_name"
+    }
     set paths [list [file join $build ota.spice]]
     foreach bench [benches] {
         lappend paths [file join $build bench $bench.sp]
     }
     foreach path $paths {
         if {![file isfile $path]} {
-            error "[zantrim::writer::display_path $path] does not exist (make views KIT=$kit_name)"
+            error "[zantrim::writer::display_path $path] does not exist ($hint)"
         }
     }
     return $paths
@@ -419,11 +422,13 @@ proc zantrim::predict::simulate {kit build corner runs {names {}}} {
     return $simulated
 }
 
-# Read, fit, run the benches and compare. build holds the netlist, the
-# benches and the tables (build/KIT by default), runs the run folders
-# (build/runs/predict), predicted the sizer's file (build/predicted.csv)
-# and root the specification and crossings (the project).
-proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {root {}}} {
+# Read, fit, run the benches and compare. build holds the tables
+# (build/KIT by default), views the netlist and the benches (build),
+# runs the run folders (build/runs/predict), predicted the sizer's file
+# (build/predicted.csv), sizes_path the sizes of the square law
+# (designs/KIT/ota.sizes.tcl), which must be those of the views, and
+# root the specification and crossings (the project).
+proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {views {}} {sizes_path {}} {root {}}} {
     variable figures
     set kit [zantrim::kit::load $kit_name]
     set entries [corners $kit_name $root]
@@ -431,6 +436,15 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {root {
     set kit [with_corners $kit $entries]
     if {$build eq ""} {
         set build [file join $zantrim::root build $kit_name]
+    }
+    set hint "make views KIT=$kit_name"
+    if {$views eq ""} {
+        set views $build
+    } else {
+        set hint "zantrim write --kit $kit_name --out [zantrim::writer::display_path $views]"
+    }
+    if {$sizes_path eq ""} {
+        set sizes_path [file join $zantrim::root designs $kit_name ota.sizes.tcl]
     }
     if {$runs eq ""} {
         set runs [file join $build runs predict]
@@ -448,10 +462,9 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {root {
         value $predictions $corner temp_c C
         currents $predictions $corner
     }
-    set netlist [lindex [views $kit_name $build] 0]
+    set netlist [lindex [views $kit_name $views $hint] 0]
 
     # square-law figures
-    set sizes_path [file join $zantrim::root designs $kit_name ota.sizes.tcl]
     set sizes [zantrim::sizes::read $sizes_path]
     if {[dict get $sizes kit] ne $kit_name} {
         error "[zantrim::writer::display_path $sizes_path] is for kit '[dict get $sizes kit]', not '$kit_name'"
@@ -472,7 +485,7 @@ proc zantrim::predict::run {kit_name {runs {}} {predicted {}} {build {}} {root {
 
     set simulated {}
     foreach corner $corners {
-        dict set simulated $corner [simulate $kit $build $corner $runs]
+        dict set simulated $corner [simulate $kit $views $corner $runs]
     }
 
     return [dict create kit $kit_name fits $fits unrun $unrun \

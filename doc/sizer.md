@@ -1,10 +1,11 @@
 # The sizer
 
 `bin/zantrim size --kit KIT` sizes the whole block from the kit's gm/ID tables and the locked
-specification (`signoff/ota_KIT.limits.toml`), so every limit is read in one place. It writes the
-sizes file and `build/KIT/predicted.csv`, which holds the predicted gain, UGF, phase margins,
-noise, supply current, common-mode crossover, diode pole, trim step and range, mismatch sigmas and
-every device's current, gm and VDS margin at each corner and crossing. Nothing is written unless
+specification (`signoff/ota_KIT.limits.toml`, or the file given with `--limits`), so every limit is
+read in one place. It writes the sizes file and `build/KIT/predicted.csv`, which holds the
+predicted gain, UGF, phase margins, noise, supply current, common-mode crossover, diode pole, trim
+step and range, mismatch sigmas and every device's current, gm and VDS margin at each corner and
+crossing. Nothing is written unless
 the whole sizing succeeds. The SKY130 sizes in `designs/sky130/ota.sizes.tcl` are the sizer's
 output, and the sign-off holds the committed file equal to a fresh run.
 
@@ -17,18 +18,27 @@ the diode and the load mirror. Mismatch uses the kit's threshold constants per d
 ## How the sizes follow from the specification
 
 1. **Input pair.** For each polarity, every length and gm/ID from 8 to 26 S/A is tried. The pair
-   takes 0.6 of a noise budget of 0.8 times the noise row at every corner, keeps its fT above five
-   times the UGF row and its tail out of the triode region, has enough gate area for the trim range
-   below, and draws less than the supply row. The least current wins, in a multiple of four fingers
-   for the common centroid.
+   keeps within its share of a noise budget of 0.8 times the noise row at every corner, keeps its fT
+   above five times the UGF row and its tail out of the triode region, has enough gate area for the
+   trim range below, and draws less than the supply row. The least current wins, in a multiple of
+   four fingers for the common centroid. The polarity of least current is tried first, each pair
+   taken at the top share of 0.8.
 2. **Trim DAC.** The unit current covers four offset sigmas with 31 units at the highest gm1, and
    its step 2 Iu / gm1 plus the DAC's allowed error of 0.1 mV stays within the offset row at the
    lowest gm1. Once a pass has run, gm1 is the amplifier's own at each corner. The bias taps give
    the unit with the fewest fingers, and the unit length is the shortest that keeps three sigmas
    of the major-carry error within 0.1 mV, else the kit's longest.
 3. **Loads.** The loads carry the pair current and half the DAC's mid-scale current. Their length
-   and gm/ID keep the noise within what the pair leaves, with the diode's gate low enough for the
-   error amplifier's input to stay saturated. Of those, the highest fT and then the least area win.
+   and gm/ID keep the noise within what the pair leaves of 0.95 of the budget (the rest is the
+   DAC's), with the diode's gate low enough for the error amplifier's input to stay saturated. Of
+   those, the highest fT and then the least area win.
+
+   The pair's share is searched with steps 1 to 3, from 0.8 of the budget down to 0.2 in steps of
+   0.05. The first share at which the pair, its DAC and the loads all exist is taken. Because the
+   pair's current falls as its share rises, that is the pair of least current that leaves room for
+   the loads. The loads read the noise of the pair as sized, not its share, so a pair whose trim
+   area makes it quieter than its share leaves them more. Every pass prints the share, and the
+   notes give the share just above it and why it failed. The search reads tables only.
 4. **Sources and error amplifier.** Every source length up to the kit's longest and every gm/ID
    from 6 to 12 is tried where the tails keep 50 mV of VDS margin. The replica MCR1/MCR2 is set so
    that Rdeg carries no current at tt. Rdeg is chosen for the common-mode sigma target (three sigmas
@@ -66,7 +76,7 @@ The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
 
 | margin | value |
 |---|---|
-| noise budget | 0.8 of the row, 0.6 of it for the pair |
+| noise budget | 0.8 of the row, of it 0.8 down to 0.2 for the pair (searched) and 0.05 for the DAC |
 | UGF | 1.3 times the row at the slowest corner |
 | pm | row + 20 deg (then + 10, + 5) |
 | cm_pm | row + 5 deg |
@@ -77,7 +87,11 @@ The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
 ## SKY130
 
 `bin/zantrim size --kit sky130` chose the PMOS pair (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a
-side) over an NMOS pair that would need 57 uA a side. The tails stay saturated at the crossings only
+side) over an NMOS pair that would need 42.7 uA a side at the top share. The pair takes 0.65 of the
+noise budget. From 0.8 to 0.7 the pair of least current is at L 1 um (gm/ID 15, 44 fingers,
+24.2 uA), and no load keeps the noise within what it leaves. At 0.65 the pair is the one that the
+fixed share of 0.6 used to give, because its gate area is set by the trim range, not by its noise,
+so the sizes and predictions are those of the fixed share. The tails stay saturated at the crossings only
 up to a common mode of 0.40 V, under the 0.48 V that the swing row wants at the lowest output, so the
 common mode is 0.40 V. The sources at L 1 um do not keep the tails saturated there, and every
 candidate has them at L 0.5 um. It drew four candidates:
@@ -152,7 +166,8 @@ specification and every crossing in `signoff/crossings/ota_sky130.toml`, in that
 are read on each run, so a new crossing is compared as soon as it is added. Each corner is run at its
 own process, supply, temperature and resistor and capacitor corners (nom where the file gives none),
 mapped in the same way as for the sizer's passives runs. A corner or crossing that the predictions
-file lacks fails the check before any run.
+file lacks fails the check before any run. With `--views` and `--sizes` it reads views written into
+another folder and the sizes that they came from, as the sizer cases below do.
 
 | figure | ngspice | predicted column | miss |
 |---|---|---|---|
@@ -194,6 +209,66 @@ The crossing ss_cold_low is not held yet. Test predict-7.1 (`tclsh tests/all.tcl
 predict.test`) runs the ac and noise benches there on the views in `build/sky130` and finds a gain of
 63.36 dB against the predicted 75.73 dB, so it fails until the model is corrected. Its UGF and noise
 are within their limits.
+
+## Sizer cases
+
+The sizer is also run end to end on specifications other than the locked one. Each case in
+`tests/cases` is a copy of `signoff/ota_sky130.limits.toml` with one limit changed, and it says
+which in its first line:
+
+| case | file | changed limit |
+|---|---|---|
+| noise14 | `tests/cases/ota_sky130_noise14.limits.toml` | noise at most 14 nV/rtHz (not 20) |
+| ugf30 | `tests/cases/ota_sky130_ugf30.limits.toml` | UGF at least 30 MHz (not 20) |
+
+`make sizer-cases` sizes each case with `zantrim size --limits` into `build/sky130/cases/NAME`,
+writes its views there with `zantrim write` and runs `zantrim predict --views` on them. That runs
+the ac and noise benches on the case's schematic netlist at tt, ss_hot and ff_cold. A case fails
+when its sizing fails or when a prediction misses (gain more than 3 dB, UGF or noise more than
+20 % off ngspice). The crossings of `signoff/crossings/ota_sky130.toml` are sized for in every
+case. `make -k sizer-cases` goes on past a failed case.
+
+The figures below are from `make -k -j2 sizer-cases` on this machine.
+
+**ugf30** sizes and meets its predictions. The pair takes 0.8 of the noise budget. The pair of
+least current is the committed one (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a side), because the
+L 1 um pair that would draw less has its fT under five times the 30 MHz row. Its own trim area
+makes it quieter than its share, so the loads still fit beside it (L 10 um, gm/ID 4, 6 fingers).
+Cc is set for 39 MHz at the slowest corner, and the first candidate is drawn at 9519 um2, within
+the budget of 9700 um2. The sizes that differ from the committed design, which is what the search
+gives on the locked specification:
+
+| size | committed | ugf30 |
+|---|---|---|
+| pair's share of the noise budget | 0.65 | 0.80 |
+| M6, M6B fingers (L 0.5 um) | 4 | 5 |
+| M7, M7B fingers (L 0.5 um) | 16 | 20 |
+| Cc | 1.82 pF | 1.67 pF |
+| Rz | 5.01 kohm | 4.41 kohm |
+| Rcm | 700 kohm | 600 kohm |
+| Ccm | 0.14 pF | 0.16 pF |
+| Rdeg | 48.4 kohm | 42.1 kohm |
+
+| corner | figure | sizer | ngspice | sizer off |
+|---|---|---|---|---|
+| tt | gain (dB) | 72.67 | 72.66 | +0.01 dB |
+| tt | UGF (MHz) | 58.07 | 55.87 | +3.9 % |
+| tt | noise (nV/rtHz) | 12.70 | 12.73 | -0.3 % |
+| ss_hot | gain (dB) | 68.73 | 68.61 | +0.12 dB |
+| ss_hot | UGF (MHz) | 42.94 | 40.84 | +5.1 % |
+| ss_hot | noise (nV/rtHz) | 15.12 | 15.14 | -0.1 % |
+| ff_cold | gain (dB) | 74.58 | 74.63 | -0.05 dB |
+| ff_cold | UGF (MHz) | 80.04 | 78.85 | +1.5 % |
+| ff_cold | noise (nV/rtHz) | 10.51 | 10.57 | -0.6 % |
+
+**noise14** fails, and it stays in as a miss. With the fixed share of 0.6 the sizer stopped at
+the loads, because none kept the noise within what the pair left of 11.2 nV/rtHz. The search now
+gives the pair 0.45 of the budget (L 0.5 um, gm/ID 17, 200 fingers, 56.0 uA a side), with the
+loads at L 10 um and gm/ID 5 (18 fingers) and Cc at 6.43 pF. The first candidate is drawn at
+249.62 x 131.76 um (32891 um2) against the budget of 9700 um2. Its widest rows hold the loads and
+the diodes (M3, M4, MD1 and MD2 at L 10 um), and the pair's rows alone are 164.22 um wide. The
+sources are already at L 0.5 um and a smaller Cc does not narrow those rows, so `zantrim size`
+exits with "no sizes fit the area row" and no views or predictions are written for the case.
 
 ## SG13G2
 
