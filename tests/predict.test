@@ -517,7 +517,7 @@ test predict-7.1 {at ss_cold_low the sizer's gain, UGF and noise are within the 
 # UGF = gm1 / (2 pi Cc).
 set views [scratch]
 write_text [file join $views ota.spice] "* stand-in netlist of a case\n"
-foreach bench {ac noise} {
+foreach bench {ac noise stb} {
     write_text [file join $views bench $bench.sp] "* stand-in $bench bench of a case\n.param vdd=1.8\nvdd vdd 0 {vdd}\n.end\n"
 }
 set doubled [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
