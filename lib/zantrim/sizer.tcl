@@ -1084,6 +1084,12 @@ proc zantrim::sizer::phase_margin {setup choices top per_um pm_target} {
     return $best
 }
 
+# Least common-mode phase margin over the corners and the crossings
+proc zantrim::sizer::common_margin {setup sizes} {
+    set all [concat [dict get $setup corners] [dict get $setup crossings]]
+    return [least [assess $setup $sizes 1 $all] cm_pm_deg]
+}
+
 # Common-mode loop: error amplifier and diode at the ratio given, Rdeg
 # for the mismatch target, and the largest error-amplifier gm that the
 # common-mode margin allows where the target cannot be kept
@@ -1118,7 +1124,7 @@ proc zantrim::sizer::common_mode {setup choices} {
     }
     set rdeg [expr {max($rdeg, 1e3)}]
     dict set choices rdeg [expr {round($rdeg / 100.0) * 100.0}]
-    set margin [least [assess $setup [compose $kit $choices]] cm_pm_deg]
+    set margin [common_margin $setup [compose $kit $choices]]
     if {$margin >= $target} {
         return [list $choices 1]
     }
@@ -1127,13 +1133,13 @@ proc zantrim::sizer::common_mode {setup choices} {
     set low [dict get $choices rdeg]
     set high 400e3
     dict set choices rdeg $high
-    if {[least [assess $setup [compose $kit $choices]] cm_pm_deg] < $target} {
+    if {[common_margin $setup [compose $kit $choices]] < $target} {
         return [list $choices 0]
     }
     for {set step 0} {$step < 14} {incr step} {
         set middle [expr {0.5 * ($low + $high)}]
         dict set choices rdeg $middle
-        if {[least [assess $setup [compose $kit $choices]] cm_pm_deg] >= $target} {
+        if {[common_margin $setup [compose $kit $choices]] >= $target} {
             set high $middle
         } else {
             set low $middle
