@@ -176,6 +176,80 @@ test sizer-2.3 {the model's UGF of that stage is gm1 / (2 pi Cc) = 39.8 MHz with
     within $ugf 39.79e6 0.01
 } -result 1
 
+# Unity crossings of loops of real poles, A0 / ((1 + s/p1)(1 + s/p2)...),
+# poles in Hz, solved by hand:
+#   A0 1e4, poles 1 kHz and 10 MHz: (1 + f^2/f1^2)(1 + f^2/f2^2) = A0^2
+#     is a quadratic in f^2, f = 7.861514 MHz, and the margin is
+#     180 - atan(f/f1) - atan(f/f2) = 51.83458 deg.
+#   A0 1000, three poles at 1 MHz: (1 + x^2)^(3/2) = 1000 gives
+#     x = sqrt(99), f = 9.949874 MHz, margin 180 - 3 atan(x) = -72.78249
+#     deg, so the phase has to be followed past -180 deg.
+#   A0 100, one pole at 99 MHz: f = 99 MHz x sqrt(9999) = 9.899505 GHz,
+#     just under 10 GHz; at 101 MHz it would be 10.0995 GHz.
+#   A0 1.001, one pole at 1 kHz: f = 1 kHz x sqrt(1.001^2 - 1)
+#     = 44.73254 Hz, margin 177.4387 deg.
+#   A0 1e6, two poles at 1.01 Hz: x = sqrt(1e6 - 1), f = 1009.9995 Hz,
+#     margin 0.11459 deg; the phase at 1 Hz is -89.43 deg. With the
+#     poles at 0.99 Hz it is -90.58 deg, so the real part is negative.
+proc poles {a0 poles omega} {
+    set value [list $a0 0.0]
+    foreach pole $poles {
+        set value [zantrim::sizer::cdiv $value [list 1.0 [expr {$omega / (2 * acos(-1) * $pole)}]]]
+    }
+    return $value
+}
+
+proc crossed {a0 poles} {
+    lassign [zantrim::sizer::crossing [list poles $a0 $poles]] hz pm
+    return [list [format %.7g $hz] [format %.5f $pm]]
+}
+
+test sizer-9.1 {the crossing of two poles is the hand value 7.861514 MHz with 51.83458 deg} -body {
+    crossed 1e4 {1e3 10e6}
+} -result {7861514 51.83458}
+
+test sizer-9.2 {three poles cross at 9.949874 MHz with the phase followed to -72.78249 deg of margin} -body {
+    crossed 1e3 {1e6 1e6 1e6}
+} -result {9949874 -72.78249}
+
+test sizer-9.3 {a crossing at 9.8995 GHz is found, one at 10.0995 GHz fails} -body {
+    list [crossed 100 99e6] [catch {crossed 100 101e6} message] $message
+} -result {{9.899505e+09 90.57297} 1 {the loop gain does not cross unity below 10 GHz}}
+
+test sizer-9.4 {a gain of 1.001 at low frequency crosses at 44.73254 Hz, 0.999 fails} -body {
+    list [crossed 1.001 1e3] [catch {crossed 0.999 1e3} message] $message
+} -result {{44.73254 177.43872} 1 {the loop gain is below one at low frequency}}
+
+test sizer-9.5 {a loop at -89.43 deg at 1 Hz crosses; one at -90.58 deg, and a negative gain, fail} -body {
+    list [crossed 1e6 {1.01 1.01}] [catch {crossed 1e6 {0.99 0.99}} message] $message \
+        [catch {crossed -1e3 1e3} negative] $negative
+} -result {{1009.999 0.11459} 1 {the loop gain is not positive at low frequency} 1 {the loop gain is not positive at low frequency}}
+
+# Steps in gain between two points of the sweep: from e to 0.5 the
+# crossing narrows down onto the step; from e to just under one
+# (1 - 1e-11) it does not settle within its 100 rounds.
+proc stepped {below above omega} {
+    return [list [expr {$omega < 2 * acos(-1) * 1.5e6 ? $below : $above}] 0.0]
+}
+
+test sizer-9.6 {a gain step to 0.5 narrows onto 1.5 MHz; one to just under one fails} -body {
+    lassign [zantrim::sizer::crossing {stepped 2.718281828 0.5}] hz pm
+    list [format %.7g $hz] $pm [catch {zantrim::sizer::crossing {stepped 2.718281828 0.99999999999}} message] $message
+} -result {1500000 180.0 1 {the unity crossing between 1.25893e+06 and 1.58489e+06 Hz did not settle in 100 rounds}}
+
+# one pole at 1 kHz on the points of the sweep, no number between them
+proc sweep_only {omega} {
+    set tenths [expr {10 * log10($omega / (2 * acos(-1)))}]
+    if {abs($tenths - round($tenths)) < 1e-6} {
+        return [poles 100 1e3 $omega]
+    }
+    return {NaN NaN}
+}
+
+test sizer-9.7 {a loop that gives no number between the points of the sweep fails} -body {
+    zantrim::sizer::crossing sweep_only
+} -returnCodes error -result {floating point value is Not a Number}
+
 # The figures of a made-up operating point, tests/cases/operating_point.tcl
 # (finger 1 um, drain capacitance 1 fF/um, pfet pair):
 #

@@ -266,8 +266,10 @@ proc zantrim::sizer::miller {stage omega {inject 0}} {
 
 # Crossing of a loop gain with unity and the phase margin there. The
 # loop is given as a command that takes omega and returns {re im}; it
-# must be real and positive at DC. The phase is followed from 1 Hz up in
-# small steps, so it does not wrap.
+# must be real and positive at DC. The loop is swept from 1 Hz at ten
+# points a decade, with the phase followed along the sweep so that it
+# does not wrap, and the step where the gain falls below one is then
+# narrowed down on ln|L| against ln f.
 proc zantrim::sizer::crossing {loop} {
     variable pi
     set start [{*}$loop [expr {2 * $pi}]]
@@ -281,19 +283,14 @@ proc zantrim::sizer::crossing {loop} {
     }
     set previous_phase $phase
     set previous_hz 1.0
-    for {set step 1} {$step <= 500} {incr step} {
-        set hz [expr {10 ** ($step / 50.0)}]
+    for {set step 1} {$step <= 100} {incr step} {
+        set hz [expr {10 ** ($step / 10.0)}]
         set value [{*}$loop [expr {2 * $pi * $hz}]]
-        set angle [carg $value]
-        set turn [expr {$angle - fmod($phase, 2 * $pi)}]
-        while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
-        while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
-        set phase [expr {$phase + $turn}]
+        set phase [expr {$phase + [turn $value $phase]}]
         set magnitude [cabs $value]
         if {$magnitude < 1} {
-            set weight [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
-            set crossing_hz [expr {exp(log($previous_hz) + $weight * (log($hz) - log($previous_hz)))}]
-            set crossing_phase [expr {$previous_phase + $weight * ($phase - $previous_phase)}]
+            lassign [unity $loop $previous_hz $previous_magnitude $hz $magnitude] crossing_hz value
+            set crossing_phase [expr {$previous_phase + [turn $value $previous_phase]}]
             return [list $crossing_hz [expr {180 + $crossing_phase * 180 / $pi}]]
         }
         set previous_magnitude $magnitude
@@ -301,6 +298,52 @@ proc zantrim::sizer::crossing {loop} {
         set previous_hz $hz
     }
     error "the loop gain does not cross unity below 10 GHz"
+}
+
+# Angle from a followed phase to a loop value, within half a turn
+proc zantrim::sizer::turn {value phase} {
+    variable pi
+    set turn [expr {[carg $value] - fmod($phase, 2 * $pi)}]
+    while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
+    while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
+    return $turn
+}
+
+# Frequency where |L| = 1 between a point at or above one and a point
+# below, by regula falsi on ln|L| against ln f (the Illinois variant,
+# which halves a stale end so that both ends move). Returns the frequency
+# and the loop's value there.
+proc zantrim::sizer::unity {loop low_hz low_magnitude high_hz high_magnitude} {
+    variable pi
+    set low [expr {log($low_hz)}]
+    set low_gain [expr {log($low_magnitude)}]
+    set high [expr {log($high_hz)}]
+    set high_gain [expr {log($high_magnitude)}]
+    set moved ""
+    for {set round 0} {$round < 100} {incr round} {
+        set x [expr {$low + $low_gain * ($high - $low) / ($low_gain - $high_gain)}]
+        set value [{*}$loop [expr {2 * $pi * exp($x)}]]
+        set gain [expr {log([cabs $value])}]
+        if {abs($gain) < 1e-12 || $high - $low < 1e-12} {
+            return [list [expr {exp($x)}] $value]
+        }
+        if {$gain < 0} {
+            set high $x
+            set high_gain $gain
+            if {$moved eq "high"} {
+                set low_gain [expr {$low_gain / 2}]
+            }
+            set moved high
+        } else {
+            set low $x
+            set low_gain $gain
+            if {$moved eq "low"} {
+                set high_gain [expr {$high_gain / 2}]
+            }
+            set moved low
+        }
+    }
+    error [format "the unity crossing between %.6g and %.6g Hz did not settle in 100 rounds" $low_hz $high_hz]
 }
 
 proc zantrim::sizer::differential_loop {stage omega} {
