@@ -250,6 +250,91 @@ test sizer-9.7 {a loop that gives no number between the points of the sweep fail
     zantrim::sizer::crossing sweep_only
 } -returnCodes error -result {floating point value is Not a Number}
 
+# Loops of the operating point on a stand-in for zantrim::sizer::device
+# whose current is linear in its gate and drain voltages,
+# id = g vgs + h vds, read by current as vgs = (id - h vds) / g. Every
+# device has its own length, and g and h (uS) are given per length, by
+# default 100 and 0. vdd is 1.8 V, ibias 10 uA and vcm 0.45 V.
+#
+# bias: MB1 (L 1) at g 100, h 10 as a diode: vgs = (10 - 10 vgs) / 100,
+#   vgs_b1 = 1/11 V. MB2 and MB4 (L 2, 4) at g 100, h 10 feed the diodes
+#   MB3 and MDR (L 3, 5) at g 50, h 0: vsg = (100/11 + 10 (1.8 - vsg))
+#   / 50, so vsg = 27.0909 / 60 = 0.451515 V, with each round a factor
+#   -0.2 nearer. At g 10 the round is vsg' = 2.709 - vsg, which swings
+#   between 0.7 and 2.009 V (1309 mV); at g 20 the factor is -0.5, which
+#   needs some 28 rounds to settle.
+# tail: with the default laws vgs_b1 = vsg_b3 = vsg_dr = n1 = 0.1 V, M5
+#   carries 10 uA, and M1 (L 6) at g 100, h 200 gives a tail of
+#   t = 0.45 + (5 - 200 (t - 0.1)) / 100, t = 0.233333 V. At h 400 the
+#   damped round moves by a factor -1.5 and never settles.
+# error amplifier: the loads carry 5 uA and half the DAC's 50 uA, so
+#   cmc = 0.3 V and MD1 senses 30 uA; ME1 (L 12) at h 100 gives
+#   et1 = 0.45 + 0.6 - et1 = 0.525 V. The reference side carries
+#   10 + 10 - 10 uA, cmr = 0.1 V, and ME2 (L 13) at h 100 gives
+#   et2 = 0.45 + 0.2 - et2 = 0.325 V. At h 300 either damped round swings
+#   by a factor -1.
+proc stand_in_device {context kind length fingers by value vds} {
+    global laws
+    lassign {100 0} g h
+    if {[dict exists $laws $length]} {
+        lassign [dict get $laws $length] g h
+    }
+    set g [expr {$g * 1e-6}]
+    set h [expr {$h * 1e-6}]
+    if {$by eq "id"} {
+        return [dict create id $value vgs [expr {($value - $h * $vds) / $g}]]
+    }
+    return [dict create vgs $value id [expr {$g * $value + $h * $vds}]]
+}
+
+set loop_sizes [dict create vcm 0.45 ibias 10e-6 devices {}]
+foreach {name length} {MB1 1 MB2 2 MB3 3 MB4 4 MDR 5 M1 6 M5 7 M6 8 M7 9 M3 10 MD1 11 ME1 12 ME2 13
+        MET1 14 MET2 15 MCR1 16 MCR2 17 MD2 18 MU0 19 MU1 20 MU2 21 MU3 22 MU4 23} {
+    dict set loop_sizes devices $name [dict create L $length ng 1]
+}
+
+# operating point on the stand-in with the given laws: the nodes, or
+# the error
+proc stand_in_point {given} {
+    global laws loop_sizes
+    set laws $given
+    rename zantrim::sizer::device real_device
+    rename stand_in_device zantrim::sizer::device
+    try {
+        set failed [catch {zantrim::sizer::operate {vdd 1.8} $loop_sizes pfet} op]
+    } finally {
+        rename zantrim::sizer::device stand_in_device
+        rename real_device zantrim::sizer::device
+    }
+    if {$failed} {
+        return $op
+    }
+    return [lmap node {vgs_b1 vsg_b3 vsg_dr tail et1 et2} {format %.5f [dict get $op $node]}]
+}
+
+test sizer-10.1 {the bias loop settles on the hand values 0.090909 and 0.451515 V} -body {
+    lrange [stand_in_point {1 {100 10} 2 {100 10} 4 {100 10} 3 {50 0} 5 {50 0}}] 0 2
+} -result {0.09091 0.45152 0.45152}
+
+test sizer-10.2 {a bias loop that swings between two points, or settles too slowly, fails} -body {
+    list [stand_in_point {1 {100 10} 2 {100 10} 4 {100 10} 3 {10 0} 5 {10 0}}] \
+        [string match "the bias loop did not settle in 20 rounds: *" \
+            [stand_in_point {1 {100 10} 2 {100 10} 4 {100 10} 3 {20 0} 5 {20 0}}]]
+} -result {{the bias loop did not settle in 20 rounds: it still moves by 1309 mV a round} 1}
+
+test sizer-10.3 {a diode whose gate swings fails} -body {
+    stand_in_point {1 {100 100}}
+} -result {the diode-connected nfet (L 1 um, ng 1) at 1e-05 A did not settle in 30 rounds: its gate still moves by 1300 mV a round}
+
+test sizer-10.4 {the tail settles on the hand value 0.233333 V at h 200 and fails at h 400} -body {
+    list [lindex [stand_in_point {6 {100 200}}] 3] [stand_in_point {6 {100 400}}]
+} -match glob -result {0.23333 {the tail loop did not settle in 30 rounds: it still moves by * mV a round}}
+
+test sizer-10.5 {the error amplifier's tails settle on 0.525 and 0.325 V at h 100 and fail at h 300} -body {
+    list [lrange [stand_in_point {12 {100 100} 13 {100 100}}] 4 5] \
+        [stand_in_point {12 {100 300}}] [stand_in_point {13 {100 300}}]
+} -match glob -result {{0.52500 0.32500} {the error amplifier's sensed tail loop did not settle in 30 rounds: *} {the error amplifier's reference tail loop did not settle in 30 rounds: *}}
+
 # The figures of a made-up operating point, tests/cases/operating_point.tcl
 # (finger 1 um, drain capacitance 1 fF/um, pfet pair):
 #

@@ -115,10 +115,19 @@ proc zantrim::sizer::diode {context kind length fingers current} {
     for {set step 0} {$step < 30} {incr step} {
         set point [device $context $kind $length $fingers id $current $vgs]
         set next [dict get $point vgs]
-        if {abs($next - $vgs) < 1e-6} break
+        if {abs($next - $vgs) < 1e-6} {
+            return $point
+        }
+        set change [expr {$next - $vgs}]
         set vgs $next
     }
-    return [device $context $kind $length $fingers id $current $vgs]
+    error [format "the diode-connected %s (L %g um, ng %d) at %.4g A did not settle in 30 rounds: its gate still moves by %.4g mV a round" \
+        $kind $length $fingers $current [expr {abs($change) * 1e3}]]
+}
+
+# Error of a loop in operate that ran out of rounds
+proc zantrim::sizer::unsettled {loop rounds change} {
+    error [format "the %s loop did not settle in %d rounds: it still moves by %.4g mV a round" $loop $rounds [expr {abs($change) * 1e3}]]
 }
 
 # Context of one corner: the kit, its tables and the corner's supply
@@ -160,13 +169,18 @@ proc zantrim::sizer::operate {context sizes polarity} {
     set vgs_b1 [dict get $p(MB1) vgs]
     set vsg_b3 0.7
     set vsg_dr 0.7
-    for {set step 0} {$step < 20} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(MB2) [device $context $nk $L(MB2) $N(MB2) vgs $vgs_b1 [expr {$vdd - $vsg_b3}]]
         set p(MB3) [diode $context $pk $L(MB3) $N(MB3) [dict get $p(MB2) id]]
         set p(MB4) [device $context $nk $L(MB4) $N(MB4) vgs $vgs_b1 [expr {$vdd - $vsg_dr}]]
         set p(MDR) [diode $context $pk $L(MDR) $N(MDR) [dict get $p(MB4) id]]
+        set change [expr {max(abs([dict get $p(MB3) vgs] - $vsg_b3), abs([dict get $p(MDR) vgs] - $vsg_dr))}]
         set vsg_b3 [dict get $p(MB3) vgs]
         set vsg_dr [dict get $p(MDR) vgs]
+        if {$change < 1e-9} break
+        if {$step == 19} {
+            unsettled bias 20 $change
+        }
     }
 
     # second stage sets the first-stage nodes
@@ -178,11 +192,14 @@ proc zantrim::sizer::operate {context sizes polarity} {
 
     # pair and tail
     set tail [expr {$vcm + 0.8}]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(M5) [device $context $pk $L(M5) $N(M5) vgs $vsg_b3 [expr {$vdd - $tail}]]
         set p(M1) [device $context $pk $L(M1) $N(M1) id [expr {[dict get $p(M5) id] / 2}] [expr {$tail - $n1}]]
         set next [expr {$vcm + [dict get $p(M1) vgs]}]
         if {abs($next - $tail) < 1e-6} break
+        if {$step == 29} {
+            unsettled tail 30 [expr {$next - $tail}]
+        }
         set tail [expr {0.5 * ($tail + $next)}]
     }
     set p(M2) $p(M1)
@@ -204,19 +221,22 @@ proc zantrim::sizer::operate {context sizes polarity} {
     # error amplifier, sensed side
     set sensed [dict get $p(MD1) id]
     set et1 [expr {$vcm + 0.8}]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(MET1) [device $context $pk $L(MET1) $N(MET1) vgs $vsg_b3 [expr {$vdd - $et1}]]
         set p(MCR1) [device $context $pk $L(MCR1) $N(MCR1) vgs $vsg_dr [expr {$vdd - $et1}]]
         set p(ME1) [device $context $pk $L(ME1) $N(ME1) id $sensed [expr {$et1 - $cmc}]]
         set next [expr {$vcm + [dict get $p(ME1) vgs]}]
         if {abs($next - $et1) < 1e-6} break
+        if {$step == 29} {
+            unsettled "error amplifier's sensed tail" 30 [expr {$next - $et1}]
+        }
         set et1 [expr {0.5 * ($et1 + $next)}]
     }
     set through [expr {[dict get $p(MET1) id] + [dict get $p(MCR1) id] - $sensed}]
 
     # reference side takes its tails and what Rdeg carries over
     set et2 $et1
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(MET2) [device $context $pk $L(MET2) $N(MET2) vgs $vsg_b3 [expr {$vdd - $et2}]]
         set p(MCR2) [device $context $pk $L(MCR2) $N(MCR2) vgs $vsg_dr [expr {$vdd - $et2}]]
         set reference_side [expr {[dict get $p(MET2) id] + [dict get $p(MCR2) id] + $through}]
@@ -225,6 +245,9 @@ proc zantrim::sizer::operate {context sizes polarity} {
         set p(ME2) [device $context $pk $L(ME2) $N(ME2) id $reference_side [expr {$et2 - $cmr}]]
         set next [expr {$vcm + [dict get $p(ME2) vgs]}]
         if {abs($next - $et2) < 1e-6} break
+        if {$step == 29} {
+            unsettled "error amplifier's reference tail" 30 [expr {$next - $et2}]
+        }
         set et2 [expr {0.5 * ($et2 + $next)}]
     }
     set vocm_offset [expr {[dict get $p(ME2) vgs] - [dict get $p(ME1) vgs]}]
