@@ -4,6 +4,12 @@ namespace eval zantrim::lookup {
     variable required {kit corner device temperature {finger width}}
     variable cache {}
     variable paths {}
+
+    # Lookups by table serial and arguments. A sizing asks for the same
+    # point many times over, and a table once read never changes.
+    variable serial 0
+    variable values {}
+    variable points {}
 }
 
 # Read a table into a dict: path, meta (the "# key: value" lines),
@@ -77,8 +83,9 @@ proc zantrim::lookup::read {path} {
         }
     }
     set curves [dict map {key rows} $sweeps {curve $rows}]
+    variable serial
     return [dict create path $shown meta $meta columns $columns sweeps $sweeps \
-        curves $curves lengths $lengths drains $drains]
+        curves $curves lengths $lengths drains $drains serial [incr serial]]
 }
 
 # A table's name in messages. One outside the project keeps its corner
@@ -194,23 +201,35 @@ proc zantrim::lookup::along {table length vds column gm_id} {
 # log on a monotone cubic (across), the other columns are linear. A point
 # outside the table fails rather than extrapolates.
 proc zantrim::lookup::value {table column length vds gm_id} {
+    variable values
     if {$column ni [dict get $table columns]} {
         error "table [dict get $table path] has no column $column"
     }
+    set memo {}
+    if {[dict exists $table serial]} {
+        set memo [list [dict get $table serial] $column $length $vds $gm_id]
+        if {[dict exists $values $memo]} {
+            return [dict get $values $memo]
+        }
+    }
     lassign [bracket [dict get $table lengths] $length L um $table] short long length_weight
     lassign [bracket [dict get $table drains] $vds VDS V $table] low high vds_weight
-    set values {}
+    set read {}
     foreach grid_length [list $short $long] {
         if {$column eq "gm_gds" && $low != $high} {
-            lappend values [across $table $grid_length $vds $low $gm_id]
+            lappend read [across $table $grid_length $vds $low $gm_id]
             continue
         }
         set near [along $table $grid_length $low $column $gm_id]
         set far [along $table $grid_length $high $column $gm_id]
-        lappend values [expr {$near + $vds_weight * ($far - $near)}]
+        lappend read [expr {$near + $vds_weight * ($far - $near)}]
     }
-    lassign $values first second
-    return [expr {$first + $length_weight * ($second - $first)}]
+    lassign $read first second
+    set value [expr {$first + $length_weight * ($second - $first)}]
+    if {[llength $memo]} {
+        dict set values $memo $value
+    }
+    return $value
 }
 
 # gm/gds between two stored VDS values. gm/gds rises steeply near the
@@ -347,38 +366,63 @@ proc zantrim::lookup::sample {table length vds key value} {
 # Every column at (L, VDS) for a given VGS or current density. Linear in
 # L and VDS, except gm/gds, which is read across VDS as in value.
 proc zantrim::lookup::point {table length vds key value} {
+    variable points
     if {$key ni {vgs id_w}} {
         error "a point is looked up by vgs or id_w, not $key"
     }
+    set memo {}
+    if {[dict exists $table serial]} {
+        set memo [list [dict get $table serial] $length $vds $key $value]
+        if {[dict exists $points $memo]} {
+            return [dict get $points $memo]
+        }
+    }
     lassign [bracket [dict get $table lengths] $length L um $table] short long length_weight
     lassign [bracket [dict get $table drains] $vds VDS V $table] low high vds_weight
-    set points {}
-    foreach grid_length [list $short $long] {
-        set near [sample $table $grid_length $low $key $value]
-        set far [sample $table $grid_length $high $key $value]
-        set point {}
-        dict for {column first} $near {
-            dict set point $column [expr {$first + $vds_weight * ([dict get $far $column] - $first)}]
-        }
-        if {$low != $high} {
-            dict set point gm_gds [across_by $table $grid_length $vds $low $key $value]
-        }
-        lappend points $point
+    set first [at_length $table $short $vds $low $high $vds_weight $key $value]
+    if {$long == $short} {
+        set second $first
+    } else {
+        set second [at_length $table $long $vds $low $high $vds_weight $key $value]
     }
-    lassign $points first second
     set point {}
     dict for {column value} $first {
         dict set point $column [expr {$value + $length_weight * ([dict get $second $column] - $value)}]
     }
+    if {[llength $memo]} {
+        dict set points $memo $point
+    }
     return $point
 }
 
-# gm/gds between two stored VDS values at a VGS or current density, on
-# the monotone cubic in ln(gm/gds) of across
-proc zantrim::lookup::across_by {table length vds low key value} {
-    return [cubic_across $table $vds $low [list sampled_gm_gds $table $length] [list $key $value]]
-}
-
-proc zantrim::lookup::sampled_gm_gds {table length drain key value} {
-    return [dict get [sample $table $length $drain $key $value] gm_gds]
+# Every column of one stored length between the two stored VDS values
+# around vds (low and high, the same on a stored value). gm/gds is read
+# on the monotone cubic of across, from the sweeps at low and high and at
+# one more VDS on each side where that sweep reaches the point.
+proc zantrim::lookup::at_length {table length vds low high weight key value} {
+    set near [sample $table $length $low $key $value]
+    if {$high == $low} {
+        set far $near
+    } else {
+        set far [sample $table $length $high $key $value]
+    }
+    set point {}
+    dict for {column first} $near {
+        dict set point $column [expr {$first + $weight * ([dict get $far $column] - $first)}]
+    }
+    if {$low != $high} {
+        set drains [dict get $table drains]
+        set index [lsearch -exact -real $drains $low]
+        set ratios [dict create [lindex $drains $index] [dict get $near gm_gds] \
+            [lindex $drains $index+1] [dict get $far gm_gds]]
+        foreach neighbour [list [expr {$index - 1}] [expr {$index + 2}]] {
+            if {$neighbour < 0 || $neighbour >= [llength $drains]} continue
+            set drain [lindex $drains $neighbour]
+            if {![catch {sample $table $length $drain $key $value} outer]} {
+                dict set ratios $drain [dict get $outer gm_gds]
+            }
+        }
+        dict set point gm_gds [cubic_across $table $vds $low [list dict get $ratios] {}]
+    }
+    return $point
 }
