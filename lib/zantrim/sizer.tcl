@@ -115,10 +115,19 @@ proc zantrim::sizer::diode {context kind length fingers current} {
     for {set step 0} {$step < 30} {incr step} {
         set point [device $context $kind $length $fingers id $current $vgs]
         set next [dict get $point vgs]
-        if {abs($next - $vgs) < 1e-6} break
+        if {abs($next - $vgs) < 1e-6} {
+            return $point
+        }
+        set change [expr {$next - $vgs}]
         set vgs $next
     }
-    return [device $context $kind $length $fingers id $current $vgs]
+    error [format "the diode-connected %s (L %g um, ng %d) at %.4g A did not settle in 30 rounds: its gate still moves by %.4g mV a round" \
+        $kind $length $fingers $current [expr {abs($change) * 1e3}]]
+}
+
+# Error of a loop in operate that ran out of rounds
+proc zantrim::sizer::unsettled {loop rounds change} {
+    error [format "the %s loop did not settle in %d rounds: it still moves by %.4g mV a round" $loop $rounds [expr {abs($change) * 1e3}]]
 }
 
 # Closed trim switch at a drain voltage: the nk device with its gate at
@@ -227,13 +236,18 @@ proc zantrim::sizer::operate {context sizes polarity} {
     set vgs_b1 [dict get $p(MB1) vgs]
     set vsg_b3 0.7
     set vsg_dr 0.7
-    for {set step 0} {$step < 20} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(MB2) [device $context $nk $L(MB2) $N(MB2) vgs $vgs_b1 [expr {$vdd - $vsg_b3}]]
         set p(MB3) [diode $context $pk $L(MB3) $N(MB3) [dict get $p(MB2) id]]
         set p(MB4) [device $context $nk $L(MB4) $N(MB4) vgs $vgs_b1 [expr {$vdd - $vsg_dr}]]
         set p(MDR) [diode $context $pk $L(MDR) $N(MDR) [dict get $p(MB4) id]]
+        set change [expr {max(abs([dict get $p(MB3) vgs] - $vsg_b3), abs([dict get $p(MDR) vgs] - $vsg_dr))}]
         set vsg_b3 [dict get $p(MB3) vgs]
         set vsg_dr [dict get $p(MDR) vgs]
+        if {$change < 1e-9} break
+        if {$step == 19} {
+            unsettled bias 20 $change
+        }
     }
 
     # second stage sets the first-stage nodes
@@ -245,11 +259,14 @@ proc zantrim::sizer::operate {context sizes polarity} {
 
     # pair and tail
     set tail [expr {$vcm + 0.8}]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(M5) [device $context $pk $L(M5) $N(M5) vgs $vsg_b3 [expr {$vdd - $tail}]]
         set p(M1) [device $context $pk $L(M1) $N(M1) id [expr {[dict get $p(M5) id] / 2}] [expr {$tail - $n1}]]
         set next [expr {$vcm + [dict get $p(M1) vgs]}]
         if {abs($next - $tail) < 1e-6} break
+        if {$step == 29} {
+            unsettled tail 30 [expr {$next - $tail}]
+        }
         set tail [expr {0.5 * ($tail + $next)}]
     }
     set p(M2) $p(M1)
@@ -272,19 +289,22 @@ proc zantrim::sizer::operate {context sizes polarity} {
     # error amplifier, sensed side
     set sensed [dict get $p(MD1) id]
     set et1 [expr {$vcm + 0.8}]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(MET1) [device $context $pk $L(MET1) $N(MET1) vgs $vsg_b3 [expr {$vdd - $et1}]]
         set p(MCR1) [device $context $pk $L(MCR1) $N(MCR1) vgs $vsg_dr [expr {$vdd - $et1}]]
         set p(ME1) [device $context $pk $L(ME1) $N(ME1) id $sensed [expr {$et1 - $cmc}]]
         set next [expr {$vcm + [dict get $p(ME1) vgs]}]
         if {abs($next - $et1) < 1e-6} break
+        if {$step == 29} {
+            unsettled "error amplifier's sensed tail" 30 [expr {$next - $et1}]
+        }
         set et1 [expr {0.5 * ($et1 + $next)}]
     }
     set through [expr {[dict get $p(MET1) id] + [dict get $p(MCR1) id] - $sensed}]
 
     # reference side takes its tails and what Rdeg carries over
     set et2 $et1
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {1} {incr step} {
         set p(MET2) [device $context $pk $L(MET2) $N(MET2) vgs $vsg_b3 [expr {$vdd - $et2}]]
         set p(MCR2) [device $context $pk $L(MCR2) $N(MCR2) vgs $vsg_dr [expr {$vdd - $et2}]]
         set reference_side [expr {[dict get $p(MET2) id] + [dict get $p(MCR2) id] + $through}]
@@ -293,6 +313,9 @@ proc zantrim::sizer::operate {context sizes polarity} {
         set p(ME2) [device $context $pk $L(ME2) $N(ME2) id $reference_side [expr {$et2 - $cmr}]]
         set next [expr {$vcm + [dict get $p(ME2) vgs]}]
         if {abs($next - $et2) < 1e-6} break
+        if {$step == 29} {
+            unsettled "error amplifier's reference tail" 30 [expr {$next - $et2}]
+        }
         set et2 [expr {0.5 * ($et2 + $next)}]
     }
     set vocm_offset [expr {[dict get $p(ME2) vgs] - [dict get $p(ME1) vgs]}]
@@ -353,8 +376,10 @@ proc zantrim::sizer::dac_admittance {branches omega} {
 
 # Crossing of a loop gain with unity and the phase margin there. The
 # loop is given as a command that takes omega and returns {re im}; it
-# must be real and positive at DC. The phase is followed from 1 Hz up in
-# small steps, so it does not wrap.
+# must be real and positive at DC. The loop is swept from 1 Hz at ten
+# points a decade, with the phase followed along the sweep so that it
+# does not wrap, and the step where the gain falls below one is then
+# narrowed down on ln|L| against ln f.
 proc zantrim::sizer::crossing {loop} {
     variable pi
     set start [{*}$loop [expr {2 * $pi}]]
@@ -368,19 +393,14 @@ proc zantrim::sizer::crossing {loop} {
     }
     set previous_phase $phase
     set previous_hz 1.0
-    for {set step 1} {$step <= 500} {incr step} {
-        set hz [expr {10 ** ($step / 50.0)}]
+    for {set step 1} {$step <= 100} {incr step} {
+        set hz [expr {10 ** ($step / 10.0)}]
         set value [{*}$loop [expr {2 * $pi * $hz}]]
-        set angle [carg $value]
-        set turn [expr {$angle - fmod($phase, 2 * $pi)}]
-        while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
-        while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
-        set phase [expr {$phase + $turn}]
+        set phase [expr {$phase + [turn $value $phase]}]
         set magnitude [cabs $value]
         if {$magnitude < 1} {
-            set weight [expr {log($previous_magnitude) / (log($previous_magnitude) - log($magnitude))}]
-            set crossing_hz [expr {exp(log($previous_hz) + $weight * (log($hz) - log($previous_hz)))}]
-            set crossing_phase [expr {$previous_phase + $weight * ($phase - $previous_phase)}]
+            lassign [unity $loop $previous_hz $previous_magnitude $hz $magnitude] crossing_hz value
+            set crossing_phase [expr {$previous_phase + [turn $value $previous_phase]}]
             return [list $crossing_hz [expr {180 + $crossing_phase * 180 / $pi}]]
         }
         set previous_magnitude $magnitude
@@ -388,6 +408,52 @@ proc zantrim::sizer::crossing {loop} {
         set previous_hz $hz
     }
     error "the loop gain does not cross unity below 10 GHz"
+}
+
+# Angle from a followed phase to a loop value, within half a turn
+proc zantrim::sizer::turn {value phase} {
+    variable pi
+    set turn [expr {[carg $value] - fmod($phase, 2 * $pi)}]
+    while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
+    while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
+    return $turn
+}
+
+# Frequency where |L| = 1 between a point at or above one and a point
+# below, by regula falsi on ln|L| against ln f (the Illinois variant,
+# which halves a stale end so that both ends move). Returns the frequency
+# and the loop's value there.
+proc zantrim::sizer::unity {loop low_hz low_magnitude high_hz high_magnitude} {
+    variable pi
+    set low [expr {log($low_hz)}]
+    set low_gain [expr {log($low_magnitude)}]
+    set high [expr {log($high_hz)}]
+    set high_gain [expr {log($high_magnitude)}]
+    set moved ""
+    for {set round 0} {$round < 100} {incr round} {
+        set x [expr {$low + $low_gain * ($high - $low) / ($low_gain - $high_gain)}]
+        set value [{*}$loop [expr {2 * $pi * exp($x)}]]
+        set gain [expr {log([cabs $value])}]
+        if {abs($gain) < 1e-12 || $high - $low < 1e-12} {
+            return [list [expr {exp($x)}] $value]
+        }
+        if {$gain < 0} {
+            set high $x
+            set high_gain $gain
+            if {$moved eq "high"} {
+                set low_gain [expr {$low_gain / 2}]
+            }
+            set moved high
+        } else {
+            set low $x
+            set low_gain $gain
+            if {$moved eq "low"} {
+                set high_gain [expr {$high_gain / 2}]
+            }
+            set moved low
+        }
+    }
+    error [format "the unity crossing between %.6g and %.6g Hz did not settle in 100 rounds" $low_hz $high_hz]
 }
 
 proc zantrim::sizer::differential_loop {stage omega} {
