@@ -592,17 +592,17 @@ proc loads_at {setup share} {
     return $result
 }
 
-test sizer-9.1 {at 14 nV/rtHz the split gives the pair 0.45 of the budget, the highest share with loads beside it} -constraints tables -body {
+test sizer-13.1 {at 14 nV/rtHz the split gives the pair 0.45 of the budget, the highest share with loads beside it} -constraints tables -body {
     set split [zantrim::sizer::noise_split [split_setup] pfet 0.4 0.77 {}]
     list [dict get $split share] [dict get $split notes]
 } -result [list 0.45 [list "noise split: 0.45 of the budget to the pair (at 0.50, $no_room)"]]
 
-test sizer-9.2 {at 14 nV/rtHz no loads fit beside the pair at the fixed 0.6 nor at 0.50, and they do at 0.45} -constraints tables -body {
+test sizer-13.2 {at 14 nV/rtHz no loads fit beside the pair at the fixed 0.6 nor at 0.50, and they do at 0.45} -constraints tables -body {
     set setup [split_setup]
     list [loads_at $setup 0.6] [loads_at $setup 0.5] [dict exists [loads_at $setup 0.45] length]
 } -result [list $no_room $no_room 1]
 
-test sizer-9.3 {the pair at the chosen 0.45 keeps 2 vn^2 within 0.45 x (11.2 nV)^2 = 56.45 nV^2 at every corner, and above 0.9 of it at the worst} -constraints tables -body {
+test sizer-13.3 {the pair at the chosen 0.45 keeps 2 vn^2 within 0.45 x (11.2 nV)^2 = 56.45 nV^2 at every corner, and above 0.9 of it at the worst} -constraints tables -body {
     set setup [split_setup]
     set pair [dict get [zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}] pair]
     set worst 0.0
@@ -613,7 +613,7 @@ test sizer-9.3 {the pair at the chosen 0.45 keeps 2 vn^2 within 0.45 x (11.2 nV)
     expr {$worst <= 56.45e-18 && $worst > 0.9 * 56.45e-18}
 } -result 1
 
-test sizer-9.4 {the shares are tried from the highest down whatever their order in the list} -constraints tables -body {
+test sizer-13.4 {the shares are tried from the highest down whatever their order in the list} -constraints tables -body {
     set setup [split_setup]
     set saved $zantrim::sizer::pair_shares
     set results {}
@@ -628,7 +628,7 @@ test sizer-9.4 {the shares are tried from the highest down whatever their order 
     set results
 } -result {0.45 0.45 0.45}
 
-test sizer-9.5 {on the locked specification the split gives the pair 0.65, the loads failing at 0.70} -constraints tables -body {
+test sizer-13.5 {on the locked specification the split gives the pair 0.65, the loads failing at 0.70} -constraints tables -body {
     set setup [zantrim::sizer::setup sky130 $tables]
     dict set setup polarity pfet
     set split [zantrim::sizer::noise_split $setup pfet 0.4 0.77 {}]
@@ -637,7 +637,7 @@ test sizer-9.5 {on the locked specification the split gives the pair 0.65, the l
 
 # The pair at 0.45 draws 2 x 56.0 uA, and a supply row just under that
 # leaves no share. Above 0.45 the loads fail, below it the pair.
-test sizer-9.6 {a supply row 0.1 uA over the pair at 0.45 keeps that share, 0.1 uA under it leaves none} -constraints tables -body {
+test sizer-13.6 {a supply row 0.1 uA over the pair at 0.45 keeps that share, 0.1 uA under it leaves none} -constraints tables -body {
     set setup [split_setup]
     set tail [expr {2 * [dict get [zantrim::sizer::pair $setup pfet 0.4 0.45] current] * 1e3}]
     dict set setup limits idd [expr {$tail + 0.1e-3}]
