@@ -285,6 +285,8 @@ test sizer-9.7 {a loop that gives no number between the points of the sweep fail
 #   carries 10 uA, and M1 (L 6) at g 100, h 200 gives a tail of
 #   t = 0.45 + (5 - 200 (t - 0.1)) / 100, t = 0.233333 V. At h 400 the
 #   damped round moves by a factor -1.5 and never settles.
+# The trim switches (L 24) have no body effect here and pass their
+#   units' 10 uA at a drop of 10 / 170 x 0.1 V, in the linear region.
 # error amplifier: the loads carry 5 uA and half the DAC's 50 uA, so
 #   cmc = 0.3 V and MD1 senses 30 uA; ME1 (L 12) at h 100 gives
 #   et1 = 0.45 + 0.6 - et1 = 0.525 V. The reference side carries
@@ -300,14 +302,14 @@ proc stand_in_device {context kind length fingers by value vds} {
     set g [expr {$g * 1e-6}]
     set h [expr {$h * 1e-6}]
     if {$by eq "id"} {
-        return [dict create id $value vgs [expr {($value - $h * $vds) / $g}]]
+        return [dict create id $value vgs [expr {($value - $h * $vds) / $g}] gm $g]
     }
-    return [dict create vgs $value id [expr {$g * $value + $h * $vds}]]
+    return [dict create vgs $value id [expr {$g * $value + $h * $vds}] gm $g]
 }
 
 set loop_sizes [dict create vcm 0.45 ibias 10e-6 devices {}]
 foreach {name length} {MB1 1 MB2 2 MB3 3 MB4 4 MDR 5 M1 6 M5 7 M6 8 M7 9 M3 10 MD1 11 ME1 12 ME2 13
-        MET1 14 MET2 15 MCR1 16 MCR2 17 MD2 18 MU0 19 MU1 20 MU2 21 MU3 22 MU4 23} {
+        MET1 14 MET2 15 MCR1 16 MCR2 17 MD2 18 MU0 19 MU1 20 MU2 21 MU3 22 MU4 23 MSW 24} {
     dict set loop_sizes devices $name [dict create L $length ng 1]
 }
 
@@ -318,11 +320,15 @@ proc stand_in_point {given} {
     set laws $given
     rename zantrim::sizer::device real_device
     rename stand_in_device zantrim::sizer::device
+    rename zantrim::sizer::table real_table
+    proc zantrim::sizer::table {context kind} {return {drains {0.1 1.0}}}
     try {
-        set failed [catch {zantrim::sizer::operate {vdd 1.8} $loop_sizes pfet} op]
+        set failed [catch {zantrim::sizer::operate {vdd 1.8 kit {sizer {body {gamma 0.0 phi 0.8}}}} $loop_sizes pfet} op]
     } finally {
         rename zantrim::sizer::device stand_in_device
         rename real_device zantrim::sizer::device
+        rename zantrim::sizer::table {}
+        rename real_table zantrim::sizer::table
     }
     if {$failed} {
         return $op

@@ -140,7 +140,7 @@ proc zantrim::sizer::switch_at {context kind length fingers vgs vds} {
         set full [dict get $point id]
         set id [expr {$full * $vds / $low}]
         dict set point id $id
-        dict set point gm [expr {[dict get $point gm_id] * $id}]
+        dict set point gm [expr {[dict get $point gm] * $vds / $low}]
         dict set point gds [expr {$full / $low}]
         dict set point vds $vds
         dict set point linear 1
