@@ -15,10 +15,10 @@ devices {
     M5   {W 42   L 0.5  ng 21}
     M3   {W 12   L 10   ng 6}
     M4   {W 12   L 10   ng 6}
-    M6   {W 8    L 0.5  ng 4}
-    M6B  {W 8    L 0.5  ng 4}
-    M7   {W 32   L 0.5  ng 16}
-    M7B  {W 32   L 0.5  ng 16}
+    M6   {W 14   L 0.5  ng 7}
+    M6B  {W 14   L 0.5  ng 7}
+    M7   {W 56   L 0.5  ng 28}
+    M7B  {W 56   L 0.5  ng 28}
     ME1  {W 84   L 0.5  ng 42}
     ME2  {W 84   L 0.5  ng 42}
     MET1 {W 22   L 0.5  ng 11}
@@ -32,13 +32,13 @@ devices {
     MU2  {W 8    L 4    ng 4}
     MU3  {W 16   L 4    ng 8}
     MU4  {W 32   L 4    ng 16}
-    MSW  {W 2    L 0.15 ng 1}
+    MSW  {W 4    L 0.15 ng 2}
     MINV {W 2    L 0.15 ng 1}
     MCAL {W 2    L 0.15 ng 1}
 }
-cc 1.82e-12
-rz 5010
-rcm 700000
-ccm 1.4e-13
-rdeg 48400
+cc 1.4e-12
+rz 3440
+rcm 450000
+ccm 3.9e-13
+rdeg 41200
 iu 6.66667e-08

@@ -660,7 +660,7 @@ namespace eval zantrim::sizer {
     variable noise_share 0.8
     variable other_share 0.05
     variable ugf_margin 1.3
-    variable pm_margin 20
+    variable pm_margin 12
     variable cm_pm_margin 5
     variable crossing_pm_margin 5
     variable gain_margin 2
