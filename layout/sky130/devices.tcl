@@ -63,20 +63,61 @@ proc layout::mos_cell {kind w l nf} {
         return [dict get $cells $name]
     }
 
+    # Under L 0.26 um the kit contacts the gates of a multi-finger device
+    # alternately on top and below, where the drain and source bars run.
+    # Such a device is drawn as single fingers side by side, each on its
+    # own diffusion, which LVS takes as one device in parallel.
+    set diffusion [expr {$kind eq "nfet" ? "ndiff" : "pdiff"}]
+    set split [expr {$nf > 1 && $l < 0.26}]
+    set drawn [expr {$split ? 1 : $nf}]
     set params [dict merge [sky130::sky130_fd_pr__${kind}_01v8_defaults] \
-        [dict create w $w l $l nf $nf guard 0 topc 1 botc 0 \
+        [dict create w $w l $l nf $drawn guard 0 topc 1 botc 0 \
              viagate 100 viasrc 100 viadrn 100]]
     sky130::sky130_fd_pr__${kind}_01v8_draw $params
+    set single [layer_bbox $diffusion]
+    set step [expr {[lindex $single 2] - [lindex $single 0] + 60}]
+    if {$split} {
+        # the kit draws at the origin, so what is there moves east first
+        for {set finger 1} {$finger < $nf} {incr finger} {
+            box values -1000000 -1000000 1000000 1000000
+            select clear
+            select area
+            move e [um $step]um
+            select clear
+            box values 0 0 0 0
+            sky130::sky130_fd_pr__${kind}_01v8_draw $params
+        }
+    }
 
     if {$kind eq "nfet"} {
-        set diff [layer_bbox ndiff]
         set to_gate_contact 55
     } else {
-        set diff [layer_bbox pdiff]
         set to_gate_contact 64
     }
+    set diff [layer_bbox $diffusion]
     lassign $diff dx0 dy0 dx1 dy1
-    set pitch [expr {[u $l] + 58}]
+
+    # The kit spaces the contact stripes L + 0.29 um apart at long
+    # gates but wider at the shortest, so the pitch is read off the
+    # diffusion: the outer stripes sit 29 in from its edges. Even stripes
+    # are drains, odd ones sources.
+    set stripes {}
+    if {$split} {
+        set width [expr {[lindex $single 2] - [lindex $single 0]}]
+        for {set finger 0} {$finger < $nf} {incr finger} {
+            set left [expr {$dx0 + $finger * $step}]
+            lappend stripes [expr {$left + 29}] [expr {$left + $width - 29}]
+        }
+    } else {
+        set span [expr {$dx1 - $dx0 - 58}]
+        if {$span % $nf} {
+            error "$name: the contact stripes of the kit's device are not evenly spaced ($span over $nf fingers)"
+        }
+        set pitch [expr {$span / $nf}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            lappend stripes [expr {$dx0 + 29 + $j * $pitch}]
+        }
+    }
 
     # Offsets are in 5 nm units: the kit's source and drain stripes are 46
     # wide and start 29 in from the diffusion edge, and 28 is the metal1
@@ -92,9 +133,9 @@ proc layout::mos_cell {kind w l nf} {
     set source [list $dx0 [expr {$dy0 - 176}] $dx1 [expr {$dy0 - 116}]]
     paint_rect metal1 $drain
     paint_rect metal1 $source
-    for {set j 0} {$j <= $nf} {incr j} {
-        set x [expr {$dx0 + 29 + $j * $pitch}]
-        if {$j % 2 == 0} {
+    set j 0
+    foreach x $stripes {
+        if {[incr j] % 2} {
             paint_rect metal1 [list [expr {$x - 23}] [lindex $drain 1] [expr {$x + 23}] $dy0]
         } else {
             paint_rect locali [list [expr {$x - 17}] [lindex $source 1] [expr {$x + 17}] [expr {$dy0 - 4}]]
