@@ -377,12 +377,14 @@ test sizer-10.5 {the error amplifier's tails settle on 0.525 and 0.325 V at h 10
 #   = 1.8 pF; Rz = 500 ohm, Cc = 2 pF. Each DAC drain node holds the
 #   unit's drain (2^k fF), two switch drains (2 fF) and half the closed
 #   switch's gate (20 fF). The pair's gate-drain charge is 100 fingers x
-#   1 fF, so the input current into n1 is -(gm1 - jw 100 fF) vin. The
+#   1 fF, so the input current into n1 is -(gm1 - jw 100 fF) vin, and
+#   M6's is 20 fingers x 1 fF, so its current is (gm6 - jw 20 fF) v1. The
 #   half circuit (n1, the node between Rz and Cc, the output and the five
 #   drain nodes, each branch halved) was solved by nodal analysis in
 #   complex arithmetic, apart from the sizer's code, and |T| = 1 found by
-#   halving: 30.647 MHz and 71.19 deg. Without the gate-drain charge the
-#   pm is 73.96 deg; with the drain nodes' capacitance doubled, 70.60 deg.
+#   halving: 30.672 MHz and 71.17 deg. Without the pair's gate-drain
+#   charge the pm is 73.94 deg; with the drain nodes' capacitance
+#   doubled, 70.58 deg.
 #
 # noise: each device hypot(thermal, flicker) / sqrt(fingers): M1
 #   100 nV / 10 = 10 nV, the pair 2 x 10^2 = 200 nV^2; M3 80 nV / 4
@@ -405,8 +407,8 @@ test sizer-2.4 {the gain of the made-up point is gm1 / g1 x gm6 / g2 = 90.084 dB
     expr {abs([dict get [made_up] gain_db] - 90.084) <= 0.01}
 } -result 1
 
-test sizer-2.5 {the UGF of the made-up point is the hand value 30.647 MHz within 0.1 %} -body {
-    within [dict get [made_up] ugf_mhz] 30.647 0.001
+test sizer-2.5 {the UGF of the made-up point is the hand value 30.672 MHz within 0.1 %} -body {
+    within [dict get [made_up] ugf_mhz] 30.672 0.001
 } -result 1
 
 test sizer-2.6 {the input noise of the made-up point is sqrt(200 + 50 + 31) = 16.763 nV/rtHz within 0.1 %} -body {
@@ -418,18 +420,18 @@ test sizer-2.7 {the trim step of the made-up point is 2 Iu / gm1 = 0.4 mV and it
     list [within [dict get $figures trim_step_mv] 0.4 0.001] [within [dict get $figures trim_range_mv] 6.2 0.001]
 } -result {1 1}
 
-test sizer-2.8 {the pm of the made-up point is the hand value 71.19 deg within 0.05 deg} -body {
-    expr {abs([dict get [made_up] pm_deg] - 71.19) <= 0.05}
+test sizer-2.8 {the pm of the made-up point is the hand value 71.17 deg within 0.05 deg} -body {
+    expr {abs([dict get [made_up] pm_deg] - 71.17) <= 0.05}
 } -result 1
 
-test sizer-2.9 {without the pair's gate-drain charge the pm of the made-up point is 73.96 deg, so the zero is in the right half-plane} -body {
+test sizer-2.9 {without the pair's gate-drain charge the pm of the made-up point is 73.94 deg, so the zero is in the right half-plane} -body {
     global root
     set text [zantrim::writer::read_file [file join $root tests cases operating_point.tcl]]
     set case [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     dict set case context kit sizer gate_drain pfet 0.0
     set figures [zantrim::sizer::figures [dict get $case context] [dict get $case sizes] \
         [dict get $case polarity] [dict get $case op]]
-    expr {abs([dict get $figures pm_deg] - 73.96) <= 0.05}
+    expr {abs([dict get $figures pm_deg] - 73.94) <= 0.05}
 } -result 1
 
 # The made-up point's pm from a copy of the sizer with a planted bug
@@ -450,9 +452,9 @@ proc patched_pm {patch} {
     return [exec [info nameofexecutable] $script]
 }
 
-test sizer-2.10 {with the DAC drain nodes' capacitance counted twice the made-up point misses the hand pm, at 70.60 deg} -body {
+test sizer-2.10 {with the DAC drain nodes' capacitance counted twice the made-up point misses the hand pm, at 70.58 deg} -body {
     set pm [patched_pm dac_cap_doubled.patch]
-    list [expr {abs($pm - 71.19) <= 0.05}] [expr {abs($pm - 70.60) <= 0.05}]
+    list [expr {abs($pm - 71.17) <= 0.05}] [expr {abs($pm - 70.58) <= 0.05}]
 } -result {0 1}
 
 # The MSB trim switch at the crossing ss_cold_low, on the sizes of

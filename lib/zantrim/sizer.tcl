@@ -348,7 +348,8 @@ proc zantrim::sizer::miller {stage omega {inject 0}} {
     set yc [list 0.0 [expr {$omega * [dict get $stage cc]}]]
     set gz [list [expr {1.0 / [dict get $stage rz]}] 0.0]
     set ys [cdiv [cmul $gz $yc] [cadd $gz $yc]]
-    set gm6 [list [dict get $stage gm6] 0.0]
+    set cdg6 [expr {[dict exists $stage cdg6] ? [dict get $stage cdg6] : 0.0}]
+    set gm6 [list [dict get $stage gm6] [expr {-$omega * $cdg6}]]
     set numerator [csub $gm6 $ys]
     set denominator [csub [cmul [cadd $y1 $ys] [cadd $y2 $ys]] [cmul $ys [csub $ys $gm6]]]
     set transfer [cdiv $numerator $denominator]
@@ -521,8 +522,9 @@ proc zantrim::sizer::figures {context sizes polarity op} {
     set c2 [expr {$cload + [dict get $p(M1) cgg] + [drain_cap $context $p(M6) $nk] + [drain_cap $context $p(M7) $pk]
         + [dict get $sizes ccm] + [dict get $wiring out]}]
     set cdg [expr {[dict get $p(M1) fingers] * $width * [dict get $sizer gate_drain $pk]}]
+    set cdg6 [expr {[dict get $p(M6) fingers] * $width * [dict get $sizer gate_drain $nk]}]
     set stage [dict create gm1 $gm1 gm6 $gm6 g1 [expr {$g1 - $dac_g}] g2 $g2 c1 $c1 c2 $c2 \
-        cc [dict get $sizes cc] rz [dict get $sizes rz] cdg $cdg branches $branches]
+        cc [dict get $sizes cc] rz [dict get $sizes rz] cdg $cdg cdg6 $cdg6 branches $branches]
     lassign [crossing [list zantrim::sizer::differential_loop $stage]] ugf pm
 
     # common-mode loop

@@ -15,6 +15,27 @@ with Rz and Cc, and the common-mode loop through the sense network, the degenera
 the diode and the load mirror. Mismatch uses the kit's threshold constants per device (SKY130
 `models_global.spice`: 5.856 mV um for pfet_01v8, 3.356 mV um for nfet_01v8).
 
+Two parts of the first stage are easy to miss and cost real phase margin and gain. The input pair's
+gate-drain transcapacitance feeds the input straight into n1, so the first stage's current is
+(gm1 - jw Cdg) vin, a zero in the right half-plane at gm1 / Cdg. At the SKY130 pair's size Cdg is
+about 115 fF, and leaving it out put the phase margin 5 to 6 degrees too high on the schematic. M6
+has the same feed-forward from n1 to the output, which costs about half a degree.
+The trim DAC's units reach n1 through their closed switches, so each bit is a common-gate branch
+into n1, loaded by its unit and by the capacitance of its drain node (the unit's drain, both
+switches' drains and half the closed switch's channel). The model solves each switch's drop
+against its unit at every corner, with the switch's source on n1 raising its threshold by the body
+effect. The branch admittance (gm + gds) (gL + jw Cd) / (gL + gds + jw Cd) goes into the Miller
+stage at every frequency. A closed switch in saturation is a cascode and does no harm while its
+unit stays saturated, but a unit pushed into triode turns the branch into a low resistance on n1.
+That is what happened at the crossing ss_cold_low on the one-finger switches of the earlier sizes.
+The switch of the MSB unit had only 0.81 V of gate drive over a source at 0.81 V. It took 0.74 V,
+MU4 went into triode, and the gain fell from the predicted 75.7 dB to 63.4 dB.
+
+The kit constants behind these parts come from single-device runs in `designs/KIT/sizing/`. The
+gate-drain transcapacitance per um of width (`gate_drain.sp`, the gate driven and the drain held)
+is 0.62 fF/um for pfet_01v8 and 1.09 fF/um for nfet_01v8. The body effect of the switch
+(`body.sp`, VGS at 1 uA against VSB) fits gamma 0.305 V^0.5 with 2 phi 0.8 V.
+
 ## How the sizes follow from the specification
 
 1. **Input pair.** For each polarity, every length and gm/ID from 8 to 26 S/A is tried. The pair
@@ -42,20 +63,25 @@ the diode and the load mirror. Mismatch uses the kit's threshold constants per d
 4. **Sources and error amplifier.** Every source length up to the kit's longest and every gm/ID
    from 6 to 12 is tried where the tails keep 50 mV of VDS margin. The replica MCR1/MCR2 is set so
    that Rdeg carries no current at tt. Rdeg is chosen for the common-mode sigma target (three sigmas
-   within the vocm_error_mc row), or the least Rdeg that keeps cm_pm 5 degrees over its row.
-5. **Second stage.** The least mirror current that gives the pm row plus 20 degrees, with the best
+   within the vocm_error_mc row), or the least Rdeg that keeps cm_pm 5 degrees over its row at every
+   corner and every crossing.
+5. **Trim switches.** The switches take the fewest fingers that leave every DAC unit 50 mV of VDS
+   margin at every corner and crossing. Until the sources are chosen they are held at 16 fingers,
+   so that the units carry their full current meanwhile.
+6. **Second stage.** The least mirror current that gives the pm row plus 12 degrees, with the best
    Rz on a grid of multiples of 1/gm6, within 0.8 of the supply row. Where none does, the margin
-   falls to 10 and then 5 degrees, and the run says so. Cc is set for 1.3 times the UGF row at the
-   slowest corner, with the wiring allowance of the kit on n1 and on each output.
-6. **Sense network.** Rcm costs about 1 dB of gain, and Ccm puts its zero below the common-mode
+   falls to 6 and then 3 degrees, and the run says so. The crossings need 5 degrees over the row.
+   Cc is set for 1.3 times the UGF row at the slowest corner, with the wiring allowance of the kit
+   on n1 and on each output.
+7. **Sense network.** Rcm costs about 1 dB of gain, and Ccm puts its zero below the common-mode
    crossover.
-7. **Common mode.** vcm is raised until M6 stays saturated at the lowest output of the swing row,
+8. **Common mode.** vcm is raised until M6 stays saturated at the lowest output of the swing row,
    pass after pass. Where the input side cannot take the common mode that the swing wants, the
    highest one it can take is found by halving, and the run says so.
-8. **Gain.** Where the gain falls short of its row plus 2 dB, the second stage is made longer, one
+9. **Gain.** Where the gain falls short of its row plus 2 dB, the second stage is made longer, one
    length of the kit at a time up to the kit's longest. The other pair polarity is tried where a
    design cannot be made at all.
-9. **Passives at each corner.** The poly resistors and the MIM capacitor move with the corner, and
+10. **Passives at each corner.** The poly resistors and the MIM capacitor move with the corner, and
    the poly resistors follow the transistors' process corner as well as their own. Before sizing,
    the sizer runs `designs/KIT/sizing/passives.sp` with ngspice at every corner and crossing and
    scales Rz, Rdeg, Rcm, Cc and Ccm by the factors against tt, 27 C. On SKY130 they are:
@@ -67,7 +93,7 @@ the diode and the load mirror. Mismatch uses the kit's threshold constants per d
    | ff_cold | 0.859 | 0.850 | 0.884 |
    | ss_cold_low | 1.072 | 1.150 | 1.122 |
 
-10. **Area.** Each candidate is drawn with the kit's layout generator (Magic on SKY130, about a
+11. **Area.** Each candidate is drawn with the kit's layout generator (Magic on SKY130, about a
     second) and its bounding box is read. Above 0.97 of the area row, the sources are made one length
     shorter, and then Cc is cut by the side that takes the excess off a row of two plates (2 d off
     the width, d off the height), after which the second stage is sized again for the phase margin.
@@ -78,11 +104,18 @@ The margins against the specification are constants of `lib/zantrim/sizer.tcl`:
 |---|---|
 | noise budget | 0.8 of the row, of it 0.8 down to 0.2 for the pair (searched) and 0.05 for the DAC |
 | UGF | 1.3 times the row at the slowest corner |
-| pm | row + 20 deg (then + 10, + 5) |
-| cm_pm | row + 5 deg |
+| pm | row + 12 deg (then + 6, + 3), crossings row + 5 deg |
+| cm_pm | row + 5 deg, at the corners and the crossings |
 | gain | row + 2 dB |
 | VDS margin | 50 mV over VDSAT |
 | area | 0.97 of the row |
+
+The phase-margin margin covers what the wired model does not place. For the earlier sizes, kept in
+`tests/cases/sizes_weak_switch.tcl`, the model now gives 84.9 degrees at ff_cold without wiring and
+74.2 with the allowance (`zantrim::sizer::assess` on that file), and the extracted block gave 68.2
+in the sign-off run of CI at f271dfa, so the layout took about 5 degrees more than the allowance. Before the model had the pair's gate-drain charge and
+the DAC's branches, it read about 9 degrees high on the schematic, and the margin was 20 degrees to
+cover that as well.
 
 ## SKY130
 
