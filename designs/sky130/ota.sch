@@ -119,7 +119,7 @@ N 1760 490 1760 510 {lab=vss}
 C {lab_pin.sym} 1760 510 0 1 {name=l39 lab=vss}
 N 1760 460 1860 460 {lab=vss}
 C {lab_pin.sym} 1860 460 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 460 0 0 {name=M6 W=14 L=0.5 nf=7 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 460 0 0 {name=M6 W=16 L=0.5 nf=8 mult=1}
 N 2220 430 2220 410 {lab=outp}
 C {lab_pin.sym} 2220 410 0 1 {name=l41 lab=outp}
 N 2180 460 2150 460 {lab=n1p}
@@ -128,7 +128,7 @@ N 2220 490 2220 510 {lab=vss}
 C {lab_pin.sym} 2220 510 0 1 {name=l43 lab=vss}
 N 2220 460 2320 460 {lab=vss}
 C {lab_pin.sym} 2320 460 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 460 0 0 {name=M6B W=14 L=0.5 nf=7 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 460 0 0 {name=M6B W=16 L=0.5 nf=8 mult=1}
 N 2560 430 2560 410 {lab=outn}
 C {lab_pin.sym} 2560 410 0 1 {name=l45 lab=outn}
 N 2520 460 2490 460 {lab=n1n}
@@ -137,7 +137,7 @@ N 2560 490 2560 510 {lab=vss}
 C {lab_pin.sym} 2560 510 0 1 {name=l47 lab=vss}
 N 2560 460 2660 460 {lab=vss}
 C {lab_pin.sym} 2660 460 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=M7 W=56 L=0.5 nf=28 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=M7 W=64 L=0.5 nf=32 mult=1}
 N 2220 130 2220 150 {lab=outp}
 C {lab_pin.sym} 2220 150 0 1 {name=l49 lab=outp}
 N 2180 100 2150 100 {lab=pb}
@@ -146,7 +146,7 @@ N 2220 70 2220 50 {lab=vdd}
 C {lab_pin.sym} 2220 50 0 1 {name=l51 lab=vdd}
 N 2220 100 2320 100 {lab=vdd}
 C {lab_pin.sym} 2320 100 0 1 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2540 100 0 0 {name=M7B W=56 L=0.5 nf=28 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 100 0 0 {name=M7B W=64 L=0.5 nf=32 mult=1}
 N 2560 130 2560 150 {lab=outn}
 C {lab_pin.sym} 2560 150 0 1 {name=l53 lab=outn}
 N 2520 100 2490 100 {lab=pb}
@@ -155,50 +155,50 @@ N 2560 70 2560 50 {lab=vdd}
 C {lab_pin.sym} 2560 50 0 1 {name=l55 lab=vdd}
 N 2560 100 2660 100 {lab=vdd}
 C {lab_pin.sym} 2660 100 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 280 0 0 {name=CC1 W=26.31 L=26.31 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 280 0 0 {name=CC1 W=25.735 L=25.735 MF=1}
 N 2880 250 2880 230 {lab=zp}
 C {lab_pin.sym} 2880 230 0 1 {name=l57 lab=zp}
 N 2880 310 2880 330 {lab=outp}
 C {lab_pin.sym} 2880 330 0 1 {name=l58 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 280 0 0 {name=CC2 W=26.31 L=26.31 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 280 0 0 {name=CC2 W=25.735 L=25.735 MF=1}
 N 3220 250 3220 230 {lab=zn}
 C {lab_pin.sym} 3220 230 0 1 {name=l59 lab=zn}
 N 3220 310 3220 330 {lab=outn}
 C {lab_pin.sym} 3220 330 0 1 {name=l60 lab=outn}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2200 280 0 0 {name=RZ1 L=2.49 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2200 280 0 0 {name=RZ1 L=2.06 mult=1}
 N 2200 310 2200 330 {lab=zp}
 C {lab_pin.sym} 2200 330 0 1 {name=l61 lab=zp}
 N 2200 250 2200 230 {lab=n1p}
 C {lab_pin.sym} 2200 230 0 1 {name=l62 lab=n1p}
 N 2180 280 2150 280 {lab=vss}
 C {lab_pin.sym} 2150 280 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2540 280 0 0 {name=RZ2 L=2.49 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2540 280 0 0 {name=RZ2 L=2.06 mult=1}
 N 2540 310 2540 330 {lab=zn}
 C {lab_pin.sym} 2540 330 0 1 {name=l64 lab=zn}
 N 2540 250 2540 230 {lab=n1n}
 C {lab_pin.sym} 2540 230 0 1 {name=l65 lab=n1n}
 N 2520 280 2490 280 {lab=vss}
 C {lab_pin.sym} 2490 280 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1340 0 0 {name=RCM1 L=61.04 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 1340 0 0 {name=RCM1 L=54.26 mult=1}
 N 260 1370 260 1390 {lab=senp}
 C {lab_pin.sym} 260 1390 0 1 {name=l67 lab=senp}
 N 260 1310 260 1290 {lab=cms}
 C {lab_pin.sym} 260 1290 0 1 {name=l68 lab=cms}
 N 240 1340 210 1340 {lab=vss}
 C {lab_pin.sym} 210 1340 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1340 0 0 {name=RCM2 L=61.04 mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 600 1340 0 0 {name=RCM2 L=54.26 mult=1}
 N 600 1370 600 1390 {lab=senn}
 C {lab_pin.sym} 600 1390 0 1 {name=l70 lab=senn}
 N 600 1310 600 1290 {lab=cms}
 C {lab_pin.sym} 600 1290 0 1 {name=l71 lab=cms}
 N 580 1340 550 1340 {lab=vss}
 C {lab_pin.sym} 550 1340 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1340 0 0 {name=CCM1 W=13.815 L=13.815 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 1340 0 0 {name=CCM1 W=14.515 L=14.515 MF=1}
 N 940 1310 940 1290 {lab=cms}
 C {lab_pin.sym} 940 1290 0 1 {name=l73 lab=cms}
 N 940 1370 940 1390 {lab=senp}
 C {lab_pin.sym} 940 1390 0 1 {name=l74 lab=senp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1340 0 0 {name=CCM2 W=13.815 L=13.815 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1340 0 0 {name=CCM2 W=14.515 L=14.515 MF=1}
 N 1280 1310 1280 1290 {lab=cms}
 C {lab_pin.sym} 1280 1290 0 1 {name=l75 lab=cms}
 N 1280 1370 1280 1390 {lab=senn}
@@ -221,7 +221,7 @@ N 1300 770 1300 750 {lab=vdd}
 C {lab_pin.sym} 1300 750 0 1 {name=l83 lab=vdd}
 N 1300 800 1400 800 {lab=vdd}
 C {lab_pin.sym} 1400 800 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 980 0 0 {name=RDEG L=40.44 mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 980 0 0 {name=RDEG L=42.45 mult=1}
 N 600 1010 600 1030 {lab=et1}
 C {lab_pin.sym} 600 1030 0 1 {name=l85 lab=et1}
 N 600 950 600 930 {lab=et2}

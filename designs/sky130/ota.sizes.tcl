@@ -15,10 +15,10 @@ devices {
     M5   {W 42   L 0.5  ng 21}
     M3   {W 12   L 10   ng 6}
     M4   {W 12   L 10   ng 6}
-    M6   {W 14   L 0.5  ng 7}
-    M6B  {W 14   L 0.5  ng 7}
-    M7   {W 56   L 0.5  ng 28}
-    M7B  {W 56   L 0.5  ng 28}
+    M6   {W 16   L 0.5  ng 8}
+    M6B  {W 16   L 0.5  ng 8}
+    M7   {W 64   L 0.5  ng 32}
+    M7B  {W 64   L 0.5  ng 32}
     ME1  {W 84   L 0.5  ng 42}
     ME2  {W 84   L 0.5  ng 42}
     MET1 {W 22   L 0.5  ng 11}
@@ -36,9 +36,9 @@ devices {
     MINV {W 2    L 0.15 ng 1}
     MCAL {W 2    L 0.15 ng 1}
 }
-cc 1.4e-12
-rz 3440
-rcm 450000
-ccm 3.9e-13
-rdeg 41200
+cc 1.34e-12
+rz 3010
+rcm 400000
+ccm 4.3e-13
+rdeg 43200
 iu 6.66667e-08

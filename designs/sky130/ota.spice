@@ -22,27 +22,27 @@ XM3 n1p cmc vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=6 ad='int((nf+1)/2) * W
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM4 n1n cmc vss vss sky130_fd_pr__nfet_01v8 L=10 W=12 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM6 outp n1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=14 nf=7 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM6 outp n1p vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM6B outn n1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=14 nf=7 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM6B outn n1n vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM7 outp pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM7 outp pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM7B outn pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=56 nf=28 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM7B outn pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=64 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 W=26.31 L=26.31 MF=1 m=1
-XCC2 zn outn sky130_fd_pr__cap_mim_m3_1 W=26.31 L=26.31 MF=1 m=1
-XRZ1 zp n1p vss sky130_fd_pr__res_high_po_0p35 L=2.49 mult=1 m=1
-XRZ2 zn n1n vss sky130_fd_pr__res_high_po_0p35 L=2.49 mult=1 m=1
-XRCM1 senp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=61.04 mult=1 m=1
-XRCM2 senn cms vss sky130_fd_pr__res_xhigh_po_0p35 L=61.04 mult=1 m=1
-XCCM1 cms senp sky130_fd_pr__cap_mim_m3_1 W=13.815 L=13.815 MF=1 m=1
-XCCM2 cms senn sky130_fd_pr__cap_mim_m3_1 W=13.815 L=13.815 MF=1 m=1
+XCC1 zp outp sky130_fd_pr__cap_mim_m3_1 W=25.735 L=25.735 MF=1 m=1
+XCC2 zn outn sky130_fd_pr__cap_mim_m3_1 W=25.735 L=25.735 MF=1 m=1
+XRZ1 zp n1p vss sky130_fd_pr__res_high_po_0p35 L=2.06 mult=1 m=1
+XRZ2 zn n1n vss sky130_fd_pr__res_high_po_0p35 L=2.06 mult=1 m=1
+XRCM1 senp cms vss sky130_fd_pr__res_xhigh_po_0p35 L=54.26 mult=1 m=1
+XRCM2 senn cms vss sky130_fd_pr__res_xhigh_po_0p35 L=54.26 mult=1 m=1
+XCCM1 cms senp sky130_fd_pr__cap_mim_m3_1 W=14.515 L=14.515 MF=1 m=1
+XCCM2 cms senn sky130_fd_pr__cap_mim_m3_1 W=14.515 L=14.515 MF=1 m=1
 XMET1 et1 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=22 nf=11 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMET2 et2 pb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=22 nf=11 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRDEG et1 et2 vss sky130_fd_pr__res_high_po_0p35 L=40.44 mult=1 m=1
+XRDEG et1 et2 vss sky130_fd_pr__res_high_po_0p35 L=42.45 mult=1 m=1
 XMCR1 et1 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCR2 et2 pdac vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
