@@ -94,13 +94,13 @@ test compare-1.1 {the step and the stb bench agree on the common-mode margin at 
 } -result {{} 1}
 
 # With the committed sizes `zantrim check cm-step --kit sky130` reads an
-# overshoot of 0.503 % and a step of 9.80 mV at the outputs for the 10 mV
-# at vcm. The overshoot is held within a fifth of 0.5 %, so one read at
+# overshoot of 0.825 % and a step of 9.82 mV at the outputs for the 10 mV
+# at vcm. The overshoot is held within a fifth of 0.825 %, so one read at
 # half or twice its size fails, the drift over the last microsecond within
 # a tenth of the check's limit, and the step within 5 % of 10 mV.
-test compare-1.2 {the 10 mV step overshoots by about 0.5 % and has settled} -body {
+test compare-1.2 {the 10 mV step overshoots by about 0.825 % and has settled} -body {
     set overshoot [dict get $cm_result overshoot_pct]
-    list [expr {abs($overshoot / 0.5 - 1) <= 0.2}] \
+    list [expr {abs($overshoot / 0.825 - 1) <= 0.2}] \
         [expr {abs([dict get $cm_result drift_pct]) < 0.1 * $zantrim::compare::drift_limit_pct}] \
         [expr {abs([dict get $cm_result step_mv] / 10 - 1) <= 0.05}]
 } -result {1 1 1}

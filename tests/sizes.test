@@ -104,7 +104,7 @@ test sizes-3.3 {a letter in a number fails, in a passive and in a device} -body 
 test sizes-3.4 {the committed SKY130 sizes read} -body {
     set sizes [zantrim::sizes::read [file join $root designs sky130 ota.sizes.tcl]]
     list [dict get $sizes devices M1 ng] [dict get $sizes devices M2 ng] [dict get $sizes rz]
-} -result {92 92 5010}
+} -result {92 92 3010}
 
 # M1 and M2 of the base case
 set pair_lines "M1   \{W 192  L 0.5  ng 96\}\n    M2   \{W 192  L 0.5  ng 96\}"

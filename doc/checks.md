@@ -54,19 +54,19 @@ by 180 deg and fails the check by far.
 
 | corner | step (mV) | overshoot (%) | zeta | margin from step (deg) | cm_pm_deg (deg) | difference (deg) |
 |---|---|---|---|---|---|---|
-| tt | 9.798 | 0.503 | 0.860 | 72.16 | 77.13 | -4.97 |
-| ss_hot | 9.753 | 0.984 | 0.827 | 70.94 | 76.29 | -5.35 |
-| ff_cold | 9.869 | 0.604 | 0.852 | 71.87 | 76.40 | -4.53 |
+| tt | 9.817 | 0.825 | 0.837 | 71.31 | 73.06 | -1.75 |
+| ss_hot | 9.777 | 1.302 | 0.810 | 70.27 | 73.40 | -3.13 |
+| ff_cold | 9.882 | 1.020 | 0.825 | 70.86 | 72.22 | -1.36 |
 
 The rows come from `bin/zantrim check cm-step --kit sky130` with `--corner tt`, `ss_hot` and
-`ff_cold` on the sizer's sizes (Rdeg 48.4 kohm, Rcm 700 kohm, Ccm 0.14 pF). Each run takes about
-3 s. The check fails at ss_hot, by 0.35 deg past its 5 deg, which stays on the pending list. It
-passes at ff_cold, and at tt by only 0.03 deg (-4.97 against 5). The test suite runs the check at
-tt only, so compare-1.1 sits at the edge of its limit, and a small change of the sizes can make it
-fail with both benches right. The same command gave differences of 3.0 to 3.8 deg on the first
-sizes (Rdeg 50 kohm, Rcm 500 kohm, Ccm 0.2 pF, commit 46f49ce) and 7.7 to 8.0 deg on earlier sizes
-of the sizer with 0.14 to 0.3 % of overshoot (commit 0984546). Near a damping of 0.9 the
-second-order relation is too steep to tell the two margins apart.
+`ff_cold` on the sizer's sizes (Rdeg 43.2 kohm, Rcm 400 kohm, Ccm 0.43 pF). Each run takes about
+3 s. The check passes at all three corners. On the sizer's earlier sizes (Rdeg 48.4 kohm, Rcm
+700 kohm, Ccm 0.14 pF, commit 632b1a3) it failed at ss_hot by 0.35 deg past its 5 deg and passed
+at tt by only 0.03 deg. The test suite runs the check at tt only. The same command gave
+differences of 3.0 to 3.8 deg on the first sizes (Rdeg 50 kohm, Rcm 500 kohm, Ccm 0.2 pF, commit
+46f49ce) and 7.7 to 8.0 deg on earlier sizes of the sizer with 0.14 to 0.3 % of overshoot (commit
+0984546). Near a damping of 0.9 the second-order relation is too steep to tell the two margins
+apart.
 
 ## Noise from the operating point
 
