@@ -56,7 +56,7 @@ cloadn outn 0 {cload}
 .nodeset v(xdut.cms)={vcmref} v(xdut.cmc)=0.94 v(xdut.cmr)=0.94 v(xdut.et1)={vcmref+1} v(xdut.et2)={vcmref+1}
 .nodeset v(xdut.calb)={vdd} v(xdut.tb4)=0 v(xdut.tb3)={vdd} v(xdut.tb2)={vdd} v(xdut.tb1)={vdd} v(xdut.tb0)={vdd}
 
-.option klu
+* the default sparse solver, not KLU, as in the swing bench
 .control
 * Five runs, each in its own plot (tran1 to tran5): the standard and the
 * sample at 200 mV, the standard and the sample at 10 mV, and the sample

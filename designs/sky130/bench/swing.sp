@@ -39,11 +39,10 @@ cloadn outn 0 {cload}
 .nodeset v(xdut.calb)={vdd} v(xdut.tb4)=0 v(xdut.tb3)={vdd} v(xdut.tb2)={vdd} v(xdut.tb1)={vdd} v(xdut.tb0)={vdd}
 
 .option reltol=1e-5
-* The extracted netlist holds tens of thousands of wiring resistors, and
-* KLU solves it five times faster than the default sparse solver with the
-* same figures. ngspice has no noise analysis with KLU, so the noise
-* bench keeps the default.
-.option klu
+* The default sparse solver, not KLU: on the extracted netlist of the
+* sizes of 7af61c8, KLU took 33 Newton iterations a time point against two
+* for the default solver, and this bench ran for over 15 minutes against
+* two. KLU has no absolute pivot tolerance.
 .control
 * The swing is the differential output range around vd = 0 over which
 * the incremental closed-loop gain stays within 1 % of 1. vd ramps from 0
