@@ -127,37 +127,45 @@ fixed share of 0.6 used to give, because its gate area is set by the trim range,
 so the sizes and predictions are those of the fixed share. The tails stay saturated at the crossings only
 up to a common mode of 0.40 V, under the 0.48 V that the swing row wants at the lowest output, so the
 common mode is 0.40 V. The sources at L 1 um do not keep the tails saturated there, and every
-candidate has them at L 0.5 um. It drew four candidates:
+candidate has them at L 0.5 um. Two trim-switch fingers keep MU4 saturated at ss_cold_low, where
+one finger left it 25 mV over VDSAT in the model and in triode on the schematic. It drew seven
+candidates (`bin/zantrim size --kit sky130`):
 
 | candidate | Cc | block | area |
 |---|---|---|---|
-| 1 | 2.60 pF | 101.77 x 109.98 um | 11193 um2 |
-| 2 | 1.95 pF | 94.09 x 105.78 um | 9953 um2 |
-| 3 | 1.84 pF | 92.91 x 104.89 um | 9745 um2 |
-| 4 | 1.82 pF | 92.57 x 104.72 um | 9694 um2 |
+| 1 | 2.17 pF | 102.83 x 107.49 um | 11053 um2 |
+| 2 | 1.63 pF | 96.69 x 103.10 um | 9969 um2 |
+| 3 | 1.52 pF | 97.09 x 101.49 um | 9854 um2 |
+| 4 | 1.46 pF | 97.47 x 100.94 um | 9839 um2 |
+| 5 | 1.41 pF | 96.55 x 100.48 um | 9701 um2 |
+| 6 | 1.40 pF | 98.09 x 100.38 um | 9846 um2 |
+| 7 | 1.34 pF | 96.61 x 99.81 um | 9643 um2 |
 
 Cc is first set for 1.3 times the UGF row at the slowest corner, which makes the block too wide and
-too high, and each cut then takes the excess off the plates. The fourth is within 0.97 of the area
-row and is the committed one:
+too high, and each cut then takes the excess off the plates. A smaller Cc needs more second-stage
+current for the same phase margin, so M7's row grows as the plates shrink, and the area falls
+slowly. The seventh is within 0.97 of the area row and is the committed one:
 
 | device | fingers | L (um) | device | fingers | L (um) |
 |---|---|---|---|---|---|
 | M1, M2 | 92 | 0.5 | M5 | 21 | 0.5 |
 | M3, M4 | 6 | 10 | MD1, MD2 | 6 | 10 |
-| M6, M6B | 4 | 0.5 | M7, M7B | 16 | 0.5 |
+| M6, M6B | 8 | 0.5 | M7, M7B | 32 | 0.5 |
 | ME1, ME2 | 42 | 0.5 | MET1, MET2 | 11 | 0.5 |
 | MCR1, MCR2 | 2 | 4 | MU0 to MU4 | 1, 2, 4, 8, 16 | 4 |
 | MDR | 15 | 4 | MB3 | 4 | 0.5 |
+| MSW (trim switches) | 2 | 0.15 | | | |
 
-Cc is 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm, Rcm 700 kohm, Ccm 0.14 pF and the trim unit 66.7 nA.
-The sizer predicts a trim step of 0.32, 0.38 and 0.25 mV at tt, ss_hot and ff_cold, a range of
-4.9, 6.0 and 3.9 mV against four offset sigmas of 3.5 mV, and three sigmas of the major-carry
-error of 0.17 mV, over the DAC's 0.1 mV (a pending row). That is the figure of the line it prints
-when it picks the unit length. From the final operating points, `build/sky130/predicted.csv` gives
-0.18 mV at each of the three corners. The common-mode sigma it predicts there, 35 to 37 mV, is far
-from the 6.7 mV that the vocm_error_mc row would need, and the 40 samples of that row in the
-sign-off run of CI at f271dfa have an RMS of 35.0 mV. Rdeg is as low as cm_pm with its 5 degrees
-allows, and a lower sigma needs larger tail and load devices than the area row leaves room for.
+Cc is 1.34 pF, Rz 3.01 kohm, Rdeg 43.2 kohm, Rcm 400 kohm, Ccm 0.43 pF and the trim unit 66.7 nA.
+Against the sizes of commit 632b1a3 the second stage carries twice the current (M7 32 fingers
+against 16, 0.29 mA of supply against 0.21 mA), because the model now sees the 8 degrees at ff_cold
+that the pair's gate-drain charge and the DAC's branches cost, and Cc is smaller. The sizer
+predicts a trim step of 0.32, 0.38 and 0.25 mV at tt, ss_hot and ff_cold, a range of 4.9, 6.0 and
+3.9 mV against four offset sigmas of 3.5 mV, and three sigmas of the major-carry error of
+0.17 mV, over the DAC's 0.1 mV (a pending row). The common-mode sigma it predicts there, 32 to
+33 mV, is far from the 6.7 mV that the vocm_error_mc row would need. Rdeg is as low as cm_pm with
+its 5 degrees at every corner and crossing allows, and a lower sigma needs larger tail and load
+devices than the area row leaves room for.
 
 ### After extraction
 
