@@ -17,6 +17,11 @@ namespace eval zantrim::sizer {
 
     # command that takes one line of progress, none for silence
     variable report zantrim::sizer::say
+
+    # what assess has worked out
+    variable cache {}
+    variable known_figures {}
+    variable known_contexts {}
 }
 
 # A line on stdout at once, also when stdout is a pipe or a file
@@ -799,13 +804,17 @@ proc zantrim::sizer::compose {kit choices} {
 }
 
 # Operating points are cached by what they depend on, so trying other
-# passives costs only the small-signal figures
+# passives costs only the small-signal figures, and the figures by their
+# corner's context, the sizes at the corner and the operating point
 proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
     variable cache
+    variable known_figures
+    variable known_contexts
     if {![llength $corners]} {
         set corners [dict get $setup corners]
     }
-    set key [list [dict get $sizes vcm] [dict get $sizes devices] [dict get $setup polarity]]
+    set polarity [dict get $setup polarity]
+    set key [list [dict get $sizes vcm] [dict get $sizes devices] $polarity]
     set results {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -813,14 +822,26 @@ proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
         if {!$wired} {
             dict set context kit sizer wiring {n1 0.0 out 0.0}
         }
-        if {![info exists cache] || ![dict exists $cache $key $name]} {
-            dict set cache $key $name [operate $context $sizes [dict get $setup polarity]]
+
+        # operate reads only the tables, the finger width and the supply
+        set solve [list [dict get $context kit name] [dict get $context tables] [dict get $context table_corner] \
+            [dict get $context finger_w] [dict get $context vdd] {*}$key]
+        if {![dict exists $cache $solve]} {
+            dict set cache $solve [operate $context $sizes $polarity]
         }
-        set op [dict get $cache $key $name]
+        set op [dict get $cache $solve]
+
+        # a context is kept as a short serial in the key
+        if {![dict exists $known_contexts $context]} {
+            dict set known_contexts $context [dict size $known_contexts]
+        }
         set scaled [at_corner $context $sizes]
-        set figures [figures $context $scaled [dict get $setup polarity] $op]
-        set figures [dict merge $figures [mismatch $context $scaled [dict get $setup polarity] $op $figures]]
-        dict set results $name [dict create op $op figures $figures]
+        set memo [list [dict get $known_contexts $context] $scaled $solve]
+        if {![dict exists $known_figures $memo]} {
+            set figures [figures $context $scaled $polarity $op]
+            dict set known_figures $memo [dict merge $figures [mismatch $context $scaled $polarity $op $figures]]
+        }
+        dict set results $name [dict create op $op figures [dict get $known_figures $memo]]
     }
     return $results
 }
