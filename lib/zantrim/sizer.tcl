@@ -277,27 +277,55 @@ proc zantrim::sizer::operate {context sizes polarity} {
 # Cc in series with Rz between them. inject gives the transimpedance
 # from a current at node 1 instead.
 proc zantrim::sizer::miller {stage omega {inject 0}} {
-    set y1 [list [dict get $stage g1] [expr {$omega * [dict get $stage c1]}]]
-    set y2 [list [dict get $stage g2] [expr {$omega * [dict get $stage c2]}]]
-    set yc [list 0.0 [expr {$omega * [dict get $stage cc]}]]
-    set gz [list [expr {1.0 / [dict get $stage rz]}] 0.0]
-    set ys [cdiv [cmul $gz $yc] [cadd $gz $yc]]
-    set gm6 [list [dict get $stage gm6] 0.0]
-    set numerator [csub $gm6 $ys]
-    set denominator [csub [cmul [cadd $y1 $ys] [cadd $y2 $ys]] [cmul $ys [csub $ys $gm6]]]
-    set transfer [cdiv $numerator $denominator]
-    if {!$inject} {
-        set transfer [cmul $transfer [list [dict get $stage gm1] 0.0]]
+    dict with stage {}
+
+    # The complex arithmetic is written out on real and imaginary parts,
+    # in the order of cadd, cmul and cdiv, because the crossings call this
+    # some fifty times each and a call per operation costs more than the
+    # arithmetic.
+    set y1_re $g1
+    set y1_im [expr {$omega * $c1}]
+    set y2_re $g2
+    set y2_im [expr {$omega * $c2}]
+    set yc_im [expr {$omega * $cc}]
+    set gz_re [expr {1.0 / $rz}]
+
+    # Rz in series with Cc: ys = gz yc / (gz + yc)
+    set product_re [expr {$gz_re * 0.0 - 0.0 * $yc_im}]
+    set product_im [expr {$gz_re * $yc_im + 0.0 * 0.0}]
+    set sum_re [expr {$gz_re + 0.0}]
+    set sum_im [expr {0.0 + $yc_im}]
+    set norm [expr {$sum_re * $sum_re + $sum_im * $sum_im}]
+    set ys_re [expr {($product_re * $sum_re + $product_im * $sum_im) / $norm}]
+    set ys_im [expr {($product_im * $sum_re - $product_re * $sum_im) / $norm}]
+
+    # (gm6 - ys) / ((y1 + ys)(y2 + ys) - ys (ys - gm6))
+    set numerator_re [expr {$gm6 - $ys_re}]
+    set numerator_im [expr {0.0 - $ys_im}]
+    set a_re [expr {$y1_re + $ys_re}]
+    set a_im [expr {$y1_im + $ys_im}]
+    set b_re [expr {$y2_re + $ys_re}]
+    set b_im [expr {$y2_im + $ys_im}]
+    set back_re [expr {$ys_re - $gm6}]
+    set back_im [expr {$ys_im - 0.0}]
+    set denominator_re [expr {($a_re * $b_re - $a_im * $b_im) - ($ys_re * $back_re - $ys_im * $back_im)}]
+    set denominator_im [expr {($a_re * $b_im + $a_im * $b_re) - ($ys_re * $back_im + $ys_im * $back_re)}]
+    set norm [expr {$denominator_re * $denominator_re + $denominator_im * $denominator_im}]
+    set transfer_re [expr {($numerator_re * $denominator_re + $numerator_im * $denominator_im) / $norm}]
+    set transfer_im [expr {($numerator_im * $denominator_re - $numerator_re * $denominator_im) / $norm}]
+    if {$inject} {
+        return [list $transfer_re $transfer_im]
     }
-    return $transfer
+    return [list [expr {$transfer_re * $gm1 - $transfer_im * 0.0}] [expr {$transfer_re * 0.0 + $transfer_im * $gm1}]]
 }
 
 # Crossing of a loop gain with unity and the phase margin there. The
 # loop is given as a command that takes omega and returns {re im}; it
-# must be real and positive at DC. The loop is swept from 1 Hz at ten
+# must be real and positive at DC. The loop is swept from 1 Hz at five
 # points a decade, with the phase followed along the sweep so that it
 # does not wrap, and the step where the gain falls below one is then
-# narrowed down on ln|L| against ln f.
+# narrowed down on ln|L| against ln f. A real pole or zero turns the
+# phase by at most 13 degrees in one step of the sweep.
 proc zantrim::sizer::crossing {loop} {
     variable pi
     set start [{*}$loop [expr {2 * $pi}]]
@@ -311,8 +339,8 @@ proc zantrim::sizer::crossing {loop} {
     }
     set previous_phase $phase
     set previous_hz 1.0
-    for {set step 1} {$step <= 100} {incr step} {
-        set hz [expr {10 ** ($step / 10.0)}]
+    for {set step 1} {$step <= 50} {incr step} {
+        set hz [expr {10 ** ($step / 5.0)}]
         set value [{*}$loop [expr {2 * $pi * $hz}]]
         set phase [expr {$phase + [turn $value $phase]}]
         set magnitude [cabs $value]
@@ -381,13 +409,28 @@ proc zantrim::sizer::differential_loop {stage omega} {
 # Common-mode loop: error amplifier, sense network, diode pole, the
 # loads' mirror and the Miller stage's transimpedance
 proc zantrim::sizer::common_loop {loop omega} {
-    set sense [list [expr {2.0 / [dict get $loop rcm]}] [expr {2 * $omega * [dict get $loop ccm]}]]
-    set gate [list 0.0 [expr {$omega * [dict get $loop c_sense]}]]
-    set divider [cdiv $sense [cadd $sense $gate]]
-    set pole [cdiv {1.0 0.0} [list 1.0 [expr {$omega / [dict get $loop diode_omega]}]]]
-    set gain [list [expr {[dict get $loop g_ea] * [dict get $loop mirror]}] 0.0]
-    set stage [miller [dict get $loop stage] $omega 1]
-    return [cmul [cmul [cmul $gain $divider] $pole] $stage]
+    dict with loop {}
+
+    # written out as in miller
+    set sense_re [expr {2.0 / $rcm}]
+    set sense_im [expr {2 * $omega * $ccm}]
+    set sum_re [expr {$sense_re + 0.0}]
+    set sum_im [expr {$sense_im + $omega * $c_sense}]
+    set norm [expr {$sum_re * $sum_re + $sum_im * $sum_im}]
+    set divider_re [expr {($sense_re * $sum_re + $sense_im * $sum_im) / $norm}]
+    set divider_im [expr {($sense_im * $sum_re - $sense_re * $sum_im) / $norm}]
+    set pole_im [expr {$omega / $diode_omega}]
+    set norm [expr {1.0 * 1.0 + $pole_im * $pole_im}]
+    set pole_re [expr {(1.0 * 1.0 + 0.0 * $pole_im) / $norm}]
+    set pole_im [expr {(0.0 * 1.0 - 1.0 * $pole_im) / $norm}]
+    set gain [expr {$g_ea * $mirror}]
+    lassign [miller $stage $omega 1] stage_re stage_im
+
+    set first_re [expr {$gain * $divider_re - 0.0 * $divider_im}]
+    set first_im [expr {$gain * $divider_im + 0.0 * $divider_re}]
+    set second_re [expr {$first_re * $pole_re - $first_im * $pole_im}]
+    set second_im [expr {$first_re * $pole_im + $first_im * $pole_re}]
+    return [list [expr {$second_re * $stage_re - $second_im * $stage_im}] [expr {$second_re * $stage_im + $second_im * $stage_re}]]
 }
 
 # Figures of one corner from its operating point
