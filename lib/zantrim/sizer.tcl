@@ -18,6 +18,9 @@ namespace eval zantrim::sizer {
     # command that takes one line of progress, none for silence
     variable report zantrim::sizer::say
 
+    # size key and kind of every instance of the block, in order
+    variable valued {}
+
     # what assess has worked out
     variable cache {}
     variable known_figures {}
@@ -1519,14 +1522,17 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
 # Passive values at a corner: each resistor and capacitor scaled by its
 # kind's factor from the passives runs
 proc zantrim::sizer::at_corner {context sizes} {
+    variable valued
     if {![dict exists $context passives]} {
         return $sizes
     }
+    if {![llength $valued]} {
+        set valued [lmap instance [zantrim::topology::ota] {list [dict get $instance size] [dict get $instance kind]}]
+    }
     set factors [dict get $context passives]
     set done {}
-    foreach instance [zantrim::topology::ota] {
-        set kind [dict get $instance kind]
-        set key [dict get $instance size]
+    foreach pair $valued {
+        lassign $pair key kind
         if {![dict exists $factors $kind] || $key in $done} continue
         lappend done $key
         dict set sizes $key [expr {[dict get $sizes $key] * [dict get $factors $kind]}]
