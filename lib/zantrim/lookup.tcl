@@ -25,6 +25,11 @@ proc zantrim::lookup::read {path} {
     set columns {}
     set sweeps {}
     set number 0
+
+    # A line of plain decimal numbers passes at once; any other line has
+    # each field checked, which costs four times as long.
+    set decimal {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set numbers "^${decimal}(?:,${decimal})*\$"
     set text [string trimright [zantrim::writer::read_file $path] \n]
     if {[string trim $text] eq ""} {
         error "table $shown is empty"
@@ -54,8 +59,9 @@ proc zantrim::lookup::read {path} {
             error "table $shown, line $number: [llength $fields] fields, not [llength $columns]"
         }
         set row {}
+        set plain [regexp $numbers $line]
         foreach column $columns field $fields {
-            if {![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field]} {
+            if {!$plain && (![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field])} {
                 error "table $shown, line $number: '$field' is not a number"
             }
             dict set row $column $field
