@@ -235,7 +235,7 @@ proc stepped {below above omega} {
 test sizer-9.6 {a gain step to 0.5 narrows onto 1.5 MHz; one to just under one fails} -body {
     lassign [zantrim::sizer::crossing {stepped 2.718281828 0.5}] hz pm
     list [format %.7g $hz] $pm [catch {zantrim::sizer::crossing {stepped 2.718281828 0.99999999999}} message] $message
-} -result {1500000 180.0 1 {the unity crossing between 1e+06 and 1.58489e+06 Hz did not settle in 100 rounds}}
+} -result {1500000 180.0 1 {the unity crossing between 251189 and 2.51189e+06 Hz did not settle in 100 rounds}}
 
 # one pole at 1 kHz on the points of the sweep, no number between them
 proc sweep_only {omega} {

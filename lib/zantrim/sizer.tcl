@@ -324,11 +324,13 @@ proc zantrim::sizer::miller {stage omega {inject 0}} {
 
 # Crossing of a loop gain with unity and the phase margin there. The
 # loop is given as a command that takes omega and returns {re im}; it
-# must be real and positive at DC. The loop is swept from 1 Hz at five
-# points a decade, with the phase followed along the sweep so that it
-# does not wrap, and the step where the gain falls below one is then
-# narrowed down on ln|L| against ln f. A real pole or zero turns the
-# phase by at most 13 degrees in one step of the sweep.
+# must be real and positive at DC. The loop is swept from 1 Hz with the
+# phase followed along the sweep so that it does not wrap, and the step
+# where the gain falls below one is then narrowed down on ln|L| against
+# ln f. The sweep takes a fifth of a decade at a time, where a real pole
+# or zero turns the phase by 13 degrees at most, and twice that after a
+# step that turned it by less than 2 degrees, up to a decade. A long step
+# that turns it by more than 20 degrees is taken again as a short one.
 proc zantrim::sizer::crossing {loop} {
     variable pi
     set start [{*}$loop [expr {2 * $pi}]]
@@ -340,20 +342,28 @@ proc zantrim::sizer::crossing {loop} {
     if {$previous_magnitude < 1} {
         error "the loop gain is below one at low frequency"
     }
-    set previous_phase $phase
     set previous_hz 1.0
-    for {set step 1} {$step <= 50} {incr step} {
-        set hz [expr {10 ** ($step / 5.0)}]
+    set decade 0.0
+    set step 0.2
+    while {$decade < 10} {
+        set next [expr {min($decade + $step, 10.0)}]
+        set hz [expr {10 ** $next}]
         set value [{*}$loop [expr {2 * $pi * $hz}]]
-        set phase [expr {$phase + [turn $value $phase]}]
+        set turn [turn $value $phase]
+        if {$step > 0.2 && abs($turn) > $pi / 9} {
+            set step 0.2
+            continue
+        }
         set magnitude [cabs $value]
         if {$magnitude < 1} {
             lassign [unity $loop $previous_hz $previous_magnitude $hz $magnitude] crossing_hz value
-            set crossing_phase [expr {$previous_phase + [turn $value $previous_phase]}]
+            set crossing_phase [expr {$phase + [turn $value $phase]}]
             return [list $crossing_hz [expr {180 + $crossing_phase * 180 / $pi}]]
         }
+        set phase [expr {$phase + $turn}]
+        set step [expr {abs($turn) < $pi / 90 ? min(2 * $step, 1.0) : 0.2}]
+        set decade $next
         set previous_magnitude $magnitude
-        set previous_phase $phase
         set previous_hz $hz
     }
     error "the loop gain does not cross unity below 10 GHz"
