@@ -316,10 +316,36 @@ proc zantrim::lookup::monotone {xs ys x} {
 }
 
 # Every column of one sweep at a VGS or a current density (id_w), read
-# between the two rows around it, linear in VGS and in ln(id_w). The rows
-# are found by bisection, so the key must rise strictly with VGS; a sweep
-# where it does not fails rather than reads the wrong pair of rows.
+# between the two rows around it, linear in VGS and in ln(id_w)
 proc zantrim::lookup::sample {table length vds key value} {
+    lassign [around $table $length $vds $key $value] columns lower upper weight
+
+    # between, written out: this is the innermost loop of a sizing
+    set point {}
+    foreach column [dict get $table columns] {
+        set values [dict get $columns $column]
+        set low [lindex $values $lower]
+        set high [lindex $values $upper]
+        if {$column eq "id_w" && $low > 0 && $high > 0} {
+            dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
+        } else {
+            dict set point $column [expr {$low + $weight * ($high - $low)}]
+        }
+    }
+    return $point
+}
+
+# One column of one sweep at a VGS or a current density, as in sample
+proc zantrim::lookup::sampled {table length vds key value column} {
+    lassign [around $table $length $vds $key $value] columns lower upper weight
+    return [between [dict get $columns $column] $lower $upper $weight $column]
+}
+
+# Column lists of a sweep, the two rows around a VGS or current density
+# and the weight of the upper one. The rows are found by bisection, so
+# the key must rise strictly with VGS; a sweep where it does not fails
+# rather than reads the wrong pair of rows.
+proc zantrim::lookup::around {table length vds key value} {
     set curve [dict get $table curves [list $length $vds]]
     set columns [dict get $curve columns]
     set keys [dict get $columns $key]
@@ -355,18 +381,17 @@ proc zantrim::lookup::sample {table length vds key value} {
     } else {
         set weight [expr {$above == $below ? 0.0 : ($value - $below) / double($above - $below)}]
     }
-    set point {}
-    foreach column [dict get $table columns] {
-        set values [dict get $columns $column]
-        set low [lindex $values $lower]
-        set high [lindex $values $upper]
-        if {$column eq "id_w" && $low > 0 && $high > 0} {
-            dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
-        } else {
-            dict set point $column [expr {$low + $weight * ($high - $low)}]
-        }
+    return [list $columns $lower $upper $weight]
+}
+
+# A column between two rows, in ln(id_w) for the current density
+proc zantrim::lookup::between {values lower upper weight column} {
+    set low [lindex $values $lower]
+    set high [lindex $values $upper]
+    if {$column eq "id_w" && $low > 0 && $high > 0} {
+        return [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
     }
-    return $point
+    return [expr {$low + $weight * ($high - $low)}]
 }
 
 # Every column at (L, VDS) for a given VGS or current density. Linear in
@@ -424,8 +449,8 @@ proc zantrim::lookup::at_length {table length vds low high weight key value} {
         foreach neighbour [list [expr {$index - 1}] [expr {$index + 2}]] {
             if {$neighbour < 0 || $neighbour >= [llength $drains]} continue
             set drain [lindex $drains $neighbour]
-            if {![catch {sample $table $length $drain $key $value} outer]} {
-                dict set ratios $drain [dict get $outer gm_gds]
+            if {![catch {sampled $table $length $drain $key $value gm_gds} outer]} {
+                dict set ratios $drain $outer
             }
         }
         dict set point gm_gds [cubic_across $table $vds $low [list dict get $ratios] {}]
