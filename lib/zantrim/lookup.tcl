@@ -10,6 +10,7 @@ namespace eval zantrim::lookup {
     variable serial 0
     variable values {}
     variable points {}
+    variable samples {}
 }
 
 # Read a table into a dict: path, meta (the "# key: value" lines),
@@ -320,7 +321,6 @@ proc zantrim::lookup::monotone {xs ys x} {
 proc zantrim::lookup::sample {table length vds key value} {
     lassign [around $table $length $vds $key $value] columns lower upper weight
 
-    # between, written out: this is the innermost loop of a sizing
     set point {}
     foreach column [dict get $table columns] {
         set values [dict get $columns $column]
@@ -333,12 +333,6 @@ proc zantrim::lookup::sample {table length vds key value} {
         }
     }
     return $point
-}
-
-# One column of one sweep at a VGS or a current density, as in sample
-proc zantrim::lookup::sampled {table length vds key value column} {
-    lassign [around $table $length $vds $key $value] columns lower upper weight
-    return [between [dict get $columns $column] $lower $upper $weight $column]
 }
 
 # Column lists of a sweep, the two rows around a VGS or current density
@@ -384,16 +378,6 @@ proc zantrim::lookup::around {table length vds key value} {
     return [list $columns $lower $upper $weight]
 }
 
-# A column between two rows, in ln(id_w) for the current density
-proc zantrim::lookup::between {values lower upper weight column} {
-    set low [lindex $values $lower]
-    set high [lindex $values $upper]
-    if {$column eq "id_w" && $low > 0 && $high > 0} {
-        return [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
-    }
-    return [expr {$low + $weight * ($high - $low)}]
-}
-
 # Every column at (L, VDS) for a given VGS or current density. Linear in
 # L and VDS, except gm/gds, which is read across VDS as in value.
 proc zantrim::lookup::point {table length vds key value} {
@@ -431,11 +415,11 @@ proc zantrim::lookup::point {table length vds key value} {
 # on the monotone cubic of across, from the sweeps at low and high and at
 # one more VDS on each side where that sweep reaches the point.
 proc zantrim::lookup::at_length {table length vds low high weight key value} {
-    set near [sample $table $length $low $key $value]
+    set near [swept $table $length $low $key $value]
     if {$high == $low} {
         set far $near
     } else {
-        set far [sample $table $length $high $key $value]
+        set far [swept $table $length $high $key $value]
     }
     set point {}
     dict for {column first} $near {
@@ -449,11 +433,22 @@ proc zantrim::lookup::at_length {table length vds low high weight key value} {
         foreach neighbour [list [expr {$index - 1}] [expr {$index + 2}]] {
             if {$neighbour < 0 || $neighbour >= [llength $drains]} continue
             set drain [lindex $drains $neighbour]
-            if {![catch {sampled $table $length $drain $key $value gm_gds} outer]} {
-                dict set ratios $drain $outer
+            if {![catch {swept $table $length $drain $key $value} outer]} {
+                dict set ratios $drain [dict get $outer gm_gds]
             }
         }
         dict set point gm_gds [cubic_across $table $vds $low [list dict get $ratios] {}]
     }
     return $point
+}
+
+# A sample, read once per table and arguments. A loop that moves only the
+# drain voltage of a device reads the same stored sweeps every round.
+proc zantrim::lookup::swept {table length drain key value} {
+    variable samples
+    set memo [list [dict get $table serial] $length $drain $key $value]
+    if {![dict exists $samples $memo]} {
+        dict set samples $memo [sample $table $length $drain $key $value]
+    }
+    return [dict get $samples $memo]
 }
