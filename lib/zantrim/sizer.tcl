@@ -21,7 +21,8 @@ namespace eval zantrim::sizer {
     # size key and kind of every instance of the block, in order
     variable valued {}
 
-    # what assess has worked out
+    # devices, operating points and figures worked out so far
+    variable devices {}
     variable cache {}
     variable known_figures {}
     variable known_contexts {}
@@ -92,6 +93,12 @@ proc zantrim::sizer::table {context kind} {
 # magnitudes. A drain voltage outside the table is read at the table's
 # edge, and below it the current scales with VDS, as in the linear region.
 proc zantrim::sizer::device {context kind length fingers by value vds} {
+    variable devices
+    set memo [list [dict get $context kit name] [dict get $context tables] [dict get $context table_corner] \
+        [dict get $context finger_w] $kind $length $fingers $by $value $vds]
+    if {[dict exists $devices $memo]} {
+        return [dict get $devices $memo]
+    }
     set table [table $context $kind]
     set finger [dict get $context finger_w]
     set drains [dict get $table drains]
@@ -114,6 +121,7 @@ proc zantrim::sizer::device {context kind length fingers by value vds} {
     dict set point margin [expr {$vds - [dict get $point vdsat]}]
     dict set point fingers $fingers
     dict set point length $length
+    dict set devices $memo $point
     return $point
 }
 
