@@ -288,7 +288,7 @@ proc zantrim::sizer::operate {context sizes polarity} {
 # Cc in series with Rz between them. inject gives the transimpedance
 # from a current at node 1 instead.
 proc zantrim::sizer::miller {stage omega {inject 0}} {
-    dict with stage {}
+    dict update stage g1 g1 g2 g2 c1 c1 c2 c2 cc cc rz rz gm1 gm1 gm6 gm6 {}
 
     # The complex arithmetic is written out on real and imaginary parts,
     # in the order of cadd, cmul and cdiv, because the crossings call this
@@ -357,12 +357,17 @@ proc zantrim::sizer::crossing {loop} {
         set next [expr {min($decade + $step, 10.0)}]
         set hz [expr {10 ** $next}]
         set value [{*}$loop [expr {2 * $pi * $hz}]]
-        set turn [turn $value $phase]
+        lassign $value re im
+
+        # turn and cabs, written out
+        set turn [expr {atan2($im, $re) - fmod($phase, 2 * $pi)}]
+        while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
+        while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
         if {$step > 0.2 && abs($turn) > $pi / 9} {
             set step 0.2
             continue
         }
-        set magnitude [cabs $value]
+        set magnitude [expr {hypot($re, $im)}]
         if {$magnitude < 1} {
             lassign [unity $loop $previous_hz $previous_magnitude $hz $magnitude] crossing_hz value
             set crossing_phase [expr {$phase + [turn $value $phase]}]
@@ -430,7 +435,7 @@ proc zantrim::sizer::differential_loop {stage omega} {
 # Common-mode loop: error amplifier, sense network, diode pole, the
 # loads' mirror and the Miller stage's transimpedance
 proc zantrim::sizer::common_loop {loop omega} {
-    dict with loop {}
+    dict update loop stage stage rcm rcm ccm ccm c_sense c_sense diode_omega diode_omega g_ea g_ea mirror mirror {}
 
     # written out as in miller
     set sense_re [expr {2.0 / $rcm}]
