@@ -45,18 +45,21 @@ $(BUILD)/ota.sizes.tcl: $(BUILD)/tables/index.csv $(SIZER)
 	$(TCLSH) bin/zantrim size --kit $(KIT)
 
 # CPU time of zantrim size for each kit beside one ngspice run of the ac
-# bench at tt; a benchmark, not a test
+# bench at tt, and their ratio for KIT; a benchmark, not a test
 bench-size: tables sizes views
 	mkdir -p build/bench-size
 	@for kit in sky130 sg13g2; do \
 	    /usr/bin/time -f '%U %S' -o build/bench-size/$$kit.time $(TCLSH) bin/zantrim size --kit $$kit \
 	        --out build/bench-size/$$kit/ota.sizes.tcl --predicted build/bench-size/$$kit/predicted.csv \
-	        > build/bench-size/$$kit.log 2>&1 || { echo "bench-size: zantrim size --kit $$kit failed"; tail -1 build/bench-size/$$kit.log; continue; }; \
+	        > build/bench-size/$$kit.log 2>&1 || { echo "bench-size: zantrim size --kit $$kit failed"; tail -1 build/bench-size/$$kit.log; rm -f build/bench-size/$$kit.time; continue; }; \
 	    awk -v kit=$$kit '{printf "bench-size: zantrim size --kit %s: CPU %.1f s (user %.1f s, system %.1f s)\n", kit, $$1 + $$2, $$1, $$2}' build/bench-size/$$kit.time; \
 	done
 	$(TCLSH) bin/zantrim predict --kit $(KIT) --runs build/bench-size/runs > build/bench-size/predict.log 2>&1
 	cd build/bench-size/runs/ac_tt && /usr/bin/time -f '%U %S' -o ../../ac.time ngspice -b deck.sp > /dev/null 2>&1
 	@awk '{printf "bench-size: one ngspice run of the ac bench at tt ($(KIT)): CPU %.1f s (user %.1f s, system %.1f s)\n", $$1 + $$2, $$1, $$2}' build/bench-size/ac.time
+	@test -f build/bench-size/$(KIT).time || { echo "bench-size: no ratio, zantrim size --kit $(KIT) failed"; exit 1; }
+	@awk 'FNR == 1 {cpu[++file] = $$1 + $$2} END {printf "bench-size: zantrim size --kit $(KIT) takes %.0f times the CPU of one ac run\n", cpu[1] / cpu[2]}' \
+	    build/bench-size/$(KIT).time build/bench-size/ac.time
 
 views: $(BUILD)/ota.spice
 
