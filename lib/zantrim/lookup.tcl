@@ -25,6 +25,7 @@ proc zantrim::lookup::read {path} {
     set meta {}
     set columns {}
     set sweeps {}
+    set lines {}
     set number 0
 
     # A line of plain decimal numbers passes at once; any other line has
@@ -54,20 +55,27 @@ proc zantrim::lookup::read {path} {
                     error "table $shown has no column $column"
                 }
             }
+            set at_length [lsearch -exact $columns l]
+            set at_vds [lsearch -exact $columns vds]
             continue
         }
         if {[llength $fields] != [llength $columns]} {
             error "table $shown, line $number: [llength $fields] fields, not [llength $columns]"
         }
-        set row {}
-        set plain [regexp $numbers $line]
-        foreach column $columns field $fields {
-            if {!$plain && (![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field])} {
-                error "table $shown, line $number: '$field' is not a number"
+        if {![regexp $numbers $line]} {
+            foreach field $fields {
+                if {![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field]} {
+                    error "table $shown, line $number: '$field' is not a number"
+                }
             }
+        }
+        set key [list [expr {double([lindex $fields $at_length])}] [expr {double([lindex $fields $at_vds])}]]
+        set row {}
+        foreach column $columns field $fields {
             dict set row $column $field
         }
-        dict lappend sweeps [list [expr {double([dict get $row l])}] [expr {double([dict get $row vds])}]] $row
+        dict lappend sweeps $key $row
+        dict lappend lines $key $fields
     }
     if {![llength $columns]} {
         error "table $shown has no line of column names"
@@ -89,7 +97,7 @@ proc zantrim::lookup::read {path} {
             }
         }
     }
-    set curves [dict map {key rows} $sweeps {curve $rows}]
+    set curves [dict map {key fields} $lines {sweep $columns $fields}]
     variable serial
     return [dict create path $shown meta $meta columns $columns sweeps $sweeps \
         curves $curves lengths $lengths drains $drains serial [incr serial]]
@@ -148,23 +156,30 @@ proc zantrim::lookup::bracket {grid value label unit table} {
     return [list $high $high 0.0]
 }
 
-# Rows of a sweep from the highest VGS down, with the range of gm/ID a
-# lookup can read: from gm/ID at the highest VGS up to the sweep's peak.
-# For sample, each column is also kept as a list in rising VGS, and
-# rising names the keys (vgs, id_w) that rise strictly along it.
+# A sweep ready for lookups from its rows, each a dict by column
 proc zantrim::lookup::curve {rows} {
-    set order [lsort -real -decreasing -indices [lmap row $rows {dict get $row vgs}]]
-    set sorted [lmap index $order {lindex $rows $index}]
-    set values [lmap row $sorted {dict get $row gm_id}]
-    set ascending [lreverse $sorted]
-    set columns {}
-    foreach column [dict keys [lindex $ascending 0]] {
-        dict set columns $column [lmap row $ascending {dict get $row $column}]
+    set columns [dict keys [lindex $rows 0]]
+    return [sweep $columns [lmap row $rows {lmap column $columns {dict get $row $column}}]]
+}
+
+# A sweep ready for lookups from the columns and its lines of fields:
+# each column as a list in rising VGS, the range of gm/ID a lookup can
+# read (from gm/ID at the highest VGS up to the sweep's peak), and the
+# keys (vgs, id_w) that rise strictly along it
+proc zantrim::lookup::sweep {columns lines} {
+    set at_vgs [lsearch -exact $columns vgs]
+    set order [lreverse [lsort -real -decreasing -indices [lmap fields $lines {lindex $fields $at_vgs}]]]
+    set by_column {}
+    set position 0
+    foreach column $columns {
+        dict set by_column $column [lmap index $order {lindex $lines $index $position}]
+        incr position
     }
+    set values [dict get $by_column gm_id]
     set rising {}
     foreach key {vgs id_w} {
-        if {![dict exists $columns $key]} continue
-        set keys [dict get $columns $key]
+        if {![dict exists $by_column $key]} continue
+        set keys [dict get $by_column $key]
         set strict 1
         foreach below [lrange $keys 0 end-1] above [lrange $keys 1 end] {
             if {!($above > $below)} {
@@ -176,8 +191,8 @@ proc zantrim::lookup::curve {rows} {
             lappend rising $key
         }
     }
-    return [dict create rows $sorted low [lindex $values 0] high [tcl::mathfunc::max {*}$values] \
-        columns $columns rising $rising]
+    return [dict create low [lindex $values end] high [tcl::mathfunc::max {*}$values] \
+        columns $by_column rising $rising]
 }
 
 # A column of one sweep at a gm/ID. Walking down from the highest VGS,
@@ -192,13 +207,15 @@ proc zantrim::lookup::along {table length vds column gm_id} {
     if {$gm_id < $low || $gm_id > $high} {
         error "gm/ID = $gm_id S/A is outside table [dict get $table path] at L = $length um, VDS = $vds V ([format %.4g $low] to [format %.4g $high] S/A)"
     }
-    set rows [dict get $curve rows]
-    foreach upper [lrange $rows 0 end-1] lower [lrange $rows 1 end] {
-        set first [dict get $upper gm_id]
-        set second [dict get $lower gm_id]
+    set levels [dict get $curve columns gm_id]
+    set values [dict get $curve columns $column]
+    for {set upper [expr {[llength $levels] - 1}]} {$upper > 0} {incr upper -1} {
+        set lower [expr {$upper - 1}]
+        set first [lindex $levels $upper]
+        set second [lindex $levels $lower]
         if {$gm_id >= min($first, $second) && $gm_id <= max($first, $second)} {
             set weight [expr {$first == $second ? 0.0 : ($gm_id - $first) / double($second - $first)}]
-            return [expr {[dict get $upper $column] + $weight * ([dict get $lower $column] - [dict get $upper $column])}]
+            return [expr {[lindex $values $upper] + $weight * ([lindex $values $lower] - [lindex $values $upper])}]
         }
     }
     error "gm/ID = $gm_id S/A is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
