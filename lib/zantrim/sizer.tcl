@@ -335,10 +335,11 @@ proc zantrim::sizer::miller {stage omega {inject 0}} {
 # must be real and positive at DC. The loop is swept from 1 Hz with the
 # phase followed along the sweep so that it does not wrap, and the step
 # where the gain falls below one is then narrowed down on ln|L| against
-# ln f. The sweep takes a fifth of a decade at a time, where a real pole
-# or zero turns the phase by 13 degrees at most, and twice that after a
-# step that turned it by less than 2 degrees, up to a decade. A long step
-# that turns it by more than 20 degrees is taken again as a short one.
+# ln f. Each step of the sweep is sized for about 15 degrees of turn from
+# the one before, between a tenth of a decade and a decade and at most
+# twice as long as the last, and a step that turns the phase by more than
+# 30 degrees is taken again at half the length. A real pole or zero turns
+# the phase by 6.6 degrees at most in a tenth of a decade.
 proc zantrim::sizer::crossing {loop} {
     variable pi
     set start [{*}$loop [expr {2 * $pi}]]
@@ -363,8 +364,8 @@ proc zantrim::sizer::crossing {loop} {
         set turn [expr {atan2($im, $re) - fmod($phase, 2 * $pi)}]
         while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
         while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
-        if {$step > 0.2 && abs($turn) > $pi / 9} {
-            set step 0.2
+        if {$step > 0.1 && abs($turn) > $pi / 6} {
+            set step [expr {max(0.1, $step / 2)}]
             continue
         }
         set magnitude [expr {hypot($re, $im)}]
@@ -374,7 +375,7 @@ proc zantrim::sizer::crossing {loop} {
             return [list $crossing_hz [expr {180 + $crossing_phase * 180 / $pi}]]
         }
         set phase [expr {$phase + $turn}]
-        set step [expr {abs($turn) < $pi / 90 ? min(2 * $step, 1.0) : 0.2}]
+        set step [expr {min(1.0, max(0.1, $step * min(2.0, $pi / 12 / max(abs($turn), 1e-9))))}]
         set decade $next
         set previous_magnitude $magnitude
         set previous_hz $hz
