@@ -227,14 +227,14 @@ test sizer-9.5 {a loop at -89.43 deg at 1 Hz crosses; one at -90.58 deg, and a n
 
 # Steps in gain between two points of the sweep: from e to 0.5 the
 # crossing narrows down onto the step; from e to just under one
-# (1 - 1e-11) it does not settle within its 100 rounds.
+# (1 - 1e-9) it does not settle within its 100 rounds.
 proc stepped {below above omega} {
     return [list [expr {$omega < 2 * acos(-1) * 1.5e6 ? $below : $above}] 0.0]
 }
 
 test sizer-9.6 {a gain step to 0.5 narrows onto 1.5 MHz; one to just under one fails} -body {
     lassign [zantrim::sizer::crossing {stepped 2.718281828 0.5}] hz pm
-    list [format %.7g $hz] $pm [catch {zantrim::sizer::crossing {stepped 2.718281828 0.99999999999}} message] $message
+    list [format %.7g $hz] $pm [catch {zantrim::sizer::crossing {stepped 2.718281828 0.999999999}} message] $message
 } -result {1500000 180.0 1 {the unity crossing between 251189 and 2.51189e+06 Hz did not settle in 100 rounds}}
 
 # one pole at 1 kHz on the points of the sweep, no number between them

@@ -407,7 +407,7 @@ proc zantrim::sizer::unity {loop low_hz low_magnitude high_hz high_magnitude} {
         set x [expr {$low + $low_gain * ($high - $low) / ($low_gain - $high_gain)}]
         set value [{*}$loop [expr {2 * $pi * exp($x)}]]
         set gain [expr {log([cabs $value])}]
-        if {abs($gain) < 1e-12 || $high - $low < 1e-12} {
+        if {abs($gain) < 1e-10 || $high - $low < 1e-12} {
             return [list [expr {exp($x)}] $value]
         }
         if {$gain < 0} {
