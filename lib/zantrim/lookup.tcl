@@ -14,9 +14,10 @@ namespace eval zantrim::lookup {
 }
 
 # Read a table into a dict: path, meta (the "# key: value" lines),
-# columns, sweeps ({L VDS} -> rows in file order), curves (each sweep
-# ready for lookups), and the lengths and drain voltages in order
-proc zantrim::lookup::read {path} {
+# columns, sweeps ({L VDS} -> rows in file order, each a dict by column,
+# left out unless rows is set), curves (each sweep ready for lookups),
+# and the lengths and drain voltages in order
+proc zantrim::lookup::read {path {rows 1}} {
     variable required
     if {![file isfile $path]} {
         error "table $path does not exist"
@@ -70,12 +71,14 @@ proc zantrim::lookup::read {path} {
             }
         }
         set key [list [expr {double([lindex $fields $at_length])}] [expr {double([lindex $fields $at_vds])}]]
-        set row {}
-        foreach column $columns field $fields {
-            dict set row $column $field
-        }
-        dict lappend sweeps $key $row
         dict lappend lines $key $fields
+        if {$rows} {
+            set row {}
+            foreach column $columns field $fields {
+                dict set row $column $field
+            }
+            dict lappend sweeps $key $row
+        }
     }
     if {![llength $columns]} {
         error "table $shown has no line of column names"
@@ -85,22 +88,25 @@ proc zantrim::lookup::read {path} {
             error "table $shown has no '$key' line"
         }
     }
-    if {![dict size $sweeps]} {
+    if {![dict size $lines]} {
         error "table $shown holds no rows"
     }
-    set lengths [lsort -unique -real [lmap key [dict keys $sweeps] {lindex $key 0}]]
-    set drains [lsort -unique -real [lmap key [dict keys $sweeps] {lindex $key 1}]]
+    set lengths [lsort -unique -real [lmap key [dict keys $lines] {lindex $key 0}]]
+    set drains [lsort -unique -real [lmap key [dict keys $lines] {lindex $key 1}]]
     foreach length $lengths {
         foreach vds $drains {
-            if {![dict exists $sweeps [list $length $vds]]} {
+            if {![dict exists $lines [list $length $vds]]} {
                 error "table $shown has no sweep at L = $length um, VDS = $vds V"
             }
         }
     }
     set curves [dict map {key fields} $lines {sweep $columns $fields}]
     variable serial
-    return [dict create path $shown meta $meta columns $columns sweeps $sweeps \
-        curves $curves lengths $lengths drains $drains serial [incr serial]]
+    set table [dict create path $shown meta $meta columns $columns]
+    if {$rows} {
+        dict set table sweeps $sweeps
+    }
+    return [dict merge $table [dict create curves $curves lengths $lengths drains $drains serial [incr serial]]]
 }
 
 # A table's name in messages. One outside the project keeps its corner
@@ -113,8 +119,9 @@ proc zantrim::lookup::shown {path} {
     return $shown
 }
 
-# Table of a device at a corner, read once; folder holds the corner
-# folders (build/KIT/tables by default)
+# Table of a device at a corner, read once and without the rows in file
+# order, which no lookup reads; folder holds the corner folders
+# (build/KIT/tables by default)
 proc zantrim::lookup::table {kit_name corner device {folder {}}} {
     variable cache
     variable paths
@@ -132,7 +139,7 @@ proc zantrim::lookup::table {kit_name corner device {folder {}}} {
     }
     set path [dict get $paths $key]
     if {![dict exists $cache $path]} {
-        dict set cache $path [read $path]
+        dict set cache $path [read $path 0]
     }
     return [dict get $cache $path]
 }
