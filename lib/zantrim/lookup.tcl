@@ -152,10 +152,13 @@ proc zantrim::lookup::bracket {grid value label unit table} {
     if {$value < $low - 1e-9 || $value > $high + 1e-9} {
         error "$label = $value $unit is outside table [dict get $table path] ($low to $high $unit)"
     }
-    foreach below [lrange $grid 0 end-1] above [lrange $grid 1 end] {
+    set last [expr {[llength $grid] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        set below [lindex $grid $index]
         if {abs($value - $below) <= 1e-9} {
             return [list $below $below 0.0]
         }
+        set above [lindex $grid $index+1]
         if {$value < $above - 1e-9} {
             return [list $below $above [expr {($value - $below) / double($above - $below)}]]
         }
