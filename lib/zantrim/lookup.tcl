@@ -307,40 +307,48 @@ proc zantrim::lookup::cubic_across {table vds low read arguments} {
 # knee of gm/gds, where the curve bends hard within one interval.
 proc zantrim::lookup::monotone {xs ys x} {
     set count [llength $xs]
-    set widths {}
-    set secants {}
-    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
-        lappend widths [expr {double($x1 - $x0)}]
-        lappend secants [expr {($y1 - $y0) / double($x1 - $x0)}]
-    }
 
-    # slopes at the points
-    set slopes [list [lindex $secants 0]]
-    for {set point 1} {$point < $count - 1} {incr point} {
-        set before [lindex $secants $point-1]
-        set after [lindex $secants $point]
-        if {$before * $after <= 0} {
-            lappend slopes 0.0
-        } else {
-            set first [expr {2 * [lindex $widths $point] + [lindex $widths $point-1]}]
-            set second [expr {[lindex $widths $point] + 2 * [lindex $widths $point-1]}]
-            lappend slopes [expr {($first + $second) / ($first / $before + $second / $after)}]
-        }
-    }
-    lappend slopes [lindex $secants end]
-
-    # Hermite cubic on the interval that holds x
+    # interval that holds x
     for {set point 0} {$point < $count - 2} {incr point} {
         if {$x <= [lindex $xs $point+1]} {
             break
         }
     }
-    set width [lindex $widths $point]
+
+    # Hermite cubic on it, from the slopes at its two ends
+    set width [expr {double([lindex $xs $point+1] - [lindex $xs $point])}]
+    set left [slope $xs $ys $point]
+    set right [slope $xs $ys [expr {$point + 1}]]
     set t [expr {($x - [lindex $xs $point]) / $width}]
     return [expr {(2 * $t**3 - 3 * $t**2 + 1) * [lindex $ys $point]
-        + ($t**3 - 2 * $t**2 + $t) * $width * [lindex $slopes $point]
+        + ($t**3 - 2 * $t**2 + $t) * $width * $left
         + (-2 * $t**3 + 3 * $t**2) * [lindex $ys $point+1]
-        + ($t**3 - $t**2) * $width * [lindex $slopes $point+1]}]
+        + ($t**3 - $t**2) * $width * $right}]
+}
+
+# Slope of the monotone cubic at one of its points
+proc zantrim::lookup::slope {xs ys point} {
+    set last [expr {[llength $xs] - 1}]
+    if {$point == 0} {
+        return [secant $xs $ys 0]
+    }
+    if {$point == $last} {
+        return [secant $xs $ys [expr {$last - 1}]]
+    }
+    set before [secant $xs $ys [expr {$point - 1}]]
+    set after [secant $xs $ys $point]
+    if {$before * $after <= 0} {
+        return 0.0
+    }
+    set width [expr {double([lindex $xs $point+1] - [lindex $xs $point])}]
+    set previous [expr {double([lindex $xs $point] - [lindex $xs $point-1])}]
+    set first [expr {2 * $width + $previous}]
+    set second [expr {$width + 2 * $previous}]
+    return [expr {($first + $second) / ($first / $before + $second / $after)}]
+}
+
+proc zantrim::lookup::secant {xs ys index} {
+    return [expr {([lindex $ys $index+1] - [lindex $ys $index]) / double([lindex $xs $index+1] - [lindex $xs $index])}]
 }
 
 # Every column of one sweep at a VGS or a current density (id_w), read
