@@ -198,15 +198,51 @@ lengths are the next thing to try.
 
 ## CPU time
 
-`make bench-size` on this machine, with other runs going on beside it:
+A sizing used to cost about a thousand ac runs of ngspice. Nearly all of it went into the same small
+sums done again and again, so the sizer now keeps what it has worked out and reads it back when the
+same question comes up with exactly the same inputs:
 
-| run | CPU |
+| kept | key |
 |---|---|
-| `zantrim size --kit sky130` (four candidates drawn) | 362.2 s |
-| `zantrim size --kit sg13g2` | 244.9 s |
-| one ngspice run of the ac bench at tt (SKY130 schematic) | 0.3 s |
+| table sample, point and value | table (a serial given when it is read) and the arguments |
+| device | kit, tables folder, table corner, finger width and the arguments |
+| operating point | tables, table corner, finger width, supply, common mode, devices and polarity |
+| figures of a corner | the corner's context, its sizes with the passives scaled, and the operating point |
 
-Most of the time goes into the DC operating points of the whole block, which the sizer solves from
-the tables at every corner for every candidate, and the area loop sizes the block four times. A
-sizing costs about a thousand ac runs of ngspice. While it runs, `zantrim size` prints a line for
-each pass, each second-stage length it tries and each candidate drawn with its area.
+A sample finds its two rows by bisection, which needs VGS and the current density to rise strictly
+along every sweep. They do in every built table of both kits, and a sweep where they do not is read
+by no density and fails. The bias loop of the operating point stops once the gates of MB3 and MDR
+move by less than 1 nV. It, the tail, both error amplifier tails and the diodes fail when they run
+out of rounds instead of handing on an unsettled point, and the sizings of both kits settle within
+them. The unity crossing is swept from 1 Hz with steps sized for about 15 degrees of phase and then
+narrowed to |L| = 1 by regula falsi. That takes a few tens of loop evaluations, where the old sweep
+at 50 points a decade took close to 400 for a crossing near 50 MHz.
+
+None of this changes the sizes. `designs/sky130/ota.sizes.tcl` is written byte for byte as before,
+and so are the SG13G2 sizes and the progress lines of both. The crossing does move the UGF and the
+margins a little. The old sweep read the crossing by linear interpolation between points a fiftieth
+of a decade apart, while the new one is within about 1e-10 of the exact crossing. Against the old
+`build/sky130/predicted.csv`, 33 of 679 values change, all of them UGFs, margins and common-mode
+crossovers. The largest changes are 0.021 % in the wired UGF and 0.0097 degrees in the phase
+margin, both at ff_cold_slow_rc.
+
+Each figure below is the CPU time of the tclsh process and its children (Magic for the four
+candidates, ngspice for the passives runs) from `/usr/bin/time -v tclsh bin/zantrim size --kit KIT
+--out ... --predicted ...` on this machine of eight cores, with other jobs running beside it. The
+same run takes longer the busier the machine is:
+
+| run | load average | CPU | largest memory |
+|---|---|---|---|
+| sky130 before, at commit 632b1a3 | under 2 | 364.1 s | 0.77 GB |
+| sky130 after | 2.5 to 3 | 21.2 to 22.3 s | 1.23 GB |
+| sky130 after | 6 | 30.8 s | 1.23 GB |
+| sg13g2 before, at commit 632b1a3 | 4 to 5 | 332.3 s | |
+| sg13g2 after | 4 to 5 | 16.3 s | 1.13 GB |
+| one ngspice run of the ac bench at tt (SKY130 schematic) | 3 | 0.3 s | |
+
+About 5 s of the SKY130 sizing are the four Magic draws, each 1.0 to 1.4 s of CPU when run alone
+as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+layout/sky130/ota.tcl` on a candidate's sizes. `make bench-size` prints the ratio of a sizing's CPU
+to that of one ac run, now about 70 for SKY130. While it runs,
+`zantrim size` prints a line for each pass, each second-stage length it tries and each candidate
+drawn with its area.
