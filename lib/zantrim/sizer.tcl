@@ -291,8 +291,8 @@ proc zantrim::sizer::miller {stage omega {inject 0}} {
     dict update stage g1 g1 g2 g2 c1 c1 c2 c2 cc cc rz rz gm1 gm1 gm6 gm6 {}
 
     # The complex arithmetic is written out on real and imaginary parts,
-    # in the order of cadd, cmul and cdiv, because the crossings call this
-    # some fifty times each and a call per operation costs more than the
+    # in the order of cadd, cmul and cdiv, because a sizing calls this
+    # over a million times and a call per operation costs more than the
     # arithmetic.
     set y1_re $g1
     set y1_im [expr {$omega * $c1}]
