@@ -10,12 +10,14 @@ namespace eval zantrim::lookup {
     variable serial 0
     variable values {}
     variable points {}
+    variable samples {}
 }
 
 # Read a table into a dict: path, meta (the "# key: value" lines),
-# columns, sweeps ({L VDS} -> rows in file order), curves (each sweep
-# ready for lookups), and the lengths and drain voltages in order
-proc zantrim::lookup::read {path} {
+# columns, sweeps ({L VDS} -> rows in file order, each a dict by column,
+# left out unless rows is set), curves (each sweep ready for lookups),
+# and the lengths and drain voltages in order
+proc zantrim::lookup::read {path {rows 1}} {
     variable required
     if {![file isfile $path]} {
         error "table $path does not exist"
@@ -24,7 +26,13 @@ proc zantrim::lookup::read {path} {
     set meta {}
     set columns {}
     set sweeps {}
+    set lines {}
     set number 0
+
+    # A line of plain decimal numbers passes at once; any other line has
+    # each field checked, which costs four times as long.
+    set decimal {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set numbers "^${decimal}(?:,${decimal})*\$"
     set text [string trimright [zantrim::writer::read_file $path] \n]
     if {[string trim $text] eq ""} {
         error "table $shown is empty"
@@ -48,19 +56,29 @@ proc zantrim::lookup::read {path} {
                     error "table $shown has no column $column"
                 }
             }
+            set at_length [lsearch -exact $columns l]
+            set at_vds [lsearch -exact $columns vds]
             continue
         }
         if {[llength $fields] != [llength $columns]} {
             error "table $shown, line $number: [llength $fields] fields, not [llength $columns]"
         }
-        set row {}
-        foreach column $columns field $fields {
-            if {![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field]} {
-                error "table $shown, line $number: '$field' is not a number"
+        if {![regexp $numbers $line]} {
+            foreach field $fields {
+                if {![string is double -strict $field] || [regexp -nocase {[a-df-z]} $field]} {
+                    error "table $shown, line $number: '$field' is not a number"
+                }
             }
-            dict set row $column $field
         }
-        dict lappend sweeps [list [expr {double([dict get $row l])}] [expr {double([dict get $row vds])}]] $row
+        set key [list [expr {double([lindex $fields $at_length])}] [expr {double([lindex $fields $at_vds])}]]
+        dict lappend lines $key $fields
+        if {$rows} {
+            set row {}
+            foreach column $columns field $fields {
+                dict set row $column $field
+            }
+            dict lappend sweeps $key $row
+        }
     }
     if {![llength $columns]} {
         error "table $shown has no line of column names"
@@ -70,22 +88,25 @@ proc zantrim::lookup::read {path} {
             error "table $shown has no '$key' line"
         }
     }
-    if {![dict size $sweeps]} {
+    if {![dict size $lines]} {
         error "table $shown holds no rows"
     }
-    set lengths [lsort -unique -real [lmap key [dict keys $sweeps] {lindex $key 0}]]
-    set drains [lsort -unique -real [lmap key [dict keys $sweeps] {lindex $key 1}]]
+    set lengths [lsort -unique -real [lmap key [dict keys $lines] {lindex $key 0}]]
+    set drains [lsort -unique -real [lmap key [dict keys $lines] {lindex $key 1}]]
     foreach length $lengths {
         foreach vds $drains {
-            if {![dict exists $sweeps [list $length $vds]]} {
+            if {![dict exists $lines [list $length $vds]]} {
                 error "table $shown has no sweep at L = $length um, VDS = $vds V"
             }
         }
     }
-    set curves [dict map {key rows} $sweeps {curve $rows}]
+    set curves [dict map {key fields} $lines {sweep $columns $fields}]
     variable serial
-    return [dict create path $shown meta $meta columns $columns sweeps $sweeps \
-        curves $curves lengths $lengths drains $drains serial [incr serial]]
+    set table [dict create path $shown meta $meta columns $columns]
+    if {$rows} {
+        dict set table sweeps $sweeps
+    }
+    return [dict merge $table [dict create curves $curves lengths $lengths drains $drains serial [incr serial]]]
 }
 
 # A table's name in messages. One outside the project keeps its corner
@@ -98,8 +119,9 @@ proc zantrim::lookup::shown {path} {
     return $shown
 }
 
-# Table of a device at a corner, read once; folder holds the corner
-# folders (build/KIT/tables by default)
+# Table of a device at a corner, read once and without the rows in file
+# order, which no lookup reads; folder holds the corner folders
+# (build/KIT/tables by default)
 proc zantrim::lookup::table {kit_name corner device {folder {}}} {
     variable cache
     variable paths
@@ -117,7 +139,7 @@ proc zantrim::lookup::table {kit_name corner device {folder {}}} {
     }
     set path [dict get $paths $key]
     if {![dict exists $cache $path]} {
-        dict set cache $path [read $path]
+        dict set cache $path [read $path 0]
     }
     return [dict get $cache $path]
 }
@@ -130,10 +152,13 @@ proc zantrim::lookup::bracket {grid value label unit table} {
     if {$value < $low - 1e-9 || $value > $high + 1e-9} {
         error "$label = $value $unit is outside table [dict get $table path] ($low to $high $unit)"
     }
-    foreach below [lrange $grid 0 end-1] above [lrange $grid 1 end] {
+    set last [expr {[llength $grid] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        set below [lindex $grid $index]
         if {abs($value - $below) <= 1e-9} {
             return [list $below $below 0.0]
         }
+        set above [lindex $grid $index+1]
         if {$value < $above - 1e-9} {
             return [list $below $above [expr {($value - $below) / double($above - $below)}]]
         }
@@ -141,23 +166,30 @@ proc zantrim::lookup::bracket {grid value label unit table} {
     return [list $high $high 0.0]
 }
 
-# Rows of a sweep from the highest VGS down, with the range of gm/ID a
-# lookup can read: from gm/ID at the highest VGS up to the sweep's peak.
-# For sample, each column is also kept as a list in rising VGS, and
-# rising names the keys (vgs, id_w) that rise strictly along it.
+# A sweep ready for lookups from its rows, each a dict by column
 proc zantrim::lookup::curve {rows} {
-    set order [lsort -real -decreasing -indices [lmap row $rows {dict get $row vgs}]]
-    set sorted [lmap index $order {lindex $rows $index}]
-    set values [lmap row $sorted {dict get $row gm_id}]
-    set ascending [lreverse $sorted]
-    set columns {}
-    foreach column [dict keys [lindex $ascending 0]] {
-        dict set columns $column [lmap row $ascending {dict get $row $column}]
+    set columns [dict keys [lindex $rows 0]]
+    return [sweep $columns [lmap row $rows {lmap column $columns {dict get $row $column}}]]
+}
+
+# A sweep ready for lookups from the columns and its lines of fields:
+# each column as a list in rising VGS, the range of gm/ID a lookup can
+# read (from gm/ID at the highest VGS up to the sweep's peak), and the
+# keys (vgs, id_w) that rise strictly along it
+proc zantrim::lookup::sweep {columns lines} {
+    set at_vgs [lsearch -exact $columns vgs]
+    set order [lreverse [lsort -real -decreasing -indices [lmap fields $lines {lindex $fields $at_vgs}]]]
+    set by_column {}
+    set position 0
+    foreach column $columns {
+        dict set by_column $column [lmap index $order {lindex $lines $index $position}]
+        incr position
     }
+    set values [dict get $by_column gm_id]
     set rising {}
     foreach key {vgs id_w} {
-        if {![dict exists $columns $key]} continue
-        set keys [dict get $columns $key]
+        if {![dict exists $by_column $key]} continue
+        set keys [dict get $by_column $key]
         set strict 1
         foreach below [lrange $keys 0 end-1] above [lrange $keys 1 end] {
             if {!($above > $below)} {
@@ -169,8 +201,8 @@ proc zantrim::lookup::curve {rows} {
             lappend rising $key
         }
     }
-    return [dict create rows $sorted low [lindex $values 0] high [tcl::mathfunc::max {*}$values] \
-        columns $columns rising $rising]
+    return [dict create low [lindex $values end] high [tcl::mathfunc::max {*}$values] \
+        columns $by_column rising $rising]
 }
 
 # A column of one sweep at a gm/ID. Walking down from the highest VGS,
@@ -185,13 +217,15 @@ proc zantrim::lookup::along {table length vds column gm_id} {
     if {$gm_id < $low || $gm_id > $high} {
         error "gm/ID = $gm_id S/A is outside table [dict get $table path] at L = $length um, VDS = $vds V ([format %.4g $low] to [format %.4g $high] S/A)"
     }
-    set rows [dict get $curve rows]
-    foreach upper [lrange $rows 0 end-1] lower [lrange $rows 1 end] {
-        set first [dict get $upper gm_id]
-        set second [dict get $lower gm_id]
+    set levels [dict get $curve columns gm_id]
+    set values [dict get $curve columns $column]
+    for {set upper [expr {[llength $levels] - 1}]} {$upper > 0} {incr upper -1} {
+        set lower [expr {$upper - 1}]
+        set first [lindex $levels $upper]
+        set second [lindex $levels $lower]
         if {$gm_id >= min($first, $second) && $gm_id <= max($first, $second)} {
             set weight [expr {$first == $second ? 0.0 : ($gm_id - $first) / double($second - $first)}]
-            return [expr {[dict get $upper $column] + $weight * ([dict get $lower $column] - [dict get $upper $column])}]
+            return [expr {[lindex $values $upper] + $weight * ([lindex $values $lower] - [lindex $values $upper])}]
         }
     }
     error "gm/ID = $gm_id S/A is not reached in table [dict get $table path] at L = $length um, VDS = $vds V"
@@ -273,47 +307,74 @@ proc zantrim::lookup::cubic_across {table vds low read arguments} {
 # knee of gm/gds, where the curve bends hard within one interval.
 proc zantrim::lookup::monotone {xs ys x} {
     set count [llength $xs]
-    set widths {}
-    set secants {}
-    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
-        lappend widths [expr {double($x1 - $x0)}]
-        lappend secants [expr {($y1 - $y0) / double($x1 - $x0)}]
-    }
 
-    # slopes at the points
-    set slopes [list [lindex $secants 0]]
-    for {set point 1} {$point < $count - 1} {incr point} {
-        set before [lindex $secants $point-1]
-        set after [lindex $secants $point]
-        if {$before * $after <= 0} {
-            lappend slopes 0.0
-        } else {
-            set first [expr {2 * [lindex $widths $point] + [lindex $widths $point-1]}]
-            set second [expr {[lindex $widths $point] + 2 * [lindex $widths $point-1]}]
-            lappend slopes [expr {($first + $second) / ($first / $before + $second / $after)}]
-        }
-    }
-    lappend slopes [lindex $secants end]
-
-    # Hermite cubic on the interval that holds x
+    # interval that holds x
     for {set point 0} {$point < $count - 2} {incr point} {
         if {$x <= [lindex $xs $point+1]} {
             break
         }
     }
-    set width [lindex $widths $point]
+
+    # Hermite cubic on it, from the slopes at its two ends
+    set width [expr {double([lindex $xs $point+1] - [lindex $xs $point])}]
+    set left [slope $xs $ys $point]
+    set right [slope $xs $ys [expr {$point + 1}]]
     set t [expr {($x - [lindex $xs $point]) / $width}]
     return [expr {(2 * $t**3 - 3 * $t**2 + 1) * [lindex $ys $point]
-        + ($t**3 - 2 * $t**2 + $t) * $width * [lindex $slopes $point]
+        + ($t**3 - 2 * $t**2 + $t) * $width * $left
         + (-2 * $t**3 + 3 * $t**2) * [lindex $ys $point+1]
-        + ($t**3 - $t**2) * $width * [lindex $slopes $point+1]}]
+        + ($t**3 - $t**2) * $width * $right}]
+}
+
+# Slope of the monotone cubic at one of its points
+proc zantrim::lookup::slope {xs ys point} {
+    set last [expr {[llength $xs] - 1}]
+    if {$point == 0} {
+        return [secant $xs $ys 0]
+    }
+    if {$point == $last} {
+        return [secant $xs $ys [expr {$last - 1}]]
+    }
+    set before [secant $xs $ys [expr {$point - 1}]]
+    set after [secant $xs $ys $point]
+    if {$before * $after <= 0} {
+        return 0.0
+    }
+    set width [expr {double([lindex $xs $point+1] - [lindex $xs $point])}]
+    set previous [expr {double([lindex $xs $point] - [lindex $xs $point-1])}]
+    set first [expr {2 * $width + $previous}]
+    set second [expr {$width + 2 * $previous}]
+    return [expr {($first + $second) / ($first / $before + $second / $after)}]
+}
+
+proc zantrim::lookup::secant {xs ys index} {
+    return [expr {([lindex $ys $index+1] - [lindex $ys $index]) / double([lindex $xs $index+1] - [lindex $xs $index])}]
 }
 
 # Every column of one sweep at a VGS or a current density (id_w), read
-# between the two rows around it, linear in VGS and in ln(id_w). The rows
-# are found by bisection, so the key must rise strictly with VGS; a sweep
-# where it does not fails rather than reads the wrong pair of rows.
+# between the two rows around it, linear in VGS and in ln(id_w)
 proc zantrim::lookup::sample {table length vds key value} {
+    lassign [around $table $length $vds $key $value] columns lower upper weight
+
+    set point {}
+    foreach column [dict get $table columns] {
+        set values [dict get $columns $column]
+        set low [lindex $values $lower]
+        set high [lindex $values $upper]
+        if {$column eq "id_w" && $low > 0 && $high > 0} {
+            dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
+        } else {
+            dict set point $column [expr {$low + $weight * ($high - $low)}]
+        }
+    }
+    return $point
+}
+
+# Column lists of a sweep, the two rows around a VGS or current density
+# and the weight of the upper one. The rows are found by bisection, so
+# the key must rise strictly with VGS; a sweep where it does not fails
+# rather than reads the wrong pair of rows.
+proc zantrim::lookup::around {table length vds key value} {
     set curve [dict get $table curves [list $length $vds]]
     set columns [dict get $curve columns]
     set keys [dict get $columns $key]
@@ -349,18 +410,7 @@ proc zantrim::lookup::sample {table length vds key value} {
     } else {
         set weight [expr {$above == $below ? 0.0 : ($value - $below) / double($above - $below)}]
     }
-    set point {}
-    foreach column [dict get $table columns] {
-        set values [dict get $columns $column]
-        set low [lindex $values $lower]
-        set high [lindex $values $upper]
-        if {$column eq "id_w" && $low > 0 && $high > 0} {
-            dict set point $column [expr {exp(log($low) + $weight * (log($high) - log($low)))}]
-        } else {
-            dict set point $column [expr {$low + $weight * ($high - $low)}]
-        }
-    }
-    return $point
+    return [list $columns $lower $upper $weight]
 }
 
 # Every column at (L, VDS) for a given VGS or current density. Linear in
@@ -400,11 +450,11 @@ proc zantrim::lookup::point {table length vds key value} {
 # on the monotone cubic of across, from the sweeps at low and high and at
 # one more VDS on each side where that sweep reaches the point.
 proc zantrim::lookup::at_length {table length vds low high weight key value} {
-    set near [sample $table $length $low $key $value]
+    set near [swept $table $length $low $key $value]
     if {$high == $low} {
         set far $near
     } else {
-        set far [sample $table $length $high $key $value]
+        set far [swept $table $length $high $key $value]
     }
     set point {}
     dict for {column first} $near {
@@ -418,11 +468,22 @@ proc zantrim::lookup::at_length {table length vds low high weight key value} {
         foreach neighbour [list [expr {$index - 1}] [expr {$index + 2}]] {
             if {$neighbour < 0 || $neighbour >= [llength $drains]} continue
             set drain [lindex $drains $neighbour]
-            if {![catch {sample $table $length $drain $key $value} outer]} {
+            if {![catch {swept $table $length $drain $key $value} outer]} {
                 dict set ratios $drain [dict get $outer gm_gds]
             }
         }
         dict set point gm_gds [cubic_across $table $vds $low [list dict get $ratios] {}]
     }
     return $point
+}
+
+# A sample, read once per table and arguments. A loop that moves only the
+# drain voltage of a device reads the same stored sweeps every round.
+proc zantrim::lookup::swept {table length drain key value} {
+    variable samples
+    set memo [list [dict get $table serial] $length $drain $key $value]
+    if {![dict exists $samples $memo]} {
+        dict set samples $memo [sample $table $length $drain $key $value]
+    }
+    return [dict get $samples $memo]
 }

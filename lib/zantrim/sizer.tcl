@@ -17,6 +17,15 @@ namespace eval zantrim::sizer {
 
     # command that takes one line of progress, none for silence
     variable report zantrim::sizer::say
+
+    # size key and kind of every instance of the block, in order
+    variable valued {}
+
+    # devices, operating points and figures worked out so far
+    variable devices {}
+    variable cache {}
+    variable known_figures {}
+    variable known_contexts {}
 }
 
 # A line on stdout at once, also when stdout is a pipe or a file
@@ -84,6 +93,12 @@ proc zantrim::sizer::table {context kind} {
 # magnitudes. A drain voltage outside the table is read at the table's
 # edge, and below it the current scales with VDS, as in the linear region.
 proc zantrim::sizer::device {context kind length fingers by value vds} {
+    variable devices
+    set memo [list [dict get $context kit name] [dict get $context tables] [dict get $context table_corner] \
+        [dict get $context finger_w] $kind $length $fingers $by $value $vds]
+    if {[dict exists $devices $memo]} {
+        return [dict get $devices $memo]
+    }
     set table [table $context $kind]
     set finger [dict get $context finger_w]
     set drains [dict get $table drains]
@@ -106,6 +121,7 @@ proc zantrim::sizer::device {context kind length fingers by value vds} {
     dict set point margin [expr {$vds - [dict get $point vdsat]}]
     dict set point fingers $fingers
     dict set point length $length
+    dict set devices $memo $point
     return $point
 }
 
@@ -340,47 +356,90 @@ proc zantrim::sizer::operate {context sizes polarity} {
 # Cc in series with Rz between them. inject gives the transimpedance
 # from a current at node 1 instead.
 proc zantrim::sizer::miller {stage omega {inject 0}} {
-    set y1 [list [dict get $stage g1] [expr {$omega * [dict get $stage c1]}]]
-    if {[dict exists $stage branches]} {
-        set y1 [cadd $y1 [lmap part [dac_admittance [dict get $stage branches] $omega] {expr {$part / 2}}]]
-    }
-    set y2 [list [dict get $stage g2] [expr {$omega * [dict get $stage c2]}]]
-    set yc [list 0.0 [expr {$omega * [dict get $stage cc]}]]
-    set gz [list [expr {1.0 / [dict get $stage rz]}] 0.0]
-    set ys [cdiv [cmul $gz $yc] [cadd $gz $yc]]
+    dict update stage g1 g1 g2 g2 c1 c1 c2 c2 cc cc rz rz gm1 gm1 gm6 gm6 {}
+    set cdg [expr {[dict exists $stage cdg] ? [dict get $stage cdg] : 0.0}]
     set cdg6 [expr {[dict exists $stage cdg6] ? [dict get $stage cdg6] : 0.0}]
-    set gm6 [list [dict get $stage gm6] [expr {-$omega * $cdg6}]]
-    set numerator [csub $gm6 $ys]
-    set denominator [csub [cmul [cadd $y1 $ys] [cadd $y2 $ys]] [cmul $ys [csub $ys $gm6]]]
-    set transfer [cdiv $numerator $denominator]
-    if {!$inject} {
-        # the pair's gate-drain charge feeds the input past gm1
-        set cdg [expr {[dict exists $stage cdg] ? [dict get $stage cdg] : 0.0}]
-        set transfer [cmul $transfer [list [dict get $stage gm1] [expr {-$omega * $cdg}]]]
+
+    # The complex arithmetic is written out on real and imaginary parts,
+    # in the order of cadd, cmul and cdiv, because a sizing calls this
+    # over a million times and a call per operation costs more than the
+    # arithmetic.
+    set y1_re $g1
+    set y1_im [expr {$omega * $c1}]
+    if {[dict exists $stage branches]} {
+        lassign [dac_admittance [dict get $stage branches] $omega] dac_re dac_im
+        set y1_re [expr {$y1_re + $dac_re / 2}]
+        set y1_im [expr {$y1_im + $dac_im / 2}]
     }
-    return $transfer
+    set y2_re $g2
+    set y2_im [expr {$omega * $c2}]
+    set yc_im [expr {$omega * $cc}]
+    set gz_re [expr {1.0 / $rz}]
+
+    # Rz in series with Cc: ys = gz yc / (gz + yc)
+    set product_re [expr {$gz_re * 0.0 - 0.0 * $yc_im}]
+    set product_im [expr {$gz_re * $yc_im + 0.0 * 0.0}]
+    set sum_re [expr {$gz_re + 0.0}]
+    set sum_im [expr {0.0 + $yc_im}]
+    set norm [expr {$sum_re * $sum_re + $sum_im * $sum_im}]
+    set ys_re [expr {($product_re * $sum_re + $product_im * $sum_im) / $norm}]
+    set ys_im [expr {($product_im * $sum_re - $product_re * $sum_im) / $norm}]
+
+    # (gm6 - ys) / ((y1 + ys)(y2 + ys) - ys (ys - gm6)), M6's gate-drain
+    # charge feeding n1 to the output past gm6
+    set gm6_im [expr {-$omega * $cdg6}]
+    set numerator_re [expr {$gm6 - $ys_re}]
+    set numerator_im [expr {$gm6_im - $ys_im}]
+    set a_re [expr {$y1_re + $ys_re}]
+    set a_im [expr {$y1_im + $ys_im}]
+    set b_re [expr {$y2_re + $ys_re}]
+    set b_im [expr {$y2_im + $ys_im}]
+    set back_re [expr {$ys_re - $gm6}]
+    set back_im [expr {$ys_im - $gm6_im}]
+    set denominator_re [expr {($a_re * $b_re - $a_im * $b_im) - ($ys_re * $back_re - $ys_im * $back_im)}]
+    set denominator_im [expr {($a_re * $b_im + $a_im * $b_re) - ($ys_re * $back_im + $ys_im * $back_re)}]
+    set norm [expr {$denominator_re * $denominator_re + $denominator_im * $denominator_im}]
+    set transfer_re [expr {($numerator_re * $denominator_re + $numerator_im * $denominator_im) / $norm}]
+    set transfer_im [expr {($numerator_im * $denominator_re - $numerator_re * $denominator_im) / $norm}]
+    if {$inject} {
+        return [list $transfer_re $transfer_im]
+    }
+
+    # the pair's gate-drain charge feeds the input past gm1
+    set gm1_im [expr {-$omega * $cdg}]
+    return [list [expr {$transfer_re * $gm1 - $transfer_im * $gm1_im}] [expr {$transfer_re * $gm1_im + $transfer_im * $gm1}]]
 }
 
 # Admittance into the sources of closed switches, each a common-gate
 # branch {gm gds gL cd}: the switch's gm and gds, and the unit's gds and
 # the drain node's capacitance as its load. The sum over the branches.
 proc zantrim::sizer::dac_admittance {branches omega} {
-    set total {0.0 0.0}
+    set total_re 0.0
+    set total_im 0.0
     foreach branch $branches {
         lassign $branch gm gds load cd
-        set yl [list $load [expr {$omega * $cd}]]
-        set through [list [expr {$gm + $gds}] 0.0]
-        set total [cadd $total [cdiv [cmul $through $yl] [cadd $yl [list $gds 0.0]]]]
+
+        # (gm + gds) yl / (yl + gds), yl = load + j omega cd, written out
+        set yl_im [expr {$omega * $cd}]
+        set through [expr {$gm + $gds}]
+        set sum_re [expr {$load + $gds}]
+        set norm [expr {$sum_re * $sum_re + $yl_im * $yl_im}]
+        set total_re [expr {$total_re + $through * ($load * $sum_re + $yl_im * $yl_im) / $norm}]
+        set total_im [expr {$total_im + $through * ($yl_im * $sum_re - $load * $yl_im) / $norm}]
     }
-    return $total
+    return [list $total_re $total_im]
 }
 
 # Crossing of a loop gain with unity and the phase margin there. The
 # loop is given as a command that takes omega and returns {re im}; it
-# must be real and positive at DC. The loop is swept from 1 Hz at ten
-# points a decade, with the phase followed along the sweep so that it
-# does not wrap, and the step where the gain falls below one is then
-# narrowed down on ln|L| against ln f.
+# must be real and positive at DC. The loop is swept from 1 Hz with the
+# phase followed along the sweep so that it does not wrap, and the step
+# where the gain falls below one is then narrowed down on ln|L| against
+# ln f. Each step of the sweep is sized for about 15 degrees of turn from
+# the one before, between a tenth of a decade and a decade and at most
+# twice as long as the last, and a step that turns the phase by more than
+# 30 degrees is taken again at half the length. A real pole or zero turns
+# the phase by 6.6 degrees at most in a tenth of a decade.
 proc zantrim::sizer::crossing {loop} {
     variable pi
     set start [{*}$loop [expr {2 * $pi}]]
@@ -392,20 +451,33 @@ proc zantrim::sizer::crossing {loop} {
     if {$previous_magnitude < 1} {
         error "the loop gain is below one at low frequency"
     }
-    set previous_phase $phase
     set previous_hz 1.0
-    for {set step 1} {$step <= 100} {incr step} {
-        set hz [expr {10 ** ($step / 10.0)}]
+    set decade 0.0
+    set step 0.2
+    while {$decade < 10} {
+        set next [expr {min($decade + $step, 10.0)}]
+        set hz [expr {10 ** $next}]
         set value [{*}$loop [expr {2 * $pi * $hz}]]
-        set phase [expr {$phase + [turn $value $phase]}]
-        set magnitude [cabs $value]
+        lassign $value re im
+
+        # turn and cabs, written out
+        set turn [expr {atan2($im, $re) - fmod($phase, 2 * $pi)}]
+        while {$turn > $pi} {set turn [expr {$turn - 2 * $pi}]}
+        while {$turn < -$pi} {set turn [expr {$turn + 2 * $pi}]}
+        if {$step > 0.1 && abs($turn) > $pi / 6} {
+            set step [expr {max(0.1, $step / 2)}]
+            continue
+        }
+        set magnitude [expr {hypot($re, $im)}]
         if {$magnitude < 1} {
             lassign [unity $loop $previous_hz $previous_magnitude $hz $magnitude] crossing_hz value
-            set crossing_phase [expr {$previous_phase + [turn $value $previous_phase]}]
+            set crossing_phase [expr {$phase + [turn $value $phase]}]
             return [list $crossing_hz [expr {180 + $crossing_phase * 180 / $pi}]]
         }
+        set phase [expr {$phase + $turn}]
+        set step [expr {min(1.0, max(0.1, $step * min(2.0, $pi / 12 / max(abs($turn), 1e-9))))}]
+        set decade $next
         set previous_magnitude $magnitude
-        set previous_phase $phase
         set previous_hz $hz
     }
     error "the loop gain does not cross unity below 10 GHz"
@@ -435,7 +507,7 @@ proc zantrim::sizer::unity {loop low_hz low_magnitude high_hz high_magnitude} {
         set x [expr {$low + $low_gain * ($high - $low) / ($low_gain - $high_gain)}]
         set value [{*}$loop [expr {2 * $pi * exp($x)}]]
         set gain [expr {log([cabs $value])}]
-        if {abs($gain) < 1e-12 || $high - $low < 1e-12} {
+        if {abs($gain) < 1e-10 || $high - $low < 1e-12} {
             return [list [expr {exp($x)}] $value]
         }
         if {$gain < 0} {
@@ -464,13 +536,28 @@ proc zantrim::sizer::differential_loop {stage omega} {
 # Common-mode loop: error amplifier, sense network, diode pole, the
 # loads' mirror and the Miller stage's transimpedance
 proc zantrim::sizer::common_loop {loop omega} {
-    set sense [list [expr {2.0 / [dict get $loop rcm]}] [expr {2 * $omega * [dict get $loop ccm]}]]
-    set gate [list 0.0 [expr {$omega * [dict get $loop c_sense]}]]
-    set divider [cdiv $sense [cadd $sense $gate]]
-    set pole [cdiv {1.0 0.0} [list 1.0 [expr {$omega / [dict get $loop diode_omega]}]]]
-    set gain [list [expr {[dict get $loop g_ea] * [dict get $loop mirror]}] 0.0]
-    set stage [miller [dict get $loop stage] $omega 1]
-    return [cmul [cmul [cmul $gain $divider] $pole] $stage]
+    dict update loop stage stage rcm rcm ccm ccm c_sense c_sense diode_omega diode_omega g_ea g_ea mirror mirror {}
+
+    # written out as in miller
+    set sense_re [expr {2.0 / $rcm}]
+    set sense_im [expr {2 * $omega * $ccm}]
+    set sum_re [expr {$sense_re + 0.0}]
+    set sum_im [expr {$sense_im + $omega * $c_sense}]
+    set norm [expr {$sum_re * $sum_re + $sum_im * $sum_im}]
+    set divider_re [expr {($sense_re * $sum_re + $sense_im * $sum_im) / $norm}]
+    set divider_im [expr {($sense_im * $sum_re - $sense_re * $sum_im) / $norm}]
+    set pole_im [expr {$omega / $diode_omega}]
+    set norm [expr {1.0 * 1.0 + $pole_im * $pole_im}]
+    set pole_re [expr {(1.0 * 1.0 + 0.0 * $pole_im) / $norm}]
+    set pole_im [expr {(0.0 * 1.0 - 1.0 * $pole_im) / $norm}]
+    set gain [expr {$g_ea * $mirror}]
+    lassign [miller $stage $omega 1] stage_re stage_im
+
+    set first_re [expr {$gain * $divider_re - 0.0 * $divider_im}]
+    set first_im [expr {$gain * $divider_im + 0.0 * $divider_re}]
+    set second_re [expr {$first_re * $pole_re - $first_im * $pole_im}]
+    set second_im [expr {$first_re * $pole_im + $first_im * $pole_re}]
+    return [list [expr {$second_re * $stage_re - $second_im * $stage_im}] [expr {$second_re * $stage_im + $second_im * $stage_re}]]
 }
 
 # Figures of one corner from its operating point
@@ -924,13 +1011,17 @@ proc zantrim::sizer::compose {kit choices} {
 }
 
 # Operating points are cached by what they depend on, so trying other
-# passives costs only the small-signal figures
+# passives costs only the small-signal figures, and the figures by their
+# corner's context, the sizes at the corner and the operating point
 proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
     variable cache
+    variable known_figures
+    variable known_contexts
     if {![llength $corners]} {
         set corners [dict get $setup corners]
     }
-    set key [list [dict get $sizes vcm] [dict get $sizes devices] [dict get $setup polarity]]
+    set polarity [dict get $setup polarity]
+    set key [list [dict get $sizes vcm] [dict get $sizes devices] $polarity]
     set results {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -938,14 +1029,26 @@ proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
         if {!$wired} {
             dict set context kit sizer wiring {n1 0.0 out 0.0}
         }
-        if {![info exists cache] || ![dict exists $cache $key $name]} {
-            dict set cache $key $name [operate $context $sizes [dict get $setup polarity]]
+
+        # operate reads only the tables, the finger width and the supply
+        set solve [list [dict get $context kit name] [dict get $context tables] [dict get $context table_corner] \
+            [dict get $context finger_w] [dict get $context vdd] {*}$key]
+        if {![dict exists $cache $solve]} {
+            dict set cache $solve [operate $context $sizes $polarity]
         }
-        set op [dict get $cache $key $name]
+        set op [dict get $cache $solve]
+
+        # a context is kept as a short serial in the key
+        if {![dict exists $known_contexts $context]} {
+            dict set known_contexts $context [dict size $known_contexts]
+        }
         set scaled [at_corner $context $sizes]
-        set figures [figures $context $scaled [dict get $setup polarity] $op]
-        set figures [dict merge $figures [mismatch $context $scaled [dict get $setup polarity] $op $figures]]
-        dict set results $name [dict create op $op figures $figures]
+        set memo [list [dict get $known_contexts $context] $scaled $solve]
+        if {![dict exists $known_figures $memo]} {
+            set figures [figures $context $scaled $polarity $op]
+            dict set known_figures $memo [dict merge $figures [mismatch $context $scaled $polarity $op $figures]]
+        }
+        dict set results $name [dict create op $op figures [dict get $known_figures $memo]]
     }
     return $results
 }
@@ -1678,14 +1781,17 @@ proc zantrim::sizer::design_polarity {setup polarity options second_length} {
 # Passive values at a corner: each resistor and capacitor scaled by its
 # kind's factor from the passives runs
 proc zantrim::sizer::at_corner {context sizes} {
+    variable valued
     if {![dict exists $context passives]} {
         return $sizes
     }
+    if {![llength $valued]} {
+        set valued [lmap instance [zantrim::topology::ota] {list [dict get $instance size] [dict get $instance kind]}]
+    }
     set factors [dict get $context passives]
     set done {}
-    foreach instance [zantrim::topology::ota] {
-        set kind [dict get $instance kind]
-        set key [dict get $instance size]
+    foreach pair $valued {
+        lassign $pair key kind
         if {![dict exists $factors $kind] || $key in $done} continue
         lappend done $key
         dict set sizes $key [expr {[dict get $sizes $key] * [dict get $factors $kind]}]
