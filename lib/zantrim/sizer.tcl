@@ -561,7 +561,7 @@ proc zantrim::sizer::common_loop {loop omega} {
 }
 
 # Figures of one corner from its operating point
-proc zantrim::sizer::figures {context sizes polarity op} {
+proc zantrim::sizer::figures {context sizes polarity op {only {}}} {
     variable pi
     variable boltzmann
     variable dac_units
@@ -613,6 +613,9 @@ proc zantrim::sizer::figures {context sizes polarity op} {
     set stage [dict create gm1 $gm1 gm6 $gm6 g1 [expr {$g1 - $dac_g}] g2 $g2 c1 $c1 c2 $c2 \
         cc [dict get $sizes cc] rz [dict get $sizes rz] cdg $cdg cdg6 $cdg6 branches $branches]
     lassign [crossing [list zantrim::sizer::differential_loop $stage]] ugf pm
+    if {$only eq "pm"} {
+        return [dict create pm_deg $pm ugf_mhz [expr {$ugf / 1e6}]]
+    }
 
     # common-mode loop
     set g_ea [expr {1.0 / ([dict get $sizes rdeg] + 1.0 / [dict get $p(ME1) gm] + 1.0 / [dict get $p(ME2) gm])}]
@@ -1013,7 +1016,7 @@ proc zantrim::sizer::compose {kit choices} {
 # Operating points are cached by what they depend on, so trying other
 # passives costs only the small-signal figures, and the figures by their
 # corner's context, the sizes at the corner and the operating point
-proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
+proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}} {only {}}} {
     variable cache
     variable known_figures
     variable known_contexts
@@ -1043,10 +1046,13 @@ proc zantrim::sizer::assess {setup sizes {wired 1} {corners {}}} {
             dict set known_contexts $context [dict size $known_contexts]
         }
         set scaled [at_corner $context $sizes]
-        set memo [list [dict get $known_contexts $context] $scaled $solve]
+        set memo [list [dict get $known_contexts $context] $scaled $solve $only]
         if {![dict exists $known_figures $memo]} {
-            set figures [figures $context $scaled $polarity $op]
-            dict set known_figures $memo [dict merge $figures [mismatch $context $scaled $polarity $op $figures]]
+            set figures [figures $context $scaled $polarity $op $only]
+            if {$only eq ""} {
+                set figures [dict merge $figures [mismatch $context $scaled $polarity $op $figures]]
+            }
+            dict set known_figures $memo $figures
         }
         dict set results $name [dict create op $op figures [dict get $known_figures $memo]]
     }
@@ -1191,7 +1197,7 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
         set low [expr {max(1, [dict get $choices tail_fingers] / 2)}]
         set high $low
         while {1} {
-            set tried [phase_margin $setup $choices $high $per_um $pm_target]
+            set tried [phase_margin $setup $choices $high $per_um $pm_target $pm_target]
             if {[lindex $tried 1] >= $pm_target} break
             if {$high >= $most} {
                 error "no second-stage current up to $most mirror fingers gives [format %.0f $pm_target] deg of phase margin"
@@ -1199,19 +1205,20 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
             set low $high
             set high [expr {min(2 * $high, $most)}]
         }
-        set found $tried
         while {$high - $low > 1} {
             set middle [expr {($low + $high) / 2}]
-            set tried [phase_margin $setup $choices $middle $per_um $pm_target]
+            set tried [phase_margin $setup $choices $middle $per_um $pm_target $pm_target]
             if {[lindex $tried 1] >= $pm_target} {
                 set high $middle
-                set found $tried
             } else {
                 set low $middle
             }
         }
         dict set choices top_fingers $high
         dict set choices second_fingers [fingers [expr {$high / double($diode) * [dict get $choices source_current]}] $per_um $finger]
+        # the search stops at the first Rz that reaches the target, and
+        # the chosen fingers get the best one
+        set found [phase_margin $setup $choices $high $per_um $pm_target]
         dict set choices rz [lindex $found 0]
 
         # Cc to the UGF target at the slowest corner
@@ -1231,7 +1238,7 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
 # Best Rz for a second stage of the given mirror fingers, and the least
 # phase margin over the corners with it. The crossings need less margin
 # than the corners; their shortfall is counted against the corners'.
-proc zantrim::sizer::phase_margin {setup choices top per_um pm_target} {
+proc zantrim::sizer::phase_margin {setup choices top per_um pm_target {enough Inf}} {
     variable crossing_pm_margin
     set kit [dict get $setup kit]
     set crossing_target [expr {min($pm_target, [dict get $setup limits pm] + $crossing_pm_margin)}]
@@ -1239,18 +1246,23 @@ proc zantrim::sizer::phase_margin {setup choices top per_um pm_target} {
     dict set choices top_fingers $top
     dict set choices second_fingers [fingers $current $per_um [dict get $kit finger_w]]
     set sizes [compose $kit $choices]
-    set gm6 [dict get [assess $setup $sizes] [dict get $setup typical] op points M6 gm]
+    set gm6 [dict get [assess $setup $sizes 1 {} pm] [dict get $setup typical] op points M6 gm]
     set best {}
     foreach factor {0.5 0.75 1 1.25 1.5 1.75 2 2.25 2.5 2.75 3 3.5 4 5} {
         dict set sizes rz [expr {round($factor / $gm6 / 10.0) * 10.0}]
-        set margin [least [assess $setup $sizes] pm_deg]
+        set margin [least [assess $setup $sizes 1 {} pm] pm_deg]
+
+        # the crossings can only lower the margin, so an Rz already
+        # beaten at the corners is not read there
+        if {[llength $best] && $margin <= [lindex $best 1]} continue
         if {[llength [dict get $setup crossings]]} {
-            set crossing [least [assess $setup $sizes 1 [dict get $setup crossings]] pm_deg]
+            set crossing [least [assess $setup $sizes 1 [dict get $setup crossings] pm] pm_deg]
             set margin [expr {min($margin, $crossing + $pm_target - $crossing_target)}]
         }
         if {![llength $best] || $margin > [lindex $best 1]} {
             set best [list [dict get $sizes rz] $margin]
         }
+        if {$margin >= $enough} break
     }
     return $best
 }
@@ -1509,7 +1521,9 @@ proc zantrim::sizer::noise_split {setup polarity vcm n1 gm1s} {
 # One pass of the sizing at a common mode: the pair, the DAC, the loads,
 # the sources and the error amplifier, the second stage and the loops.
 # Returns the choices and the common mode that the second stage needs.
-proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s {}}} {
+# The first stage, the trim DAC, the sources and the error amplifier of
+# one pass, and the trim switches
+proc zantrim::sizer::first_stage {setup polarity options vcm n1 second_length gm1s} {
     variable most_switch_fingers
     variable levels
     variable ibias
@@ -1520,7 +1534,6 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
     set typical [dict get $setup contexts [dict get $setup typical]]
     set vdd [dict get $typical vdd]
     lassign [kinds $polarity] pk nk
-    set swing [expr {[dict get $setup limits swing] / 4.0}]
     set second_vds [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
     set notes {}
 
@@ -1538,9 +1551,6 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
         load_fingers [dict get $loads fingers] load_length [dict get $loads length] \
         second_length $second_length error_length [nearest $kit 0.5] \
         cc 1.5e-12 rz 3e3 rcm 500e3 ccm 0.2e-12 rdeg 50e3 source_current $ibias]
-    if {[dict exists $options cc_most]} {
-        dict set choices cc_most [dict get $options cc_most]
-    }
 
     # The trim switches are at their largest until the sources are
     # chosen, so that every unit carries its full current meanwhile.
@@ -1610,6 +1620,43 @@ proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s
         lappend notes "no source length and diode ratio keeps the common-mode error sigma within its target with the margin"
     }
     set choices [switches $setup $choices]
+    return [dict create choices $choices notes $notes tried_options $tried_options unit_length $unit_length \
+        carry $carry source_length $source_length ratio $ratio met $met share $share pair $pair loads $loads]
+}
+
+proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s {}}} {
+    variable most_switch_fingers
+    variable levels
+    variable ibias
+    variable dac_units
+    variable vds_margin
+    set kit [dict get $setup kit]
+    set finger [dict get $kit finger_w]
+    set typical [dict get $setup contexts [dict get $setup typical]]
+    set vdd [dict get $typical vdd]
+    lassign [kinds $polarity] pk nk
+    set swing [expr {[dict get $setup limits swing] / 4.0}]
+    set second_vds [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
+    set notes {}
+
+    # The first stage and the sources do not depend on Cc, so the area
+    # loop's candidates share them.
+    variable first_stages
+    set key [list [dict get $setup kit name] [dict get $setup limits] [dict get $setup corners] \
+        [dict get $setup crossings] [dict get [dict get $setup contexts [dict get $setup typical]] tables] \
+        $polarity $vcm $n1 $second_length $gm1s [expr {[dict exists $options longest_source] ? [dict get $options longest_source] : ""}]]
+    if {![info exists first_stages] || ![dict exists $first_stages $key]} {
+        set failed [catch {first_stage $setup $polarity $options $vcm $n1 $second_length $gm1s} found]
+        dict set first_stages $key [list $failed $found]
+    }
+    lassign [dict get $first_stages $key] failed found
+    if {$failed} {
+        error $found
+    }
+    dict with found {}
+    if {[dict exists $options cc_most]} {
+        dict set choices cc_most [dict get $options cc_most]
+    }
 
     # second stage, then the loop again with it
     set choices [balance $setup [second_stage $setup $choices]]
