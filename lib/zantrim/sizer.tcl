@@ -1339,8 +1339,12 @@ proc zantrim::sizer::common_mode {setup choices} {
 # landing place, so the balance cannot swing between two tails.
 proc zantrim::sizer::balance {setup choices} {
     set kit [dict get $setup kit]
+    set typical [dict get $setup typical]
+    foreach corner [dict get $setup corners] {
+        if {[dict get $corner name] eq $typical} break
+    }
     for {set step 0} {$step < 8} {incr step} {
-        set op [dict get [assess $setup [compose $kit $choices]] [dict get $setup typical] op]
+        set op [dict get [assess $setup [compose $kit $choices] 1 [list $corner] pm] $typical op]
         set unit [dict get $op points MU0 id]
         set tail [dict get $choices error_tail_fingers]
         set per_finger [expr {[dict get $op points MET1 id] / $tail / $unit}]
