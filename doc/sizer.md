@@ -264,52 +264,35 @@ which in its first line:
 
 `make sizer-cases` sizes each case with `zantrim size --limits` into `build/sky130/cases/NAME`,
 writes its views there with `zantrim write` and runs `zantrim predict --views` on them. That runs
-the ac and noise benches on the case's schematic netlist at tt, ss_hot and ff_cold. A case fails
-when its sizing fails or when a prediction misses (gain more than 3 dB, UGF or noise more than
-20 % off ngspice). The crossings of `signoff/crossings/ota_sky130.toml` are sized for in every
+the ac, noise and stb benches on the case's schematic netlist at every corner and crossing. A case
+fails when its sizing fails or when a prediction misses (gain more than 3 dB, UGF or noise more
+than 20 %, phase margin more than 2 deg off ngspice). The crossings of `signoff/crossings/ota_sky130.toml` are sized for in every
 case. `make -k sizer-cases` goes on past a failed case.
 
-The figures below are from `make -k -j2 sizer-cases` on this machine.
+The figures below are from `make -k sizer-cases` on the committed code of this page.
 
-**ugf30** sizes and meets its predictions. The pair takes 0.8 of the noise budget. The pair of
-least current is the committed one (L 0.5 um, gm/ID 17, 92 fingers, 25.7 uA a side), because the
-L 1 um pair that would draw less has its fT under five times the 30 MHz row. Its own trim area
-makes it quieter than its share, so the loads still fit beside it (L 10 um, gm/ID 4, 6 fingers).
-Cc is set for 39 MHz at the slowest corner, and the first candidate is drawn at 9519 um2, within
-the budget of 9700 um2. The sizes that differ from the committed design, which is what the search
-gives on the locked specification:
+**ugf30** sizes and meets its predictions at every corner and crossing. The pair takes 0.8 of the
+noise budget, and the pair of least current is the committed one (L 0.5 um, gm/ID 17, 92 fingers,
+25.7 uA a side), because its trim area makes it quieter than its share and the L 1 um pair that
+would draw less has its fT under five times the 30 MHz row. Cc is first set at 1.46 pF for 39 MHz
+at the slowest corner, but the area loop cuts it to 1.34 pF on the fourth candidate, so the sizes
+come out equal to the committed ones (only the first line of the file differs). The UGF at ss_hot
+is then 42.2 MHz predicted and 39.2 MHz from the ac bench, over the 30 MHz row.
 
-| size | committed | ugf30 |
-|---|---|---|
-| pair's share of the noise budget | 0.65 | 0.80 |
-| M6, M6B fingers (L 0.5 um) | 4 | 5 |
-| M7, M7B fingers (L 0.5 um) | 16 | 20 |
-| Cc | 1.82 pF | 1.67 pF |
-| Rz | 5.01 kohm | 4.41 kohm |
-| Rcm | 700 kohm | 600 kohm |
-| Ccm | 0.14 pF | 0.16 pF |
-| Rdeg | 48.4 kohm | 42.1 kohm |
-
-| corner | figure | sizer | ngspice | sizer off |
+| corner | gain (dB) sizer / ngspice | UGF (MHz) sizer / ngspice | noise (nV/rtHz) sizer / ngspice | pm (deg) sizer / ngspice |
 |---|---|---|---|---|
-| tt | gain (dB) | 72.67 | 72.66 | +0.01 dB |
-| tt | UGF (MHz) | 58.07 | 55.87 | +3.9 % |
-| tt | noise (nV/rtHz) | 12.70 | 12.73 | -0.3 % |
-| ss_hot | gain (dB) | 68.73 | 68.61 | +0.12 dB |
-| ss_hot | UGF (MHz) | 42.94 | 40.84 | +5.1 % |
-| ss_hot | noise (nV/rtHz) | 15.12 | 15.14 | -0.1 % |
-| ff_cold | gain (dB) | 74.58 | 74.63 | -0.05 dB |
-| ff_cold | UGF (MHz) | 80.04 | 78.85 | +1.5 % |
-| ff_cold | noise (nV/rtHz) | 10.51 | 10.57 | -0.6 % |
+| tt | 72.73 / 72.72 | 57.49 / 53.43 | 12.70 / 12.72 | 86.30 / 85.26 |
+| ss_hot | 68.78 / 68.66 | 42.21 / 39.21 | 15.12 / 15.13 | 89.66 / 88.26 |
+| ff_cold | 74.64 / 74.69 | 80.66 / 75.44 | 10.51 / 10.56 | 81.02 / 80.28 |
 
 **noise14** fails, and it stays in as a miss. With the fixed share of 0.6 the sizer stopped at
 the loads, because none kept the noise within what the pair left of 11.2 nV/rtHz. The search now
 gives the pair 0.45 of the budget (L 0.5 um, gm/ID 17, 200 fingers, 56.0 uA a side), with the
-loads at L 10 um and gm/ID 5 (18 fingers) and Cc at 6.43 pF. The first candidate is drawn at
-249.62 x 131.76 um (32891 um2) against the budget of 9700 um2. Its widest rows hold the loads and
-the diodes (M3, M4, MD1 and MD2 at L 10 um), and the pair's rows alone are 164.22 um wide. The
-sources are already at L 0.5 um and a smaller Cc does not narrow those rows, so `zantrim size`
-exits with "no sizes fit the area row" and no views or predictions are written for the case.
+loads at L 10 um and gm/ID 5 (18 fingers). The first candidate is drawn at 249.62 x 123.72 um
+(30884 um2) against the budget of 9700 um2 with Cc at 4.86 pF. Its widest row holds the loads and
+the diodes (M3, M4, MD1 and MD2 at L 10 um), which a smaller Cc does not narrow, so `zantrim size`
+exits with "no sizes fit the area row" and no views or predictions are written for the case. A
+noise row of 14 nV/rtHz needs about three times the area row on this topology.
 
 ## SG13G2
 
