@@ -1192,11 +1192,21 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
     # at most 0.8 of the supply limit in the two second-stage branches
     set most [expr {max(2, int(0.4 * [dict get $setup limits idd] * 1e-3 / [dict get $choices source_current] * $diode))}]
 
+    set previous 0
     for {set pass 0} {$pass < 4} {incr pass} {
-        # least mirror fingers that reach the margin: doubling, then halving
+        # least mirror fingers that reach the margin: doubling, then
+        # halving. A change of Cc moves them little, so the last pass's
+        # count is tried first as the edge, with one finger less.
         set low [expr {max(1, [dict get $choices tail_fingers] / 2)}]
         set high $low
-        while {1} {
+        set edge [expr {$previous > $low
+            && [lindex [phase_margin $setup $choices $previous $per_um $pm_target $pm_target] 1] >= $pm_target
+            && [lindex [phase_margin $setup $choices [expr {$previous - 1}] $per_um $pm_target $pm_target] 1] < $pm_target}]
+        if {$edge} {
+            set low [expr {$previous - 1}]
+            set high $previous
+        }
+        while {!$edge} {
             set tried [phase_margin $setup $choices $high $per_um $pm_target $pm_target]
             if {[lindex $tried 1] >= $pm_target} break
             if {$high >= $most} {
@@ -1214,6 +1224,7 @@ proc zantrim::sizer::second_stage_at {setup choices pm_target} {
                 set low $middle
             }
         }
+        set previous $high
         dict set choices top_fingers $high
         dict set choices second_fingers [fingers [expr {$high / double($diode) * [dict get $choices source_current]}] $per_um $finger]
         # the search stops at the first Rz that reaches the target, and

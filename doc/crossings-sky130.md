@@ -22,8 +22,8 @@ crossing. Its output lands in `build/sky130/crossings/`. Each bench has its own 
 ## Results
 
 From `make -j6 crossings` at commit ca4cb60, before the TIA bench was added, on the sizer's sizes
-(vcm 0.40 V, Cc 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm), which are still the committed ones,
-extracted with wire resistance and capacitance. The six benches took 945 s of wall time and 5780 s
+of that time (vcm 0.40 V, Cc 1.82 pF, Rz 5.01 kohm, Rdeg 48.4 kohm), extracted with wire
+resistance and capacitance. The sizes of d55f7f7 follow at the end. The six benches took 945 s of wall time and 5780 s
 of CPU on 8 cores, with other jobs beside it. `make crossings-BENCH` makes the figures of one bench
 again. In that run the stb bench at ss_cold_low found no common-mode crossing and left its rows
 unmeasured, and its log was overwritten before we read it, so the cause is not known. Run alone,
@@ -104,3 +104,24 @@ mismatch samples (`signoff sim signoff/crossings/ota_sky130.toml start --corner 
 Before Rz went from 2.2 to 3.3 kohm and Rdeg from 40 to 50 kohm, the same runs on the netlist
 with capacitance alone gave pm = 60.2 deg and cm_pm = 61.6 deg at ss_hot_fast_rc and
 cm_pm = 63.5 deg at ff_hot_low. The reasons for the change are in `doc/sizing-notes.md`.
+
+## The sizes of d55f7f7
+
+The sizer with the trim switches and the gate-drain charges in its model gave two-finger trim
+switches, M6 8 and M7 32 fingers, Cc 1.34 pF, Rz 3.01 kohm and Rdeg 43.2 kohm. These benches were
+run again on them after extraction with `signoff sim signoff/crossings/ota_sky130.toml BENCH --corner
+C` (the full `make crossings` was not run):
+
+| bench | crossing | figure | sizes of d55f7f7 | sizes of this page |
+|---|---|---|---|---|
+| stb | ff_cold_slow_rc | pm, cm_pm (deg) | 67.6, 78.4 | 58.6 (miss) |
+| stb | ss_hot_fast_rc | pm, cm_pm (deg) | 62.2, 62.8 | |
+| stb | ff_hot_low | pm, cm_pm (deg) | 65.7, 64.7 | |
+| stb | ss_cold_low | pm, cm_pm (deg) | 83.1, 67.6 | |
+| op | ss_cold_low | vocm_error (mV) | 34.2 (miss) | 29.1 (miss) |
+| start, 40 samples | ss_cold_low | samples that never settle | 15 (1 more in one run) | 8 |
+| tia | ss_cold_low | tia_mag, tia_phase | 0.0025 %, 0.028 deg | 0.338 % (miss) |
+
+The phase margin at every crossing and the TIA at ss_cold_low now meet their rows. The common-mode
+error at ss_cold_low and the start under mismatch there are worse, and both stay pending for the
+common-mode issue.

@@ -46,6 +46,12 @@ with a contact on top of each gate. On top of that, we add three metal1 bars to 
 - a source bar below the drain bar, reached by the source stripes on local interconnect, which pass
   under the drain bar.
 
+Under L 0.26 um the kit contacts the gates of a multi-finger device alternately on top and below,
+where the drain and source bars run, and the two-finger trim switches came out with their gates
+shorted to n1p and n1n. Such a device is drawn as single fingers side by side, each on its own
+diffusion 0.3 um from the next, and LVS merges them. The contact pitch is read off the diffusion
+rather than taken as L + 0.29 um, because the kit spaces the stripes of its shortest gates wider.
+
 No metal2 is used inside a device, so the routing can cross every row on metal2. Where a source is on
 the tap net of its row (vdd, vss or tail) it is strapped straight to the tap strip. Bars reach into
 the gaps between neighbours, so that narrow single-finger devices still have room for two wires.
@@ -112,6 +118,11 @@ a clean clone), on the sizer's sizes:
 | LVS against `designs/sky130/ota.spice` | 60 devices and 16 ports match, port order as configured |
 | area (`ota.area_um2`) | 9693.9 um2 |
 | wiring, R and C (pex) | 1633 fF (`ota.wiring_fF`) and 26126 wiring resistors |
+
+On the sizes of d55f7f7 (two-finger trim switches, M6 8 and M7 32 fingers, Cc 1.34 pF),
+`signoff run signoff/ota_sky130.toml` finds no DRC violation, matches 60 devices and 16 ports in
+LVS, and gives an area of 9642.6 um2 and 1654 fF and 27656 resistors of wiring. The generator's
+summary line is `ota: 96.61 x 99.81 um, 9643 um2`.
 
 `signoff extract signoff/ota_sky130.toml` writes the extracted netlist to
 `build/extracted/ota.spice`. The area meets the stretch row ota.area_um2 of at most 10000 um2. The

@@ -169,35 +169,34 @@ devices than the area row leaves room for.
 
 ### After extraction
 
-The sign-off run of CI at f271dfa on these sizes, beside `signoff run signoff/ota_sky130.toml` on
-the first sizes at commit e6331c9 (worst corner of tt, ss_hot and ff_cold):
+`signoff run signoff/ota_sky130.toml` at d55f7f7 on these sizes, beside the sign-off run of CI at
+f271dfa on the sizes of commit 632b1a3 and the run on the first sizes at commit e6331c9 (worst
+corner of tt, ss_hot and ff_cold):
 
-| row | limit | first sizes | sizer's sizes |
-|---|---|---|---|
-| gain (dB) | >= 60 | 69.5 | 68.5 |
-| ugf (MHz) | >= 20 | 26.2 | 30.2 |
-| pm (deg) | >= 60 | 71.9 | 68.2 |
-| cm_pm (deg) | >= 60 | 72.4 | 71.3 |
-| noise (nV/rtHz) | <= 20 | 15.80 | 15.29 |
-| idd (mA) | <= 1 | 0.242 | 0.208 |
-| start (us) | <= 20 | 1.53 | 1.49 |
-| vocm_error (mV), stretch | <= 20 | 18.4 | 3.7 |
-| vocm_error_mc (mV), stretch, worst of 40 | <= 20 | 84.3 (25 over) | 83.9 (21 over) |
-| swing (Vpp), stretch | >= 1 | 1.18 | 1.03 |
-| area (um2), stretch | <= 10000 | 9641 | 9694 |
+| row | limit | first sizes | sizes of 632b1a3 | sizes of d55f7f7 |
+|---|---|---|---|---|
+| gain (dB) | >= 60 | 69.5 | 68.5 | 68.4 |
+| ugf (MHz) | >= 20 | 26.2 | 30.2 | 34.1 |
+| pm (deg) | >= 60 | 71.9 | 68.2 | 66.5 |
+| cm_pm (deg) | >= 60 | 72.4 | 71.3 | 71.1 |
+| noise (nV/rtHz) | <= 20 | 15.80 | 15.29 | 15.29 |
+| offset (mV), worst of 40 | <= 0.5 | | 0.332 | 0.328 |
+| idd (mA) | <= 1 | 0.242 | 0.208 | 0.291 |
+| start (us) | <= 20 | 1.53 | 1.49 | 1.28 |
+| vocm_error (mV), stretch | <= 20 | 18.4 | 3.7 | 5.9 |
+| vocm_error_mc (mV), stretch, worst of 40 | <= 20 | 84.3 (25 over) | 83.9 (21 over) | 64.3 (23 over) |
+| swing (Vpp), stretch | >= 1 | 1.18 | 1.03 | 1.02 |
+| area (um2), stretch | <= 10000 | 9641 | 9694 | 9643 |
 
-Every row met on the first sizes is met on the sizer's. In the sign-off run of CI at f271dfa every
-binding row is met, the offset and TIA rows included, and only the stretch row vocm_error_mc
-misses. The block is not better everywhere. The gain is 1 dB lower, the phase
-margin 3.7 degrees lower at ff_cold, cm_pm 1.1 degrees lower, and the swing is 0.15 Vpp lower
-because the common mode fell to 0.40 V to keep the tails saturated at the crossings
-(SKY130 corner crossings). The sizer's wired model predicts a phase margin of 81.0 degrees at
-ff_cold, and the schematic gives 83.9 (`signoff sim signoff/ota_sky130.toml stb --corner ff_cold
---schematic`), while the extracted netlist gives 68.2. On the sizes of commit 0984546, a copy of the
-extracted netlist with its wire resistors shorted lost nearly as much (that copy was not kept), so
-the loss comes from parasitic capacitance that the wiring allowance of 0.12 pF on each first-stage
-node and 0.14 pF on each output does not place, although those totals match the extraction. This
-stays a pending row until the model holds it.
+Every binding row is met, and only the stretch row vocm_error_mc misses. The second stage draws
+0.08 mA more, and the phase margin at ff_cold is 1.7 degrees lower after extraction, although the
+schematic gives 80.3 (`zantrim predict --kit sky130`). Cc is 26 % smaller, so the same wiring
+capacitance costs more. The sizer's wired model says 72.4 degrees at ff_cold, 5.9 over the
+extracted figure, so the wiring allowance of 0.12 pF on each first-stage node and 0.14 pF on each
+output still does not place this layout's parasitic capacitance, and that stays a pending row for
+the layout issue. At the crossings the phase margin after extraction is now met everywhere (62.2
+degrees at ss_hot_fast_rc at least), against 58.6 at ff_cold_slow_rc on the sizes of 632b1a3 (SKY130
+corner crossings).
 
 ## Prediction against ngspice
 
@@ -226,30 +225,26 @@ Beside the sizer, the check gives the square-law estimate of the same sizes, gm 
 ID) and gds = lambda ID, with k' and lambda fitted once on the tt_027 tables at L 0.5 um, VDS 0.6 V
 and gm/ID 10 (nfet k' 206.2 uA/V2, lambda 0.1241 1/V; pfet k' 52.1 uA/V2, lambda 0.1131 1/V). The
 square law gives no phase margin, so that column shows "-" there, and it never decides a verdict.
-The table below is from the run of `make bench-size` on the committed sizes, made when the check
-covered only tt, ss_hot and ff_cold and had no phase margin:
+From `bin/zantrim predict --kit sky130` on the sizes of d55f7f7 (sizer, square law, ngspice on the
+schematic; the error is the sizer's):
 
-| corner | figure | sizer | square law | ngspice | sizer off | square law off |
-|---|---|---|---|---|---|---|
-| tt | gain (dB) | 72.61 | 77.51 | 72.60 | +0.01 dB | +4.91 dB |
-| tt | UGF (MHz) | 52.42 | 85.52 | 51.40 | +2.0 % | +66.4 % |
-| tt | noise (nV/rtHz) | 12.70 | 5.02 | 12.74 | -0.3 % | -60.6 % |
-| ss_hot | gain (dB) | 68.67 | 77.46 | 68.54 | +0.13 dB | +8.92 dB |
-| ss_hot | UGF (MHz) | 38.93 | 86.16 | 37.71 | +3.2 % | +128.5 % |
-| ss_hot | noise (nV/rtHz) | 15.12 | 5.76 | 15.15 | -0.2 % | -62.0 % |
-| ff_cold | gain (dB) | 74.51 | 77.47 | 74.56 | -0.05 dB | +2.92 dB |
-| ff_cold | UGF (MHz) | 71.60 | 85.56 | 71.90 | -0.4 % | +19.0 % |
-| ff_cold | noise (nV/rtHz) | 10.51 | 4.43 | 10.57 | -0.6 % | -58.2 % |
+| corner | gain (dB) | UGF (MHz) | noise (nV/rtHz) | pm (deg) |
+|---|---|---|---|---|
+| tt | 72.73, 77.64, 72.72 (+0.01 dB) | 57.49, 116.15, 53.43 (+7.6 %) | 12.70, 5.02, 12.72 (-0.2 %) | 86.30, -, 85.26 (+1.04) |
+| ss_hot | 68.78, 77.60, 68.66 (+0.12 dB) | 42.21, 117.03, 39.21 (+7.6 %) | 15.12, 5.76, 15.13 (-0.0 %) | 89.66, -, 88.26 (+1.40) |
+| ff_cold | 74.64, 77.61, 74.69 (-0.05 dB) | 80.66, 116.20, 75.44 (+6.9 %) | 10.51, 4.43, 10.56 (-0.5 %) | 81.02, -, 80.28 (+0.74) |
+| ss_cold_low | 75.44, 78.41, 74.92 (+0.52 dB) | 68.43, 108.87, 66.58 (+2.8 %) | 11.11, 4.57, 11.02 (+0.8 %) | 92.51, -, 90.57 (+1.94) |
+| ff_hot_low | 67.79, 77.51, 67.70 (+0.09 dB) | 45.36, 117.69, 42.32 (+7.2 %) | 15.04, 5.75, 15.12 (-0.5 %) | 76.68, -, 75.91 (+0.77) |
+| ff_cold_slow_rc | 74.90, 77.61, 74.96 (-0.06 dB) | 111.61, 116.20, 108.12 (+3.2 %) | 10.51, 4.43, 10.56 (-0.5 %) | 82.75, -, 83.24 (-0.49) |
+| ss_hot_fast_rc | 68.51, 77.60, 68.40 (+0.11 dB) | 42.89, 117.03, 40.45 (+6.0 %) | 15.12, 5.76, 15.13 (-0.0 %) | 72.77, -, 71.82 (+0.95) |
 
-The sizer has no miss. The square law misses the gain at tt and ss_hot, the UGF at tt and ss_hot
-and the noise everywhere, because it has no weak or moderate inversion, no temperature in k' and no flicker noise. Before the
-passives were scaled by corner, the sizer read the UGF at ff_cold much too high, because Rz falls by
-14 % there and its zero moves up.
-
-The crossing ss_cold_low is not held yet. Test predict-7.1 (`tclsh tests/all.tcl -file
-predict.test`) runs the ac and noise benches there on the views in `build/sky130` and finds a gain of
-63.36 dB against the predicted 75.73 dB, so it fails until the model is corrected. Its UGF and noise
-are within their limits.
+The sizer has no miss. The square law misses the gain at most corners, the UGF nearly everywhere
+and the noise everywhere, because it has no weak or moderate inversion, no temperature in k' and no
+flicker noise. The phase margin is within 2 degrees at every corner and crossing, and it reads high
+by 0.7 to 1.9 degrees everywhere but ff_cold_slow_rc. Before the model had the trim switches, the
+gain at ss_cold_low was predicted at 75.73 dB against 63.36 dB on the sizes of 632b1a3, because
+their one-finger MSB switch pushed MU4 into triode there (test predict-7.1 holds that crossing on
+the committed views).
 
 ## Sizer cases
 
@@ -299,18 +294,19 @@ noise row of 14 nV/rtHz needs about three times the area row on this topology.
 `bin/zantrim size --kit sg13g2` runs and writes its predictions, but its sizes miss the gain row,
 and there is no SG13G2 schematic yet to hold them against. The NMOS pair would draw less current,
 but no PMOS load keeps the noise beside it with the error amplifier's headroom, so the PMOS pair
-(L 0.5 um, gm/ID 26, 176 fingers, 40.3 uA a side) is taken. With the second stage at L 0.5 and
-1 um the gain stays under 60 dB at ss_hot, and at L 2 um no second-stage current within 0.8 mA
-reaches 65 degrees of phase margin. The common mode stops at 0.38 V, under the 0.53 V that the
-swing row wants, because at 0.39 V the tails leave saturation at 1.08 V of supply. No passives
-deck and no layout generator exist for the kit yet, so the passives stay nominal and the area is
-not checked. From `make bench-size`:
+is taken at 0.8 of the noise budget (L 0.5 um, gm/ID 26, 132 fingers, 30.2 uA a side), with the
+loads at L 4 um and gm/ID 8. With the second stage at L 0.5 and 1 um the gain stays under 60 dB at
+ss_hot, and at L 2 um no share of the noise budget leaves room for both the pair and the loads. The
+common mode stops at 0.38 V, under the 0.53 V that the swing row wants, because at 0.39 V the tails
+leave saturation at 1.08 V of supply. No passives deck and no layout generator exist for the kit
+yet, so the passives stay nominal and the area is not checked. From `bin/zantrim size --kit sg13g2`
+with the model of the trim switches and the gate-drain charges:
 
 | corner | gain (dB) | UGF wired (MHz) | pm (deg) | cm_pm (deg) | noise (nV/rtHz) | idd (mA) | least VDS margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 61.1 | 48.9 | 96.5 | 83.7 | 11.4 | 0.460 | 161 (MB1) |
-| ss_hot | 58.4 | 26.1 | 80.3 | 81.3 | 14.5 | 0.429 | 57 (MET1) |
-| ff_cold | 62.3 | 115.3 | 85.7 | 85.3 | 9.2 | 0.506 | 179 (MB1) |
+| tt | 62.1 | 44.5 | 84.0 | 80.9 | 12.1 | 0.376 | 161 (MB1) |
+| ss_hot | 59.3 | 25.8 | 70.5 | 77.9 | 15.5 | 0.351 | 60 (MET1) |
+| ff_cold | 63.2 | 97.6 | 75.4 | 82.9 | 9.7 | 0.413 | 179 (MB1) |
 
 The sizer also reports that the trim step or range misses its rule at one corner. The project's
 Kit and tool notes (SG13G2 feasibility of the plan's topology) describe a schematic of the same
@@ -363,7 +359,26 @@ same run takes longer the busier the machine is:
 | sg13g2 after | 4 to 5 | 16.3 s | 1.13 GB |
 | one ngspice run of the ac bench at tt (SKY130 schematic) | 3 | 0.3 s | |
 
-About 5 s of the SKY130 sizing are the four Magic draws, each 1.0 to 1.4 s of CPU when run alone
+The model of this page (trim switches and gate-drain charges) and its sizes take seven candidates
+instead of four, so the area loop sizes the block seven times. Three more changes keep that near the
+old cost, each checked to give the same sizes and predictions for both kits: a pass's first stage
+and sources are kept for the later candidates, which differ only in Cc; the Rz scan of the second
+stage reads only the differential loop and skips the crossings for an Rz already beaten at the
+corners; and the mirror search tries the last pass's finger count as the edge first. The machine's
+own speed varied by a third during this work, so the figures below are runs made back to back:
+
+| run (SKY130, seven candidates) | CPU |
+|---|---|
+| at d55f7f7, idle machine | 29.3 and 31.7 s |
+| at d55f7f7, machine slower later | 39.1 and 43.1 s |
+| with the mirror search's warm start, right after the line above | 32.2 and 35.6 s |
+| SG13G2 with the warm start, same time | 15.2 s |
+
+The limit of 30 s is met only when the machine runs at its faster speed, and the aim of 10 s is
+not. About 8 s of a SKY130 sizing are the seven Magic draws (1.1 s each, 0.5 s of it Magic's own
+start), 2.4 s the table reads and 0.8 s the passives runs.
+
+Before this model, about 5 s of the SKY130 sizing were the four Magic draws, each 1.0 to 1.4 s of CPU when run alone
 as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 layout/sky130/ota.tcl` on a candidate's sizes. `make bench-size` prints the ratio of a sizing's CPU
 to that of one ac run, now about 70 for SKY130. While it runs,

@@ -76,8 +76,9 @@ and ff_cold.
 
 Extracted with wire resistance and capacitance, from
 `signoff sim signoff/ota_sky130.toml tia --corner C`; in brackets the schematic, from the same
-command with `--schematic`. The sizes are those of `designs/sky130/ota.sizes.tcl` (Cc 1.82 pF,
-vcm 0.40 V). The analytic step is 199.66 ohm, because |Z| grows with Rs by Re(Z) / |Z|.
+command with `--schematic`. The sizes are those of commit 632b1a3 (Cc 1.82 pF, vcm 0.40 V). On
+the sizes of d55f7f7 (Cc 1.34 pF), `signoff run signoff/ota_sky130.toml` gives at worst 0.061 % and
+0.039 deg at 200 mV, 0.054 % and 0.038 deg at 10 mV and a step of 199.3 ohm, all at ss_hot. The analytic step is 199.66 ohm, because |Z| grows with Rs by Re(Z) / |Z|.
 
 What is left after calibration comes from the amplifier's finite loop gain at 100 kHz. The loop
 sees a feedback factor of about Z / (Z + Rf), 0.62 with the standard and 0.67 with the sample, so
