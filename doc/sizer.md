@@ -369,8 +369,8 @@ own speed varied by a third during this work, so the figures below are runs made
 
 | run (SKY130, seven candidates) | CPU |
 |---|---|
-| at d55f7f7, idle machine | 29.3 and 31.7 s |
-| at d55f7f7, machine slower later | 39.1 and 43.1 s |
+| at d04b8b9, idle machine | 29.2 and 31.7 s |
+| at d04b8b9, machine slower later | 39.4 and 43.1 s |
 | with the mirror search's warm start, right after the line above | 32.2 and 35.6 s |
 | SG13G2 with the warm start, same time | 15.2 s |
 
