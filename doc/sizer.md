@@ -373,6 +373,7 @@ own speed varied by a third during this work, so the figures below are runs made
 | at d04b8b9, machine slower later | 39.4 and 43.1 s |
 | with the mirror search's warm start, right after the line above | 32.2 and 35.6 s |
 | SG13G2 with the warm start, same time | 15.2 s |
+| `make bench-size` at c352cb9, load average 4 with CI building tables beside it | SKY130 36.0 s, SG13G2 13.8 s, 120 times one ac run (0.3 s) |
 
 The limit of 30 s is met only when the machine runs at its faster speed, and the aim of 10 s is
 not. About 8 s of a SKY130 sizing are the seven Magic draws (1.1 s each, 0.5 s of it Magic's own
