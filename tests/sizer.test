@@ -195,7 +195,7 @@ test sizer-2.3 {the model's UGF of that stage is gm1 / (2 pi Cc) = 39.8 MHz with
 } -result 1
 
 # Unity crossings of loops of real poles, A0 / ((1 + s/p1)(1 + s/p2)...),
-# poles in Hz, solved by hand:
+# poles in Hz, each |L| = 1 solved in closed form:
 #   A0 1e4, poles 1 kHz and 10 MHz: (1 + f^2/f1^2)(1 + f^2/f2^2) = A0^2
 #     is a quadratic in f^2, f = 7.861514 MHz, and the margin is
 #     180 - atan(f/f1) - atan(f/f2) = 51.83458 deg.

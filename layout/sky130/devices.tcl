@@ -74,9 +74,10 @@ proc layout::mos_cell {kind w l nf} {
         [dict create w $w l $l nf $drawn guard 0 topc 1 botc 0 \
              viagate 100 viasrc 100 viadrn 100]]
     sky130::sky130_fd_pr__${kind}_01v8_draw $params
-    set single [layer_bbox $diffusion]
-    set step [expr {[lindex $single 2] - [lindex $single 0] + 60}]
     if {$split} {
+        set single [layer_bbox $diffusion]
+        set width [expr {[lindex $single 2] - [lindex $single 0]}]
+        set step [expr {$width + 60}]
         # the kit draws at the origin, so what is there moves east first
         for {set finger 1} {$finger < $nf} {incr finger} {
             box values -1000000 -1000000 1000000 1000000
@@ -103,7 +104,6 @@ proc layout::mos_cell {kind w l nf} {
     # are drains, odd ones sources.
     set stripes {}
     if {$split} {
-        set width [expr {[lindex $single 2] - [lindex $single 0]}]
         for {set finger 0} {$finger < $nf} {incr finger} {
             set left [expr {$dx0 + $finger * $step}]
             lappend stripes [expr {$left + 29}] [expr {$left + $width - 29}]

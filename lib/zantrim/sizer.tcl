@@ -584,33 +584,33 @@ proc zantrim::sizer::figures {context sizes polarity op {only {}}} {
     # The DAC units reach n1 through their closed switches, bit 4 on one
     # side and bits 0 to 3 on the other at mid code; the half circuit
     # takes half of every branch.
+    # A closed switch's gate is at the rail, and half of its channel is
+    # on n1, half on the unit's drain node.
     set switch [dict get $sizes devices MSW ng]
     set branches {}
+    set closed_gates 0.0
     foreach bit {0 1 2 3 4} {
         set unit $p(MU$bit)
         set closed $p(MSW$bit)
         set node [expr {[drain_cap $context $unit $pk] + 2 * $switch * $width * [dict get $drain $nk]
             + [dict get $closed cgg] / 2}]
         lappend branches [list [dict get $closed gm] [dict get $closed gds] [dict get $unit gds] $node]
+        set closed_gates [expr {$closed_gates + [dict get $closed cgg]}]
     }
-    set dac_g [expr {[lindex [dac_admittance $branches 0.0] 0] / 2}]
-    set g1 [expr {[dict get $p(M1) gds] + [dict get $p(M3) gds] + $dac_g}]
+    set g_first [expr {[dict get $p(M1) gds] + [dict get $p(M3) gds]}]
+    set g1 [expr {$g_first + [lindex [dac_admittance $branches 0.0] 0] / 2}]
     set g2 [expr {[dict get $p(M6) gds] + [dict get $p(M7) gds] + 1.0 / [dict get $sizes rcm]}]
     set gain [expr {$gm1 / $g1 * $gm6 / $g2}]
 
-    # node capacitances; the closed switches' gates at the rail take half
-    # their channel from n1
-    set closed_gates 0.0
-    foreach bit {0 1 2 3 4} {
-        set closed_gates [expr {$closed_gates + [dict get $p(MSW$bit) cgg] / 2}]
-    }
+    # node capacitances; the half circuit takes half of the closed
+    # switches' share of n1
     set c1 [expr {[dict get $p(M6) cgg] + [drain_cap $context $p(M1) $pk] + [drain_cap $context $p(M3) $nk]
-        + 5 * $switch * $width * [dict get $drain $nk] + $closed_gates / 2 + [dict get $wiring n1]}]
+        + 5 * $switch * $width * [dict get $drain $nk] + $closed_gates / 4 + [dict get $wiring n1]}]
     set c2 [expr {$cload + [dict get $p(M1) cgg] + [drain_cap $context $p(M6) $nk] + [drain_cap $context $p(M7) $pk]
         + [dict get $sizes ccm] + [dict get $wiring out]}]
     set cdg [expr {[dict get $p(M1) fingers] * $width * [dict get $sizer gate_drain $pk]}]
     set cdg6 [expr {[dict get $p(M6) fingers] * $width * [dict get $sizer gate_drain $nk]}]
-    set stage [dict create gm1 $gm1 gm6 $gm6 g1 [expr {$g1 - $dac_g}] g2 $g2 c1 $c1 c2 $c2 \
+    set stage [dict create gm1 $gm1 gm6 $gm6 g1 $g_first g2 $g2 c1 $c1 c2 $c2 \
         cc [dict get $sizes cc] rz [dict get $sizes rz] cdg $cdg cdg6 $cdg6 branches $branches]
     lassign [crossing [list zantrim::sizer::differential_loop $stage]] ugf pm
     if {$only eq "pm"} {
@@ -1533,16 +1533,12 @@ proc zantrim::sizer::noise_split {setup polarity vcm n1 gm1s} {
     error "no share of the noise budget leaves room for both the pair and the loads: [join $reasons {; }]"
 }
 
-# One pass of the sizing at a common mode: the pair, the DAC, the loads,
-# the sources and the error amplifier, the second stage and the loops.
-# Returns the choices and the common mode that the second stage needs.
 # The first stage, the trim DAC, the sources and the error amplifier of
 # one pass, and the trim switches
 proc zantrim::sizer::first_stage {setup polarity options vcm n1 second_length gm1s} {
     variable most_switch_fingers
     variable levels
     variable ibias
-    variable dac_units
     variable vds_margin
     set kit [dict get $setup kit]
     set finger [dict get $kit finger_w]
@@ -1639,24 +1635,18 @@ proc zantrim::sizer::first_stage {setup polarity options vcm n1 second_length gm
         carry $carry source_length $source_length ratio $ratio met $met share $share pair $pair loads $loads]
 }
 
+# One pass of the sizing at a common mode: the pair, the DAC, the loads,
+# the sources and the error amplifier, the second stage and the loops.
+# Returns the choices and the common mode that the second stage needs.
 proc zantrim::sizer::one_pass {setup polarity options vcm n1 second_length {gm1s {}}} {
-    variable most_switch_fingers
-    variable levels
-    variable ibias
-    variable dac_units
     variable vds_margin
+    variable first_stages
     set kit [dict get $setup kit]
-    set finger [dict get $kit finger_w]
-    set typical [dict get $setup contexts [dict get $setup typical]]
-    set vdd [dict get $typical vdd]
-    lassign [kinds $polarity] pk nk
+    set vdd [dict get $setup contexts [dict get $setup typical] vdd]
     set swing [expr {[dict get $setup limits swing] / 4.0}]
-    set second_vds [expr {$polarity eq "pfet" ? $vcm : $vdd - $vcm}]
-    set notes {}
 
     # The first stage and the sources do not depend on Cc, so the area
     # loop's candidates share them.
-    variable first_stages
     set key [list [dict get $setup kit name] [dict get $setup limits] [dict get $setup corners] \
         [dict get $setup crossings] [dict get [dict get $setup contexts [dict get $setup typical]] tables] \
         $polarity $vcm $n1 $second_length $gm1s [expr {[dict exists $options longest_source] ? [dict get $options longest_source] : ""}]]

@@ -42,7 +42,7 @@ cloadn outn 0 {cload}
 * The default sparse solver, not KLU: on the extracted netlist of the
 * sizes of 7af61c8, KLU took 33 Newton iterations a time point against two
 * for the default solver, and this bench ran for over 15 minutes against
-* two. KLU has no absolute pivot tolerance.
+* two.
 .control
 * The swing is the differential output range around vd = 0 over which
 * the incremental closed-loop gain stays within 1 % of 1. vd ramps from 0
