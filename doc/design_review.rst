@@ -204,3 +204,9 @@ the cases S1 to S3, and a review of the measured block and tables added C1 to C5
      - Stretch row vocm_error_mc (op bench, 40 samples) in every ``signoff run``: worst 83.9 mV
        (tt sample 6), 21 of 40 samples over 20 mV, in the sign-off run of CI at f271dfa. Listed
        in ``signoff/pending`` with the start samples at ss_cold_low.
+   * - C6
+     - Calibrating the TIA with Rf connected keeps the loop closed; the search nulls the output
+       common-mode error, not the offset.
+     - high
+     - The Offset trim controller and TIA bench pages: feedback disconnected while ``cal`` is high.
+     - None (documents only).

@@ -2,7 +2,11 @@
 
 The controller (`rtl/ota_trim_sar.v`, module `ota_trim_sar`) finds the trim code of the OTA with a
 successive-approximation search. A rising edge of `start` asserts `cal`, which shorts `inp` to `inn`
-through MCN and MCP, so the amplifier runs open loop and its output shows the sign of its own offset.
+through MCN and MCP. The feedback network must be disconnected from the inputs while `cal` is high
+(the trim bench opens it with switches), so that the amplifier runs open loop and its output shows
+the sign of its own offset. With the TIA's Rf still connected and `inp` tied to `vcm`, the short
+does not open the loop, the search nulls the output common-mode error instead of the offset, and
+the offset row fails.
 The code starts at mid-scale (10000), and the five bits are decided from the MSB down. Each bit is
 set, left for a bit period of `SETTLE_CYCLES` clocks, and then kept or cleared on the comparator. After
 the LSB the code stays on `trim`, `cal` falls and `done` rises.

@@ -26,8 +26,10 @@ review R1).
 | stimulus (vstim) | sine about `vcm`, 200 mV and 10 mV amplitude, 100 kHz | no DC through the sample |
 | load | 1 pF on each output | |
 
-The trim code is 16 with `cal` low and the sense pins on the outputs, as in the op bench. At
-100 kHz the electrode model is 27002.5 - j 1591.5 ohm, or 27.049 kohm at -3.373 deg.
+The trim code is 16 with `cal` low and the sense pins on the outputs, as in the op bench. The
+offset search fails in this wiring while Rf is connected; the feedback must be disconnected during
+it (Offset trim controller). At 100 kHz the electrode model is 27002.5 - j 1591.5 ohm, or
+27.049 kohm at -3.373 deg.
 
 ## Reading
 
